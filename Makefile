@@ -1,0 +1,51 @@
+# ---------------------------------------------------------------------------
+# Makefile   build and test of escort-lock
+# ---------------------------------------------------------------------------
+
+PYTHON   ?= python3
+IVERILOG ?= iverilog
+SIGNOFF  ?= signoff
+CONFIGS  := $(sort $(wildcard signoff/*.toml))
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+RTL      := rtl/el_search.sv
+BUILD    := build
+
+.PHONY: all rtl test unit signoff pending clean
+
+all: rtl
+
+# ---------------------------------------------------------------------------
+# Logic
+# ---------------------------------------------------------------------------
+
+rtl: $(BUILD)/rtl/el_search.vvp $(BUILD)/rtl/el_search_tb.vvp
+
+$(BUILD)/rtl/el_search.vvp: $(RTL) tb/el_search_cosim.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ -s el_search_cosim $^
+
+$(BUILD)/rtl/el_search_tb.vvp: $(RTL) tb/el_search_tb.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ -s el_search_tb $^
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+
+test: unit signoff pending
+
+unit: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD) spec

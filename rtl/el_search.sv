@@ -1,0 +1,178 @@
+// ---------------------------------------------------------------------------
+// el_search.sv   VCO band search, divider restart and lock
+// ---------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module el_search (
+    input  logic       clk,
+    input  logic       en,
+    input  logic [2:0] start_band,
+    input  logic       beatf,
+    input  logic       beatq,
+    output logic [2:0] band,
+    output logic       div_rst,
+    output logic       ota_en,
+    output logic       lock
+);
+
+    // -----------------------------------------------------------------------
+    // Timing in reference cycles
+    // -----------------------------------------------------------------------
+
+    localparam int unsigned STARTUP_CYCLES = 16;
+    localparam int unsigned SETTLE_CYCLES  = 8;
+    localparam int unsigned WINDOW_CYCLES  = 32;
+    localparam int unsigned QUIET_CYCLES   = 15;
+    localparam int unsigned RESTART_CYCLES = 2;
+
+    typedef enum logic [2:0] {
+        WAIT,
+        WINDOW,
+        RESTART,
+        LOCKED
+    } state_t;
+
+    // -----------------------------------------------------------------------
+    // Reset synchroniser
+    // -----------------------------------------------------------------------
+
+    logic [1:0] reset_sync;
+    logic       rst_n;
+
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) reset_sync <= 2'b00;
+        else     reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign rst_n = reset_sync[1];
+
+    // -----------------------------------------------------------------------
+    // Beat synchronisers and edges
+    // -----------------------------------------------------------------------
+
+    logic [2:0] beatf_sync;
+    logic [2:0] beatq_sync;
+    logic       edge_f;
+    logic       edge_q;
+    logic       any_edge;
+    logic       vco_slow;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            beatf_sync <= 3'b000;
+            beatq_sync <= 3'b000;
+        end else begin
+            beatf_sync <= {beatf_sync[1:0], beatf};
+            beatq_sync <= {beatq_sync[1:0], beatq};
+        end
+    end
+
+    assign edge_f   = beatf_sync[2] ^ beatf_sync[1];
+    assign edge_q   = beatq_sync[2] ^ beatq_sync[1];
+    assign any_edge = edge_f | edge_q;
+
+    // A slow VCO turns the beat pair one way: BEATQ is high at a rising BEATF
+    // edge and low at a rising BEATQ edge. The sense of the other beat at
+    // either edge gives it, with a BEATF edge taking priority.
+    assign vco_slow = edge_f ? ~(beatf_sync[1] ^ beatq_sync[1])
+                             :  (beatf_sync[1] ^ beatq_sync[1]);
+
+    // -----------------------------------------------------------------------
+    // Search state
+    // -----------------------------------------------------------------------
+
+    state_t     state;
+    logic [5:0] count;
+    logic [3:0] quiet;
+    logic       seen_edge;
+    logic       stepped;
+    logic       last_up;
+    logic       reversed;
+
+    logic       close_pair;
+    logic       step_up;
+    logic       at_limit;
+    logic       reversal;
+    logic       accept;
+    logic       do_step;
+
+    assign close_pair = state == WINDOW && count >= SETTLE_CYCLES && any_edge && seen_edge
+                        && quiet < QUIET_CYCLES;
+    assign step_up    = vco_slow;
+    assign at_limit   = step_up ? band == 3'd7 : band == 3'd0;
+    assign reversal   = stepped && step_up != last_up;
+    assign accept     = state == WINDOW && count >= SETTLE_CYCLES
+                        && (quiet == QUIET_CYCLES - 1 && !any_edge
+                            || count == SETTLE_CYCLES + WINDOW_CYCLES - 1);
+    assign do_step    = close_pair && !at_limit && !reversed;
+
+    // The band loads start_band on clock edges during reset, because an
+    // asynchronous load of a pin value has no standard cell.
+    always_ff @(posedge clk) begin
+        if (!rst_n)       band <= start_band;
+        else if (do_step) band <= step_up ? band + 1'b1 : band - 1'b1;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state     <= WAIT;
+            count     <= '0;
+            quiet     <= '0;
+            seen_edge <= 1'b0;
+            stepped   <= 1'b0;
+            last_up   <= 1'b0;
+            reversed  <= 1'b0;
+            div_rst   <= 1'b0;
+            ota_en    <= 1'b0;
+            lock      <= 1'b0;
+        end else begin
+            case (state)
+                // first window starts when the settle count of WINDOW ends
+                WAIT: begin
+                    count <= count + 1'b1;
+                    if (count == STARTUP_CYCLES - SETTLE_CYCLES - 1) begin
+                        state <= WINDOW;
+                        count <= '0;
+                    end
+                end
+
+                WINDOW: begin
+                    count <= count + 1'b1;
+                    if (count >= SETTLE_CYCLES) begin
+                        quiet <= any_edge ? '0 : quiet + 1'b1;
+                        if (any_edge) seen_edge <= 1'b1;
+                    end
+
+                    if (do_step) begin
+                        last_up   <= step_up;
+                        stepped   <= 1'b1;
+                        reversed  <= reversal;
+                        count     <= '0;
+                        quiet     <= '0;
+                        seen_edge <= 1'b0;
+                    end else if (close_pair || accept || reversed && count == SETTLE_CYCLES - 1) begin
+                        state   <= RESTART;
+                        count   <= '0;
+                        div_rst <= 1'b1;
+                    end
+                end
+
+                RESTART: begin
+                    count <= count + 1'b1;
+                    if (count == RESTART_CYCLES - 1) begin
+                        state   <= LOCKED;
+                        div_rst <= 1'b0;
+                        ota_en  <= 1'b1;
+                        lock    <= 1'b1;
+                    end
+                end
+
+                default: begin
+                    state <= LOCKED;
+                end
+            endcase
+        end
+    end
+
+endmodule

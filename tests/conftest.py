@@ -1,0 +1,10 @@
+# ---------------------------------------------------------------------------
+# conftest.py   test path set-up
+# ---------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+for folder in ("benches", "model"):
+    sys.path.insert(0, str(ROOT / folder))
