@@ -1,0 +1,290 @@
+# ---------------------------------------------------------------------------
+# lock.py   whole-loop lock run on transistors
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import pathlib
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+import measure
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+    "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+FREF        = 300e6
+TREF        = 1 / FREF
+DIVIDE      = 8
+TARGET_HZ   = 2.4e9
+ENABLE_S    = 2e-9
+RUN_S       = 0.9e-6
+LOCK_BY_S   = 0.6e-6
+FINAL       = 64
+FIRST_DECISION_CYCLES = 18
+
+SIGNALS = ["vctrl", "clk_ref", "div_i", "lock", "en", "band0", "band1", "band2",
+           "div_rst_ret", "tank", "i_vdd", "i_vdd_hv"]
+
+
+# ---------------------------------------------------------------------------
+# Figures from a run
+# ---------------------------------------------------------------------------
+
+def first_crossing(t, v, level, edge="rise", after=0.0):
+    times = measure.crossings(t, v, level, edge)
+    times = times[times > after]
+    if not len(times):
+        raise measure.MeasureError(f"no {edge} crossing of {level} after {after}")
+    return times[0]
+
+
+def window_mean(t, v, start, stop):
+    grid, samples = measure.resample(t, v, start, stop, 20000)
+    return float(np.mean(samples))
+
+
+def phase_after(t, ref, div, level, when):
+    """Delay of the first div I rising edge after when, from the ref I edge before it, in degrees."""
+    div_edge = first_crossing(t, div, level, "rise", when)
+    ref_edges = measure.crossings(t, ref, level, "rise")
+    before = ref_edges[ref_edges <= div_edge]
+    if not len(before):
+        raise measure.MeasureError("no reference edge before the divider edge")
+    return 360.0 * (div_edge - before[-1]) / TREF
+
+
+def analyse(table, vdd, vdd_hv):
+    """Every figure of the lock run from its saved signals."""
+    for name in SIGNALS:
+        if name not in table:
+            raise measure.MeasureError(f"signal {name} missing")
+    t = table["x"]
+    level = vdd / 2
+    end = t[-1]
+    final_start = end - FINAL * TREF
+
+    enable = first_crossing(t, table["en"], level)
+    locked = first_crossing(t, table["lock"], level, after=enable)
+    figures = {"lock_time_us": (locked - enable) * 1e6}
+
+    # frequency over the last reference cycles
+    divider_hz = measure.frequency(t, table["div_i"], level, final_start, end)
+    figures["freq_error_ppm"] = abs(divider_hz * DIVIDE - TARGET_HZ) / TARGET_HZ * 1e6
+
+    # control voltage
+    means = measure.cycle_means(t, table["vctrl"], TREF, 0.0, end)
+    starts = np.arange(len(means)) * TREF
+    final = float(np.mean(means[starts >= final_start - 1e-15]))
+    after = starts >= enable + LOCK_BY_S
+    if not np.any(after):
+        raise measure.MeasureError("the run ends before the settling window")
+    figures["vctrl_settle_mv"] = float(np.max(np.abs(means[after] - final))) * 1e3
+    figures["vctrl_min_v"] = float(np.min(table["vctrl"]))
+    figures["vctrl_max_v"] = float(np.max(table["vctrl"]))
+    outside = np.nonzero(np.abs(means - final) > 2e-3)[0]
+    settled = starts[outside[-1]] + TREF if len(outside) else starts[0]
+    figures["settle_time_us"] = max(settled - locked, 0.0) * 1e6
+    figures["search_time_us"] = (locked - enable) * 1e6
+
+    # supplies draw negative source current
+    power = vdd * -window_mean(t, table["i_vdd"], final_start, end) \
+        + vdd_hv * -window_mean(t, table["i_vdd_hv"], final_start, end)
+    figures["power_mw"] = power * 1e3
+
+    # search record
+    def band_at(when):
+        bits = [np.interp(when, t, table[f"band{index}"]) > level for index in range(3)]
+        return sum(int(bit) << index for index, bit in enumerate(bits))
+
+    figures["start_band"] = band_at(enable)
+    figures["final_band"] = band_at(end)
+    decision = enable + FIRST_DECISION_CYCLES * TREF
+    figures["first_decision_phase_deg"] = phase_after(t, table["clk_ref"], table["div_i"], level, decision - TREF)
+    release = first_crossing(t, table["div_rst_ret"], level, "fall", enable)
+    figures["release_phase_deg"] = phase_after(t, table["clk_ref"], table["div_i"], level, release)
+    swing = np.abs(table["tank"][(t >= decision - TREF) & (t <= decision)])
+    if not len(swing):
+        raise measure.MeasureError("no tank samples before the first decision")
+    figures["vco_amplitude_mv"] = float(np.max(swing)) * 1e3
+    edges = measure.crossings(t, table["div_i"], level, "rise")
+    figures["div_edges_at_decision"] = int(np.count_nonzero((edges > enable) & (edges <= decision)))
+    return figures
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+def common_lines(header, netlist):
+    return [
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/spice/el_coil.spice",
+        f".include {STDCELLS}",
+        "vdd vdd 0 {vdd}",
+    ]
+
+
+def band_sources(band):
+    return [f"vband{index} band{index} 0 {{{'vdd' if band >> index & 1 else 0}}}" for index in range(3)]
+
+
+def vco_deck(header, netlist, band, out):
+    """VCO with coil, first divider and LO load, held at the hold voltage."""
+    return "\n".join([
+        "vco band run",
+        *common_lines(header, netlist),
+        *band_sources(band),
+        "ven en 0 {vdd}",
+        "vhold hold 0 {vdd/2}",
+        "rhold hold vctrl 10k",
+        "xvco tank_p tank_n vctrl band0 band1 band2 en vdd 0 el_vco",
+        "xcoil tank_p tank_n vdd el_coil",
+        "xdiv1 tank_p tank_n 0 d1_i_p d1_i_n d1_q_p d1_q_n vdd 0 el_div2 itail=1.6",
+        "cl_p tank_p 0 50f",
+        "cl_n tank_n 0 50f",
+        f".include {ROOT}/benches/kick.inc",
+        ".control",
+        "save tank_p tank_n",
+        "tran 2p 30n 0 2p",
+        "meas tran tfirst when v(tank_p,tank_n)=0 rise=20",
+        "meas tran tlast when v(tank_p,tank_n)=0 rise=60",
+        f"echo \"$&tfirst $&tlast\" > {out}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def lock_deck(header, netlist, start_band, out):
+    half = TREF / 2 - 100e-12
+    quarter = TREF / 4
+    reference = []
+    for name, delay in (("i", 0.0), ("q", quarter)):
+        reference += [
+            f"vref_{name}_p ref_{name}_ps 0 pulse({{0.6-0.2}} {{0.6+0.2}} {delay:.6e} 100p 100p {half:.6e} {TREF:.6e})",
+            f"vref_{name}_n ref_{name}_ns 0 pulse({{0.6+0.2}} {{0.6-0.2}} {delay:.6e} 100p 100p {half:.6e} {TREF:.6e})",
+            f"rref_{name}_p ref_{name}_ps ref_{name}_p 50",
+            f"rref_{name}_n ref_{name}_ns ref_{name}_n 50",
+        ]
+    starts = [f"vstart{index} start{index} 0 {{{'vdd' if start_band >> index & 1 else 0}}}" for index in range(3)]
+    return "\n".join([
+        "escort-lock lock run",
+        *common_lines(header, netlist),
+        f".include {ROOT}/spice/el_top.spice",
+        "vdd_hv vdd_hv 0 {vdd_hv}",
+        "",
+        "* core, coil and LO load",
+        "xtop vdd 0 vdd_hv ref_i_p ref_i_n ref_q_p ref_q_n tank_p tank_n vctrl en",
+        "+ band0 band1 band2 div_rst ota_en beatf beatq clk_ref el_top",
+        "xcoil tank_p tank_n vdd el_coil",
+        "cl_p tank_p 0 50f",
+        "cl_n tank_n 0 50f",
+        "",
+        "* reference through 50 ohm",
+        *reference,
+        "",
+        "* enable and start band pins",
+        f"ven en_s 0 pwl(0 0 {ENABLE_S:.3e} 0 {ENABLE_S + 100e-12:.4e} {{vdd}})",
+        "xen_buf en en_s vdd 0 sg13g2_buf_2",
+        *starts,
+        "",
+        "* logic inputs through kit inverters",
+        "xbeatf_load beatf_n beatf vdd 0 sg13g2_inv_1",
+        "xbeatf_drv  beatf_l beatf_n vdd 0 sg13g2_inv_1",
+        "xbeatq_load beatq_n beatq vdd 0 sg13g2_inv_1",
+        "xbeatq_drv  beatq_l beatq_n vdd 0 sg13g2_inv_1",
+        "xclk_load   clk_n clk_ref vdd 0 sg13g2_inv_1",
+        "xclk_drv    clk_l clk_n vdd 0 sg13g2_inv_1",
+        "",
+        "* search logic in Icarus",
+        ".model to_logic adc_bridge(in_low={vdd*0.4} in_high={vdd*0.6} rise_delay=50p fall_delay=50p)",
+        ".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
+        f".model search d_cosim simulation=\"ivlng\" sim_args=[\"{ROOT}/build/rtl/el_search.vvp\"]",
+        "ain [clk_l en start2 start1 start0 beatf_l beatq_l] [d_clk d_en d_s2 d_s1 d_s0 d_bf d_bq] to_logic",
+        "asearch [d_clk d_en d_s2 d_s1 d_s0 d_bf d_bq] [d_lock d_ota d_rst d_b2 d_b1 d_b0] search",
+        "aout [d_lock d_ota d_rst d_b2 d_b1 d_b0] [lock_l ota_l rst_l b2_l b1_l b0_l] to_analog",
+        "xlock_buf lock lock_l vdd 0 sg13g2_buf_2",
+        "xota_buf  ota_en ota_l vdd 0 sg13g2_buf_2",
+        "xrst_buf  div_rst rst_l vdd 0 sg13g2_buf_2",
+        "xb2_buf   band2 b2_l vdd 0 sg13g2_buf_2",
+        "xb1_buf   band1 b1_l vdd 0 sg13g2_buf_2",
+        "xb0_buf   band0 b0_l vdd 0 sg13g2_buf_2",
+        "clock lock 0 10f",
+        "",
+        f".include {ROOT}/benches/kick.inc",
+        "",
+        ".control",
+        "save vctrl clk_ref xtop.div_i lock en band0 band1 band2 xtop.div_rst_ret tank_p tank_n i(vdd) i(vdd_hv)",
+        f"tran 5p {RUN_S:.3e} 0 10p",
+        "let tank = v(tank_p) - v(tank_n)",
+        f"wrdata {out} vctrl clk_ref xtop.div_i lock en band0 band1 band2 xtop.div_rst_ret tank i(vdd) i(vdd_hv)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+def ngspice(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                            stdout=open(folder / f"{name}.log", "w"), stderr=subprocess.STDOUT)
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    trouble = [line for line in log.splitlines()
+               if line.startswith("Error") or "interrupted" in line or "too small" in line]
+    if result.returncode != 0 or trouble:
+        raise RuntimeError(f"ngspice failed on {deck}: {trouble[:2]}")
+
+
+def band_frequencies(folder, header, netlist):
+    frequencies = []
+    for band in range(8):
+        out = folder / f"vco_band{band}.txt"
+        ngspice(folder, f"vco_band{band}", vco_deck(header, netlist, band, out))
+        first, last = (float(word) for word in out.read_text().split())
+        frequencies.append(40 / (last - first))
+    return frequencies
+
+
+def start_band_for(frequencies):
+    nearest = int(np.argmin(np.abs(np.asarray(frequencies) - TARGET_HZ)))
+    return max(nearest - 1, 0), nearest
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vdd_hv = float(os.environ["SIGNOFF_VDD_HV"])
+
+    frequencies = band_frequencies(folder, header, netlist)
+    start, nearest = start_band_for(frequencies)
+    with open(folder / "bands.txt", "w") as record:
+        for band, frequency in enumerate(frequencies):
+            record.write(f"band {band} {frequency / 1e9:.4f} GHz at the hold voltage\n")
+        record.write(f"nearest {nearest} start {start}\n")
+
+    out = folder / "lock.txt"
+    ngspice(folder, "lock", lock_deck(header, netlist, start, out))
+    table = measure.load_table(out, SIGNALS)
+    figures = analyse(table, vdd, vdd_hv)
+    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, RuntimeError, ValueError, KeyError) as error:
+        print(f"lock bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

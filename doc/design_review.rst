@@ -1,0 +1,105 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst   failing cases found in the plan and their cover
+.. ---------------------------------------------------------------------------
+
+=====================
+escort-lock design review
+=====================
+
+1. Findings of the plan review
+==============================
+
+The plan was reviewed before design work started. Each finding below is a case
+that failed on paper, with the fix taken into the plan and the bench or run that
+now covers it. A row marked pending names the part that will bring its cover and
+stands in the pending list of the sign-off configuration.
+
+The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A release at an arbitrary phase lets the proportional step through R1
+       lift Vctrl above 1.2 V at ff_cold.
+     - high
+     - The search restarts the divider from a reference edge so that div I
+       starts near its locked phase, and the OTA output saturates at I_max.
+     - lock bench prints release_phase_deg and vctrl_max_v at every corner;
+       the release-phase sweep of the model is pending.
+   * - R2
+     - With the varactor gates at the tank common mode the varactor sits on
+       its accumulation plateau and Kvco collapses below mid-range.
+     - high
+     - Varactors are coupled through cap_cmim with their gates biased to vss
+       through rppd.
+     - bands bench prints Kvco at 0.2, 0.6 and 1.0 V and the pull range from
+       the hold voltage.
+   * - R3
+     - The varactor capacitance on vctrl was left out of the loop filter and
+       cost up to 10 degrees of margin.
+     - high
+     - The varactor counts as filter capacitance and the filter values were
+       set again.
+     - loop_ac loads the filter with the VCO tuning port and prints
+       vctrl_cap_pf.
+   * - R4
+     - The lock-time budget undercounted the first band and the settling, so
+       lock_settle failed at ss_hot.
+     - high
+     - Fixed 16-cycle start-up wait, 8-cycle settle, 32-cycle window, accept
+       after 15 quiet cycles, and a 14 MHz crossover.
+     - lock bench prints search_time_us and settle_time_us apart; the model's
+       sweep of the target is pending.
+   * - R5
+     - CI did not close on two cores.
+     - high
+     - One 0.9 us lock run with minutes = 45, every other bench under 2 CPU
+       minutes, faults only on short benches.
+     - The CPU time of every bench is recorded in the README; the lock bench
+       prints cpu_s.
+   * - R6
+     - The loop-gain spread took the crossover under 8 MHz at ss_hot and the
+       margin under 50 degrees at ff_cold.
+     - medium
+     - Constant-gm OTA bias tracking the rppd sheet, crossover centred at
+       14 MHz.
+     - loop_ac at every corner with K_PD and Kvco printed; powerup bench.
+   * - R7
+     - DC coupling between blocks left no headroom at the reference and
+       divider common modes.
+     - medium
+     - Every converter input and divider clock input is AC-coupled with its
+       own rppd bias.
+     - chain bench prints the duty error of each converter and the worst
+       stacked-device margin at every corner.
+   * - R8
+     - Band overlap fell to 14% at the slow corners.
+     - medium
+     - Band step about 52 MHz, at least 85 MHz per band.
+     - band_overlap row at ss_cold and ss_hot.
+   * - R9
+     - Without a kick the VCO may not start within the start-up wait, and a
+       silent beat reads as lock.
+     - medium
+     - Every bench that starts the VCO applies the same kick of at most
+       100 uV, and the search waits 16 cycles.
+     - lock bench prints vco_amplitude_mv and div_edges_at_decision.
+   * - R10
+     - The model's lock time depends on the start and release phases.
+     - medium
+     - The lock bench prints both phases and the model starts from them.
+     - lock bench prints first_decision_phase_deg and release_phase_deg; the
+       model test in tests/cases is pending with the model.
+   * - R11
+     - The second path cancels 2fref for any duty cycle, but fref and 3fref
+       come from duty error and path mismatch.
+     - note
+     - Stated in the datasheet, with the duty cycle the converters must hold.
+     - spur bench prints A_1, A_2 and A_3 apart.

@@ -1,0 +1,103 @@
+# ---------------------------------------------------------------------------
+# test_lock.py   known-answer tests of the lock-run figures
+# ---------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+import lock
+import measure
+
+VDD = 1.2
+STEP = 10e-12
+
+
+def square(t, frequency, delay=0.0):
+    return np.where(((t - delay) * frequency) % 1.0 < 0.5, VDD, 0.0)
+
+
+def step(t, when, high=True):
+    rising = t >= when
+    return np.where(rising if high else ~rising, VDD, 0.0)
+
+
+def synthetic(lock_at=0.4e-6, ppm=0.0, settle_mv=0.0, release_lag_deg=90.0, end=0.9e-6):
+    t = np.arange(0, end, STEP)
+    release = lock_at - 1e-9
+    div_frequency = lock.FREF * (1 + ppm * 1e-6)
+    delay = release_lag_deg / 360 * lock.TREF
+    div_i = square(t, div_frequency, delay)
+    vctrl = 0.6 + 0.05 * np.exp(-np.clip(t - lock_at, 0, None) / 30e-9) * (t > lock_at)
+    vctrl = vctrl + np.where(t > 0.62e-6, settle_mv * 1e-3, 0.0) * (t < 0.64e-6)
+    table = {
+        "x": t,
+        "vctrl": vctrl,
+        "clk_ref": square(t, lock.FREF),
+        "div_i": div_i,
+        "lock": step(t, lock_at),
+        "en": step(t, lock.ENABLE_S),
+        "band0": step(t, 0.2e-6),
+        "band1": np.full_like(t, VDD),
+        "band2": np.zeros_like(t),
+        "div_rst_ret": step(t, release, high=False) * (t > release - 6e-9) + step(t, 1e-6),
+        "tank": 0.9 * np.sin(2 * np.pi * 2.4e9 * t),
+        "i_vdd": np.full_like(t, -10e-3),
+        "i_vdd_hv": np.full_like(t, -1e-3),
+    }
+    return table
+
+
+def test_lock_time_and_bands():
+    figures = lock.analyse(synthetic(), VDD, 3.3)
+    assert figures["lock_time_us"] == pytest.approx(0.4 - 0.002, abs=1e-4)
+    assert figures["start_band"] == 2
+    assert figures["final_band"] == 3
+
+
+def test_frequency_error_catches_an_offset():
+    assert lock.analyse(synthetic(ppm=0), VDD, 3.3)["freq_error_ppm"] < 5
+    assert lock.analyse(synthetic(ppm=100), VDD, 3.3)["freq_error_ppm"] == pytest.approx(100, abs=8)
+    assert lock.analyse(synthetic(ppm=-100), VDD, 3.3)["freq_error_ppm"] == pytest.approx(100, abs=8)
+
+
+def test_settling_sees_a_late_step():
+    assert lock.analyse(synthetic(), VDD, 3.3)["vctrl_settle_mv"] < 0.1
+    assert lock.analyse(synthetic(settle_mv=3), VDD, 3.3)["vctrl_settle_mv"] == pytest.approx(3, abs=0.05)
+    assert lock.analyse(synthetic(settle_mv=-3), VDD, 3.3)["vctrl_settle_mv"] == pytest.approx(3, abs=0.05)
+
+
+def test_power_weights_each_supply():
+    figures = lock.analyse(synthetic(), VDD, 3.3)
+    assert figures["power_mw"] == pytest.approx(12 + 3.3, rel=1e-3)
+    assert lock.analyse(synthetic(), VDD, 3.0)["power_mw"] == pytest.approx(15.0, rel=1e-3)
+
+
+def test_release_phase_sign():
+    assert lock.analyse(synthetic(release_lag_deg=90), VDD, 3.3)["release_phase_deg"] == pytest.approx(90, abs=2)
+    assert lock.analyse(synthetic(release_lag_deg=270), VDD, 3.3)["release_phase_deg"] == pytest.approx(270, abs=2)
+
+
+def test_vctrl_extremes():
+    figures = lock.analyse(synthetic(), VDD, 3.3)
+    assert figures["vctrl_max_v"] == pytest.approx(0.65, abs=1e-3)
+    assert figures["vctrl_min_v"] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_no_lock_fails():
+    table = synthetic()
+    table["lock"] = np.zeros_like(table["x"])
+    with pytest.raises(measure.MeasureError):
+        lock.analyse(table, VDD, 3.3)
+
+
+def test_missing_signal_fails():
+    table = synthetic()
+    del table["tank"]
+    with pytest.raises(measure.MeasureError):
+        lock.analyse(table, VDD, 3.3)
+
+
+def test_start_band_is_one_below_the_nearest():
+    frequencies = [2.18e9 + 52e6 * band for band in range(8)]
+    assert lock.start_band_for(frequencies) == (3, 4)
+    assert lock.start_band_for(frequencies[::-1]) == (2, 3)
