@@ -1,0 +1,250 @@
+# ---------------------------------------------------------------------------
+# el_model.py   phase-domain model of the loop and band search
+# ---------------------------------------------------------------------------
+
+import dataclasses
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+
+
+@dataclasses.dataclass
+class Parameters:
+    band_hz: list             # VCO frequency of each band at the hold voltage
+    kvco_hz_v: float          # tuning gain near the locked point
+    k_pd: float               # detector and OTA gain, A/rad
+    i_max: float              # OTA output saturation, A
+    r1: float = 2.3e3
+    c1: float = 20e-12
+    c2: float = 0.1e-12
+    r3: float = 1.0e3
+    c_vctrl: float = 0.75e-12
+    vdd: float = 1.2
+    fref: float = 300e6
+    divide: int = 8
+    release_deg: float = 90.0      # div I phase after ref I at divider release
+    loop_delay: float = 0.0        # dividers, converters and XOR, s
+    pd_pole_hz: float = 150e6
+    i_noise: float = 250e-12       # detector and OTA noise current, A/rtHz
+    vco_q: float = 12.0
+    vco_swing: float = 0.8         # differential peak, V
+    tank_r: float = 300.0          # parallel tank resistance, ohm
+    noise_factor: float = 4.0
+
+    @property
+    def v_hold(self):
+        return self.vdd / 2
+
+
+# ---------------------------------------------------------------------------
+# Search logic, cycle by cycle
+# ---------------------------------------------------------------------------
+
+STARTUP, SETTLE, WINDOW, QUIET, RESTART = 16, 8, 32, 15, 2
+
+
+class Search:
+    """The band search of the logic, clocked once per reference cycle."""
+
+    def __init__(self, start_band):
+        self.band = start_band
+        self.reset_sync = 0
+        self.f_sync = [0, 0, 0]
+        self.q_sync = [0, 0, 0]
+        self.state = "wait"
+        self.count = 0
+        self.quiet = 0
+        self.seen_edge = False
+        self.stepped = False
+        self.last_up = False
+        self.reversed = False
+        self.div_rst = False
+        self.lock = False
+
+    def clock(self, beatf, beatq):
+        if self.reset_sync < 2:
+            self.reset_sync += 1
+            return
+        edge_f = self.f_sync[2] != self.f_sync[1]
+        edge_q = self.q_sync[2] != self.q_sync[1]
+        xor = self.f_sync[1] ^ self.q_sync[1]
+        slow = (not xor) if edge_f else bool(xor)
+        self.f_sync = [int(beatf), self.f_sync[0], self.f_sync[1]]
+        self.q_sync = [int(beatq), self.q_sync[0], self.q_sync[1]]
+        self._advance(edge_f or edge_q, slow)
+
+    def _advance(self, any_edge, slow):
+        if self.state == "wait":
+            self.count += 1
+            if self.count == STARTUP - SETTLE:
+                self.state, self.count = "window", 0
+        elif self.state == "window":
+            active = self.count >= SETTLE
+            close = active and any_edge and self.seen_edge and self.quiet < QUIET
+            at_limit = self.band == 7 if slow else self.band == 0
+            accept = active and (self.quiet == QUIET - 1 and not any_edge
+                                 or self.count == SETTLE + WINDOW - 1)
+            step = close and not at_limit and not self.reversed
+            self.count += 1
+            if active:
+                self.quiet = 0 if any_edge else self.quiet + 1
+                self.seen_edge = self.seen_edge or any_edge
+            if step:
+                reversal = self.stepped and slow != self.last_up
+                self.band += 1 if slow else -1
+                self.last_up, self.stepped, self.reversed = slow, True, reversal
+                self.count, self.quiet, self.seen_edge = 0, 0, False
+            elif close or accept or self.reversed and self.count == SETTLE:
+                self.state, self.count, self.div_rst = "restart", 0, True
+        elif self.state == "restart":
+            self.count += 1
+            if self.count == RESTART:
+                self.state, self.div_rst, self.lock = "locked", False, True
+
+
+# ---------------------------------------------------------------------------
+# Loop in the time domain
+# ---------------------------------------------------------------------------
+
+STEPS_PER_CYCLE = 40
+
+
+def detector_current(lag_cycles, p):
+    """Dual-path XOR and OTA output current for div I lagging ref I by lag_cycles."""
+    phase = 2 * math.pi * np.mod(lag_cycles, 1.0)
+    triangle = np.where(phase < math.pi, phase - math.pi / 2, 1.5 * math.pi - phase)
+    return np.clip(p.k_pd * triangle, -p.i_max, p.i_max)
+
+
+def beats(lag_cycles):
+    """BEATF and BEATQ levels; a slow VCO has BEATQ high at a rising BEATF edge."""
+    lag = np.mod(lag_cycles, 1.0)
+    return lag < 0.5, np.mod(lag + 0.25, 1.0) < 0.5
+
+
+def filter_step_matrix(p, dt):
+    """Backward-Euler update of (vf, vc1, vctrl) for one time step."""
+    g1, g3 = 1 / p.r1, 1 / p.r3
+    conductance = np.array([[g1 + g3, -g1, -g3], [-g1, g1, 0.0], [-g3, 0.0, g3]])
+    capacitance = np.diag([p.c2, p.c1, p.c_vctrl]) / dt
+    return np.linalg.inv(capacitance + conductance), capacitance
+
+
+def simulate(p, target_hz, start_bands, release_deg, duration=2.5e-6):
+    """Enable at t = 0 for every start band and release phase; returns a record of arrays."""
+    fref = target_hz / p.divide
+    tref = 1 / fref
+    dt = tref / STEPS_PER_CYCLE
+    cycles = int(round(duration / tref))
+    cases = [(band, phase) for band in start_bands for phase in release_deg]
+    count = len(cases)
+
+    searches = [Search(band) for band, _ in cases]
+    release = np.radians([phase for _, phase in cases]) / (2 * math.pi)
+    band_hz = np.asarray(p.band_hz, float)
+    inverse, capacitance = filter_step_matrix(p, dt)
+    pole = 1 - math.exp(-2 * math.pi * p.pd_pole_hz * dt)
+
+    state = np.full((3, count), p.v_hold)
+    lag = np.zeros(count)
+    current = np.zeros(count)
+    locked_at = np.full(count, np.nan)
+    enabled = np.zeros(count, bool)
+    cycle_means = np.zeros((cycles, count))
+    vctrl_min = np.full(count, np.inf)
+    vctrl_max = np.full(count, -np.inf)
+    final_band = np.zeros(count, int)
+
+    for cycle in range(cycles):
+        # logic on the reference edge
+        beatf, beatq = beats(lag)
+        for index, search in enumerate(searches):
+            was_locked = search.lock
+            search.clock(bool(beatf[index]), bool(beatq[index]))
+            if search.lock and not was_locked:
+                locked_at[index] = cycle * tref
+                enabled[index] = True
+                lag[index] = release[index]
+        bands = np.array([search.band for search in searches])
+        final_band[:] = bands
+
+        total = np.zeros(count)
+        for _ in range(STEPS_PER_CYCLE):
+            vctrl = state[2]
+            frequency = band_hz[bands] + p.kvco_hz_v * (vctrl - p.v_hold)
+            lag += (fref - frequency / p.divide) * dt
+            target = np.where(enabled, detector_current(lag, p), 0.0)
+            current += pole * (target - current)
+            source = np.vstack([current, np.zeros(count), np.zeros(count)])
+            held = capacitance @ state + source
+            state = inverse @ held
+            # hold switch ties the filter to vdd/2 until release
+            state[:, ~enabled] = p.v_hold
+            total += state[2]
+            vctrl_min = np.minimum(vctrl_min, state[2])
+            vctrl_max = np.maximum(vctrl_max, state[2])
+        cycle_means[cycle] = total / STEPS_PER_CYCLE
+
+    return {
+        "cases": cases,
+        "tref": tref,
+        "locked_at": locked_at,
+        "cycle_means": cycle_means,
+        "vctrl_min": vctrl_min,
+        "vctrl_max": vctrl_max,
+        "final_band": final_band,
+        "final_lag": np.mod(lag, 1.0),
+        "final_hz": band_hz[final_band] + p.kvco_hz_v * (cycle_means[-1] - p.v_hold),
+    }
+
+
+def settled_time(cycle_means, tref, tolerance=2e-3, final_cycles=64):
+    """End of the last reference cycle whose mean Vctrl is off its final mean by more than tolerance."""
+    final = np.mean(cycle_means[-final_cycles:], axis=0)
+    outside = np.abs(cycle_means - final) > tolerance
+    last = np.where(outside.any(axis=0), cycle_means.shape[0] - np.argmax(outside[::-1], axis=0), 0)
+    return last * tref
+
+
+# ---------------------------------------------------------------------------
+# Linear loop and phase noise
+# ---------------------------------------------------------------------------
+
+def filter_impedance(p, f):
+    """Vctrl per unit of OTA output current."""
+    s = 2j * np.pi * np.asarray(f, float)
+    zero_branch = p.r1 + 1 / (s * p.c1)
+    tuning_branch = p.r3 + 1 / (s * p.c_vctrl)
+    z_in = 1 / (s * p.c2 + 1 / zero_branch + 1 / tuning_branch)
+    return z_in / (1 + s * p.r3 * p.c_vctrl)
+
+
+def open_loop(p, f):
+    s = 2j * np.pi * np.asarray(f, float)
+    detector = p.k_pd / (1 + s / (2 * np.pi * p.pd_pole_hz)) * np.exp(-s * p.loop_delay)
+    return detector * filter_impedance(p, f) * 2 * np.pi * p.kvco_hz_v / (p.divide * s)
+
+
+def vco_noise(p, f, carrier_hz):
+    """Leeson estimate of the free-running VCO phase noise, rad^2/Hz."""
+    power = p.vco_swing ** 2 / (2 * p.tank_r)
+    floor = 2 * p.noise_factor * BOLTZMANN * 300.0 / power
+    return 2 * floor * (1 + (carrier_hz / (2 * p.vco_q * np.asarray(f, float))) ** 2)
+
+
+def output_noise(p, f, carrier_hz):
+    """Phase noise of the locked output, rad^2/Hz, from the detector and the VCO."""
+    gain = open_loop(p, f)
+    closed = gain / (1 + gain)
+    detector = (p.i_noise / p.k_pd * p.divide) ** 2 * np.abs(closed) ** 2
+    return detector + vco_noise(p, f, carrier_hz) * np.abs(1 / (1 + gain)) ** 2
+
+
+def jitter(p, carrier_hz, low=10e3, high=100e6, points=2000):
+    """rms jitter, s, integrated from low to high offset."""
+    f = np.logspace(math.log10(low), math.log10(high), points)
+    noise = output_noise(p, f, carrier_hz)
+    area = np.sum(0.5 * (noise[1:] + noise[:-1]) * np.diff(f))
+    return math.sqrt(area) / (2 * math.pi * carrier_hz)

@@ -1,0 +1,131 @@
+# ---------------------------------------------------------------------------
+# test_model.py   known-answer tests of the phase-domain model
+# ---------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+import el_model
+
+
+def parameters(**changes):
+    values = dict(band_hz=[2.176e9 + 52e6 * band for band in range(8)],
+                  kvco_hz_v=110e6, k_pd=450e-6, i_max=150e-6)
+    values.update(changes)
+    return el_model.Parameters(**values)
+
+
+# ---------------------------------------------------------------------------
+# Search logic
+# ---------------------------------------------------------------------------
+
+def run_search(start, error_hz_of_band, cycles=400):
+    search = el_model.Search(start)
+    lag = 0.1
+    for _ in range(cycles):
+        beatf, beatq = el_model.beats(lag)
+        search.clock(bool(beatf), bool(beatq))
+        if search.lock:
+            break
+        lag += -error_hz_of_band(search.band) / 8 / 300e6
+    return search
+
+
+def test_search_steps_up_to_a_slow_band():
+    search = run_search(0, lambda band: (band - 4) * 52e6)
+    assert search.lock and search.band in (4, 5)
+
+
+def test_search_steps_down_to_a_fast_band():
+    search = run_search(7, lambda band: (band - 2) * 52e6 - 10e6)
+    assert search.lock and search.band in (2, 3)
+
+
+def test_search_accepts_a_close_band_at_once():
+    search = run_search(3, lambda band: (band - 3) * 52e6 + 5e6)
+    assert search.lock and search.band == 3
+
+
+def test_search_stops_at_the_last_band():
+    search = run_search(6, lambda band: -200e6)
+    assert search.lock and search.band == 7
+
+
+def test_search_waits_for_start_up():
+    search = el_model.Search(2)
+    for cycle in range(17):
+        search.clock(cycle % 2 == 0, cycle % 2 == 1)
+        assert search.band == 2 and not search.div_rst
+
+
+# ---------------------------------------------------------------------------
+# Loop
+# ---------------------------------------------------------------------------
+
+def test_detector_sign_and_zero():
+    p = parameters()
+    assert el_model.detector_current(np.array([0.25]), p)[0] == pytest.approx(0.0, abs=1e-12)
+    assert el_model.detector_current(np.array([0.26]), p)[0] > 0
+    assert el_model.detector_current(np.array([0.24]), p)[0] < 0
+    assert el_model.detector_current(np.array([0.25 + 0.1 / (2 * math.pi)]), p)[0] == pytest.approx(45e-6)
+    assert el_model.detector_current(np.array([0.5]), p)[0] == pytest.approx(150e-6)
+
+
+def test_loop_locks_at_target_with_div_lagging_90():
+    record = el_model.simulate(parameters(), 2.40e9, [3], [90.0], duration=1.5e-6)
+    assert record["final_hz"][0] == pytest.approx(2.40e9, rel=2e-6)
+    assert record["final_lag"][0] == pytest.approx(0.25, abs=0.01)
+
+
+def test_swapped_gain_sign_locks_at_the_wrong_phase():
+    record = el_model.simulate(parameters(kvco_hz_v=-110e6), 2.40e9, [3], [90.0], duration=1.5e-6)
+    assert record["final_lag"][0] == pytest.approx(0.75, abs=0.01)
+
+
+def test_settled_time_of_a_known_record():
+    tref = 1 / 300e6
+    means = np.full((200, 2), 0.6)
+    means[:50, 0] = 0.7
+    means[:120, 1] = 0.605
+    settled = el_model.settled_time(means, tref)
+    assert settled[0] == pytest.approx(50 * tref)
+    assert settled[1] == pytest.approx(120 * tref)
+    assert el_model.settled_time(means[:, ::-1], tref) == pytest.approx(settled[::-1])
+
+
+# ---------------------------------------------------------------------------
+# Linear loop and noise
+# ---------------------------------------------------------------------------
+
+def test_filter_is_r1_in_band_and_capacitive_below():
+    p = parameters()
+    assert abs(el_model.filter_impedance(p, 10e6)) == pytest.approx(2.3e3, rel=0.15)
+    low = el_model.filter_impedance(p, 1e3)
+    total = p.c1 + p.c2 + p.c_vctrl
+    assert abs(low) == pytest.approx(1 / (2 * math.pi * 1e3 * total), rel=0.01)
+
+
+def test_margin_falls_with_a_slow_detector_pole():
+    import measure
+    f = np.logspace(5, 9, 4000)
+    fast = measure.loop_margins(f, el_model.open_loop(parameters(), f))
+    slow = measure.loop_margins(f, el_model.open_loop(parameters(pd_pole_hz=80e6), f))
+    assert 12e6 < fast[0] < 16e6
+    assert slow[1] < fast[1] - 3
+
+
+def test_in_band_noise_follows_the_detector_formula():
+    p = parameters()
+    noise = el_model.output_noise(p, np.array([1e6]), 2.4e9)[0] / 2
+    expected = 20 * math.log10(8 * p.i_noise / (math.sqrt(2) * p.k_pd))
+    assert 10 * math.log10(noise) == pytest.approx(expected, abs=0.5)
+    doubled = el_model.output_noise(parameters(i_noise=500e-12), np.array([1e6]), 2.4e9)[0] / 2
+    assert 10 * math.log10(doubled) == pytest.approx(expected + 6.0, abs=0.5)
+
+
+def test_jitter_grows_with_noise():
+    quiet = el_model.jitter(parameters(i_noise=1e-15), 2.4e9)
+    noisy = el_model.jitter(parameters(), 2.4e9)
+    assert 0 < quiet < noisy < 10e-12
