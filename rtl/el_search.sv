@@ -72,9 +72,9 @@ module el_search (
     assign edge_q   = beatq_sync[2] ^ beatq_sync[1];
     assign any_edge = edge_f | edge_q;
 
-    // A slow VCO turns the beat pair one way: BEATQ is high at a rising BEATF
-    // edge and low at a rising BEATQ edge. The sense of the other beat at
-    // either edge gives it, with a BEATF edge taking priority.
+    // A slow VCO turns the beats one way: BEATQ is high at a rising BEATF
+    // edge, and BEATF is low at a rising BEATQ edge. The level of the other
+    // beat at either edge gives the direction, a BEATF edge taking priority.
     assign vco_slow = edge_f ? ~(beatf_sync[1] ^ beatq_sync[1])
                              :  (beatf_sync[1] ^ beatq_sync[1]);
 

@@ -122,9 +122,10 @@ module el_search_tb;
         if (!lock || band != previous) fail("lock or band moved after lock");
     endtask
 
+    real targets[3] = '{2320.0, 2400.0, 2480.0};
+    real phases[2]  = '{0.1, 0.6};
+
     initial begin
-        real targets[3] = '{2320.0, 2400.0, 2480.0};
-        real phases[2]  = '{0.1, 0.6};
         beat_turns = 0.0;
         target_mhz = 2400.0;
         foreach (targets[t])
