@@ -5,6 +5,7 @@
 import math
 import os
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -26,6 +27,8 @@ RUN_S       = 0.9e-6
 LOCK_BY_S   = 0.6e-6
 FINAL       = 64
 FIRST_DECISION_CYCLES = 18
+VCO_FIRST_RISE = 20
+VCO_LAST_RISE  = 45
 
 SIGNALS = ["vctrl", "clk_ref", "div_i", "lock", "en", "band0", "band1", "band2",
            "div_rst_ret", "tank", "i_vdd", "i_vdd_hv"]
@@ -101,9 +104,9 @@ def analyse(table, vdd, vdd_hv):
         bits = [np.interp(when, t, table[f"band{index}"]) > level for index in range(3)]
         return sum(int(bit) << index for index, bit in enumerate(bits))
 
-    figures["start_band"] = band_at(enable)
-    figures["final_band"] = band_at(end)
     decision = enable + FIRST_DECISION_CYCLES * TREF
+    figures["start_band"] = band_at(decision - TREF)
+    figures["final_band"] = band_at(end)
     figures["first_decision_phase_deg"] = phase_after(t, table["clk_ref"], table["div_i"], level, decision - TREF)
     release = first_crossing(t, table["div_rst_ret"], level, "fall", enable)
     figures["release_phase_deg"] = phase_after(t, table["clk_ref"], table["div_i"], level, release)
@@ -120,6 +123,11 @@ def analyse(table, vdd, vdd_hv):
 # Decks
 # ---------------------------------------------------------------------------
 
+def varactor_temperature(prefix):
+    """The kit's well diode of the varactor fails above 55 C, so it is held at 27 C."""
+    return [f"alter @d.{prefix}xvco.xvar{index}.dsubw[temp] = 27" for index in range(1, 6)]
+
+
 def common_lines(header, netlist):
     return [
         f".include {header}",
@@ -134,7 +142,7 @@ def band_sources(band):
     return [f"vband{index} band{index} 0 {{{'vdd' if band >> index & 1 else 0}}}" for index in range(3)]
 
 
-def vco_deck(header, netlist, band, out):
+def vco_deck(header, netlist, band):
     """VCO with coil, first divider and LO load, held at the hold voltage."""
     return "\n".join([
         "vco band run",
@@ -151,10 +159,11 @@ def vco_deck(header, netlist, band, out):
         f".include {ROOT}/benches/kick.inc",
         ".control",
         "save tank_p tank_n",
-        "tran 2p 30n 0 2p",
-        "meas tran tfirst when v(tank_p,tank_n)=0 rise=20",
-        "meas tran tlast when v(tank_p,tank_n)=0 rise=60",
-        f"echo \"$&tfirst $&tlast\" > {out}",
+        *varactor_temperature(""),
+        "tran 2p 25n 0 2p",
+        "let tank = v(tank_p) - v(tank_n)",
+        f"meas tran tfirst when tank=0 rise={VCO_FIRST_RISE}",
+        f"meas tran tlast when tank=0 rise={VCO_LAST_RISE}",
         ".endc",
         ".end",
     ]) + "\n"
@@ -175,6 +184,8 @@ def lock_deck(header, netlist, start_band, out):
     return "\n".join([
         "escort-lock lock run",
         *common_lines(header, netlist),
+        "* ngspice's own reltol halves the run against the 1e-4 of the other benches",
+        ".option reltol=1e-3",
         f".include {ROOT}/spice/el_top.spice",
         "vdd_hv vdd_hv 0 {vdd_hv}",
         "",
@@ -202,7 +213,9 @@ def lock_deck(header, netlist, start_band, out):
         "xclk_drv    clk_l clk_n vdd 0 sg13g2_inv_1",
         "",
         "* search logic in Icarus",
-        ".model to_logic adc_bridge(in_low={vdd*0.4} in_high={vdd*0.6} rise_delay=50p fall_delay=50p)",
+        "* one threshold, because an input between two thresholds reads as X and",
+        "* Icarus counts 0-X and X-1 as two clock edges",
+        ".model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)",
         ".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
         f".model search d_cosim simulation=\"ivlng\" sim_args=[\"{ROOT}/build/rtl/el_search.vvp\"]",
         "ain [clk_l en start2 start1 start0 beatf_l beatq_l] [d_clk d_en d_s2 d_s1 d_s0 d_bf d_bq] to_logic",
@@ -220,6 +233,7 @@ def lock_deck(header, netlist, start_band, out):
         "",
         ".control",
         "save vctrl clk_ref xtop.div_i lock en band0 band1 band2 xtop.div_rst_ret tank_p tank_n i(vdd) i(vdd_hv)",
+        *varactor_temperature("xtop."),
         f"tran 5p {RUN_S:.3e} 0 10p",
         "let tank = v(tank_p) - v(tank_n)",
         f"wrdata {out} vctrl clk_ref xtop.div_i lock en band0 band1 band2 xtop.div_rst_ret tank i(vdd) i(vdd_hv)",
@@ -242,16 +256,24 @@ def ngspice(folder, name, text):
                if line.startswith("Error") or "interrupted" in line or "too small" in line]
     if result.returncode != 0 or trouble:
         raise RuntimeError(f"ngspice failed on {deck}: {trouble[:2]}")
+    return log
 
 
 def band_frequencies(folder, header, netlist):
     frequencies = []
     for band in range(8):
-        out = folder / f"vco_band{band}.txt"
-        ngspice(folder, f"vco_band{band}", vco_deck(header, netlist, band, out))
-        first, last = (float(word) for word in out.read_text().split())
-        frequencies.append(40 / (last - first))
+        log = ngspice(folder, f"vco_band{band}", vco_deck(header, netlist, band))
+        first, last = (measured(log, name) for name in ("tfirst", "tlast"))
+        frequencies.append((VCO_LAST_RISE - VCO_FIRST_RISE) / (last - first))
     return frequencies
+
+
+def measured(log, name):
+    """Value of a .meas result in an ngspice log; a failed or missing measure raises."""
+    match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+    if not match:
+        raise measure.MeasureError(f"measure {name} missing")
+    return float(match.group(1))
 
 
 def start_band_for(frequencies):

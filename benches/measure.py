@@ -87,7 +87,9 @@ def phase_lag_deg(t, lead, lag, level, period):
 # ---------------------------------------------------------------------------
 
 def resample(t, v, start, stop, points):
-    if stop <= start or t[0] > start or t[-1] < stop:
+    # a window may end a rounding error past the record
+    slack = 1e-9 * (stop - start)
+    if stop <= start or t[0] > start + slack or t[-1] < stop - slack:
         raise MeasureError(f"window {start}..{stop} is outside the record {t[0]}..{t[-1]}")
     grid = np.linspace(start, stop, points, endpoint=False)
     return grid, np.interp(grid, t, v)

@@ -35,9 +35,10 @@ xlf   vf vctrl vss el_loop_filter
 * Divider restart retiming
 * ---------------------------------------------------------------------------
 
-* The release of div_rst is retimed beside the divider on the falling edge of
-* ref Q, so the restart phase does not depend on the logic's clock tree.
-xret div_rst_ret div_rst_retb ref_qb div_rst vdd vdd vss sg13g2_dfrbp_1
+* div_rst is released from a kit flop on the ref I converter edge, so the
+* restart phase does not depend on the logic's clock tree. The first div I
+* edge then follows about 0.6 ns later, which is near the locked 90 degrees.
+xret div_rst_ret div_rst_retb clk_ref div_rst vdd vdd vss sg13g2_dfrbp_1
 
 
 * ---------------------------------------------------------------------------

@@ -36,7 +36,7 @@ def synthetic(lock_at=0.4e-6, ppm=0.0, settle_mv=0.0, release_lag_deg=90.0, end=
         "div_i": div_i,
         "lock": step(t, lock_at),
         "en": step(t, lock.ENABLE_S),
-        "band0": step(t, 0.2e-6),
+        "band0": step(t, 0.2e-6),  # start band 2, final band 3
         "band1": np.full_like(t, VDD),
         "band2": np.zeros_like(t),
         "div_rst_ret": step(t, release, high=False) * (t > release - 6e-9) + step(t, 1e-6),
@@ -101,3 +101,11 @@ def test_start_band_is_one_below_the_nearest():
     frequencies = [2.18e9 + 52e6 * band for band in range(8)]
     assert lock.start_band_for(frequencies) == (3, 4)
     assert lock.start_band_for(frequencies[::-1]) == (2, 3)
+
+
+def test_measured_reads_a_value_and_refuses_a_missing_one():
+    log = "tfirst              =  8.585864e-09\ntlast = 2.2e-08 at= 3\n"
+    assert lock.measured(log, "tfirst") == pytest.approx(8.585864e-09)
+    assert lock.measured(log, "tlast") == pytest.approx(2.2e-08)
+    with pytest.raises(measure.MeasureError):
+        lock.measured(log, "tmid")

@@ -1,0 +1,81 @@
+escort-lock VCO band coverage
+* ---------------------------------------------------------------------------
+* bands.sp   VCO frequency over band and control voltage
+* ---------------------------------------------------------------------------
+
+.include $ROOT/spice/el_coil.spice
+
+.param bit0 = 0
+.param bit1 = 0
+.param bit2 = 0
+
+* ---------------------------------------------------------------------------
+* Supplies and controls
+* ---------------------------------------------------------------------------
+
+v_vco  vdd_vco 0 {vdd}
+v_div  vdd     0 {vdd}
+v_en   en      0 {vdd}
+
+v_band0 band0 0 {vdd*bit0}
+v_band1 band1 0 {vdd*bit1}
+v_band2 band2 0 {vdd*bit2}
+
+* Vctrl plateaus for 0.6, 0.2, 0.1, 1.0 and 1.1 V. The varactor gates follow
+* a fast step on vctrl by about 20% and relax only over some 150 ns, so each
+* step is stretched by 1.25 about 0.6 V (the 0.1 V plateau is clipped at 0).
+* bands_post.py takes the effective Vctrl from the gate mean, so the stretch
+* only needs to be close.
+v_ctrl ctrl_set 0 pwl(
++ 0n     0.6     17.0n  0.6
++ 17.1n  0.1     20.5n  0.1
++ 20.6n  0.0     24.0n  0.0
++ 24.1n  1.1     27.5n  1.1
++ 27.6n  1.225   31.0n  1.225)
+* about 400 ohm source, as R3 of the loop filter
+xr_ctrl ctrl_set vctrl 0 rppd w=0.5u l=0.5u
+
+* ---------------------------------------------------------------------------
+* VCO, coil and loads
+* ---------------------------------------------------------------------------
+
+xvco  tank_p tank_n vctrl band0 band1 band2 en vdd_vco 0 el_vco
+xcoil tank_p tank_n vdd_vco el_coil
+
+* first divider stage, held out of reset
+xdiv1 tank_p tank_n 0 d1_i_p d1_i_n d1_q_p d1_q_n vdd 0 el_div2 itail=1.6
+
+* 50 fF LO load per side
+xc_lo_p tank_p 0 cap_cmim w=5.77u l=5.77u
+xc_lo_n tank_n 0 cap_cmim w=5.77u l=5.77u
+
+.include $ROOT/benches/kick.inc
+
+* ---------------------------------------------------------------------------
+* One run per band
+* ---------------------------------------------------------------------------
+
+.control
+save tank_p tank_n vctrl xvco.gate_p xvco.gate_n i(v_vco)
+foreach code 0 1 2 3 4 5 6 7
+  let b2 = floor($code / 4)
+  let b1 = floor(($code - 4 * b2) / 2)
+  let b0 = $code - 4 * b2 - 2 * b1
+  alterparam bit0 = $&b0
+  alterparam bit1 = $&b1
+  alterparam bit2 = $&b2
+  reset
+  * The svaricap's well diode (vj = 0.1 V) stops the kit's transient above
+  * about 55 C, so it is held at 27 C. Its current and charge are negligible.
+  foreach cell 1 2 3 4 5
+    alter @d.xvco.xvar{$cell}.dsubw[temp] = 27
+  end
+  tran 2p 31n 0 2p
+  let tank = v(tank_p) - v(tank_n)
+  let gate = (v(xvco.gate_p) + v(xvco.gate_n)) / 2
+  let ivco = -i(v_vco)
+  wrdata bands_b{$code}.txt tank vctrl gate ivco
+end
+.endc
+
+.end

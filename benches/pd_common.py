@@ -1,0 +1,375 @@
+# ---------------------------------------------------------------------------
+# pd_common.py   shared runs of the detector and loop benches
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+import measure
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+STDCELLS = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+FREF         = 300e6
+TREF         = 1 / FREF
+DIVIDE       = 8
+TARGET_HZ    = 2.4e9
+SOURCE_OHM   = 50
+EDGE_S       = 100e-12
+SOURCE_CM    = 0.6
+SOURCE_SWING = 0.4
+START_S      = 0.2e-9
+LOCK_DEG     = 90.0
+
+FAILURE = re.compile(r"(?i)(^error|\berror:|timestep too small|simulation\(s\) aborted|"
+                     r"source stepping failed|"
+                     r"singular matrix|no such vector|measurement .* failed|"
+                     r"could not find|unknown subckt)", re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Run environment
+# ---------------------------------------------------------------------------
+
+class Bench:
+    def __init__(self):
+        try:
+            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.vdd_hv = float(os.environ["SIGNOFF_VDD_HV"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+        except (KeyError, ValueError) as error:
+            raise BenchError(f"signoff environment incomplete: {error}") from error
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"missing {path}")
+        self.bench_cells = set(re.findall(r"(?im)^\.subckt\s+(\S+)", self.netlist.read_text()))
+
+    def cell(self, name):
+        """Definition of a cell that the signoff netlist does not hold."""
+        if name in self.bench_cells:
+            return ""
+        path = ROOT / "spice" / f"{name}.spice"
+        if path.is_file():
+            return f".include {path}"
+        raise BenchError(f"cell {name} has no file {path}")
+
+    def preamble(self, title, cells):
+        lines = [title, f".include {self.header}", f".include {self.netlist}"]
+        lines += [self.cell(name) for name in cells]
+        lines += [f"vdd    vdd    0 {self.vdd}", f"vdd_hv vdd_hv 0 {self.vdd_hv}"]
+        return lines
+
+    def run(self, name, lines):
+        """Run one deck in the signoff folder; raise when ngspice reports a failure."""
+        deck = self.folder / f"{name}.sp"
+        deck.write_text("\n".join(lines) + "\n.end\n")
+        log = self.folder / f"{name}.log"
+        with open(log, "w") as stream:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
+                                    stdout=stream, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        trouble = FAILURE.findall(text)
+        if result.returncode != 0 or trouble:
+            raise BenchError(f"ngspice failed on {deck.name}: rc {result.returncode} {trouble[:3]}")
+        return text
+
+    def table(self, name, columns):
+        return measure.load_table(self.folder / name, columns)
+
+
+# ---------------------------------------------------------------------------
+# Reference and divider drive
+# ---------------------------------------------------------------------------
+
+def square_points(delay, stop, level_high, level_low, start=START_S, edge=EDGE_S):
+    """PWL points of a 50% square at FREF, rising at delay, held at the mean until start."""
+    middle = 0.5 * (level_high + level_low)
+
+    def state(t):
+        return level_high if ((t - delay) % TREF) < TREF / 2 else level_low
+
+    points = [(0.0, middle), (start, middle), (start + edge / 2, state(start + edge))]
+    k = math.ceil((start + edge - delay) / (TREF / 2))
+    while True:
+        t_edge = delay + k * TREF / 2
+        if t_edge + edge / 2 > stop:
+            break
+        before, after = state(t_edge - edge), state(t_edge + edge)
+        points.append((t_edge - edge / 2, before))
+        points.append((t_edge + edge / 2, after))
+        k += 1
+    points.append((stop, points[-1][1]))
+    return points
+
+
+def pwl(name, node, points):
+    body = " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+    return f"{name} {node} 0 pwl({body})"
+
+
+def differential_source(name, node_p, node_n, delay, stop, swing=SOURCE_SWING):
+    """Differential square through 50 ohm a side, swing in volts peak differential."""
+    high, low = SOURCE_CM + swing / 4, SOURCE_CM - swing / 4
+    return [
+        pwl(f"v{name}_p", f"s{name}_p", square_points(delay, stop, high, low)),
+        pwl(f"v{name}_n", f"s{name}_n", square_points(delay, stop, low, high)),
+        f"r{name}_p s{name}_p {node_p} {SOURCE_OHM}",
+        f"r{name}_n s{name}_n {node_n} {SOURCE_OHM}",
+    ]
+
+
+def drive_lines(phase_deg, stop):
+    """Ref I/Q and div I/Q sources; div I lags ref I by phase_deg, each Q a quarter later."""
+    lag = phase_deg / 360.0 * TREF
+    lines = []
+    lines += differential_source("ref_i", "in_ref_i_p", "in_ref_i_n", 0.0, stop)
+    lines += differential_source("ref_q", "in_ref_q_p", "in_ref_q_n", TREF / 4, stop)
+    lines += differential_source("div_i", "in_div_i_p", "in_div_i_n", lag, stop)
+    lines += differential_source("div_q", "in_div_q_p", "in_div_q_n", lag + TREF / 4, stop)
+    return lines
+
+
+def front_end_lines(bench):
+    """Four converters, the detector with its beat loads and the OTA; OTA output is ota_out."""
+    # The sources start at their mean, where both beat comparators are
+    # bistable, so the operating point is steered to the locked levels.
+    return [
+        "xc_ref_i in_ref_i_p in_ref_i_n ref_i ref_ib vdd 0 el_c2c",
+        "xc_ref_q in_ref_q_p in_ref_q_n ref_q ref_qb vdd 0 el_c2c",
+        "xc_div_i in_div_i_p in_div_i_n div_i div_ib vdd 0 el_c2c",
+        "xc_div_q in_div_q_p in_div_q_n div_q div_qb vdd 0 el_c2c",
+        "xqxor ref_i ref_ib ref_q ref_qb div_i div_ib div_q div_qb pd_p pd_n beatf beatq vdd 0 el_qxor",
+        "xbeatf_load beatf beatf_b vdd 0 sg13g2_inv_1",
+        "xbeatq_load beatq beatq_b vdd 0 sg13g2_inv_1",
+        "xota pd_p pd_n ota_out vdd vdd vdd_hv 0 el_ota",
+        f".nodeset v(beatf)=0 v(beatq)={bench.vdd}",
+    ]
+
+
+FRONT_CELLS = ["el_c2c", "el_qxor", "el_ota"]
+
+
+# ---------------------------------------------------------------------------
+# OTA current against phase
+# ---------------------------------------------------------------------------
+
+SETTLE_PERIODS  = 4
+AVERAGE_PERIODS = 3
+
+
+def phase_current_deck(bench, phase_deg, out_name, hold_v):
+    """Front end with the OTA output held at hold_v; saves the OTA current."""
+    stop = (SETTLE_PERIODS + AVERAGE_PERIODS) * TREF + START_S
+    lines = bench.preamble(f"OTA current at {phase_deg:.3f} degrees", FRONT_CELLS)
+    lines.append(f".include {STDCELLS}")
+    lines += drive_lines(phase_deg, stop)
+    lines += front_end_lines(bench)
+    lines += [
+        f"vhold ota_out 0 {hold_v}",
+        ".save i(vhold)",
+        f".tran 2p {stop:.6e} 0 10p",
+        ".control",
+        "run",
+        f"wrdata {out_name} i(vhold)",
+        ".endc",
+    ]
+    return lines, stop
+
+
+def ota_current(bench, phase_deg, hold_v, tag):
+    """Mean current the OTA sources into vf over the last whole periods, in A."""
+    name = f"{tag}_{phase_deg:.3f}".replace(".", "p").replace("-", "m")
+    lines, stop = phase_current_deck(bench, phase_deg, f"{name}.txt", hold_v)
+    bench.run(name, lines)
+    table = bench.table(f"{name}.txt", ["i"])
+    end = min(stop, table["x"][-1]) * (1 - 1e-9)
+    start = end - AVERAGE_PERIODS * TREF
+    # i(vhold) is positive when current enters vf from the OTA
+    return float(np.mean(measure.cycle_means(table["x"], table["i"], TREF, start, end)))
+
+
+def slope_and_zero(phase_low, current_low, phase_high, current_high):
+    """Slope in A/rad and zero-current phase in degrees of the line through two points."""
+    if phase_high == phase_low:
+        raise measure.MeasureError("two equal phases give no slope")
+    slope_deg = (current_high - current_low) / (phase_high - phase_low)
+    if slope_deg == 0:
+        raise measure.MeasureError("OTA current does not move with phase")
+    zero = phase_low - current_low / slope_deg
+    return slope_deg * 180.0 / math.pi, zero
+
+
+def detector_gain(bench, step_deg=10.0, centre_deg=LOCK_DEG):
+    """K_PD from two phases around the locked phase, with the zero-current phase."""
+    hold_v = bench.vdd / 2
+    low = ota_current(bench, centre_deg - step_deg, hold_v, "kpd")
+    high = ota_current(bench, centre_deg + step_deg, hold_v, "kpd")
+    k_pd, zero = slope_and_zero(centre_deg - step_deg, low, centre_deg + step_deg, high)
+    if k_pd <= 0:
+        raise BenchError(f"K_PD {k_pd:.3e} A/rad has the wrong sign")
+    if abs(high) > 0.95 * abs(high - low) and abs(low) > 0.95 * abs(high - low):
+        raise BenchError("both phases saturate the OTA")
+    return k_pd, zero
+
+
+# ---------------------------------------------------------------------------
+# VCO tuning port
+# ---------------------------------------------------------------------------
+
+VCO_RUN_S    = 25e-9
+VCO_WINDOW_S = 5e-9
+VCO_STEP_V   = 0.1
+
+
+def vco_deck(bench, points, out_name):
+    """One VCO with coil, tank loads and the standard kick for each (band, vctrl) point."""
+    kick = ROOT / "benches" / "kick.inc"
+    if not kick.is_file():
+        raise BenchError(f"missing {kick}")
+    lines = bench.preamble("VCO frequency at the locked point", ["el_vco"])
+    lines += [
+        f".include {ROOT}/spice/el_coil.spice",
+        ".subckt vco_unit vctrl band0 band1 band2 vdd",
+        "xcoil tank_p tank_n vdd el_coil",
+        "xvco tank_p tank_n vctrl band0 band1 band2 vdd vdd 0 el_vco",
+        "* LO load and first divider input",
+        "cload_p tank_p 0 90f",
+        "cload_n tank_n 0 90f",
+        f".include {kick}",
+        ".ends vco_unit",
+    ]
+    saves, columns = [], []
+    for index, (band, vctrl) in enumerate(points):
+        bits = [bench.vdd * ((band >> bit) & 1) for bit in range(3)]
+        lines += [
+            f"vctrl{index} vctrl{index}_s 0 {vctrl}",
+            f"rctrl{index} vctrl{index}_s vctrl{index} 1k",
+            f"vbits{index}_0 b{index}_0 0 {bits[0]}",
+            f"vbits{index}_1 b{index}_1 0 {bits[1]}",
+            f"vbits{index}_2 b{index}_2 0 {bits[2]}",
+            f"xunit{index} vctrl{index} b{index}_0 b{index}_1 b{index}_2 vdd vco_unit",
+        ]
+        saves.append(f"v(xunit{index}.tank_p) v(xunit{index}.tank_n)")
+        columns.append(f"v(xunit{index}.tank_p)-v(xunit{index}.tank_n)")
+    lines += [
+        ".save " + " ".join(saves),
+        f".tran 1p {VCO_RUN_S:.3e} 0 2p",
+        ".control",
+        "run",
+        f"wrdata {out_name} " + " ".join(columns),
+        ".endc",
+    ]
+    return lines
+
+
+def vco_frequencies(bench, points, name):
+    bench.run(name, vco_deck(bench, points, f"{name}.txt"))
+    columns = [f"tank{index}" for index in range(len(points))]
+    table = bench.table(f"{name}.txt", columns)
+    start = table["x"][-1] - VCO_WINDOW_S
+    return [measure.frequency(table["x"], table[column], 0.0, start) for column in columns]
+
+
+def nearest_band(frequencies):
+    """Band whose frequency is nearest TARGET_HZ, from {band: Hz}."""
+    if not frequencies:
+        raise measure.MeasureError("no band frequencies")
+    return min(frequencies, key=lambda band: abs(frequencies[band] - TARGET_HZ))
+
+
+def predicted_band(frequencies):
+    """Band expected nearest TARGET_HZ from two measured neighbours (frequency rises with code)."""
+    low, high = sorted(frequencies)[:2]
+    step = (frequencies[high] - frequencies[low]) / (high - low)
+    if step <= 0:
+        raise measure.MeasureError("band frequencies do not rise with the band code")
+    return int(min(7, max(0, round(low + (TARGET_HZ - frequencies[low]) / step))))
+
+
+def vco_gain(bench, vctrl, step=VCO_STEP_V):
+    """Band nearest 2.40 GHz at vctrl and Kvco in Hz/V from two points around vctrl."""
+    frequencies = dict(zip((3, 4), vco_frequencies(bench, [(3, vctrl), (4, vctrl)], "vco_bands")))
+    guess = predicted_band(frequencies)
+    if guess not in frequencies:
+        towards = guess - 1 if guess > 4 else guess + 1
+        more = [band for band in (guess, towards) if band not in frequencies]
+        frequencies.update(zip(more, vco_frequencies(bench, [(b, vctrl) for b in more],
+                                                     "vco_bands_more")))
+    band = nearest_band(frequencies)
+    low, high = vco_frequencies(bench, [(band, vctrl - step), (band, vctrl + step)], "vco_kvco")
+    kvco = (high - low) / (2 * step)
+    if kvco <= 0:
+        raise BenchError(f"Kvco {kvco:.3e} Hz/V is not positive")
+    return band, kvco, frequencies[band]
+
+
+def vctrl_load_lines(bench, band):
+    """The VCO tuning port as the load on vctrl, its tank held by the coil."""
+    bits = [(band >> bit) & 1 for bit in range(3)]
+    lines = [
+        bench.cell("el_vco"),
+        f".include {ROOT}/spice/el_coil.spice",
+        "xcoil tank_p tank_n vdd el_coil",
+        "xvco tank_p tank_n vctrl band0 band1 band2 0 vdd 0 el_vco",
+        "cload_p tank_p 0 90f",
+        "cload_n tank_n 0 90f",
+    ]
+    for bit, value in enumerate(bits):
+        lines.append(f"vband{bit} band{bit} 0 {bench.vdd * value}")
+    return lines
+
+
+# ---------------------------------------------------------------------------
+# Locked states of the detector inputs
+# ---------------------------------------------------------------------------
+
+# Over a locked period the inputs pass four static states of equal time share
+# (ref I, ref Q, div I, div Q), each with one path high and the other low.
+LOCKED_STATES = [(1, 0, 0, 0), (1, 1, 1, 0), (0, 1, 1, 1), (0, 0, 0, 1)]
+
+
+def static_input_lines(bench, state):
+    lines = []
+    for name, value in zip(("ref_i", "ref_q", "div_i", "div_q"), state):
+        lines.append(f"v{name}  {name}  0 {bench.vdd * value}")
+        lines.append(f"v{name}b {name}b 0 {bench.vdd * (1 - value)}")
+    return lines
+
+
+def detector_static_lines(bench):
+    # In every locked state the F average sits at vdd/2, where the beatf
+    # comparator is bistable, so the operating point is steered to one side.
+    return [
+        "xqxor ref_i ref_ib ref_q ref_qb div_i div_ib div_q div_qb pd_p pd_n beatf beatq vdd 0 el_qxor",
+        "xbeatf_load beatf beatf_b vdd 0 sg13g2_inv_1",
+        "xbeatq_load beatq beatq_b vdd 0 sg13g2_inv_1",
+        f".nodeset v(beatf)=0 v(beatq)={bench.vdd}",
+    ]
+
+
+def servo_lines(sense, target_v):
+    """Bench servo that trims the detector output until sense sits at target_v.
+
+    Its own loop closes far below 1 Hz, so every AC and noise point sees the open loop.
+    """
+    return [
+        f"vservo_ref servo_ref 0 {target_v}",
+        f"gservo_int 0 servo {sense} servo_ref 1",
+        "cservo servo 0 1e6",
+        "rservo servo 0 1e3",
+        "gservo_out pd_p 0 servo 0 1e-4",
+        f".nodeset v({sense})={target_v} v(servo)=0",
+    ]

@@ -1,0 +1,147 @@
+* ---------------------------------------------------------------------------
+* el_qxor.spice   dual-path quadrature XOR detector with beat comparators
+* ---------------------------------------------------------------------------
+*
+* Locked point: div I lags ref I by 90 degrees. Both paths then steer
+* complementary squares into one load pair, so pd_p - pd_n is flat. A lag above
+* 90 degrees raises pd_p - pd_n.
+*
+* Beat sign: beatf rises while beatq is high when the VCO is slow, and while
+* beatq is low when the VCO is fast. Locked, beatq rests high and beatf holds
+* whichever level it had.
+
+.subckt el_qxor ref_i ref_ib ref_q ref_qb div_i div_ib div_q div_qb pd_p pd_n
++ beatf beatq vdd vss
+
+* ---------------------------------------------------------------------------
+* Load pair
+* ---------------------------------------------------------------------------
+
+* 520 ohm with 0.7 mA a path sets about 0.36 V/rad
+xrl_p   vdd pd_p vss  rppd w=2u l=3.75u
+* matched to xrl_p
+xrl_n   vdd pd_n vss  rppd w=2u l=3.75u
+* 0.45 pF across the pair, with the OTA gates a pole near 200 MHz
+xcl     pd_p pd_n     cap_cmim w=17.3u l=17.3u
+
+* ---------------------------------------------------------------------------
+* Main path: ref I against div I
+* ---------------------------------------------------------------------------
+
+* tail resistor sets 0.7 mA from the switch source level
+xrt_m   tail_m vss vss  rppd w=2u l=2.5u
+* bottom switches run in triode, wide for a low drop
+xm_mi   main_a ref_i  tail_m vss  sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+* matched to xm_mi
+xm_mib  main_b ref_ib tail_m vss  sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+* top quad, with the beat gates 13 to 38 fF on a div converter output
+xm_m1   pd_p div_i  main_a vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+* XOR high steers into pd_n
+xm_m2   pd_n div_ib main_a vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+* XOR high steers into pd_n
+xm_m3   pd_n div_i  main_b vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+* matched to xm_m1
+xm_m4   pd_p div_ib main_b vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+
+* ---------------------------------------------------------------------------
+* Auxiliary path: ref Q against div Q
+* ---------------------------------------------------------------------------
+
+* copy of the main path, a quarter period later
+xrt_a   tail_a vss vss  rppd w=2u l=2.5u
+* copy of xm_mi
+xm_aq   aux_a ref_q  tail_a vss  sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+* copy of xm_mib
+xm_aqb  aux_b ref_qb tail_a vss  sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+* copy of xm_m1
+xm_a1   pd_p div_q  aux_a vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+* copy of xm_m2
+xm_a2   pd_n div_qb aux_a vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+* copy of xm_m3
+xm_a3   pd_n div_q  aux_b vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+* copy of xm_m4
+xm_a4   pd_p div_qb aux_b vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+
+* ---------------------------------------------------------------------------
+* Beat path: pass-gate XORs averaged on rppd and cap_cmim
+* ---------------------------------------------------------------------------
+*
+* The F pair sees the detector phase and the Q pair the same phase plus 90
+* degrees, so the two averages are triangles in quadrature at the beat.
+
+* F pair, ref I with div I: passes div_i while ref I is low
+xb_f1n  xor_f1 ref_ib div_i  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* pmos half of the same gate
+xb_f1p  xor_f1 ref_i  div_i  vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* passes div_ib while ref I is high
+xb_f2n  xor_f1 ref_i  div_ib vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* pmos half of the same gate
+xb_f2p  xor_f1 ref_ib div_ib vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* F pair, ref Q with div Q
+xb_f3n  xor_f2 ref_qb div_q  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* pmos half of the same gate
+xb_f3p  xor_f2 ref_q  div_q  vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* passes div_qb while ref Q is high
+xb_f4n  xor_f2 ref_q  div_qb vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* pmos half of the same gate
+xb_f4p  xor_f2 ref_qb div_qb vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* Q pair, ref I with div Q
+xb_q1n  xor_q1 ref_ib div_q  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* pmos half of the same gate
+xb_q1p  xor_q1 ref_i  div_q  vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* passes div_qb while ref I is high
+xb_q2n  xor_q1 ref_i  div_qb vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* pmos half of the same gate
+xb_q2p  xor_q1 ref_ib div_qb vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* Q pair, ref Q with div I inverted (div Q a quarter later)
+xb_q3n  xor_q2 ref_qb div_ib vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* pmos half of the same gate
+xb_q3p  xor_q2 ref_q  div_ib vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* passes div_i while ref Q is high
+xb_q4n  xor_q2 ref_q  div_i  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* pmos half of the same gate
+xb_q4p  xor_q2 ref_qb div_i  vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* 40 kohm from each gate, with 150 fF a 3 ns average
+xrb_f1  xor_f1 avg_f vss  rppd w=0.5u l=77u
+* matched to xrb_f1
+xrb_f2  xor_f2 avg_f vss  rppd w=0.5u l=77u
+* matched to xrb_f1
+xrb_q1  xor_q1 avg_q vss  rppd w=0.5u l=77u
+* matched to xrb_f1
+xrb_q2  xor_q2 avg_q vss  rppd w=0.5u l=77u
+* averaging capacitor
+xcb_f   avg_f vss  cap_cmim w=10u l=10u
+* averaging capacitor
+xcb_q   avg_q vss  cap_cmim w=10u l=10u
+
+* ---------------------------------------------------------------------------
+* Schmitt comparators
+* ---------------------------------------------------------------------------
+*
+* Positive feedback through xrh sets thresholds at 0.35 and 0.65 of vdd on the
+* average, wider than the residual ripple, so a locked beat cannot chatter.
+
+* 67 kohm against the 20 kohm source gives 0.3 vdd of hysteresis
+xrh_f   beatf avg_f vss  rppd w=0.5u l=129u
+* long input stage limits crowbar current at the resting level
+xs_f1n  sf_b avg_f vss vss  sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* pmos of the input stage
+xs_f1p  sf_b avg_f vdd vdd  sg13_lv_pmos w=1u   l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* drives the feedback resistor and one inv_1
+xs_f2n  beatf sf_b vss vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* pmos of the output stage
+xs_f2p  beatf sf_b vdd vdd  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* matched to xrh_f
+xrh_q   beatq avg_q vss  rppd w=0.5u l=129u
+* copy of xs_f1n
+xs_q1n  sq_b avg_q vss vss  sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* copy of xs_f1p
+xs_q1p  sq_b avg_q vdd vdd  sg13_lv_pmos w=1u   l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* copy of xs_f2n
+xs_q2n  beatq sq_b vss vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* copy of xs_f2p
+xs_q2p  beatq sq_b vdd vdd  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+.ends el_qxor

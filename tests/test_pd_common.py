@@ -1,0 +1,89 @@
+# ---------------------------------------------------------------------------
+# test_pd_common.py   tests of the shared detector bench helpers
+# ---------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+import measure
+import pd_common as pd
+
+
+def test_slope_and_zero_known_line():
+    # 7 uA per degree through zero at 91 degrees
+    slope, zero = pd.slope_and_zero(81.0, -70e-6, 101.0, 70e-6)
+    assert slope == pytest.approx(7e-6 * 180 / math.pi, rel=1e-9)
+    assert zero == pytest.approx(91.0, abs=1e-9)
+
+
+def test_slope_and_zero_any_order():
+    forward = pd.slope_and_zero(80.0, -50e-6, 100.0, 30e-6)
+    backward = pd.slope_and_zero(100.0, 30e-6, 80.0, -50e-6)
+    assert forward == pytest.approx(backward)
+    assert forward[1] == pytest.approx(92.5)
+
+
+def test_slope_and_zero_sign_kept():
+    slope, _ = pd.slope_and_zero(80.0, 50e-6, 100.0, -50e-6)
+    assert slope < 0
+
+
+def test_slope_and_zero_rejects_flat_or_equal():
+    with pytest.raises(measure.MeasureError):
+        pd.slope_and_zero(80.0, 1e-6, 100.0, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        pd.slope_and_zero(90.0, -1e-6, 90.0, 1e-6)
+
+
+def test_square_points_edges_and_duty():
+    delay = pd.TREF / 4
+    stop = 6 * pd.TREF
+    points = np.array(pd.square_points(delay, stop, 0.7, 0.5))
+    t, v = points[:, 0], points[:, 1]
+    assert v[0] == pytest.approx(0.6) and v[1] == pytest.approx(0.6)
+    rises = measure.crossings(t, v, 0.6, "rise")
+    falls = measure.crossings(t, v, 0.6, "fall")
+    # rising edges sit on delay plus whole periods
+    phase = ((rises[1:] - delay) / pd.TREF) % 1.0
+    assert np.all(np.minimum(phase, 1 - phase) < 1e-6)
+    high = np.mean(falls[falls > rises[1]][:3] - rises[1:4])
+    assert high == pytest.approx(pd.TREF / 2, rel=1e-6)
+
+
+def test_square_points_lag_moves_edges_later():
+    early = np.array(pd.square_points(0.0, 3 * pd.TREF, 1.0, 0.0))
+    late = np.array(pd.square_points(pd.TREF / 8, 3 * pd.TREF, 1.0, 0.0))
+    first_early = measure.crossings(early[:, 0], early[:, 1], 0.5, "rise")[-1]
+    first_late = measure.crossings(late[:, 0], late[:, 1], 0.5, "rise")[-1]
+    assert (first_late - first_early) % pd.TREF == pytest.approx(pd.TREF / 8, rel=1e-6)
+
+
+def test_pwl_line_format():
+    line = pd.pwl("vx", "node", [(0.0, 0.6), (1e-9, 0.7)])
+    assert line.startswith("vx node 0 pwl(")
+    assert "1.000000e-09 0.7" in line
+
+
+def test_nearest_band_either_side():
+    assert pd.nearest_band({3: 2.349e9, 4: 2.404e9}) == 4
+    assert pd.nearest_band({4: 2.404e9, 3: 2.349e9}) == 4
+    assert pd.nearest_band({5: 2.43e9, 4: 2.38e9}) == 4
+
+
+def test_nearest_band_rejects_empty():
+    with pytest.raises(measure.MeasureError):
+        pd.nearest_band({})
+
+
+def test_predicted_band_from_two_neighbours():
+    # 50 MHz a band, band 3 at 2.25 GHz puts 2.40 GHz on band 6
+    assert pd.predicted_band({3: 2.25e9, 4: 2.30e9}) == 6
+    assert pd.predicted_band({4: 2.30e9, 3: 2.25e9}) == 6
+    assert pd.predicted_band({3: 2.55e9, 4: 2.60e9}) == 0
+
+
+def test_predicted_band_rejects_falling_bands():
+    with pytest.raises(measure.MeasureError):
+        pd.predicted_band({3: 2.40e9, 4: 2.35e9})
