@@ -51,9 +51,13 @@ def window_mean(t, v, start, stop):
     return float(np.mean(samples))
 
 
-def phase_after(t, ref, div, level, when):
-    """Delay of the first div I rising edge after when, from the ref I edge before it, in degrees."""
-    div_edge = first_crossing(t, div, level, "rise", when)
+def phase_after(t, ref, div, level, when, edge=1):
+    """Delay of a div I rising edge after when, from the ref I edge before it, in degrees."""
+    edges = measure.crossings(t, div, level, "rise")
+    edges = edges[edges > when]
+    if len(edges) < edge:
+        raise measure.MeasureError(f"fewer than {edge} divider edges after {when}")
+    div_edge = edges[edge - 1]
     ref_edges = measure.crossings(t, ref, level, "rise")
     before = ref_edges[ref_edges <= div_edge]
     if not len(before):
@@ -109,7 +113,8 @@ def analyse(table, vdd, vdd_hv):
     figures["final_band"] = band_at(end)
     figures["first_decision_phase_deg"] = phase_after(t, table["clk_ref"], table["div_i"], level, decision - TREF)
     release = first_crossing(t, table["div_rst_ret"], level, "fall", enable)
-    figures["release_phase_deg"] = phase_after(t, table["clk_ref"], table["div_i"], level, release)
+    # the first edge after a restart can come early from a free-running stage
+    figures["release_phase_deg"] = phase_after(t, table["clk_ref"], table["div_i"], level, release, 3)
     swing = np.abs(table["tank"][(t >= decision - TREF) & (t <= decision)])
     if not len(swing):
         raise measure.MeasureError("no tank samples before the first decision")

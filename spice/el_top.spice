@@ -10,7 +10,9 @@
 * ---------------------------------------------------------------------------
 
 xvco  tank_p tank_n vctrl band0 band1 band2 en vdd vss el_vco
-xdiv1 tank_p tank_n div_rst_ret d1_i_p d1_i_n d1_q_p d1_q_n vdd vss el_div2 itail=1.6
+* Stage 1 takes the tank inverted, which brings the settled restart edge
+* half a VCO cycle earlier, nearer the locked 90 degrees.
+xdiv1 tank_n tank_p div_rst_ret d1_i_p d1_i_n d1_q_p d1_q_n vdd vss el_div2 itail=1.6
 xdiv2 d1_i_p d1_i_n div_rst_ret d2_i_p d2_i_n d2_q_p d2_q_n vdd vss el_div2 itail=0.9
 xdiv3 d2_i_p d2_i_n div_rst_ret d3_i_p d3_i_n d3_q_p d3_q_n vdd vss el_div2 itail=0.6
 

@@ -1,0 +1,239 @@
+.. ---------------------------------------------------------------------------
+.. design_notes.rst   design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+=========================
+escort-lock design notes
+=========================
+
+Each note gives a failure met while the first cut was built, its cause and its
+fix. Figures come from the schematic. A run named ``BENCH, CORNER`` is
+``signoff sim signoff/escort_lock.toml BENCH --corner CORNER``; a scratch run is
+a deck outside the project, named as such.
+
+1. VCO and coil
+===============
+
+1.1 Reversed coil half
+----------------------
+
+The first coil model had both halves written from the tank node towards the
+centre tap with positive coupling, so a differential current saw opposing flux
+and 0.67 nH instead of 2 nH. The tank resonated above 3.5 GHz and the VCO did
+not start. The second half is now written from the centre tap to tank_n, so
+the coupling of 0.5 aids and the differential inductance is 2.0 nH.
+
+1.2 Band bank inverters doubled the run time
+--------------------------------------------
+
+An NMOS bank switch driven from the band bit adds capacitance when the bit is
+high, which made band 7 the lowest band. The first fix added an inverter and
+two pull-downs per bit, twelve devices that doubled the CPU time of every
+bench. The switch gates are now tied to vdd and each channel is biased from
+its band bit through rppd. A low bit holds the channel at 0 V (switch on), a
+high bit lifts it to vdd (switch off), so band 0 is the lowest band.
+
+1.3 Floating tail while disabled
+--------------------------------
+
+With en low the tail and foot nodes were held only by sub-threshold currents,
+and ngspice took about 25 Newton iterations a step (12 s of a 17 s start-up
+run before the enable edge). A 100 kohm rppd from foot to vss brought it to two
+iterations a step.
+
+1.4 Kit varactor fails above 55 C
+---------------------------------
+
+Every transient with sg13_hv_svaricap stopped at the first time point at
+60 C and 85 C ("trouble with dsubw"), even for a lone varactor, and AC runs
+gave NaN capacitance. The kit's well diode has vj = 0.1 V, which the
+temperature scaling of ngspice drives out of range. Every deck that contains
+el_vco holds the five dsubw instances at 27 C with
+``alter @d.PATH.xvarN.dsubw[temp] = 27`` before each run. The diode's area is
+given in m^2 against a per-area cjo, so its charge is about 1e-25 F and no
+figure moves.
+
+1.5 Timestep stall on vctrl
+---------------------------
+
+With no capacitor on vctrl some rppd bench sources stalled the transient at
+Vctrl 1.0 V at femtosecond steps. The 15 fF wire load on vctrl inside el_vco
+cleared it.
+
+1.6 Varactor load on vctrl and the filter
+-----------------------------------------
+
+The plan assumed 0.6 to 0.9 pF of varactor on vctrl. The svaricap changes its
+tank capacitance by only about 11% of its well capacitance over Vctrl 0.2 to
+1.0 V, and the tank needs about 150 fF a band, so five of the largest cells
+are needed and about 2.1 pF sits on vctrl (loop_ac, tt). The varactor gates
+are AC-coupled through 6 pF and biased through 19 kohm, so above about 1 MHz
+they follow vctrl by 14% and the loop sees about 0.86 of the static Kvco.
+With the planned filter the phase margin fell to 46.3 degrees at tt, 48.1 at
+ss_cold and 45.0 at ff_cold (loop_ac). Three attempts on the filter are
+recorded in section 3.
+
+1.7 Frequency depends on the time step
+--------------------------------------
+
+With a 4 ps maximum step the VCO ran 2.1 MHz lower than with 2 ps at
+2.34 GHz, so the bands bench uses 2 ps. The lock run uses 10 ps for its CPU
+budget and its VCO runs some MHz lower. The lock bench therefore finds its
+start band with 2 ps runs, and the loop pulls the difference.
+
+2. Dividers and converters
+==========================
+
+2.1 Stage 1 current climbed with the tank swing
+-----------------------------------------------
+
+The clock switches of el_div2 have no tail device, so their mean current
+rises with the clock swing, and stage 1 drew 1.89 mA instead of 1.6 mA at tt.
+The coupling capacitor is now 100 fF in every stage with a shunt capacitor
+that grows with the stage size, so stage 1 sees about 0.1 V at its switch
+gates. The chain draws 2.82 mA at tt (chain, tt).
+
+2.2 Balanced stages did not self-oscillate
+------------------------------------------
+
+The first sizing had a hold-pair gain below one, so stages 2 and 3 failed to
+divide and a balanced copy only rang down. The data pairs were widened, the
+loads raised to 690 ohm and the reference current doubled. Twice the
+free-running frequency is now 1.12 times the input rate at ss_cold (chain).
+
+2.3 Stack margin at ss_cold
+---------------------------
+
+The stage 1 clock switches had 16 mV of drain-source margin at ss_cold.
+Widening them raised the current and lowered the margin further. Reducing the
+stage 1 clock swing (2.1) raised the worst margin to 112 mV at ss_cold
+(chain, ss_cold). At tt (13 mV) and ff_cold (-146 mV) the data pairs enter
+triode at the peak of the larger swing, which no limit bounds.
+
+2.4 Converter duty error of 7% at ss_cold
+-----------------------------------------
+
+The first el_c2c took its rppd feedback from the output of each input
+inverter. With a rail-to-rail output that feedback sets the input mean to the
+output duty cycle times vdd, not to the trip point, and the reference
+converters reached 7.0% duty error at ss_cold. Both input inverters are now
+biased from a shorted replica inverter through 50 kohm.
+
+2.5 Converter duty error of 1.5% on the divider outputs
+-------------------------------------------------------
+
+Each converter path sees one side of a CML output, whose rising and falling
+edges differ, so both outputs were about 1.5% long at ff_cold (scratch run of
+the chain). A weak cross-coupled pair between the two input inverters makes
+them switch at the differential crossing. The worst duty error of the four
+converters is now 0.36% (chain, ss_hot).
+
+2.6 Restart captured half a period off at ss_hot
+------------------------------------------------
+
+With 6 um reset pull-ups per unit of size the held stage 1 output was only 60%
+of its running low level at ss_hot. The stage 2 clock was then held at half
+its normal level, and two of the eight release phases settled one stage 1
+cycle late, a settled spread of 184 degrees (restart, ss_hot). The pull-ups
+were doubled and the settled spread is now at most 45.3 degrees at every
+corner. A scratch variant whose held clock decays to balance during the reset
+pulse gave 151 degrees, which shows the hazard that the held level removes.
+
+2.7 Balanced stages in the benches
+----------------------------------
+
+ngspice adds no noise, so a stage that starts at its balanced operating point
+can stay there while its clock runs. The chain and restart benches give a
+0.4 ns reset pulse at 0.2 ns.
+
+3. Detector, OTA and filter
+===========================
+
+3.1 Detector current below target
+---------------------------------
+
+The first detector drew 0.43 mA a path at tt instead of 0.65 mA. Its top
+switches work as source followers and set the tail node, so the tail resistor
+only saw what was left. The switches were widened and the tail resistor cut to
+about 360 ohm, which gives 0.70 mA a path at tt.
+
+3.2 Constant-gm bias off by a factor of 1.5
+-------------------------------------------
+
+The PMOS bias core sits in moderate inversion, where I times R is about 90 mV
+rather than n Vt ln(4), and the first core drew 23 uA instead of 10 uA. The
+core diode was resized to the input pair's current density and the resistor
+set to 5.7 kohm. Over the corners gm times the rppd sheet stays within 0.91 to
+1.08 of its tt value.
+
+3.3 Silent operating-point failure in loop_ac
+---------------------------------------------
+
+At ss_cold the AC deck did not converge, ngspice went on from a wrong
+operating point and the bench printed a crossover of 0.23 MHz. The servo now
+gets a nodeset at the hold level, and every run fails when ngspice reports
+that source stepping failed.
+
+3.4 Open-loop normalisation
+---------------------------
+
+The first open loop was scaled by the OTA current into the filter at 10 kHz,
+where the OTA output resistance shunts C1, and the bench printed a crossover
+of 153 MHz. The scale now comes from a second AC run with vf held by a
+source.
+
+3.5 Bistable beat comparators at the operating point
+----------------------------------------------------
+
+In every locked input state the BEATF average sits at vdd/2, where its
+comparator has two stable states, and the operating point failed to converge
+in some runs. The benches give a nodeset for BEATF low and BEATQ high, the
+levels of a locked detector.
+
+3.6 Phase search stalling in a mismatch sample
+----------------------------------------------
+
+Regula falsi on the OTA current kept one end of its bracket and ended 3 uA
+from zero after five runs in one mismatch sample. The spur bench now takes a
+secant step through the two points nearest zero and falls back to the bracket
+only when that step leaves it.
+
+3.7 The powerup bench does not prove the start-up device
+--------------------------------------------------------
+
+With the start-up transistor disconnected the bias still started on the 1 us
+supply ramp (scratch copy of powerup, tt). The device is kept, because a
+slower ramp or a warm restart need not start the core. The bias_value row
+catches a bias that never starts.
+
+4. Whole loop
+=============
+
+4.1 A clock through the bridge counted twice
+--------------------------------------------
+
+The first lock run asserted LOCK 57 ns after enable, before the search could
+have decided. The ADC bridges had two thresholds, an input between them reads
+as X, and Icarus counts both 0 to X and X to 1 as rising edges, so the logic
+ran at twice the reference rate. The bridges now have one threshold at vdd/2.
+
+4.2 Restart phase off by 35 degrees
+-----------------------------------
+
+With the release retimed on the ref I converter edge, the first div I edge
+came at 85 degrees but the following ones at 122 to 126 degrees, because the
+first edge after a restart comes early from a stage that briefly runs on its
+own. The OTA saturated at once and Vctrl rose to 1.254 V (lock, tt). Stage 1
+now takes the tank inverted, which moves the settled edge half a VCO cycle
+(about 23 degrees at the reference) earlier (scratch run of the divider chain
+with the four clock polarities). The lock bench prints the phase of the third
+div I edge after release.
+
+4.3 Lock run CPU time
+---------------------
+
+The first lock run took 35 CPU minutes at tt with the reltol of 1e-4 that the
+other benches use. A 20 ns profile showed 2.2 ms per Newton iteration over
+about 230 PSP devices and twice the time points of a run at ngspice's own
+reltol of 1e-3. The lock deck sets reltol = 1e-3 and runs in about 16 CPU
+minutes at tt.
