@@ -2,6 +2,7 @@
 # lock.py   whole-loop lock run on transistors
 # ---------------------------------------------------------------------------
 
+import json
 import math
 import os
 import pathlib
@@ -13,6 +14,7 @@ import sys
 import numpy as np
 
 import measure
+import pd_common
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
@@ -96,6 +98,7 @@ def analyse(table, vdd, vdd_hv):
     outside = np.nonzero(np.abs(means - final) > 2e-3)[0]
     settled = starts[outside[-1]] + TREF if len(outside) else starts[0]
     figures["settle_time_us"] = max(settled - locked, 0.0) * 1e6
+    figures["settled_from_enable_us"] = (settled - enable) * 1e6
     figures["search_time_us"] = (locked - enable) * 1e6
 
     # supplies draw negative source current
@@ -122,6 +125,38 @@ def analyse(table, vdd, vdd_hv):
     edges = measure.crossings(t, table["div_i"], level, "rise")
     figures["div_edges_at_decision"] = int(np.count_nonzero((edges > enable) & (edges <= decision)))
     return figures
+
+
+def search_record(table, vdd):
+    """Band steps and accept of the search in reference cycles after enable, for the model."""
+    t = table["x"]
+    level = vdd / 2
+    enable = first_crossing(t, table["en"], level)
+    locked = first_crossing(t, table["lock"], level, after=enable)
+    times = []
+    for index in range(3):
+        for edge in ("rise", "fall"):
+            times += [time for time in measure.crossings(t, table[f"band{index}"], level, edge)
+                      if enable + 2 * TREF < time < locked]
+    # bits of one step change within a bridge delay of each other
+    changes = []
+    for time in sorted(times):
+        if not changes or time - changes[-1] > TREF / 2:
+            changes.append(time)
+    stops = [0.0] + [change - enable for change in changes] + [locked - enable]
+    frequencies = []
+    for begin, end in zip(stops[:-1], stops[1:]):
+        frequencies.append(measure.frequency(t, table["div_i"], level, enable + begin + 4 * TREF,
+                                             enable + end) * DIVIDE)
+    decision = enable + FIRST_DECISION_CYCLES * TREF
+    return {
+        "generator": "benches/lock.py, search_record of a lock run",
+        "step_cycles": [(change - enable) / TREF for change in changes],
+        "accept_cycle": (locked - enable) / TREF - 2,
+        "band_hz": frequencies,
+        "first_decision_cycle": FIRST_DECISION_CYCLES,
+        "first_decision_phase_deg": phase_after(t, table["clk_ref"], table["div_i"], level, decision - TREF),
+    }
 
 
 # ---------------------------------------------------------------------------
@@ -286,6 +321,24 @@ def start_band_for(frequencies):
     return max(nearest - 1, 0), nearest
 
 
+def model_error(bench, frequencies, figures):
+    """Model settling time from the run's own start condition against the transistors."""
+    import model_params
+    import el_model
+
+    parameters, _ = model_params.extract(bench, frequencies)
+    band = int(figures["start_band"])
+    fref = TARGET_HZ / DIVIDE
+    decision_s = FIRST_DECISION_CYCLES / fref
+    drift = (fref - frequencies[band] / DIVIDE) * decision_s
+    start_lag = figures["first_decision_phase_deg"] / 360.0 - drift
+    record = el_model.simulate(parameters, TARGET_HZ, [band], [figures["release_phase_deg"]],
+                               duration=RUN_S, start_lag=start_lag)
+    settled = el_model.settled_time(record["cycle_means"], record["tref"])[0]
+    transistor = figures["settled_from_enable_us"] * 1e-6
+    return 100.0 * abs(settled - transistor) / transistor, settled * 1e6
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
@@ -304,6 +357,11 @@ def main():
     ngspice(folder, "lock", lock_deck(header, netlist, start, out))
     table = measure.load_table(out, SIGNALS)
     figures = analyse(table, vdd, vdd_hv)
+    record = search_record(table, vdd)
+    record.update(corner=os.environ.get("SIGNOFF_CORNER", ""), start_band=figures["start_band"])
+    (folder / "search_record.json").write_text(json.dumps(record, indent=1) + "\n")
+    bench = pd_common.Bench()
+    figures["model_error_pct"], figures["model_settled_us"] = model_error(bench, frequencies, figures)
     figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -312,6 +370,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, RuntimeError, ValueError, KeyError) as error:
+    except (measure.MeasureError, pd_common.BenchError, RuntimeError, ValueError, KeyError) as error:
         print(f"lock bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -118,7 +118,10 @@ def ac_deck(bench, band, hold_v, shorted=False):
                    "wrdata loop_ac_pd.txt real(pd_diff) imag(pd_diff)"]
         results += ["let gate = (v(xvco.gate_p) + v(xvco.gate_n)) / 2",
                     "wrdata loop_ac_gate.txt real(gate) imag(gate)"]
-    lines += [".control", f"ac dec {AC_POINTS} {AC_START_HZ} {AC_STOP_HZ}"]
+    lines += [".control"]
+    if not shorted:
+        lines += pd.vctrl_load_control()
+    lines += [f"ac dec {AC_POINTS} {AC_START_HZ} {AC_STOP_HZ}"]
     lines += results
     lines += [".endc"]
     return lines
@@ -130,6 +133,7 @@ def capacitance_deck(bench, band, hold_v):
     lines += [
         f"vprobe vctrl 0 dc {hold_v} ac 1",
         ".control",
+        *pd.vctrl_load_control(),
         f"ac dec 10 {PROBE_HZ} {10 * PROBE_HZ}",
         "wrdata loop_ac_cap.txt real(i(vprobe)) imag(i(vprobe))",
         ".endc",
@@ -235,8 +239,8 @@ def complex_column(table):
     return table["re"] + 1j * table["im"]
 
 
-def main():
-    bench = pd.Bench()
+def loop_parameters(bench):
+    """Benched loop quantities and the open-loop margins, in SI units."""
     hold_v = bench.vdd / 2
 
     k_pd, lock_deg = pd.detector_gain(bench)
@@ -278,20 +282,30 @@ def main():
 
     gain = open_loop(f, to_vctrl, to_ota[0].real, k_pd, kvco_loop, delay)
     crossover, margin = measure.loop_margins(f, gain)
-    follow_at_crossover = abs(np.interp(crossover, f, follow.real))
+    return {
+        "lock_deg": lock_deg, "k_pd": k_pd, "kvco": kvco, "f": f, "follow": follow,
+        "vctrl_cap": vctrl_cap, "pd_pole": pd_pole, "divider": divider,
+        "converter": converter, "switching": switching, "delay": delay,
+        "crossover": crossover, "margin": margin,
+    }
 
-    print(f"lock_phase_deg = {lock_deg:.2f}")
-    print(f"k_pd_ua_rad = {k_pd * 1e6:.1f}")
-    print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
+
+def main():
+    loop = loop_parameters(pd.Bench())
+    follow_at_crossover = abs(np.interp(loop["crossover"], loop["f"], loop["follow"].real))
+
+    print(f"lock_phase_deg = {loop['lock_deg']:.2f}")
+    print(f"k_pd_ua_rad = {loop['k_pd'] * 1e6:.1f}")
+    print(f"kvco_mhz_v = {loop['kvco'] / 1e6:.1f}")
     print(f"varactor_follow_pct = {100 * follow_at_crossover:.1f}")
-    print(f"vctrl_cap_pf = {vctrl_cap * 1e12:.3f}")
-    print(f"pd_pole_mhz = {pd_pole / 1e6:.1f}")
-    print(f"divider_delay_ps = {divider * 1e12:.1f}")
-    print(f"converter_delay_ps = {converter * 1e12:.1f}")
-    print(f"detector_delay_ps = {switching * 1e12:.1f}")
-    print(f"loop_delay_ps = {delay * 1e12:.1f}")
-    print(f"crossover_mhz = {crossover / 1e6:.2f}")
-    print(f"phase_margin_deg = {margin:.2f}")
+    print(f"vctrl_cap_pf = {loop['vctrl_cap'] * 1e12:.3f}")
+    print(f"pd_pole_mhz = {loop['pd_pole'] / 1e6:.1f}")
+    print(f"divider_delay_ps = {loop['divider'] * 1e12:.1f}")
+    print(f"converter_delay_ps = {loop['converter'] * 1e12:.1f}")
+    print(f"detector_delay_ps = {loop['switching'] * 1e12:.1f}")
+    print(f"loop_delay_ps = {loop['delay'] * 1e12:.1f}")
+    print(f"crossover_mhz = {loop['crossover'] / 1e6:.2f}")
+    print(f"phase_margin_deg = {loop['margin']:.2f}")
 
 
 if __name__ == "__main__":

@@ -101,10 +101,8 @@ def resistor_deck(bench):
 # Bench
 # ---------------------------------------------------------------------------
 
-def main():
-    bench = pd.Bench()
-    hold_v = bench.vdd / 2
-
+def resistor_noise_ratio(bench):
+    """rppd noise over 4kTR; raises when .noise cannot be trusted."""
     log = bench.run("noise_rppd", resistor_deck(bench))
     found = [line.split()[-1] for line in log.splitlines() if line.startswith("rppd_ohm")]
     if not found:
@@ -114,9 +112,12 @@ def main():
     ratio = thermal_ratio(rppd_noise, resistance, bench.temp)
     if not RPPD_LIMITS[0] <= ratio <= RPPD_LIMITS[1]:
         raise pd.BenchError(f"rppd noise is {ratio:.2f} of 4kTR, .noise cannot be trusted")
+    return ratio
 
-    k_pd, _ = pd.detector_gain(bench)
 
+def state_noise(bench):
+    """Output noise current at the offset over the locked states, in A/sqrt(Hz)."""
+    hold_v = bench.vdd / 2
     densities = []
     for index, state in enumerate(pd.LOCKED_STATES):
         name = f"noise_state{index}"
@@ -126,7 +127,19 @@ def main():
             raise measure.MeasureError(f"{name} does not start at {OFFSET_HZ} Hz")
         densities.append(table["noise"][0])
     shares = [1 / len(pd.LOCKED_STATES)] * len(pd.LOCKED_STATES)
-    noise = weighted_noise(densities, shares)
+    return weighted_noise(densities, shares)
+
+
+def detector_noise(bench):
+    resistor_noise_ratio(bench)
+    return state_noise(bench)
+
+
+def main():
+    bench = pd.Bench()
+    ratio = resistor_noise_ratio(bench)
+    k_pd, _ = pd.detector_gain(bench)
+    noise = state_noise(bench)
 
     print(f"rppd_noise_ratio = {ratio:.3f}")
     print(f"k_pd_ua_rad = {k_pd * 1e6:.1f}")

@@ -57,18 +57,15 @@ class Bench:
                 raise BenchError(f"missing {path}")
         self.bench_cells = set(re.findall(r"(?im)^\.subckt\s+(\S+)", self.netlist.read_text()))
 
-    def cell(self, name):
-        """Definition of a cell that the signoff netlist does not hold."""
-        if name in self.bench_cells:
-            return ""
-        path = ROOT / "spice" / f"{name}.spice"
-        if path.is_file():
-            return f".include {path}"
-        raise BenchError(f"cell {name} has no file {path}")
+    def require(self, cells):
+        """Every cell comes from the signoff netlist, so an extracted view is the one simulated."""
+        missing = sorted(set(cells) - self.bench_cells)
+        if missing:
+            raise BenchError(f"{', '.join(missing)} missing from {self.netlist}; add to the bench's cell list")
 
     def preamble(self, title, cells):
+        self.require(cells)
         lines = [title, f".include {self.header}", f".include {self.netlist}"]
-        lines += [self.cell(name) for name in cells]
         lines += [f"vdd    vdd    0 {self.vdd}", f"vdd_hv vdd_hv 0 {self.vdd_hv}"]
         return lines
 
@@ -142,21 +139,31 @@ def drive_lines(phase_deg, stop):
     return lines
 
 
-def front_end_lines(bench):
-    """Four converters, the detector with its beat loads and the OTA; OTA output is ota_out."""
-    # The sources start at their mean, where both beat comparators are
-    # bistable, so the operating point is steered to the locked levels.
-    return [
+def front_end_lines(bench, static_aux=False):
+    """Four converters, the detector with its beat loads and the OTA; OTA output is ota_out.
+
+    static_aux ties the detector's four Q inputs high, so the auxiliary path
+    splits its current evenly into both loads and only the main path steers.
+    The Q converters keep running into their own nets.
+    """
+    quadrature = "aux_high aux_high" if static_aux else "ref_q ref_qb"
+    divided = "aux_high aux_high" if static_aux else "div_q div_qb"
+    lines = [
         "xc_ref_i in_ref_i_p in_ref_i_n ref_i ref_ib vdd 0 el_c2c",
         "xc_ref_q in_ref_q_p in_ref_q_n ref_q ref_qb vdd 0 el_c2c",
         "xc_div_i in_div_i_p in_div_i_n div_i div_ib vdd 0 el_c2c",
         "xc_div_q in_div_q_p in_div_q_n div_q div_qb vdd 0 el_c2c",
-        "xqxor ref_i ref_ib ref_q ref_qb div_i div_ib div_q div_qb pd_p pd_n beatf beatq vdd 0 el_qxor",
+        f"xqxor ref_i ref_ib {quadrature} div_i div_ib {divided} pd_p pd_n beatf beatq vdd 0 el_qxor",
         "xbeatf_load beatf beatf_b vdd 0 sg13g2_inv_1",
         "xbeatq_load beatq beatq_b vdd 0 sg13g2_inv_1",
         "xota pd_p pd_n ota_out vdd vdd vdd_hv 0 el_ota",
+        # The sources start at their mean, where both beat comparators are
+        # bistable, so the operating point is steered to the locked levels.
         f".nodeset v(beatf)=0 v(beatq)={bench.vdd}",
     ]
+    if static_aux:
+        lines.append(f"vaux_high aux_high 0 {bench.vdd}")
+    return lines
 
 
 FRONT_CELLS = ["el_c2c", "el_qxor", "el_ota"]
@@ -170,13 +177,13 @@ SETTLE_PERIODS  = 4
 AVERAGE_PERIODS = 3
 
 
-def phase_current_deck(bench, phase_deg, out_name, hold_v):
+def phase_current_deck(bench, phase_deg, out_name, hold_v, static_aux=False):
     """Front end with the OTA output held at hold_v; saves the OTA current."""
     stop = (SETTLE_PERIODS + AVERAGE_PERIODS) * TREF + START_S
     lines = bench.preamble(f"OTA current at {phase_deg:.3f} degrees", FRONT_CELLS)
     lines.append(f".include {STDCELLS}")
     lines += drive_lines(phase_deg, stop)
-    lines += front_end_lines(bench)
+    lines += front_end_lines(bench, static_aux)
     lines += [
         f"vhold ota_out 0 {hold_v}",
         ".save i(vhold)",
@@ -189,10 +196,10 @@ def phase_current_deck(bench, phase_deg, out_name, hold_v):
     return lines, stop
 
 
-def ota_current(bench, phase_deg, hold_v, tag):
+def ota_current(bench, phase_deg, hold_v, tag, static_aux=False):
     """Mean current the OTA sources into vf over the last whole periods, in A."""
     name = f"{tag}_{phase_deg:.3f}".replace(".", "p").replace("-", "m")
-    lines, stop = phase_current_deck(bench, phase_deg, f"{name}.txt", hold_v)
+    lines, stop = phase_current_deck(bench, phase_deg, f"{name}.txt", hold_v, static_aux)
     bench.run(name, lines)
     table = bench.table(f"{name}.txt", ["i"])
     end = min(stop, table["x"][-1]) * (1 - 1e-9)
@@ -251,7 +258,7 @@ def vco_deck(bench, points, out_name):
         f".include {kick}",
         ".ends vco_unit",
     ]
-    saves, columns = [], []
+    saves, columns, alters = [], [], []
     for index, (band, vctrl) in enumerate(points):
         bits = [bench.vdd * ((band >> bit) & 1) for bit in range(3)]
         lines += [
@@ -264,11 +271,12 @@ def vco_deck(bench, points, out_name):
         ]
         saves.append(f"v(xunit{index}.tank_p) v(xunit{index}.tank_n)")
         columns.append(f"v(xunit{index}.tank_p)-v(xunit{index}.tank_n)")
+        alters += varactor_temperature(f"xunit{index}.xvco.")
     lines += [
         ".save " + " ".join(saves),
-        f".tran 1p {VCO_RUN_S:.3e} 0 2p",
         ".control",
-        "run",
+        *alters,
+        f"tran 1p {VCO_RUN_S:.3e} 0 2p",
         f"wrdata {out_name} " + " ".join(columns),
         ".endc",
     ]
@@ -316,11 +324,23 @@ def vco_gain(bench, vctrl, step=VCO_STEP_V):
     return band, kvco, frequencies[band]
 
 
+def varactor_temperature(prefix):
+    """Control lines that hold the varactor well diodes of one el_vco at 27 C.
+
+    The kit's well diode (vj 0.1 V) gives NaN capacitance above about 55 C.
+    Its charge is near 1e-25 F, so holding it at 27 C moves no figure.
+    """
+    return [f"alter @d.{prefix}xvar{index}.dsubw[temp] = 27" for index in range(1, 6)]
+
+
 def vctrl_load_lines(bench, band):
-    """The VCO tuning port as the load on vctrl, its tank held by the coil."""
+    """The VCO tuning port as the load on vctrl, its tank held by the coil.
+
+    Decks that use it put vctrl_load_control() ahead of their analysis.
+    """
+    bench.require(["el_vco"])
     bits = [(band >> bit) & 1 for bit in range(3)]
     lines = [
-        bench.cell("el_vco"),
         f".include {ROOT}/spice/el_coil.spice",
         "xcoil tank_p tank_n vdd el_coil",
         "xvco tank_p tank_n vctrl band0 band1 band2 0 vdd 0 el_vco",
@@ -330,6 +350,10 @@ def vctrl_load_lines(bench, band):
     for bit, value in enumerate(bits):
         lines.append(f"vband{bit} band{bit} 0 {bench.vdd * value}")
     return lines
+
+
+def vctrl_load_control():
+    return varactor_temperature("xvco.")
 
 
 # ---------------------------------------------------------------------------

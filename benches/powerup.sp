@@ -3,6 +3,8 @@ powerup: start-up of the OTA constant-gm bias from ramped supplies
 * powerup.sp   supply-ramp start-up of the self-biased OTA
 * ---------------------------------------------------------------------------
 
+.include $ROOT/spice/el_coil.spice
+
 * ---------------------------------------------------------------------------
 * Supplies ramped from zero
 * ---------------------------------------------------------------------------
@@ -18,9 +20,11 @@ vdd_hv vdd_hv 0 pwl(0 0 1u {vdd_hv})
 xqxor vdd 0 0 vdd 0 vdd 0 vdd pd_p pd_n beatf beatq vdd 0 el_qxor
 xota  pd_p pd_n vf vdd vdd vdd_hv 0 el_ota
 xlf   vf vctrl 0 el_loop_filter
-* Tuning port of el_vco as its 2.1 pF small-signal load. The kit varactor's
-* substrate diode gives NaN capacitance at 85 C, so el_vco itself is left out.
-cvar  vctrl 0 2.1p
+
+* The VCO is held disabled in band 0, because a running tank would make
+* this run as long as the lock run. Its varactors load vctrl all the same.
+xvco  tank_p tank_n vctrl 0 0 0 0 vdd 0 el_vco
+xcoil tank_p tank_n vdd el_coil
 
 * ---------------------------------------------------------------------------
 * Reference copy on steady supplies
@@ -33,7 +37,8 @@ vdd_hv_ref vdd_hv_ref 0 {vdd_hv}
 xqxor_ref  vdd_ref 0 0 vdd_ref 0 vdd_ref 0 vdd_ref rpd_p rpd_n rbeatf rbeatq vdd_ref 0 el_qxor
 xota_ref   rpd_p rpd_n rvf vdd_ref vdd_ref vdd_hv_ref 0 el_ota
 xlf_ref    rvf rvctrl 0 el_loop_filter
-cvar_ref   rvctrl 0 2.1p
+xvco_ref   rtank_p rtank_n rvctrl 0 0 0 0 vdd_ref 0 el_vco
+xcoil_ref  rtank_p rtank_n vdd_ref el_coil
 .nodeset v(xota_ref.pbias)={vdd_hv - 0.75} v(xota_ref.nbias)=1.2 v(rbeatf)=0
 
 * ---------------------------------------------------------------------------
@@ -41,10 +46,15 @@ cvar_ref   rvctrl 0 2.1p
 * ---------------------------------------------------------------------------
 
 .save @n.xota.xb_p1.nsg13_hv_pmos[ids] @n.xota_ref.xb_p1.nsg13_hv_pmos[ids]
-.tran 1n 3u 0 5n
 
 .control
-run
+* The varactor's well diode gives NaN capacitance above about 55 C, so it is
+* held at 27 C. Its charge is near 1e-25 F and moves no figure.
+foreach cell 1 2 3 4 5
+  alter @d.xvco.xvar{$cell}.dsubw[temp] = 27
+  alter @d.xvco_ref.xvar{$cell}.dsubw[temp] = 27
+end
+tran 1n 3u 0 5n
 let bias_ua     = 1e6 * abs(@n.xota.xb_p1.nsg13_hv_pmos[ids])
 let bias_ref_ua = 1e6 * abs(@n.xota_ref.xb_p1.nsg13_hv_pmos[ids])
 * 200 ns and 2 us after the ramps end

@@ -71,13 +71,13 @@ def edge_count(t, v, level):
 # Locked ripple deck
 # ---------------------------------------------------------------------------
 
-def ripple_deck(bench, phase_deg, band, hold_v):
+def ripple_deck(bench, phase_deg, band, hold_v, out_name="spur_ripple.txt", static_aux=False):
     stop = (RIPPLE_SETTLE + RIPPLE_PERIODS) * pd.TREF + pd.START_S
     lines = bench.preamble(f"locked ripple at {phase_deg:.3f} degrees",
                            pd.FRONT_CELLS + ["el_loop_filter"])
     lines.append(f".include {pd.STDCELLS}")
     lines += pd.drive_lines(phase_deg, stop)
-    lines += pd.front_end_lines(bench)
+    lines += pd.front_end_lines(bench, static_aux)
     lines += ["vammeter ota_out vf 0", "xfilter vf vctrl 0 el_loop_filter"]
     lines += pd.vctrl_load_lines(bench, band)
     # The loop is open here, so the filter starts at the hold level and the
@@ -85,10 +85,10 @@ def ripple_deck(bench, phase_deg, band, hold_v):
     lines += [
         f".ic v(vf)={hold_v} v(xfilter.zero)={hold_v} v(vctrl)={hold_v}",
         ".save v(vctrl) i(vammeter) v(beatf) v(beatq)",
-        f".tran 2p {stop:.6e} 0 10p",
         ".control",
-        "run",
-        "wrdata spur_ripple.txt v(vctrl) i(vammeter) v(beatf) v(beatq)",
+        *pd.vctrl_load_control(),
+        f"tran 2p {stop:.6e} 0 10p",
+        f"wrdata {out_name} v(vctrl) i(vammeter) v(beatf) v(beatq)",
         ".endc",
     ]
     return lines, stop
@@ -98,16 +98,15 @@ def ripple_deck(bench, phase_deg, band, hold_v):
 # Bench
 # ---------------------------------------------------------------------------
 
-def main():
-    bench = pd.Bench()
-    hold_v = bench.vdd / 2
+def lock_phase(bench, hold_v, tag="search", static_aux=False):
+    """Phase where the OTA current averages zero, with the current left there."""
+    def current_at(phase):
+        return pd.ota_current(bench, phase, hold_v, tag, static_aux)
 
-    band, kvco, _ = pd.vco_gain(bench, hold_v)
-
-    points = [(phase, pd.ota_current(bench, phase, hold_v, "search")) for phase in FIRST_PHASES]
+    points = [(phase, current_at(phase)) for phase in FIRST_PHASES]
     phase = next_phase(points)
     for _ in range(SEARCH_RUNS - len(FIRST_PHASES)):
-        current = pd.ota_current(bench, phase, hold_v, "search")
+        current = current_at(phase)
         points.append((phase, current))
         if abs(current) < SEARCH_TOLERANCE_A:
             break
@@ -115,6 +114,15 @@ def main():
     phase, current = min(points, key=lambda p: abs(p[1]))
     if abs(current) > 10 * SEARCH_TOLERANCE_A:
         raise pd.BenchError(f"phase search ended {current * 1e6:.2f} uA from zero")
+    return phase, current
+
+
+def main():
+    bench = pd.Bench()
+    hold_v = bench.vdd / 2
+
+    band, kvco, _ = pd.vco_gain(bench, hold_v)
+    phase, current = lock_phase(bench, hold_v)
 
     lines, stop = ripple_deck(bench, phase, band, hold_v)
     bench.run("spur_ripple", lines)

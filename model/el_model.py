@@ -32,6 +32,8 @@ class Parameters:
     vco_swing: float = 0.8         # differential peak, V
     tank_r: float = 300.0          # parallel tank resistance, ohm
     noise_factor: float = 4.0
+    gate_follow: float = 0.0       # share of a fast vctrl step that the varactor gates follow
+    gate_tau: float = 150e-9       # relaxation of the varactor gate bias, s
 
     @property
     def v_hold(self):
@@ -132,7 +134,7 @@ def filter_step_matrix(p, dt):
     return np.linalg.inv(capacitance + conductance), capacitance
 
 
-def simulate(p, target_hz, start_bands, release_deg, duration=2.5e-6):
+def simulate(p, target_hz, start_bands, release_deg, duration=2.5e-6, start_lag=0.0):
     """Enable at t = 0 for every start band and release phase; returns a record of arrays."""
     fref = target_hz / p.divide
     tref = 1 / fref
@@ -148,7 +150,9 @@ def simulate(p, target_hz, start_bands, release_deg, duration=2.5e-6):
     pole = 1 - math.exp(-2 * math.pi * p.pd_pole_hz * dt)
 
     state = np.full((3, count), p.v_hold)
-    lag = np.zeros(count)
+    slow = np.full(count, p.v_hold)
+    relax = dt / p.gate_tau
+    lag = np.full(count, float(start_lag))
     current = np.zeros(count)
     locked_at = np.full(count, np.nan)
     enabled = np.zeros(count, bool)
@@ -173,7 +177,10 @@ def simulate(p, target_hz, start_bands, release_deg, duration=2.5e-6):
         total = np.zeros(count)
         for _ in range(STEPS_PER_CYCLE):
             vctrl = state[2]
-            frequency = band_hz[bands] + p.kvco_hz_v * (vctrl - p.v_hold)
+            # the varactor sees vctrl less the part its AC-coupled gates follow
+            tuning = vctrl - p.v_hold - p.gate_follow * (vctrl - slow)
+            frequency = band_hz[bands] + p.kvco_hz_v * tuning
+            slow += relax * (vctrl - slow)
             lag += (fref - frequency / p.divide) * dt
             target = np.where(enabled, detector_current(lag, p), 0.0)
             current += pole * (target - current)
@@ -224,7 +231,8 @@ def filter_impedance(p, f):
 def open_loop(p, f):
     s = 2j * np.pi * np.asarray(f, float)
     detector = p.k_pd / (1 + s / (2 * np.pi * p.pd_pole_hz)) * np.exp(-s * p.loop_delay)
-    return detector * filter_impedance(p, f) * 2 * np.pi * p.kvco_hz_v / (p.divide * s)
+    gates = 1 - p.gate_follow * s * p.gate_tau / (1 + s * p.gate_tau)
+    return detector * filter_impedance(p, f) * 2 * np.pi * p.kvco_hz_v * gates / (p.divide * s)
 
 
 def vco_noise(p, f, carrier_hz):

@@ -3,21 +3,28 @@
 * ---------------------------------------------------------------------------
 *
 * The varactor load on vctrl closes the R3 pole, so this cell holds no
-* capacitor at vctrl. R3 and C2 are kept small because el_vco puts about
-* 2.1 pF on vctrl at the loop frequencies, not the 0.6 to 0.9 pF first planned.
+* capacitor at vctrl. el_vco puts about 2.1 pF on vctrl at the loop
+* frequencies, so R1 is kept low to hold the pole of R1 with that load near
+* 50 MHz, and C1 is raised to keep the zero near 3 MHz.
 
 .subckt el_loop_filter vf vctrl vss
 
-* 2.3 kohm, zero at 3.5 MHz with xc1
-xr1     vf zero vss  rppd w=2u l=19.0u
-* four 5 pF plates in parallel, 20 pF
-xc1a    zero vss  cap_cmim w=56.5u l=56.5u
+* 1.53 kohm, zero at 3.0 MHz with xc1
+xr1     vf zero vss  rppd w=2u l=11.55u
+* seven 5 pF plates in parallel, 35 pF
+xc1a    zero vss  cap_cmim w=57.7u l=57.7u
 * second plate of C1
-xc1b    zero vss  cap_cmim w=56.5u l=56.5u
+xc1b    zero vss  cap_cmim w=57.7u l=57.7u
 * third plate of C1
-xc1c    zero vss  cap_cmim w=56.5u l=56.5u
+xc1c    zero vss  cap_cmim w=57.7u l=57.7u
 * fourth plate of C1
-xc1d    zero vss  cap_cmim w=56.5u l=56.5u
+xc1d    zero vss  cap_cmim w=57.7u l=57.7u
+* fifth plate of C1
+xc1e    zero vss  cap_cmim w=57.7u l=57.7u
+* sixth plate of C1
+xc1f    zero vss  cap_cmim w=57.7u l=57.7u
+* seventh plate of C1
+xc1g    zero vss  cap_cmim w=57.7u l=57.7u
 * 10 fF, the varactor already loads R1
 xc2     vf vss    cap_cmim w=2.5u l=2.5u
 * 100 ohm, pole well above 500 MHz with 2.1 pF of varactor

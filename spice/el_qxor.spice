@@ -21,8 +21,8 @@
 xrl_p   vdd pd_p vss  rppd w=2u l=3.75u
 * matched to xrl_p
 xrl_n   vdd pd_n vss  rppd w=2u l=3.75u
-* 0.45 pF across the pair, with the OTA gates a pole near 200 MHz
-xcl     pd_p pd_n     cap_cmim w=17.3u l=17.3u
+* 0.22 pF across the pair, with the OTA gates a pole near 210 MHz
+xcl     pd_p pd_n     cap_cmim w=12u l=12u
 
 * ---------------------------------------------------------------------------
 * Main path: ref I against div I

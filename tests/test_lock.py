@@ -109,3 +109,10 @@ def test_measured_reads_a_value_and_refuses_a_missing_one():
     assert lock.measured(log, "tlast") == pytest.approx(2.2e-08)
     with pytest.raises(measure.MeasureError):
         lock.measured(log, "tmid")
+
+
+def test_search_record_times_the_step_and_accept():
+    record = lock.search_record(synthetic(), VDD)
+    assert record["step_cycles"] == pytest.approx([(0.2e-6 - lock.ENABLE_S) / lock.TREF], abs=0.05)
+    assert record["accept_cycle"] == pytest.approx((0.4e-6 - lock.ENABLE_S) / lock.TREF - 2, abs=0.05)
+    assert len(record["band_hz"]) == 2

@@ -129,3 +129,18 @@ def test_jitter_grows_with_noise():
     quiet = el_model.jitter(parameters(i_noise=1e-15), 2.4e9)
     noisy = el_model.jitter(parameters(), 2.4e9)
     assert 0 < quiet < noisy < 10e-12
+
+
+def test_gate_follow_lowers_the_fast_tuning_gain():
+    import measure
+    f = np.logspace(5, 9, 4000)
+    plain = measure.loop_margins(f, el_model.open_loop(parameters(), f))
+    follow = measure.loop_margins(f, el_model.open_loop(parameters(gate_follow=0.14), f))
+    assert follow[0] == pytest.approx(plain[0] * 0.86, rel=0.08)
+    gain = el_model.open_loop(parameters(gate_follow=0.14), np.array([1e3]))
+    assert abs(gain[0]) == pytest.approx(abs(el_model.open_loop(parameters(), np.array([1e3]))[0]), rel=1e-3)
+
+
+def test_gate_follow_still_locks_at_target():
+    record = el_model.simulate(parameters(gate_follow=0.14), 2.40e9, [3], [90.0], duration=1.5e-6)
+    assert record["final_hz"][0] == pytest.approx(2.40e9, rel=2e-6)

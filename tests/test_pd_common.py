@@ -87,3 +87,43 @@ def test_predicted_band_from_two_neighbours():
 def test_predicted_band_rejects_falling_bands():
     with pytest.raises(measure.MeasureError):
         pd.predicted_band({3: 2.40e9, 4: 2.35e9})
+
+
+def test_front_end_static_aux_ties_only_the_q_inputs():
+    class Corner:
+        vdd = 1.08
+
+    normal = pd.front_end_lines(Corner())
+    static = pd.front_end_lines(Corner(), static_aux=True)
+    detector = [line for line in normal if line.startswith("xqxor")][0].split()
+    held = [line for line in static if line.startswith("xqxor")][0].split()
+    # ref_q ref_qb and div_q div_qb are ports 3, 4, 7 and 8
+    assert [held[i] for i in (3, 4, 7, 8)] == ["aux_high"] * 4
+    assert [held[i] for i in (1, 2, 5, 6)] == [detector[i] for i in (1, 2, 5, 6)]
+    assert "vaux_high aux_high 0 1.08" in static
+    assert not any("aux_high" in line for line in normal)
+
+
+def test_varactor_temperature_lines():
+    lines = pd.varactor_temperature("xunit2.xvco.")
+    assert len(lines) == 5
+    assert lines[0] == "alter @d.xunit2.xvco.xvar1.dsubw[temp] = 27"
+    assert lines[-1] == "alter @d.xunit2.xvco.xvar5.dsubw[temp] = 27"
+
+
+def test_bench_requires_cells_from_the_netlist(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* tt\n")
+    netlist.write_text(".subckt el_ota a b\n.ends\n.SUBCKT el_qxor a b\n.ends\n")
+    for key, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", header),
+                       ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_VDD", 1.2),
+                       ("SIGNOFF_VDD_HV", 3.3), ("SIGNOFF_TEMP", 27)):
+        monkeypatch.setenv(key, str(value))
+    bench = pd.Bench()
+    bench.require(["el_ota", "el_qxor"])
+    with pytest.raises(pd.BenchError):
+        bench.require(["el_ota", "el_vco"])
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(pd.BenchError):
+        pd.Bench()
