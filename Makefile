@@ -11,7 +11,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 RTL      := rtl/el_search.sv
 BUILD    := build
 
-.PHONY: all rtl test unit signoff pending clean
+.PHONY: all rtl test unit signoff pending ripple plots clean
 
 all: rtl
 
@@ -46,6 +46,20 @@ signoff: all
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# ---------------------------------------------------------------------------
+# Records kept out of CI
+# ---------------------------------------------------------------------------
+
+BANDS_TABLE := build/signoff/escort_lock.sim.bands/spec/bands/tt/bands_table.csv
+
+ripple: all
+	$(SIGNOFF) sim benches/records.toml ripple --corner tt
+	$(PYTHON) benches/plots.py ripple build/ripple/ripple.csv doc/ripple_tt.png
+
+plots: ripple
+	$(SIGNOFF) sim signoff/escort_lock.toml bands --corner tt
+	$(PYTHON) benches/plots.py bands $(BANDS_TABLE) doc/bands_tt.png
 
 clean:
 	rm -rf $(BUILD) spec

@@ -29,8 +29,8 @@ RUN_S       = 0.9e-6
 LOCK_BY_S   = 0.6e-6
 FINAL       = 64
 FIRST_DECISION_CYCLES = 18
-VCO_FIRST_RISE = 20
-VCO_LAST_RISE  = 45
+VCO_GROWN_V    = 0.1
+VCO_CYCLES     = 20
 
 SIGNALS = ["vctrl", "clk_ref", "div_i", "lock", "en", "band0", "band1", "band2",
            "div_rst_ret", "tank", "i_vdd", "i_vdd_hv"]
@@ -200,10 +200,12 @@ def vco_deck(header, netlist, band):
         ".control",
         "save tank_p tank_n",
         *varactor_temperature(""),
-        "tran 2p 25n 0 2p",
+        "tran 2p 32n 0 2p",
         "let tank = v(tank_p) - v(tank_n)",
-        f"meas tran tfirst when tank=0 rise={VCO_FIRST_RISE}",
-        f"meas tran tlast when tank=0 rise={VCO_LAST_RISE}",
+        "* crossings only once the tank has grown, because the kick leaves chatter about zero",
+        f"meas tran tgrown when tank={VCO_GROWN_V} rise=1",
+        "meas tran tfirst when tank=0 rise=1 from=$&tgrown",
+        f"meas tran tlast when tank=0 rise={VCO_CYCLES + 1} from=$&tgrown",
         ".endc",
         ".end",
     ]) + "\n"
@@ -304,7 +306,7 @@ def band_frequencies(folder, header, netlist):
     for band in range(8):
         log = ngspice(folder, f"vco_band{band}", vco_deck(header, netlist, band))
         first, last = (measured(log, name) for name in ("tfirst", "tlast"))
-        frequencies.append((VCO_LAST_RISE - VCO_FIRST_RISE) / (last - first))
+        frequencies.append(VCO_CYCLES / (last - first))
     return frequencies
 
 

@@ -2,6 +2,10 @@
 # model.py   phase-domain model sweeps at one corner
 # ---------------------------------------------------------------------------
 
+import dataclasses
+import json
+import os
+import pathlib
 import sys
 
 import numpy as np
@@ -12,7 +16,8 @@ import measure
 import pd_common as pd
 
 TARGETS_HZ   = (2.32e9, 2.40e9, 2.48e9)
-RELEASE_DEG  = (45.0, 90.0, 135.0)
+# the divider restart puts div I within about 30 degrees of lock
+RELEASE_DEG  = (60.0, 90.0, 120.0)
 ANY_RELEASE  = tuple(float(angle) for angle in range(0, 360, 45))
 DURATION_S   = 2.6e-6
 LOCKED_PPM   = 1.0
@@ -37,6 +42,8 @@ def sweep(parameters, targets=TARGETS_HZ, releases=RELEASE_DEG, duration=DURATIO
 def main():
     bench = pd.Bench()
     parameters, record = model_params.extract(bench)
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    (folder / "parameters.json").write_text(json.dumps(dataclasses.asdict(parameters), indent=1) + "\n")
 
     worst = sweep(parameters)
     anywhere = sweep(parameters, targets=(2.40e9,), releases=ANY_RELEASE)

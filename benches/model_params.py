@@ -38,7 +38,7 @@ def filter_deck(bench):
         "vshort vf_short 0 0",
         "ishort 0 vctrl_short dc 0 ac 1",
         ".control",
-        f"ac list {FILTER_LOW_HZ:g} {FILTER_MID_HZ:g} {FILTER_HIGH_HZ:g}",
+        f"ac dec 1 {FILTER_LOW_HZ:g} {FILTER_HIGH_HZ:g}",
         "wrdata filter_open.txt real(v(vf_open)) imag(v(vf_open))",
         "wrdata filter_short.txt real(v(vctrl_short)) imag(v(vctrl_short))",
         ".endc",
@@ -61,8 +61,15 @@ def filter_values(open_z, short_z, frequencies=(FILTER_LOW_HZ, FILTER_MID_HZ, FI
 
 
 def complex_table(bench, name):
+    """Impedance at the low, mid and high frequencies from a decade sweep."""
     table = bench.table(name, ["re", "im"])
-    return table["re"] + 1j * table["im"]
+    values = []
+    for target in (FILTER_LOW_HZ, FILTER_MID_HZ, FILTER_HIGH_HZ):
+        index = int(np.argmin(np.abs(np.log(table["x"] / target))))
+        if abs(table["x"][index] / target - 1) > 1e-3:
+            raise measure.MeasureError(f"{name} has no point at {target:g} Hz")
+        values.append(table["re"][index] + 1j * table["im"][index])
+    return np.array(values)
 
 
 # ---------------------------------------------------------------------------

@@ -206,6 +206,137 @@ supply ramp (scratch copy of powerup, tt). The device is kept, because a
 slower ramp or a warm restart need not start the core. The bias_value row
 catches a bias that never starts.
 
+3.8 Phase margin short with the measured varactor load
+------------------------------------------------------
+
+el_vco puts 2.13 pF on vctrl at tt, and its varactor gates follow vctrl by
+about 14% above 1 MHz. With the first filter the pole of R1 with that load
+sat near 30 MHz, and loop_ac gave 46.3, 48.1 and 45.0 degrees at tt, ss_cold
+and ff_cold against the limit of 50. R1 was lowered to 1.53 kohm and C1
+raised to 35 pF, which keeps the zero near 3 MHz and moves the pole of R1
+with the varactor to about 50 MHz. K_PD was raised 1.53 times, to 664 uA/rad
+at tt, through the OTA transconductance.
+
+The first filter did not hold the values of its comments. R1 (rppd 2 um by
+19 um) measured 2.49 kohm at tt and C1 19.2 pF (scratch DC and AC runs), not
+2.3 kohm and 20 pF. The new sizes were set from the same scratch runs.
+
+Four attempts were run. The table below gives phase margin and crossover from
+loop_ac at each corner (a dash marks a corner not run for that attempt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - A: R1 1.5 kohm, C1 35 pF, pair 600 um by 0.5 um, tail 210 uA
+     - 51.9 deg, 11.40 MHz
+     - 53.2 deg, 8.32 MHz
+     - 52.7 deg, 8.14 MHz
+     - 50.4 deg, 13.29 MHz
+   * - B: pair 480 um by 0.45 um
+     - 52.9 deg, 11.17 MHz
+     - 54.0 deg, 8.12 MHz
+     - 53.4 deg, 7.99 MHz
+     - 51.5 deg, 13.01 MHz
+   * - C: pair 560 um by 0.45 um, R1 1.53 kohm
+     - \-
+     - \-
+     - 53.1 deg, 8.32 MHz
+     - 50.9 deg, 13.48 MHz
+   * - D (applied): C with the detector load capacitor at 0.22 pF
+     - 53.3 deg, 11.51 MHz
+     - 54.5 deg, 8.40 MHz
+     - 54.0 deg, 8.28 MHz
+     - 51.9 deg, 13.25 MHz
+
+3.9 OTA transconductance against its output limit
+-------------------------------------------------
+
+The OTA's output saturates near its tail current, and I_max times R1 must
+stay at most 0.35 V. With the first OTA gm over I_max was 6.8 per volt, so a
+1.53 times larger gm at the same ratio would have put I_max times R1 at
+0.39 V. The tail was raised only 1.35 times (210 uA) and the input pair
+widened from 250 um to 560 um at minimum length, so it runs at 0.6 of the
+bias core's current density and gm over I_max is 8.0 per volt. gm is then
+1.80 mS at tt and I_max times R1 is 0.344, 0.253, 0.340 and 0.330 V at tt,
+ss_cold, ss_hot and ff_cold (scratch DC runs of the OTA with R1 from the same
+corners). gm times R1 stays within 0.88 to 1.11 of tt, against 0.91 to 1.08
+before, because the core current hardly rises with temperature while the
+deeper pair's gm over current falls with it.
+
+Shorter mirror devices (0.5 um instead of 1 um) halved the OTA's phase lag
+at 11 MHz, from 3.7 to 1.8 degrees, but their channel-length modulation
+raised the sourced I_max to 250 uA (0.38 V with R1) in a scratch DC run. The
+mirrors stay at 1 um. The OTA now draws 0.51 mA from vdd_hv at tt (1.7 mW).
+
+3.10 Detector pole pulled down by the wider OTA pair
+----------------------------------------------------
+
+The wider input pair loads pd_p and pd_n with about twice the gate
+capacitance, and the detector pole fell from 222 MHz to 149 MHz at tt
+(loop_ac, tt, attempt A). Narrowing the pair again (attempt B) left the
+crossover at ss_hot at 7.99 MHz. The load capacitor of el_qxor (xcl) was cut
+from 0.45 pF to 0.22 pF, which brings the pole back to 210 MHz at tt, 190 MHz
+at the slow corners and 226 MHz at ff_cold, and adds about 1 degree at ss_hot
+and ff_cold. This is the only change to el_qxor. The spur stays below
+-100 dBc at every corner and at -72.0 dBc in the worst of the 12 mismatch
+samples at tt (spur, tt), against -74.6 dBc before.
+
+3.11 Hot-corner runs with the varactor
+--------------------------------------
+
+Every deck of spur, loop_ac and ripple that contains el_vco now holds the
+five well diodes at 27 C before its analysis, as the VCO benches do, and
+those benches run at ss_hot. The powerup bench now carries el_vco in place
+of its 2.1 pF stand-in, held disabled in band 0 with the same lines, because
+a running tank would make the 3 us run as long as the lock run.
+
+3.12 Bench cells from the signoff netlist
+-----------------------------------------
+
+spur, noise and loop_ac now take every cell from $SIGNOFF_NETLIST and fail
+when one is missing, so an extracted detector or converter is the one
+simulated. The first noise run failed this way, because its K_PD runs use
+the converters, and el_c2c was added to its cell list.
+
+3.13 Ripple with and without the auxiliary path
+-----------------------------------------------
+
+The ripple record runs the spur circuit twice, once as built and once with the
+detector's ref Q and div Q inputs (both polarities) tied high by a bench
+source, so the auxiliary path splits its current evenly into both loads and
+only the main path steers. Each case gets its own phase search. The table
+below gives the peak Vctrl components at tt (ripple, tt, through
+``signoff sim benches/records.toml ripple --corner tt``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Locked phase
+     - A_1
+     - A_2
+     - A_3
+     - Spur
+   * - Both paths
+     - 91.8 deg
+     - 0.0058 mV
+     - 0.0029 mV
+     - 0.0058 mV
+     - -119.1 dBc
+   * - Main path alone
+     - 90.4 deg
+     - 0.072 mV
+     - 8.47 mV
+     - 0.034 mV
+     - -61.9 dBc
+
+The auxiliary path lowers the component at 2fref by 69 dB.
+
 4. Whole loop
 =============
 

@@ -103,3 +103,83 @@ The findings are listed in the following table.
      - note
      - Stated in the datasheet, with the duty cycle the converters must hold.
      - spur bench prints A_1, A_2 and A_3 apart.
+
+2. Cases from the second review
+===============================
+
+A second reading of the plan raised five more cases. Each was run on the
+shortest bench that shows it, and the project keeps a row or a bench for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A constant-gm bias that never starts has leakage at both sample times,
+       a ratio of 1.0, and passes bias_startup.
+     - high
+     - The powerup bench also compares the bias current 2 us after the ramps
+       with a copy started on steady supplies.
+     - bias_value row (powerup.bias_design_err_pct at most 30%).
+   * - S2
+     - The restart phase follows the delay of the logic's clock tree and
+       flip-flops, which the lock run left out.
+     - high
+     - div_rst is retimed by a kit flip-flop beside the divider, clocked by
+       the ref I converter, and that flip-flop is in the lock run.
+     - lock bench prints release_phase_deg at every corner.
+   * - S3
+     - With the OTA saturated C1 keeps charging, so Vctrl can pass 1.2 V
+       although I_max times R1 is 0.35 V.
+     - high
+     - The model sweeps start band, target and release phase at every corner
+       and fails when Vctrl leaves 0 to 1.2 V.
+     - model_vctrl_low and model_vctrl_high rows.
+   * - S4
+     - AC-coupled clocks of stages 2 and 3 decay during reset, and a
+       self-oscillating stage can be captured half a period off.
+     - high
+     - Reset holds each stage's outputs with pull-ups strong enough to keep
+       the next stage's clock at a defined level.
+     - restart bench over eight VCO phases at every corner (divider_restart
+       row) and the planted fault div2_weak_pullup.
+   * - S5
+     - loop_ac left out the detector pole and the loop delay, so a slower
+       detector pole would lower the true margin unseen.
+     - medium
+     - The open loop includes the detector pole loaded by the OTA and the
+       measured delays of dividers, converters and detector.
+     - loop_ac prints pd_pole_mhz and loop_delay_ps.
+
+3. Review of the filter change
+==============================
+
+The first cut found 2.1 pF of varactor on vctrl instead of the planned 0.6 to
+0.9 pF, and varactor gates that follow vctrl by 14% above 1 MHz. The phase
+margin fell to 45 to 48 degrees. The filter and OTA were changed to R1 of
+about 1.5 kohm, C1 of 35 pF and an OTA transconductance 1.6 times higher, and
+the detector load capacitor was halved to keep its pole near 210 MHz. The
+change was checked against the cases that the plan review worked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 30 34
+
+   * - Case
+     - Result
+     - Test or run
+   * - Proportional step at release (R1)
+     - I_max times R1 stays at or under 0.35 V at every corner.
+     - loop_ac and the lock bench (vctrl_max_v).
+   * - Loop-gain spread (R6)
+     - Margin and crossover hold at every corner, with about 2 degrees to
+       spare at ff_cold and 0.3 MHz at ss_hot.
+     - loop_ac at every corner.
+   * - Settling within the lock-time budget (R4)
+     - The zero moves from 3.5 to 3.0 MHz.
+     - lock bench (lock_settle) and the model (search_from_reset).

@@ -16,11 +16,11 @@ class Parameters:
     kvco_hz_v: float          # tuning gain near the locked point
     k_pd: float               # detector and OTA gain, A/rad
     i_max: float              # OTA output saturation, A
-    r1: float = 2.3e3
-    c1: float = 20e-12
-    c2: float = 0.1e-12
-    r3: float = 1.0e3
-    c_vctrl: float = 0.75e-12
+    r1: float = 1.5e3
+    c1: float = 35e-12
+    c2: float = 10e-15
+    r3: float = 100.0
+    c_vctrl: float = 2.1e-12
     vdd: float = 1.2
     fref: float = 300e6
     divide: int = 8
@@ -30,7 +30,7 @@ class Parameters:
     i_noise: float = 250e-12       # detector and OTA noise current, A/rtHz
     vco_q: float = 12.0
     vco_swing: float = 0.8         # differential peak, V
-    tank_r: float = 300.0          # parallel tank resistance, ohm
+    tank_r: float = 362.0          # parallel tank resistance, ohm (Q 12 at 2 nH)
     noise_factor: float = 4.0
     gate_follow: float = 0.0       # share of a fast vctrl step that the varactor gates follow
     gate_tau: float = 150e-9       # relaxation of the varactor gate bias, s

@@ -9,6 +9,11 @@
 * Beat sign: beatf rises while beatq is high when the VCO is slow, and while
 * beatq is low when the VCO is fast. Locked, beatq rests high and beatf holds
 * whichever level it had.
+*
+* Each beat is taken from an XOR average and its XNOR complement, which cross
+* at exactly vdd/2. A latch set by the XNOR side and reset by the XOR side
+* switches at vdd - V_M rising and V_M falling, so both thresholds sit
+* symmetric about vdd/2 whatever the trip point V_M of its inverters.
 
 .subckt el_qxor ref_i ref_ib ref_q ref_qb div_i div_ib div_q div_qb pd_p pd_n
 + beatf beatq vdd vss
@@ -102,46 +107,134 @@ xb_q4n  xor_q2 ref_q  div_i  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102
 * pmos half of the same gate
 xb_q4p  xor_q2 ref_qb div_i  vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* 40 kohm from each gate, with 150 fF a 3 ns average
-xrb_f1  xor_f1 avg_f vss  rppd w=0.5u l=77u
-* matched to xrb_f1
-xrb_f2  xor_f2 avg_f vss  rppd w=0.5u l=77u
-* matched to xrb_f1
-xrb_q1  xor_q1 avg_q vss  rppd w=0.5u l=77u
-* matched to xrb_f1
-xrb_q2  xor_q2 avg_q vss  rppd w=0.5u l=77u
-* averaging capacitor
-xcb_f   avg_f vss  cap_cmim w=10u l=10u
-* averaging capacitor
-xcb_q   avg_q vss  cap_cmim w=10u l=10u
-
 * ---------------------------------------------------------------------------
-* Schmitt comparators
+* Complement beat path: the same gates with div swapped
 * ---------------------------------------------------------------------------
 *
-* Positive feedback through xrh sets thresholds at 0.35 and 0.65 of vdd on the
-* average, wider than the residual ripple, so a locked beat cannot chatter.
+* Every XNOR gate repeats its XOR gate with the div pair swapped, so it loads
+* each div converter output with one more pass gate of junction and channel.
 
-* 67 kohm against the 20 kohm source gives 0.3 vdd of hysteresis
-xrh_f   beatf avg_f vss  rppd w=0.5u l=129u
-* long input stage limits crowbar current at the resting level
-xs_f1n  sf_b avg_f vss vss  sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* pmos of the input stage
-xs_f1p  sf_b avg_f vdd vdd  sg13_lv_pmos w=1u   l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* drives the feedback resistor and one inv_1
-xs_f2n  beatf sf_b vss vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* pmos of the output stage
-xs_f2p  beatf sf_b vdd vdd  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* F pair XNOR, copy of xb_f1 on div_ib
+xb_f1xn xnor_f1 ref_ib div_ib vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* pmos half of the same gate
+xb_f1xp xnor_f1 ref_i  div_ib vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* copy of xb_f2 on div_i
+xb_f2xn xnor_f1 ref_i  div_i  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* pmos half of the same gate
+xb_f2xp xnor_f1 ref_ib div_i  vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* copy of xb_f3 on div_qb
+xb_f3xn xnor_f2 ref_qb div_qb vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* pmos half of the same gate
+xb_f3xp xnor_f2 ref_q  div_qb vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* copy of xb_f4 on div_q
+xb_f4xn xnor_f2 ref_q  div_q  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* pmos half of the same gate
+xb_f4xp xnor_f2 ref_qb div_q  vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* Q pair XNOR, copy of xb_q1 on div_qb
+xb_q1xn xnor_q1 ref_ib div_qb vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* pmos half of the same gate
+xb_q1xp xnor_q1 ref_i  div_qb vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* copy of xb_q2 on div_q
+xb_q2xn xnor_q1 ref_i  div_q  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* pmos half of the same gate
+xb_q2xp xnor_q1 ref_ib div_q  vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* copy of xb_q3 on div_i
+xb_q3xn xnor_q2 ref_qb div_i  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* pmos half of the same gate
+xb_q3xp xnor_q2 ref_q  div_i  vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* copy of xb_q4 on div_ib
+xb_q4xn xnor_q2 ref_q  div_ib vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* pmos half of the same gate
+xb_q4xp xnor_q2 ref_qb div_ib vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* matched to xrh_f
-xrh_q   beatq avg_q vss  rppd w=0.5u l=129u
-* copy of xs_f1n
-xs_q1n  sq_b avg_q vss vss  sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* copy of xs_f1p
-xs_q1p  sq_b avg_q vdd vdd  sg13_lv_pmos w=1u   l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* copy of xs_f2n
-xs_q2n  beatq sq_b vss vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* copy of xs_f2p
-xs_q2p  beatq sq_b vdd vdd  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ---------------------------------------------------------------------------
+* Averages
+* ---------------------------------------------------------------------------
+
+* 40 kohm from each gate, with 150 fF a 3 ns average
+xrb_f1  xor_f1  avg_f  vss  rppd w=0.5u l=77u
+* matched to xrb_f1
+xrb_f2  xor_f2  avg_f  vss  rppd w=0.5u l=77u
+* matched to xrb_f1
+xrb_q1  xor_q1  avg_q  vss  rppd w=0.5u l=77u
+* matched to xrb_f1
+xrb_q2  xor_q2  avg_q  vss  rppd w=0.5u l=77u
+* matched to xrb_f1
+xrb_f1x xnor_f1 avg_fx vss  rppd w=0.5u l=77u
+* matched to xrb_f1
+xrb_f2x xnor_f2 avg_fx vss  rppd w=0.5u l=77u
+* matched to xrb_f1
+xrb_q1x xnor_q1 avg_qx vss  rppd w=0.5u l=77u
+* matched to xrb_f1
+xrb_q2x xnor_q2 avg_qx vss  rppd w=0.5u l=77u
+* averaging capacitor
+xcb_f   avg_f  vss  cap_cmim w=10u l=10u
+* matched to xcb_f
+xcb_fx  avg_fx vss  cap_cmim w=10u l=10u
+* matched to xcb_f
+xcb_q   avg_q  vss  cap_cmim w=10u l=10u
+* matched to xcb_f
+xcb_qx  avg_qx vss  cap_cmim w=10u l=10u
+
+* ---------------------------------------------------------------------------
+* Beat comparators
+* ---------------------------------------------------------------------------
+*
+* The trip inverters sit at 0.30 to 0.37 vdd over the corners, which leaves
+* at least 0.13 vdd between a locked average at vdd/2 and either threshold.
+* Their inputs rest at vdd/2 when locked, so both devices are long to hold
+* the crowbar current to about 1 uA.
+
+* strong long NMOS pulls the trip point down to about 0.3 vdd
+xt_fn   reset_f avg_f  vss vss  sg13_lv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+* weak long PMOS
+xt_fp   reset_f avg_f  vdd vdd  sg13_lv_pmos w=0.3u l=1u   as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* copy of xt_fn on the XNOR average
+xt_fxn  set_f   avg_fx vss vss  sg13_lv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+* copy of xt_fp
+xt_fxp  set_f   avg_fx vdd vdd  sg13_lv_pmos w=0.3u l=1u   as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* beatf NOR, reset side, drives one inv_1 and the other NOR
+xl_f1n  beatf   reset_f  vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* second input of the same NOR
+xl_f2n  beatf   beatf_b  vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* series PMOS twice the NMOS
+xl_f1p  stack_f reset_f  vdd     vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* second PMOS of the stack
+xl_f2p  beatf   beatf_b  stack_f vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* beatf_b NOR, set side, copy of the reset side
+xl_f3n  beatf_b set_f    vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* second input of the same NOR
+xl_f4n  beatf_b beatf    vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* series PMOS twice the NMOS
+xl_f3p  stbk_f  set_f    vdd     vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* second PMOS of the stack
+xl_f4p  beatf_b beatf    stbk_f  vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* copy of xt_fn
+xt_qn   reset_q avg_q  vss vss  sg13_lv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+* copy of xt_fp
+xt_qp   reset_q avg_q  vdd vdd  sg13_lv_pmos w=0.3u l=1u   as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* copy of xt_fn
+xt_qxn  set_q   avg_qx vss vss  sg13_lv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+* copy of xt_fp
+xt_qxp  set_q   avg_qx vdd vdd  sg13_lv_pmos w=0.3u l=1u   as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* copy of xl_f1n
+xl_q1n  beatq   reset_q  vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* copy of xl_f2n
+xl_q2n  beatq   beatq_b  vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* copy of xl_f1p
+xl_q1p  stack_q reset_q  vdd     vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* copy of xl_f2p
+xl_q2p  beatq   beatq_b  stack_q vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* copy of xl_f3n
+xl_q3n  beatq_b set_q    vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* copy of xl_f4n
+xl_q4n  beatq_b beatq    vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* copy of xl_f3p
+xl_q3p  stbk_q  set_q    vdd     vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* copy of xl_f4p
+xl_q4p  beatq_b beatq    stbk_q  vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends el_qxor

@@ -12,7 +12,7 @@ import el_model
 
 def parameters(**changes):
     values = dict(band_hz=[2.176e9 + 52e6 * band for band in range(8)],
-                  kvco_hz_v=110e6, k_pd=450e-6, i_max=150e-6)
+                  kvco_hz_v=110e6, k_pd=660e-6, i_max=225e-6)
     values.update(changes)
     return el_model.Parameters(**values)
 
@@ -69,8 +69,8 @@ def test_detector_sign_and_zero():
     assert el_model.detector_current(np.array([0.25]), p)[0] == pytest.approx(0.0, abs=1e-12)
     assert el_model.detector_current(np.array([0.26]), p)[0] > 0
     assert el_model.detector_current(np.array([0.24]), p)[0] < 0
-    assert el_model.detector_current(np.array([0.25 + 0.1 / (2 * math.pi)]), p)[0] == pytest.approx(45e-6)
-    assert el_model.detector_current(np.array([0.5]), p)[0] == pytest.approx(150e-6)
+    assert el_model.detector_current(np.array([0.25 + 0.1 / (2 * math.pi)]), p)[0] == pytest.approx(66e-6)
+    assert el_model.detector_current(np.array([0.5]), p)[0] == pytest.approx(225e-6)
 
 
 def test_loop_locks_at_target_with_div_lagging_90():
@@ -101,7 +101,7 @@ def test_settled_time_of_a_known_record():
 
 def test_filter_is_r1_in_band_and_capacitive_below():
     p = parameters()
-    assert abs(el_model.filter_impedance(p, 10e6)) == pytest.approx(2.3e3, rel=0.15)
+    assert abs(el_model.filter_impedance(p, 10e6)) == pytest.approx(p.r1, rel=0.15)
     low = el_model.filter_impedance(p, 1e3)
     total = p.c1 + p.c2 + p.c_vctrl
     assert abs(low) == pytest.approx(1 / (2 * math.pi * 1e3 * total), rel=0.01)
@@ -112,7 +112,7 @@ def test_margin_falls_with_a_slow_detector_pole():
     f = np.logspace(5, 9, 4000)
     fast = measure.loop_margins(f, el_model.open_loop(parameters(), f))
     slow = measure.loop_margins(f, el_model.open_loop(parameters(pd_pole_hz=80e6), f))
-    assert 12e6 < fast[0] < 16e6
+    assert 10e6 < fast[0] < 18e6
     assert slow[1] < fast[1] - 3
 
 
