@@ -154,8 +154,8 @@ def front_end_lines(bench, static_aux=False):
         "xc_div_i in_div_i_p in_div_i_n div_i div_ib vdd 0 el_c2c",
         "xc_div_q in_div_q_p in_div_q_n div_q div_qb vdd 0 el_c2c",
         f"xqxor ref_i ref_ib {quadrature} div_i div_ib {divided} pd_p pd_n beatf beatq vdd 0 el_qxor",
-        "xbeatf_load beatf beatf_b vdd 0 sg13g2_inv_1",
-        "xbeatq_load beatq beatq_b vdd 0 sg13g2_inv_1",
+        "xbeatf_load beatf_b beatf vdd 0 sg13g2_inv_1",
+        "xbeatq_load beatq_b beatq vdd 0 sg13g2_inv_1",
         "xota pd_p pd_n ota_out vdd vdd vdd_hv 0 el_ota",
         # The sources start at their mean, where both beat comparators are
         # bistable, so the operating point is steered to the locked levels.
@@ -378,8 +378,8 @@ def detector_static_lines(bench):
     # comparator is bistable, so the operating point is steered to one side.
     return [
         "xqxor ref_i ref_ib ref_q ref_qb div_i div_ib div_q div_qb pd_p pd_n beatf beatq vdd 0 el_qxor",
-        "xbeatf_load beatf beatf_b vdd 0 sg13g2_inv_1",
-        "xbeatq_load beatq beatq_b vdd 0 sg13g2_inv_1",
+        "xbeatf_load beatf_b beatf vdd 0 sg13g2_inv_1",
+        "xbeatq_load beatq_b beatq vdd 0 sg13g2_inv_1",
         f".nodeset v(beatf)=0 v(beatq)={bench.vdd}",
     ]
 

@@ -368,3 +368,55 @@ other benches use. A 20 ns profile showed 2.2 ms per Newton iteration over
 about 230 PSP devices and twice the time points of a run at ngspice's own
 reltol of 1e-3. The lock deck sets reltol = 1e-3 and runs in about 16 CPU
 minutes at tt.
+
+4.4 Start band from the kick's chatter
+--------------------------------------
+
+At ss_cold and ss_hot the lock bench's VCO runs read band frequencies of 3 to
+107 GHz and chose start band 0 (lock, ss_cold). Its measures counted zero
+crossings from the start of the run, where the kick leaves the tank at tens of
+microvolts and the differential signal chatters about zero. The measures now
+start once the tank has grown to 100 mV, and time 20 cycles from there.
+
+4.5 Beat edges unevenly spaced at the slow corners
+--------------------------------------------------
+
+At ss_hot the search accepted a band 47 MHz below 2.40 GHz and the loop did not
+lock (lock, ss_hot). A scratch transient of the converters and detector with
+the divider 5.875 MHz slow gave beat edge gaps of 12.7, 8.3, 12.7 and 17.3
+reference cycles, because both Schmitt comparators tripped at about 0.41 of
+the average's swing instead of its midline and ran at 59% duty cycle. The
+17.3-cycle gap let the 15 quiet cycles of the search pass. The fix is in 4.7.
+
+4.6 Release phase later at the slow corners
+-------------------------------------------
+
+The settled div I edge after the restart came at 100 degrees at tt, 129 degrees
+at ss_hot and 156 degrees at ss_cold (lock). At ss_cold the kit flip-flop's
+clock-to-output delay is 0.32 ns and the first divider edge follows the
+release by 1.13 ns, against about 0.15 ns and 0.6 ns at tt. The restart is
+fixed to one reference edge, so its phase follows the divider delay over the
+corners. It is recorded here and stands in the pending list with the
+excursion of Vctrl that it causes.
+
+4.7 Beat comparators symmetric about the midline
+------------------------------------------------
+
+Each beat now also builds the XNOR average from a second set of pass gates
+with the div pair swapped, on matched rppd and cap_cmim, so the XOR and XNOR
+averages cross at exactly vdd/2. Each average drives an inverter whose trip
+point V_M is 0.30 to 0.37 vdd over the corners, and a latch of two NOR2 is set
+by the XNOR side and reset by the XOR side. The beat rises at vdd - V_M and
+falls at V_M, symmetric about vdd/2 whatever V_M is, with at least 0.26 vdd of
+hysteresis. At a 47 MHz error the edge gaps are now 12.71 to 12.84 cycles and
+the duty error at most 0.12% at every corner (beats). Each div converter output
+gains about 7 fF of load.
+
+4.8 Kit inverter wired with its pins swapped
+--------------------------------------------
+
+The first beat bench read BEATF at 0.55 V when set. The benches had
+instantiated sg13g2_inv_1 as (A Y VDD VSS), while the kit's order is
+(Y A VDD VSS), so the load inverter drove the beat output from a floating
+input and fought the comparator. The beat loads of every bench now follow the
+kit's order.

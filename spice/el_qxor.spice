@@ -182,8 +182,8 @@ xcb_qx  avg_qx vss  cap_cmim w=10u l=10u
 *
 * The trip inverters sit at 0.30 to 0.37 vdd over the corners, which leaves
 * at least 0.13 vdd between a locked average at vdd/2 and either threshold.
-* Their inputs rest at vdd/2 when locked, so both devices are long to hold
-* the crowbar current to about 1 uA.
+* Their inputs rest near vdd/2 when locked, so both devices are long to hold
+* the crowbar current to 1 uA an inverter at tt (2.4 uA at ff_cold).
 
 * strong long NMOS pulls the trip point down to about 0.3 vdd
 xt_fn   reset_f avg_f  vss vss  sg13_lv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u

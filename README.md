@@ -10,7 +10,28 @@ div I/Q -------> C2C x2 --+        pd_p/pd_n    +--> el_ota (3.3 V) --> el_loop_
    +-- el_div2 <-- el_div2 <-- el_div2 <-- el_vco (coil, 3-bit bank, varactor) <----------+
 ```
 
-## 1. Results
+## 1. Ports
+
+The core pins are listed in the following table. The search logic connects to the core through internal nets (band[2:0], div_rst, ota_en, beatf, beatq, clk_ref).
+
+| Pin | Direction | Level | Description |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | VCO, dividers, converters, detector, logic |
+| vdd_hv | supply | 3.0 to 3.6 V | OTA |
+| ref_i_p, ref_i_n, ref_q_p, ref_q_n | input | differential, 0.6 V common mode | 300 MHz reference, Q lagging I by 90 degrees, 50 ohm source |
+| tank_p, tank_n | analog | | coil terminals and LO output, 50 fF load each |
+| en | input | CMOS | enables the VCO, low holds the search in reset |
+| start_band[2:0] | input | CMOS | band loaded by the search at reset |
+| lock | output | CMOS | asserted with ota_en when the search has accepted a band and restarted the divider |
+| vctrl | analog | 0 to 1.2 V | control voltage, observable |
+
+## 2. Operation
+
+While `en` is low the search is in reset, the band follows start_band and the hold switch ties the loop filter to vdd/2. After `en` rises the VCO starts from its kick, the search waits 16 reference cycles and then judges each band in a window of up to 32 cycles after 8 cycles of settling. Two edges of BEATF or BEATQ closer than 15 cycles mean an error above 5 MHz at the reference (40 MHz at the VCO), and the band is stepped in the direction that the other beat gives. 15 quiet cycles accept the band. On acceptance the logic asserts div_rst for two cycles. A kit flip-flop beside the divider releases it on the ref I converter edge, so div I restarts near its locked phase of 90 degrees behind ref I, and ota_en and lock rise on the same edge.
+
+The auxiliary XOR path cancels the Vctrl ripple at twice the reference. The components at the reference and its third harmonic come only from the converters' duty error and the mismatch of the two paths, so the converters hold their duty error under 1% at every corner.
+
+## 3. Results
 
 RESULTS_TABLE
 
