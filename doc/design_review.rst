@@ -32,7 +32,8 @@ The findings are listed in the following table.
      - The search restarts the divider from a reference edge so that div I
        starts near its locked phase, and the OTA output saturates at I_max.
      - lock bench prints release_phase_deg and vctrl_max_v at every corner;
-       the release-phase sweep of the model is pending.
+       the model sweeps the release phase (model_vctrl_high); the recorded
+       lock run with the restart edge moved by 90 degrees is pending.
    * - R2
      - With the varactor gates at the tank common mode the varactor sits on
        its accumulation plateau and Kvco collapses below mid-range.
@@ -48,15 +49,15 @@ The findings are listed in the following table.
      - The varactor counts as filter capacitance and the filter values were
        set again.
      - loop_ac loads the filter with the VCO tuning port and prints
-       vctrl_cap_pf.
+       vctrl_cap_pf, which reads 2.1 pF (section 3).
    * - R4
      - The lock-time budget undercounted the first band and the settling, so
        lock_settle failed at ss_hot.
      - high
      - Fixed 16-cycle start-up wait, 8-cycle settle, 32-cycle window, accept
        after 15 quiet cycles, and a 14 MHz crossover.
-     - lock bench prints search_time_us and settle_time_us apart; the model's
-       sweep of the target is pending.
+     - lock bench prints search_time_us and settle_time_us apart; the model
+       sweeps the target at 2.32, 2.40 and 2.48 GHz (search_from_reset).
    * - R5
      - CI did not close on two cores.
      - high
@@ -95,8 +96,9 @@ The findings are listed in the following table.
      - The model's lock time depends on the start and release phases.
      - medium
      - The lock bench prints both phases and the model starts from them.
-     - lock bench prints first_decision_phase_deg and release_phase_deg; the
-       model test in tests/cases is pending with the model.
+     - lock bench prints first_decision_phase_deg and release_phase_deg;
+       tests/test_model_record.py replays a recorded tt run in the model and
+       stands as a listed miss (the model accepts 6 cycles late).
    * - R11
      - The second path cancels 2fref for any duty cycle, but fref and 3fref
        come from duty error and path mismatch.

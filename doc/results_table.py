@@ -9,6 +9,7 @@ import sys
 import tomllib
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+SOURCES = {"model": "model", "search_rtl": "RTL in Icarus", "search_flow": "routed logic"}
 
 
 def rows_of(config):
@@ -37,7 +38,7 @@ def table(config, values, run_name):
     with open(values, newline="") as stream:
         for record in csv.DictReader(stream):
             # mismatch samples are reported under their corner
-            where = record["where"].split("_sample")[0]
+            where = record["where"].split()[0]
             figures[record["row"]][where].append(float(record["value"]))
     lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Status | Source |",
              "|---" * (len(CORNERS) + 4) + "|"]
@@ -58,7 +59,9 @@ def table(config, values, run_name):
             status = "stretch, met" if good else "stretch, unmet"
         else:
             status = "met" if good else "unmet"
-        source = "model" if row["figure"].startswith("model.") else "schematic"
+        source = SOURCES.get(row["figure"].split(".")[0], "schematic")
+        if row["figure"] == "lock.model_error_pct":
+            source = "model against schematic"
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells)
                      + f" | {status} | {source}, {run_name} |")
     return "\n".join(lines)

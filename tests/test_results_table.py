@@ -23,7 +23,7 @@ def write(tmp_path, rows):
 
 @pytest.mark.parametrize("order", [["3", "12"], ["12", "3"]])
 def test_worst_sample_is_reported_in_either_order(tmp_path, order):
-    rows = [f"gain,tt_sample_{i},{v},dB,schematic" for i, v in enumerate(order)]
+    rows = [f"gain,tt sample {i},{v},dB,schematic" for i, v in enumerate(order)]
     text = results_table.table(*write(tmp_path, rows + ["swing,tt,2,,schematic"]), "run")
     assert "| gain | at most 10 dB | 12 |" in text and "unmet" in text
     assert "| swing | at least 1 | 2 |" in text

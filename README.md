@@ -33,9 +33,49 @@ The auxiliary XOR path cancels the Vctrl ripple at twice the reference. The comp
 
 ## 3. Results
 
-RESULTS_TABLE
+Every locked row and every row of the project's own is given in the following table, with its worst figure at each corner where it runs. The table was written by doc/results_table.py from the values of one whole `signoff run signoff/escort_lock.toml` on this source (the full sign-off run, 8 cores). That run ended SIGNOFF FAIL because the pending list did not yet name three unmet rows and still named two met ones, and because one planted fault named a row that already failed. The list and the fault were mended after it, and CI runs the whole check again. The analog blocks are simulated as schematics with junction areas and estimated wire loads, and nothing is drawn yet. A row marked unmet stands in signoff/pending with its best figure.
 
-## 2. Tools
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status | Source |
+|---|---|---|---|---|---|---|---|
+| lock_freq_tt | at most 50 ppm | 0.04547 |  |  |  | met | schematic, full sign-off run |
+| lock_freq | at most 50 ppm | 0.04547 | 1.043 | 1.793 | 0.2687 | met | schematic, full sign-off run |
+| lock_time | at most 0.6 us | 0.1958 | 0.2093 | 0.2159 | 0.1925 | met | schematic, full sign-off run |
+| lock_settle | at most 2 mV | 0.2716 | 1.052 | 1.049 | 0.9281 | met | schematic, full sign-off run |
+| lock_vctrl_low | at least 0 V | 0.5666 | 0.3226 | 0.3538 | 0.6048 | met | schematic, full sign-off run |
+| lock_vctrl_high | at most 1.2 V | 1.111 | 0.841 | 0.829 | 1.28 | unmet | schematic, full sign-off run |
+| band_low_edge | at most 2.3 GHz | 2.158 | 2.08 | 2.076 | 2.24 | met | schematic, full sign-off run |
+| band_high_edge | at least 2.5 GHz | 2.618 | 2.54 | 2.539 | 2.699 | met | schematic, full sign-off run |
+| band_overlap | at least 20 % | 38.78 | 34.22 | 30.63 | 47.28 | met | schematic, full sign-off run |
+| spur | at most -60 dBc | -119.7 | -109.1 | -120.2 | -123.3 | met | schematic, full sign-off run |
+| spur_mismatch | at most -60 dBc | -72.3 |  |  |  | met | schematic, full sign-off run |
+| spur_stretch | at most -70 dBc | -119.7 | -109.1 | -120.2 | -123.3 | stretch, met | schematic, full sign-off run |
+| inband_noise | at most -105 dBc/Hz | -134.1 | -132.4 | -130.9 | -136.9 | met | schematic, full sign-off run |
+| phase_margin | at least 50 deg | 53.42 | 54.52 | 54 | 51.94 | met | schematic, full sign-off run |
+| crossover | at least 8 MHz | 11.22 | 8.36 | 8.12 | 13.05 | met | schematic, full sign-off run |
+| vco_startup | at least 400 mV | 1053 | 677.2 | 648.6 | 1267 | met | schematic, full sign-off run |
+| bias_startup | at least 0.95 | 1 | 1 | 1 | 1 | met | schematic, full sign-off run |
+| search_from_reset | at most 1.5 us | 0.7323 | 0.8065 | 0.8133 | 0.6897 | met | model, full sign-off run |
+| model_agreement | at most 20 % | 11.98 | 22.58 | 8.26 | 22.39 | unmet | model against schematic, full sign-off run |
+| jitter_stretch | at most 1 ps | 0.099 | 0.1047 | 0.1221 | 0.08 | stretch, met | model, full sign-off run |
+| power | at most 21 mW | 16.24 |  |  |  | met | schematic, full sign-off run |
+| logic_bench | at most 0 | 0 |  |  |  | met | RTL in Icarus, full sign-off run |
+| logic_cases | at least 48 | 48 |  |  |  | met | RTL in Icarus, full sign-off run |
+| logic_reset | at most 0 | 0 |  |  |  | met | RTL in Icarus, full sign-off run |
+| flow_setup | at least 0 ns | 0.71 |  |  |  | met | routed logic, full sign-off run |
+| flow_hold | at least 0 ns | 0.0834 |  |  |  | met | routed logic, full sign-off run |
+| flow_route | at most 0 | 0 |  |  |  | met | routed logic, full sign-off run |
+| converter_duty | at most 1 % | 0.286 | 0.3169 | 0.3613 | 0.1064 | met | schematic, full sign-off run |
+| divider_headroom | at least 100 mV |  | 112.4 |  |  | met | schematic, full sign-off run |
+| divider_restart | at most 90 deg | 44.84 | 45.2 | 45.3 | 44.87 | met | schematic, full sign-off run |
+| bias_value | at most 30 % | 0 | 0 | 0 | 0 | met | schematic, full sign-off run |
+| beat_gap | at most 15 cycles | 12.8 | 12.84 | 12.83 | 12.83 | met | schematic, full sign-off run |
+| beat_sense | at most 0 | 0 | 0 | 0 | 0 | met | schematic, full sign-off run |
+| model_vctrl_low | at least 0 V | 0.0559 | 0.0901 | 0.1085 | 0.0425 | met | model, full sign-off run |
+| model_vctrl_high | at most 1.2 V | 1.101 | 1.004 | 1.01 | 1.206 | unmet | model, full sign-off run |
+
+The mismatch row runs 12 fixed-seed samples at tt. The lock run finds its start band one below the band nearest 2.40 GHz at the hold voltage with 2 ps VCO runs, and prints its search and settling apart. At tt it starts in band 3, steps once, accepts band 4 and asserts LOCK 0.196 us after enable; the settled div I edge after the restart comes at 112 degrees behind ref I (90 degrees at lock).
+
+## 4. Tools
 
 The project needs the following tools, all found on the chip machine image.
 
@@ -47,7 +87,7 @@ The project needs the following tools, all found on the chip machine image.
 | Yosys with read_slang, OpenROAD flow scripts | the stock flow of the search logic |
 | Python 3.11 with numpy and pytest | command benches, measurements, the phase-domain model and their tests |
 
-## 3. Setup and test
+## 5. Setup and test
 
 Setup installs the Python packages and builds the logic; the test runs the unit tests, `signoff run` on every configuration in `signoff/` and prints the pending list.
 
@@ -58,4 +98,51 @@ make test
 
 `bash .ci/run` does both from a clean clone, with the system packages it needs.
 
-CPU_TABLE
+The CPU time of each bench at tt is given in the following table, from single runs with `signoff sim` unless noted. The whole of `signoff run`, planted faults included, took 31.6 minutes on 8 cores and 159 CPU minutes (the full sign-off run), so a 2-core machine needs about 80 minutes.
+
+| Bench | CPU time at tt | Note |
+|---|---|---|
+| lock | 14.4 min | 19.6 min in the full run beside other jobs, 24.8 min at ff_cold; minutes = 45 |
+| model | 2.4 min | block runs for its parameters, then 216 model cases |
+| bands | 78 s | eight bands, five Vctrl plateaus each |
+| startup | 52 s | eight bands |
+| chain | 39 s | |
+| restart | 39 s | 48 s at ss_cold |
+| spur | 52 s | 15.3 min for the 12 mismatch samples |
+| noise | 20 s | |
+| loop_ac | 51 s | |
+| powerup | 5 s | |
+| beats | 105 s | |
+| search_rtl | 1 s | |
+| search_flow | 4 min | stock flow on 2 cores, once |
+| ripple (make ripple, not in CI) | 3.2 min | |
+
+## 6. Records kept out of CI
+
+The figures below come from make targets that CI does not run. `make ripple` runs the ripple bench (`signoff sim benches/records.toml ripple --corner tt`) and draws doc/ripple_tt.png with benches/plots.py. It holds the auxiliary path's inputs static in its own deck, so only the main path steers. `make plots` also redraws doc/bands_tt.png from the bands bench at tt. Both plots come from the schematic.
+
+The ripple components at tt are given in the following table (`make ripple`, tt, schematic).
+
+| Case | Locked phase | A_1 | A_2 | A_3 | Spur |
+|---|---|---|---|---|---|
+| Both paths | 91.1 deg | 0.0054 mV | 0.0012 mV | 0.0013 mV | -119.7 dBc |
+| Main path alone | 90.2 deg | 0.071 mV | 8.24 mV | 0.036 mV | -62.1 dBc |
+
+The auxiliary path lowers the component at twice the reference by 77 dB.
+
+![Vctrl ripple with both paths and with the main path alone](doc/ripple_tt.png)
+
+![VCO frequency over Vctrl for the eight bands](doc/bands_tt.png)
+
+## 7. Files
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit per cell, el_top.spice (connections only) and el_coil.spice (lumped coil) |
+| rtl/, tb/ | el_search.sv, its Icarus testbench and the d_cosim wrapper |
+| benches/ | bench decks and command benches, shared measurements, make-target records |
+| model/ | the phase-domain model |
+| flow/ | the stock OpenROAD flow settings and slack script of the search |
+| signoff/ | the sign-off configuration, the locked limits copy and the pending list |
+| doc/ | design review, design notes, plots and the results-table generator |
+| tests/ | unit tests, tests/cases (the project's own inputs) and tests/faults (planted bugs) |
