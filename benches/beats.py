@@ -2,7 +2,6 @@
 # beats.py   beat edge spacing, duty and sign at 47 MHz error
 # ---------------------------------------------------------------------------
 
-import math
 import sys
 
 import numpy as np
@@ -78,32 +77,12 @@ def sense_errors(rises_f, t, beatq, level, slow):
 # Sources
 # ---------------------------------------------------------------------------
 
-def square_points(period, delay, stop, high, low, start=pd.START_S, edge=pd.EDGE_S):
-    """PWL points of a 50% square, rising at delay plus whole periods, at its mean until start."""
-    middle = 0.5 * (high + low)
-
-    def state(time):
-        return high if ((time - delay) % period) < period / 2 else low
-
-    points = [(0.0, middle), (start, middle), (start + edge / 2, state(start + edge))]
-    k = math.ceil((start + edge - delay) / (period / 2))
-    while True:
-        t_edge = delay + k * period / 2
-        if t_edge + edge / 2 > stop:
-            break
-        points.append((t_edge - edge / 2, state(t_edge - edge)))
-        points.append((t_edge + edge / 2, state(t_edge + edge)))
-        k += 1
-    points.append((stop, points[-1][1]))
-    return points
-
-
 def differential(name, node_p, node_n, period, delay, stop):
     high = pd.SOURCE_CM + pd.SOURCE_SWING / 4
     low = pd.SOURCE_CM - pd.SOURCE_SWING / 4
     return [
-        pd.pwl(f"v{name}_p", f"s{name}_p", square_points(period, delay, stop, high, low)),
-        pd.pwl(f"v{name}_n", f"s{name}_n", square_points(period, delay, stop, low, high)),
+        pd.pwl(f"v{name}_p", f"s{name}_p", pd.square_points(delay, stop, high, low, period=period)),
+        pd.pwl(f"v{name}_n", f"s{name}_n", pd.square_points(delay, stop, low, high, period=period)),
         f"r{name}_p s{name}_p {node_p} {pd.SOURCE_OHM}",
         f"r{name}_n s{name}_n {node_n} {pd.SOURCE_OHM}",
     ]

@@ -91,17 +91,17 @@ class Bench:
 # Reference and divider drive
 # ---------------------------------------------------------------------------
 
-def square_points(delay, stop, level_high, level_low, start=START_S, edge=EDGE_S):
-    """PWL points of a 50% square at FREF, rising at delay, held at the mean until start."""
+def square_points(delay, stop, level_high, level_low, start=START_S, edge=EDGE_S, period=TREF):
+    """PWL points of a 50% square, rising at delay, held at the mean until start."""
     middle = 0.5 * (level_high + level_low)
 
     def state(t):
-        return level_high if ((t - delay) % TREF) < TREF / 2 else level_low
+        return level_high if ((t - delay) % period) < period / 2 else level_low
 
     points = [(0.0, middle), (start, middle), (start + edge / 2, state(start + edge))]
-    k = math.ceil((start + edge - delay) / (TREF / 2))
+    k = math.ceil((start + edge - delay) / (period / 2))
     while True:
-        t_edge = delay + k * TREF / 2
+        t_edge = delay + k * period / 2
         if t_edge + edge / 2 > stop:
             break
         before, after = state(t_edge - edge), state(t_edge + edge)

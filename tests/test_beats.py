@@ -133,7 +133,7 @@ def test_sense_errors_need_a_rise():
 def test_square_points_period_and_delay():
     period = 1 / (pd.FREF - beats.BEAT_HZ)
     delay = period / 4
-    points = np.array(beats.square_points(period, delay, 8 * period, 0.7, 0.5))
+    points = np.array(pd.square_points(delay, 8 * period, 0.7, 0.5, period=period))
     t, v = points[:, 0], points[:, 1]
     assert v[0] == pytest.approx(0.6)
     rises = measure.crossings(t, v, 0.6, "rise")
