@@ -5,15 +5,18 @@
 PYTHON   ?= python3
 IVERILOG ?= iverilog
 SIGNOFF  ?= signoff
+KLAYOUT  ?= klayout
+PDK_ROOT ?= /opt/pdk
 CONFIGS  := $(sort $(wildcard signoff/*.toml))
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL      := rtl/el_search.sv
 BUILD    := build
+LAYOUTS  := $(patsubst layout/%.py,$(BUILD)/gds/%.gds,$(wildcard layout/el_*.py))
 
-.PHONY: all rtl test unit signoff pending ripple plots clean
+.PHONY: all rtl layout test unit signoff pending ripple plots layout-plots clean
 
-all: rtl
+all: rtl layout
 
 # ---------------------------------------------------------------------------
 # Logic
@@ -28,6 +31,16 @@ $(BUILD)/rtl/el_search.vvp: $(RTL) tb/el_search_cosim.sv
 $(BUILD)/rtl/el_search_tb.vvp: $(RTL) tb/el_search_tb.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ -s el_search_tb $^
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+layout: $(LAYOUTS)
+
+$(BUILD)/gds/%.gds: layout/%.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=$@
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
