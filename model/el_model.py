@@ -47,6 +47,22 @@ class Parameters:
 STARTUP, SETTLE, WINDOW, QUIET, RESTART = 16, 8, 32, 15, 2
 
 
+def accepted_bands(band_hz, target_hz, divide=8):
+    """Bands the search can end on for a target, from their frequencies at the hold voltage.
+
+    A close pair of beat edges (under QUIET cycles) steps the band, and the
+    beats give four edges a beat period, so a band is kept while its error at
+    the VCO is under divide * fref / (4 * QUIET). One cycle of sampling
+    slack widens that window.
+    """
+    fref = target_hz / divide
+    window = divide * fref / (4 * (QUIET - 1))
+    errors = np.asarray(band_hz, float) - target_hz
+    if errors.ndim != 1 or not len(errors) or not np.all(np.isfinite(errors)):
+        raise ValueError("band frequencies are empty or garbled")
+    return [band for band, error in enumerate(errors) if abs(error) < window]
+
+
 class Search:
     """The band search of the logic, clocked once per reference cycle."""
 
