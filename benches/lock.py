@@ -8,6 +8,7 @@ import os
 import pathlib
 import re
 import resource
+import shutil
 import subprocess
 import sys
 
@@ -17,6 +18,7 @@ import measure
 import pd_common
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+LOGIC = ROOT / "build" / "rtl" / "el_search.vvp"
 STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -29,8 +31,10 @@ RUN_S       = 0.9e-6
 LOCK_BY_S   = 0.6e-6
 FINAL       = 64
 FIRST_DECISION_CYCLES = 18
-VCO_GROWN_V    = 0.1
-VCO_CYCLES     = 20
+
+# Messages of the co-simulation shim when Icarus cannot load the logic. The run
+# then hangs or goes on with the logic dead, so it is stopped at once.
+COSIM_FAILURE = re.compile(r"Unable to open input file|mismatched XSPICE/co-simulator")
 
 SIGNALS = ["vctrl", "clk_ref", "div_i", "lock", "en", "band0", "band1", "band2",
            "div_rst_ret", "tank", "i_vdd", "i_vdd_hv"]
@@ -178,37 +182,17 @@ def common_lines(header, netlist):
     ]
 
 
-def band_sources(band):
-    return [f"vband{index} band{index} 0 {{{'vdd' if band >> index & 1 else 0}}}" for index in range(3)]
+def install_logic(folder):
+    """Copy the compiled logic into the run folder."""
+    if not LOGIC.is_file():
+        raise RuntimeError(f"missing {LOGIC}; run make rtl")
+    shutil.copyfile(LOGIC, pathlib.Path(folder) / LOGIC.name)
 
 
-def vco_deck(header, netlist, band):
-    """VCO with coil, first divider and LO load, held at the hold voltage."""
-    return "\n".join([
-        "vco band run",
-        *common_lines(header, netlist),
-        *band_sources(band),
-        "ven en 0 {vdd}",
-        "vhold hold 0 {vdd/2}",
-        "rhold hold vctrl 10k",
-        "xvco tank_p tank_n vctrl band0 band1 band2 en vdd 0 el_vco",
-        "xcoil tank_p tank_n vdd el_coil",
-        "xdiv1 tank_p tank_n 0 d1_i_p d1_i_n d1_q_p d1_q_n vdd 0 el_div2 itail=1.6",
-        "cl_p tank_p 0 50f",
-        "cl_n tank_n 0 50f",
-        f".include {ROOT}/benches/kick.inc",
-        ".control",
-        "save tank_p tank_n",
-        *varactor_temperature(""),
-        "tran 2p 32n 0 2p",
-        "let tank = v(tank_p) - v(tank_n)",
-        "* crossings only once the tank has grown, because the kick leaves chatter about zero",
-        f"meas tran tgrown when tank={VCO_GROWN_V} rise=1",
-        "meas tran tfirst when tank=0 rise=1 from=$&tgrown",
-        f"meas tran tlast when tank=0 rise={VCO_CYCLES + 1} from=$&tgrown",
-        ".endc",
-        ".end",
-    ]) + "\n"
+def cosim_model():
+    # ngspice lowercases model cards, so the logic is named relative to the run
+    # folder: an absolute path with a capital letter fails to open in Icarus.
+    return f'.model search d_cosim simulation="ivlng" sim_args=["{LOGIC.name}"]'
 
 
 def lock_deck(header, netlist, start_band, out):
@@ -259,7 +243,7 @@ def lock_deck(header, netlist, start_band, out):
         "* Icarus counts 0-X and X-1 as two clock edges",
         ".model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)",
         ".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
-        f".model search d_cosim simulation=\"ivlng\" sim_args=[\"{ROOT}/build/rtl/el_search.vvp\"]",
+        cosim_model(),
         "ain [clk_l en start2 start1 start0 beatf_l beatq_l] [d_clk d_en d_s2 d_s1 d_s0 d_bf d_bq] to_logic",
         "asearch [d_clk d_en d_s2 d_s1 d_s0 d_bf d_bq] [d_lock d_ota d_rst d_b2 d_b1 d_b0] search",
         "aout [d_lock d_ota d_rst d_b2 d_b1 d_b0] [lock_l ota_l rst_l b2_l b1_l b0_l] to_analog",
@@ -289,25 +273,34 @@ def lock_deck(header, netlist, start_band, out):
 # ---------------------------------------------------------------------------
 
 def ngspice(folder, name, text):
+    """Run one deck in folder; stop at once on a co-simulation failure."""
+    folder = pathlib.Path(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            stdout=open(folder / f"{name}.log", "w"), stderr=subprocess.STDOUT)
-    log = (folder / f"{name}.log").read_text(errors="replace")
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as stream:
+        # line-buffered, so the shim's messages reach the log while a run hangs
+        process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-b", deck.name], cwd=folder,
+                                   stdout=stream, stderr=subprocess.STDOUT)
+        while process.poll() is None:
+            try:
+                process.wait(timeout=2)
+            except subprocess.TimeoutExpired:
+                pass
+            failed = COSIM_FAILURE.search(log_path.read_text(errors="replace"))
+            if failed:
+                process.kill()
+                process.wait()
+                raise RuntimeError(f"co-simulation failed on {deck}: {failed.group(0)}")
+    log = log_path.read_text(errors="replace")
+    failed = COSIM_FAILURE.search(log)
+    if failed:
+        raise RuntimeError(f"co-simulation failed on {deck}: {failed.group(0)}")
     trouble = [line for line in log.splitlines()
                if line.startswith("Error") or "interrupted" in line or "too small" in line]
-    if result.returncode != 0 or trouble:
-        raise RuntimeError(f"ngspice failed on {deck}: {trouble[:2]}")
+    if process.returncode != 0 or trouble:
+        raise RuntimeError(f"ngspice failed on {deck}: rc {process.returncode} {trouble[:2]}")
     return log
-
-
-def band_frequencies(folder, header, netlist):
-    frequencies = []
-    for band in range(8):
-        log = ngspice(folder, f"vco_band{band}", vco_deck(header, netlist, band))
-        first, last = (measured(log, name) for name in ("tfirst", "tlast"))
-        frequencies.append(VCO_CYCLES / (last - first))
-    return frequencies
 
 
 def measured(log, name):
@@ -323,12 +316,11 @@ def start_band_for(frequencies):
     return max(nearest - 1, 0), nearest
 
 
-def model_error(bench, frequencies, figures):
+def model_error(parameters, figures):
     """Model settling time from the run's own start condition against the transistors."""
-    import model_params
     import el_model
 
-    parameters, _ = model_params.extract(bench, frequencies)
+    frequencies = parameters.band_hz
     band = int(figures["start_band"])
     fref = TARGET_HZ / DIVIDE
     decision_s = FIRST_DECISION_CYCLES / fref
@@ -342,28 +334,30 @@ def model_error(bench, frequencies, figures):
 
 
 def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vdd_hv = float(os.environ["SIGNOFF_VDD_HV"])
+    import model_params
 
-    frequencies = band_frequencies(folder, header, netlist)
+    bench = pd_common.Bench()
+    folder = bench.folder
+    header, netlist = str(bench.header), str(bench.netlist)
+
+    # block runs first: the band curves give the start band and the model's parameters
+    parameters, _ = model_params.extract(bench)
+    frequencies = parameters.band_hz
     start, nearest = start_band_for(frequencies)
     with open(folder / "bands.txt", "w") as record:
         for band, frequency in enumerate(frequencies):
             record.write(f"band {band} {frequency / 1e9:.4f} GHz at the hold voltage\n")
         record.write(f"nearest {nearest} start {start}\n")
 
-    out = folder / "lock.txt"
+    out = "lock.txt"
+    install_logic(folder)
     ngspice(folder, "lock", lock_deck(header, netlist, start, out))
-    table = measure.load_table(out, SIGNALS)
-    figures = analyse(table, vdd, vdd_hv)
-    record = search_record(table, vdd)
+    table = measure.load_table(folder / out, SIGNALS)
+    figures = analyse(table, bench.vdd, bench.vdd_hv)
+    record = search_record(table, bench.vdd)
     record.update(corner=os.environ.get("SIGNOFF_CORNER", ""), start_band=figures["start_band"])
     (folder / "search_record.json").write_text(json.dumps(record, indent=1) + "\n")
-    bench = pd_common.Bench()
-    figures["model_error_pct"], figures["model_settled_us"] = model_error(bench, frequencies, figures)
+    figures["model_error_pct"], figures["model_settled_us"] = model_error(parameters, figures)
     figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

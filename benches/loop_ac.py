@@ -3,12 +3,18 @@
 # ---------------------------------------------------------------------------
 
 import math
+import pathlib
 import sys
 
 import numpy as np
 
+import bands_post
 import measure
 import pd_common as pd
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
+
+import el_model  # noqa: E402
 
 AC_START_HZ = 1e4
 AC_STOP_HZ  = 3e9
@@ -21,6 +27,9 @@ VCO_SWING_V  = 0.4
 DIVIDER_RUN  = 16e-9
 DIVIDER_FROM = 11e-9
 STAGES       = (1.6, 0.9, 0.6)
+
+# targets across the channel range, the three named ones among them
+TARGETS_HZ = tuple(2.32e9 + step * 10e6 for step in range(17))
 
 
 # ---------------------------------------------------------------------------
@@ -89,11 +98,59 @@ def edge_delays(t, source, target, source_level, target_level):
     return float(np.mean(delays))
 
 
+def settle_vctrl(points, target_hz):
+    """Vctrl at which a band's curve meets target_hz, or None outside the measured range."""
+    low, high = points[0][0], points[-1][0]
+    f_low, f_high = (bands_post.local_fit(points, v)[0] for v in (low, high))
+    if not f_low <= target_hz <= f_high:
+        return None
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if bands_post.local_fit(points, middle)[0] < target_hz:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def operating_points(curves, hold_v, targets=TARGETS_HZ):
+    """Every (band, target, Vctrl, Kvco) at which the loop can settle, and the count it cannot reach.
+
+    A band counts when the search can accept it for the target with Vctrl held
+    at hold_v, and the loop then settles where that band's curve meets the target.
+    """
+    if len(curves) < 2 or any(len(points) < 3 for points in curves):
+        raise measure.MeasureError("band curves are missing points")
+    at_hold = [bands_post.local_fit(points, hold_v)[0] for points in curves]
+    points, unreachable = [], 0
+    for target in targets:
+        for band in el_model.accepted_bands(at_hold, target):
+            vctrl = settle_vctrl(curves[band], target)
+            if vctrl is None:
+                unreachable += 1
+                continue
+            kvco = bands_post.local_fit(curves[band], vctrl)[1]
+            if not kvco > 0:
+                raise measure.MeasureError(f"band {band} does not tune upwards at {vctrl:.3f} V")
+            points.append({"band": band, "target": target, "vctrl": vctrl, "kvco": kvco})
+    if not points:
+        raise measure.MeasureError("no band can settle at any target")
+    return points, unreachable
+
+
+def kvco_extremes(points):
+    """The operating points of lowest and highest Kvco."""
+    if not points:
+        raise measure.MeasureError("no operating points")
+    ordered = sorted(points, key=lambda point: point["kvco"])
+    return ordered[0], ordered[-1]
+
+
 # ---------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------
 
-def ac_deck(bench, band, hold_v, shorted=False):
+def ac_deck(bench, band, vctrl_v, shorted=False):
     """Detector current injected into the OTA and filter; shorted holds vf for its current."""
     lines = bench.preamble("OTA and filter AC loaded by the VCO tuning port",
                            ["el_qxor", "el_ota", "el_loop_filter"])
@@ -107,12 +164,12 @@ def ac_deck(bench, band, hold_v, shorted=False):
         "vammeter ota_out vf 0",
     ]
     if shorted:
-        lines += [f"vshort vf 0 {hold_v}"]
+        lines += [f"vshort vf 0 {vctrl_v}"]
         results = ["wrdata loop_ac_short.txt real(i(vammeter)) imag(i(vammeter))"]
     else:
         lines += ["xfilter vf vctrl 0 el_loop_filter"]
         lines += pd.vctrl_load_lines(bench, band)
-        lines += pd.servo_lines("vf", hold_v)
+        lines += pd.servo_lines("vf", vctrl_v)
         results = ["let pd_diff = v(pd_p) - v(pd_n)",
                    "wrdata loop_ac_vctrl.txt real(v(vctrl)) imag(v(vctrl))",
                    "wrdata loop_ac_pd.txt real(pd_diff) imag(pd_diff)"]
@@ -127,11 +184,11 @@ def ac_deck(bench, band, hold_v, shorted=False):
     return lines
 
 
-def capacitance_deck(bench, band, hold_v):
+def capacitance_deck(bench, band, vctrl_v):
     lines = bench.preamble("capacitance on vctrl", [])
     lines += pd.vctrl_load_lines(bench, band)
     lines += [
-        f"vprobe vctrl 0 dc {hold_v} ac 1",
+        f"vprobe vctrl 0 dc {vctrl_v} ac 1",
         ".control",
         *pd.vctrl_load_control(),
         f"ac dec 10 {PROBE_HZ} {10 * PROBE_HZ}",
@@ -239,32 +296,33 @@ def complex_column(table):
     return table["re"] + 1j * table["im"]
 
 
-def loop_parameters(bench):
-    """Benched loop quantities and the open-loop margins, in SI units."""
-    hold_v = bench.vdd / 2
-
-    k_pd, lock_deg = pd.detector_gain(bench)
-    band, kvco, _ = pd.vco_gain(bench, hold_v)
-
-    bench.run("loop_ac", ac_deck(bench, band, hold_v))
-    bench.run("loop_ac_short", ac_deck(bench, band, hold_v, shorted=True))
+def small_signal(bench, band, vctrl, kvco):
+    """AC of OTA and filter loaded by the VCO at one operating point."""
+    bench.run("loop_ac", ac_deck(bench, band, vctrl))
+    bench.run("loop_ac_short", ac_deck(bench, band, vctrl, shorted=True))
     f = bench.table("loop_ac_vctrl.txt", ["re", "im"])["x"]
     to_vctrl = complex_column(bench.table("loop_ac_vctrl.txt", ["re", "im"]))
     to_pd = complex_column(bench.table("loop_ac_pd.txt", ["re", "im"]))
     to_ota = complex_column(bench.table("loop_ac_short.txt", ["re", "im"]))
     if len(to_ota) != len(f):
         raise measure.MeasureError("AC runs differ in frequency points")
-    pd_pole = pole_frequency(f, to_pd)
 
     # The varactor gates sit on cap_cmim and rppd, so above about a megahertz
     # they follow vctrl in part and the loop sees less than the static Kvco.
     follow = complex_column(bench.table("loop_ac_gate.txt", ["re", "im"])) / to_vctrl
-    kvco_loop = kvco * (1 - follow)
 
-    bench.run("loop_ac_cap", capacitance_deck(bench, band, hold_v))
+    bench.run("loop_ac_cap", capacitance_deck(bench, band, vctrl))
     probe = complex_column(bench.table("loop_ac_cap.txt", ["re", "im"]))
-    vctrl_cap = abs(probe[0].imag) / (2 * math.pi * PROBE_HZ)
+    return {
+        "band": band, "vctrl": vctrl, "kvco": kvco, "f": f, "to_vctrl": to_vctrl,
+        "to_ota_low": to_ota[0].real, "pd_pole": pole_frequency(f, to_pd), "follow": follow,
+        "kvco_loop": kvco * (1 - follow),
+        "vctrl_cap": abs(probe[0].imag) / (2 * math.pi * PROBE_HZ),
+    }
 
+
+def loop_delay(bench, pd_pole):
+    """Divider, converter and detector switching delay, s."""
     lines, stop = delay_deck(bench)
     bench.run("loop_ac_delay", lines)
     table = bench.table("loop_ac_delay.txt", ["input", "div_i", "step", "step_diff"])
@@ -278,21 +336,53 @@ def loop_parameters(bench):
     # the pole is modelled on its own, so take its 50% step delay out
     switching = max(0.0, to_detector - math.log(2) / (2 * math.pi * pd_pole))
     divider = divider_delay(bench)
+    return divider, converter, switching
+
+
+def margins(point, k_pd, delay):
+    gain = open_loop(point["f"], point["to_vctrl"], point["to_ota_low"], k_pd,
+                     point["kvco_loop"], delay)
+    return measure.loop_margins(point["f"], gain)
+
+
+def loop_parameters(bench):
+    """Benched loop quantities at the hold point and at both Kvco extremes, in SI units."""
+    hold_v = bench.vdd / 2
+    k_pd, lock_deg = pd.detector_gain(bench)
+
+    curves = pd.band_curves(bench)
+    at_hold = [bands_post.local_fit(points, hold_v) for points in curves]
+    nearest = int(np.argmin([abs(frequency - pd.TARGET_HZ) for frequency, _ in at_hold]))
+    points, unreachable = operating_points(curves, hold_v)
+    low, high = kvco_extremes(points)
+
+    hold = small_signal(bench, nearest, hold_v, at_hold[nearest][1])
+    divider, converter, switching = loop_delay(bench, hold["pd_pole"])
     delay = divider + converter + switching
 
-    gain = open_loop(f, to_vctrl, to_ota[0].real, k_pd, kvco_loop, delay)
-    crossover, margin = measure.loop_margins(f, gain)
+    extremes = {}
+    for name, point in (("low", low), ("high", high)):
+        extremes[name] = small_signal(bench, point["band"], point["vctrl"], point["kvco"])
+        extremes[name]["target"] = point["target"]
+        extremes[name]["crossover"], extremes[name]["margin"] = margins(extremes[name], k_pd, delay)
+    hold["crossover"], hold["margin"] = margins(hold, k_pd, delay)
+
+    worst_margin = min(point["margin"] for point in extremes.values())
+    worst_crossover = min(point["crossover"] for point in extremes.values())
     return {
-        "lock_deg": lock_deg, "k_pd": k_pd, "kvco": kvco, "f": f, "follow": follow,
-        "vctrl_cap": vctrl_cap, "pd_pole": pd_pole, "divider": divider,
-        "converter": converter, "switching": switching, "delay": delay,
-        "crossover": crossover, "margin": margin,
+        "lock_deg": lock_deg, "k_pd": k_pd, "kvco": hold["kvco"], "f": hold["f"],
+        "follow": hold["follow"], "vctrl_cap": hold["vctrl_cap"], "pd_pole": hold["pd_pole"],
+        "band_hz": [frequency for frequency, _ in at_hold], "curves": curves,
+        "divider": divider, "converter": converter, "switching": switching, "delay": delay,
+        "hold": hold, "extremes": extremes, "operating_points": len(points),
+        "unreachable": unreachable, "crossover": worst_crossover, "margin": worst_margin,
     }
 
 
 def main():
     loop = loop_parameters(pd.Bench())
-    follow_at_crossover = abs(np.interp(loop["crossover"], loop["f"], loop["follow"].real))
+    hold = loop["hold"]
+    follow_at_crossover = abs(np.interp(hold["crossover"], hold["f"], hold["follow"].real))
 
     print(f"lock_phase_deg = {loop['lock_deg']:.2f}")
     print(f"k_pd_ua_rad = {loop['k_pd'] * 1e6:.1f}")
@@ -304,6 +394,18 @@ def main():
     print(f"converter_delay_ps = {loop['converter'] * 1e12:.1f}")
     print(f"detector_delay_ps = {loop['switching'] * 1e12:.1f}")
     print(f"loop_delay_ps = {loop['delay'] * 1e12:.1f}")
+    print(f"hold_crossover_mhz = {hold['crossover'] / 1e6:.2f}")
+    print(f"hold_phase_margin_deg = {hold['margin']:.2f}")
+    print(f"operating_points = {loop['operating_points']}")
+    print(f"unreachable_points = {loop['unreachable']}")
+    for name, point in loop["extremes"].items():
+        print(f"{name}_kvco_band = {point['band']}")
+        print(f"{name}_kvco_target_ghz = {point['target'] / 1e9:.3f}")
+        print(f"{name}_kvco_vctrl_v = {point['vctrl']:.3f}")
+        print(f"{name}_kvco_mhz_v = {point['kvco'] / 1e6:.1f}")
+        print(f"{name}_kvco_vctrl_cap_pf = {point['vctrl_cap'] * 1e12:.3f}")
+        print(f"{name}_kvco_crossover_mhz = {point['crossover'] / 1e6:.2f}")
+        print(f"{name}_kvco_phase_margin_deg = {point['margin']:.2f}")
     print(f"crossover_mhz = {loop['crossover'] / 1e6:.2f}")
     print(f"phase_margin_deg = {loop['margin']:.2f}")
 

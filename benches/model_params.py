@@ -12,7 +12,6 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
 
 import el_model  # noqa: E402
 import loop_ac  # noqa: E402
-import lock  # noqa: E402
 import measure  # noqa: E402
 import noise  # noqa: E402
 import pd_common as pd  # noqa: E402
@@ -98,9 +97,9 @@ def extract(bench, bands=None):
     hold_v = bench.vdd / 2
     record = {}
 
-    if bands is None:
-        bands = lock.band_frequencies(bench.folder, str(bench.header), str(bench.netlist))
     loop = loop_ac.loop_parameters(bench)
+    if bands is None:
+        bands = loop["band_hz"]
     high = pd.ota_current(bench, pd.LOCK_DEG + SATURATION_DEG, hold_v, "imax")
     low = pd.ota_current(bench, pd.LOCK_DEG - SATURATION_DEG, hold_v, "imax")
     i_max = 0.5 * (abs(high) + abs(low))

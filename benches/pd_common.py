@@ -10,6 +10,7 @@ import subprocess
 
 import numpy as np
 
+import bands_post
 import measure
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -322,6 +323,24 @@ def vco_gain(bench, vctrl, step=VCO_STEP_V):
     if kvco <= 0:
         raise BenchError(f"Kvco {kvco:.3e} Hz/V is not positive")
     return band, kvco, frequencies[band]
+
+
+BANDS_DECK = ROOT / "benches" / "bands.sp"
+
+
+def band_curves(bench):
+    """Frequency against effective Vctrl for every band, [[(V, Hz), ...], ...], from the bands deck."""
+    bench.require(["el_vco", "el_div2"])
+    if not BANDS_DECK.is_file():
+        raise BenchError(f"missing {BANDS_DECK}")
+    lines = BANDS_DECK.read_text().replace("$ROOT", str(ROOT)).splitlines()
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    bench.run("band_curves", [lines[0], f".include {bench.header}", f".include {bench.netlist}", *body])
+    curves = []
+    for band in range(bands_post.BANDS):
+        table = bench.table(f"bands_b{band}.txt", bands_post.COLUMNS)
+        curves.append(sorted(bands_post.band_points(table)))
+    return curves
 
 
 def varactor_temperature(prefix):

@@ -113,3 +113,62 @@ def test_latch_delays_rejects_stopped_output():
     t = np.linspace(0, 10e-9, 10001)
     with pytest.raises(measure.MeasureError):
         loop_ac.latch_delays(t, np.sin(2 * np.pi * 1e9 * t), np.full_like(t, 0.2))
+
+
+# ---------------------------------------------------------------------------
+# Operating range
+# ---------------------------------------------------------------------------
+
+VCTRL_POINTS = (0.1, 0.35, 0.6, 0.85, 1.1)
+
+
+def linear_curve(f_hold, kvco, hold=0.6):
+    return [(v, f_hold + kvco * (v - hold)) for v in VCTRL_POINTS]
+
+
+def test_settle_vctrl_known_answer():
+    curve = linear_curve(2.30e9, 100e6)
+    assert loop_ac.settle_vctrl(curve, 2.35e9) == pytest.approx(1.1, abs=1e-6)
+    assert loop_ac.settle_vctrl(curve, 2.25e9) == pytest.approx(0.1, abs=1e-6)
+    assert loop_ac.settle_vctrl(curve, 2.20e9) is None
+    assert loop_ac.settle_vctrl(curve, 2.40e9) is None
+
+
+def test_operating_points_follow_each_accepted_band():
+    curves = [linear_curve(2.30e9, 100e6), linear_curve(2.35e9, 200e6), linear_curve(2.45e9, 100e6)]
+    points, unreachable = loop_ac.operating_points(curves, 0.6, targets=(2.32e9,))
+    assert unreachable == 0
+    by_band = {point["band"]: point for point in points}
+    # the third band is 130 MHz off and never accepted
+    assert sorted(by_band) == [0, 1]
+    assert by_band[0]["vctrl"] == pytest.approx(0.8, abs=1e-6)
+    assert by_band[1]["vctrl"] == pytest.approx(0.45, abs=1e-6)
+    assert by_band[0]["kvco"] == pytest.approx(100e6, rel=1e-6)
+    assert by_band[1]["kvco"] == pytest.approx(200e6, rel=1e-6)
+
+
+def test_operating_points_count_unreachable_targets():
+    # accepted 30 MHz low, but the band tunes only 25 MHz above the hold point
+    curves = [linear_curve(2.29e9, 50e6), linear_curve(2.50e9, 50e6)]
+    points, unreachable = loop_ac.operating_points(curves, 0.6, targets=(2.32e9, 2.50e9))
+    assert unreachable == 1
+    assert [point["band"] for point in points] == [1]
+
+
+def test_kvco_extremes_in_both_orders():
+    points = [{"kvco": 150e6, "band": 2}, {"kvco": 60e6, "band": 5}, {"kvco": 90e6, "band": 3}]
+    for ordered in (points, points[::-1]):
+        low, high = loop_ac.kvco_extremes(ordered)
+        assert (low["band"], high["band"]) == (5, 2)
+
+
+def test_operating_range_rejects_missing_and_garbled():
+    with pytest.raises(measure.MeasureError):
+        loop_ac.kvco_extremes([])
+    with pytest.raises(measure.MeasureError):
+        loop_ac.operating_points([[(0.1, 2.3e9), (0.6, 2.35e9)], linear_curve(2.4e9, 1e8)], 0.6)
+    with pytest.raises(measure.MeasureError):
+        loop_ac.operating_points([linear_curve(2.0e9, 1e8), linear_curve(2.1e9, 1e8)], 0.6)
+    with pytest.raises(measure.MeasureError):
+        loop_ac.operating_points([linear_curve(2.32e9, -1e8), linear_curve(2.6e9, 1e8)], 0.6,
+                                 targets=(2.33e9,))
