@@ -56,7 +56,7 @@ xc_lo_n tank_n 0 cap_cmim w=5.77u l=5.77u
 * ---------------------------------------------------------------------------
 
 .control
-save tank_p tank_n vctrl xvco.gate_p xvco.gate_n i(v_vco)
+save tank_p tank_n vctrl xvco.gate_a_p xvco.gate_a_n xvco.gate_b_p xvco.gate_b_n i(v_vco)
 foreach code 0 1 2 3 4 5 6 7
   let b2 = floor($code / 4)
   let b1 = floor(($code - 4 * b2) / 2)
@@ -72,7 +72,10 @@ foreach code 0 1 2 3 4 5 6 7
   end
   tran 2p 31n 0 2p
   let tank = v(tank_p) - v(tank_n)
-  let gate = (v(xvco.gate_p) + v(xvco.gate_n)) / 2
+  * gate movement from each group's bias, two fifths of the varactor in A
+  let gate_a = (v(xvco.gate_a_p) + v(xvco.gate_a_n)) / 2
+  let gate_b = (v(xvco.gate_b_p) + v(xvco.gate_b_n)) / 2 - 0.45 * v(vdd_vco)
+  let gate = 0.4 * gate_a + 0.6 * gate_b
   let ivco = -i(v_vco)
   wrdata bands_b{$code}.txt tank vctrl gate ivco
 end

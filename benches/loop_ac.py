@@ -173,7 +173,9 @@ def ac_deck(bench, band, vctrl_v, shorted=False):
         results = ["let pd_diff = v(pd_p) - v(pd_n)",
                    "wrdata loop_ac_vctrl.txt real(v(vctrl)) imag(v(vctrl))",
                    "wrdata loop_ac_pd.txt real(pd_diff) imag(pd_diff)"]
-        results += ["let gate = (v(xvco.gate_p) + v(xvco.gate_n)) / 2",
+        # both varactor groups, weighted by their share of the varactor
+        results += ["let gate = 0.2 * (v(xvco.gate_a_p) + v(xvco.gate_a_n))"
+                    " + 0.3 * (v(xvco.gate_b_p) + v(xvco.gate_b_n))",
                     "wrdata loop_ac_gate.txt real(gate) imag(gate)"]
     lines += [".control"]
     if not shorted:

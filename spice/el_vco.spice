@@ -28,38 +28,39 @@ xr_idle foot vss vss rppd w=0.5u l=190u
 * Fixed tank capacitance
 * ---------------------------------------------------------------------------
 
-* 1.16 pF across the tank puts band 7 at 2.62 GHz with Vctrl 1.0 V
-xc_fixed tank_p tank_n cap_cmim w=27.8u l=27.8u
+* 1.07 pF across the tank centres the eight bands on 2.40 GHz at tt
+xc_fixed tank_p tank_n cap_cmim w=26.7u l=26.7u
 
 * ---------------------------------------------------------------------------
 * Varactors
 * ---------------------------------------------------------------------------
 
-* Gates sit at vss through xr_gate_* and the wells on vctrl, so V_GW = -Vctrl
-* on the steep side of the C-V curve. The gate bias time constant is about
-* 150 ns, so a fast step on vctrl moves the gate mean by about 20% of the
-* step until it relaxes, and Kvco above a few MHz is about 20% below its
-* static value.
+* The wells sit on vctrl and each group's gates are AC-coupled to the tank and
+* biased through rppd. One svaricap group alone tunes three times faster at
+* 0.2 V than at 1.0 V, so two groups are staggered: group A with its gates at
+* vss is steepest near 0.25 V, group B with its gates at vdd/2 near 0.75 V,
+* and their sum changes its slope by about 20% over 0.2 to 1.0 V. Both
+* groups have the same coupling and bias time constant (about 115 ns), so a
+* fast step on vctrl moves their gates by the same share.
 
-* 6 pF coupling, about 3.5x the varactor; tuning falls as (Cc/(Cc+Cv))^2
-xc_couple_p tank_p gate_p cap_cmim w=63u l=63u
-* matched to xc_couple_p
-xc_couple_n tank_n gate_n cap_cmim w=63u l=63u
-* 19 kohm, 1% of the tank loss
-xr_gate_p gate_p vss vss rppd w=0.5u l=38u
-* matched to xr_gate_p
-xr_gate_n gate_n vss vss rppd w=0.5u l=38u
+* group A, 2.4 pF coupling per side, two fifths of the varactor
+xc_couple_a_p tank_p gate_a_p cap_cmim w=40u l=40u
+xc_couple_a_n tank_n gate_a_n cap_cmim w=40u l=40u
+xr_gate_a_p   gate_a_p vss vss rppd w=0.5u l=95u
+xr_gate_a_n   gate_a_n vss vss rppd w=0.5u l=95u
+xvar1 gate_a_p vctrl gate_a_n vss sg13_hv_svaricap w=9.74u l=0.8u Nx=10
+xvar2 gate_a_p vctrl gate_a_n vss sg13_hv_svaricap w=9.74u l=0.8u Nx=10
 
-* five largest cells give about 150 fF of tank change over Vctrl 0.2 to 1.0 V
-xvar1 gate_p vctrl gate_n vss sg13_hv_svaricap w=9.74u l=0.8u Nx=10
-* one fifth of the tuning range
-xvar2 gate_p vctrl gate_n vss sg13_hv_svaricap w=9.74u l=0.8u Nx=10
-* one fifth of the tuning range
-xvar3 gate_p vctrl gate_n vss sg13_hv_svaricap w=9.74u l=0.8u Nx=10
-* one fifth of the tuning range
-xvar4 gate_p vctrl gate_n vss sg13_hv_svaricap w=9.74u l=0.8u Nx=10
-* one fifth of the tuning range
-xvar5 gate_p vctrl gate_n vss sg13_hv_svaricap w=9.74u l=0.8u Nx=10
+* group B, 3.6 pF coupling per side, gates on a 64 kohm divider
+xc_couple_b_p tank_p gate_b_p cap_cmim w=48.8u l=48.8u
+xc_couple_b_n tank_n gate_b_n cap_cmim w=48.8u l=48.8u
+xr_gate_b_pu  gate_b_p vdd vss rppd w=0.5u l=141u
+xr_gate_b_pd  gate_b_p vss vss rppd w=0.5u l=115u
+xr_gate_b_nu  gate_b_n vdd vss rppd w=0.5u l=141u
+xr_gate_b_nd  gate_b_n vss vss rppd w=0.5u l=115u
+xvar3 gate_b_p vctrl gate_b_n vss sg13_hv_svaricap w=9.74u l=0.8u Nx=10
+xvar4 gate_b_p vctrl gate_b_n vss sg13_hv_svaricap w=9.74u l=0.8u Nx=10
+xvar5 gate_b_p vctrl gate_b_n vss sg13_hv_svaricap w=9.74u l=0.8u Nx=10
 
 * ---------------------------------------------------------------------------
 * Band bank
