@@ -81,6 +81,45 @@ With a 4 ps maximum step the VCO ran 2.1 MHz lower than with 2 ps at
 budget and its VCO runs some MHz lower. The lock bench therefore finds its
 start band with 2 ps runs, and the loop pulls the difference.
 
+1.8 Off bank switches conducted at the trough
+---------------------------------------------
+
+With every switch gate tied to vdd, an off switch has its channel biased at
+vdd and the tank swing coupled onto it through the bank capacitor. At ff_cold
+the channel dipped to 0.79 V, a gate-source voltage of 0.53 V against a
+threshold of 0.40 V, and a DC operating point of one 48 um switch at that bias
+gives about 1 mA (vco_stress, ff_cold, and a scratch operating-point deck).
+Each switch gate now sits on an equal rppd divider between vdd and its
+inverted band bit, so an off gate rests at vdd/2. The off switches then stay
+below 0 V of gate-source voltage at ff_cold and tt, and their gate-drain
+voltage at the crest is at most 1.33 V (vco_stress).
+
+1.9 Core pair above the gate rating at ff_cold
+----------------------------------------------
+
+Once the off switches no longer loaded the tank, the ff_cold swing grew and
+the core pair's drain-source voltage reached 1.66 V in band 7, above the
+1.65 V that the kit's process specification gives for sg13_lv devices
+(SG13G2 Process Specification, section 2.1). The tail resistor was raised
+from 82 ohm to 100 ohm. The peak is now 1.52 V (vco_stress, ff_cold) and the
+start-up amplitude at ss_cold falls from 677 mV to 542 mV against the limit
+of 400 mV (startup, ss_cold).
+
+1.10 Kvco threefold over the control range
+------------------------------------------
+
+One group of varactors with its gates at vss tuned three times faster at
+0.2 V than at 1.0 V (band 4 at tt: 144, 111 and 64 MHz/V), so the loop gain
+followed the point where the loop settled. Two groups are now staggered.
+Two cells keep their gates at vss and three have them at 0.45 vdd, each
+group with its own coupling capacitors and the same bias time constant. The
+fixed tank capacitor was cut from 1.16 pF to 1.07 pF to re-centre the bands.
+In the middle of the range (0.24 to 0.94 V) the slope of each band now
+varies by about 1.3 at tt and 1.6 at ss_hot (bands, every corner), against
+2.3 before. At ss_hot and ss_cold the slope below 0.24 V is still low in some
+bands (38 to 64 MHz/V). A first stagger with group B at vdd/2 gave a
+similar shape (bands, tt, ss_hot and ff_cold).
+
 2. Dividers and converters
 ==========================
 
