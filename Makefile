@@ -74,5 +74,10 @@ plots: ripple
 	$(SIGNOFF) sim signoff/escort_lock.toml bands --corner tt
 	$(PYTHON) benches/plots.py bands $(BANDS_TABLE) doc/bands_tt.png
 
+layout-plots: doc/el_c2c_layout.png
+
+doc/%_layout.png: $(BUILD)/gds/%.gds layout/plot.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/plot.py -rd gds=$< -rd png=$@
+
 clean:
 	rm -rf $(BUILD) spec

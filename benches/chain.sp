@@ -84,6 +84,15 @@ clri  cri   0 15f
 clrib cri_b 0 15f
 clrq  crq   0 15f
 clrqb crq_b 0 15f
+* route to the detector, as the cw_ loads of el_top
+cwdi  cdi   0 8f
+cwdib cdi_b 0 8f
+cwdq  cdq   0 8f
+cwdqb cdq_b 0 8f
+cwri  cri   0 8f
+cwrib cri_b 0 8f
+cwrq  crq   0 8f
+cwrqb crq_b 0 8f
 
 * ---------------------------------------------------------------------------
 * Free-running stages for the self-oscillation check

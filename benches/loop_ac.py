@@ -207,6 +207,7 @@ def divider_deck(bench):
         "cdiv_ib div_ib 0 30f",
         "cdiv_q div_q 0 30f",
         "cdiv_qb div_qb 0 30f",
+        *pd.route_loads(["div_i", "div_ib", "div_q", "div_qb"]),
     ]
     saves = " ".join(f"v(clock{k}_p) v(clock{k}_n)" for k in range(len(STAGES) + 1))
     columns = " ".join(f"v(clock{k}_p)-v(clock{k}_n)" for k in range(len(STAGES) + 1))

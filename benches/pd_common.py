@@ -26,6 +26,7 @@ SOURCE_CM    = 0.6
 SOURCE_SWING = 0.4
 START_S      = 0.2e-9
 LOCK_DEG     = 90.0
+ROUTE_F      = 8e-15
 
 FAILURE = re.compile(r"(?i)(^error|\berror:|timestep too small|simulation\(s\) aborted|"
                      r"source stepping failed|"
@@ -139,6 +140,14 @@ def drive_lines(phase_deg, stop):
     return lines
 
 
+CONVERTER_OUTPUTS = ["ref_i", "ref_ib", "ref_q", "ref_qb", "div_i", "div_ib", "div_q", "div_qb"]
+
+
+def route_loads(nets):
+    """Route from each converter output to the detector, as the cw_ loads of el_top."""
+    return [f"cw_{net} {net} 0 {ROUTE_F:g}" for net in nets]
+
+
 def front_end_lines(bench, static_aux=False):
     """Four converters, the detector with its beat loads and the OTA; OTA output is ota_out.
 
@@ -153,6 +162,7 @@ def front_end_lines(bench, static_aux=False):
         "xc_ref_q in_ref_q_p in_ref_q_n ref_q ref_qb vdd 0 el_c2c",
         "xc_div_i in_div_i_p in_div_i_n div_i div_ib vdd 0 el_c2c",
         "xc_div_q in_div_q_p in_div_q_n div_q div_qb vdd 0 el_c2c",
+        *route_loads(CONVERTER_OUTPUTS),
         f"xqxor ref_i ref_ib {quadrature} div_i div_ib {divided} pd_p pd_n beatf beatq vdd 0 el_qxor",
         "xbeatf_load beatf_b beatf vdd 0 sg13g2_inv_1",
         "xbeatq_load beatq_b beatq vdd 0 sg13g2_inv_1",

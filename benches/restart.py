@@ -118,6 +118,11 @@ cldi  cdi   0 15f
 cldib cdi_b 0 15f
 cldq  cdq   0 15f
 cldqb cdq_b 0 15f
+* route to the detector, as the cw_ loads of el_top
+cwdi  cdi   0 8f
+cwdib cdi_b 0 8f
+cwdq  cdq   0 8f
+cwdqb cdq_b 0 8f
 
 .control
 save v(div_i_p) v(div_i_n) v(rst)

@@ -146,6 +146,50 @@ ngspice adds no noise, so a stage that starts at its balanced operating point
 can stay there while its clock runs. The chain and restart benches give a
 0.4 ns reset pulse at 0.2 ns.
 
+2.8 Converter wire loads counted twice
+--------------------------------------
+
+el_c2c carried 5 fF on each output for the route to the detector, and el_top
+carries 8 fF on the same nets for the same route. The drawn cell replaces the
+cell's estimate with its own wiring (2.0 fF an output, extracted), so the
+5 fF is gone and el_top keeps its 8 fF. The benches that instantiate el_c2c
+without el_top (chain, restart, beats, loop_ac and the detector benches
+through pd_common.py) now load each converter output with the same 8 fF.
+
+2.9 Converter layout
+--------------------
+
+Three points came up while el_c2c was drawn (layout/el_c2c.py):
+
+- The kit's rppd PCell raised an error for a bent 96 um resistor (b = 3,
+  ps = 0.5 um). Each bias resistor is eight serial 12 um segments, which LVS
+  merges back into one.
+- Via landings of 0.4 um on 0.3 um Metal2 links left 0.15 um notches between
+  stacked vias (six M2.b errors). The links are now 0.4 um wide.
+- The first drawing kept the schematic's 3.5 um fingers, and every finger is
+  its own PSP instance after extraction. The converter went from 14 MOS
+  instances to 42, and the beats run took about 4 minutes instead of under 2.
+  Fingers are now 7 um wherever the device allows (the schematic's ng follows),
+  which leaves 24 instances.
+
+2.10 Duty bench source with the wrong period
+--------------------------------------------
+
+The CML-like drive of the c2c_duty bench first repeated its PWL from a point
+that left one side 37.5 ps longer in period than the other. The worst duty
+error of the first drawing read 0.71% at tt instead of 0.14%. Each side now
+repeats from the end of its own first edge.
+
+2.11 Parasitics hardly move the duty cycle
+------------------------------------------
+
+Scratch runs of the first drawing's extracted netlist with added elements
+showed how little the duty error depends on wiring. 1 pF on one output moved
+it by under 0.2% at ff_cold, and 200 fF on one coupled input node by under
+0.1%. The planted layout fault therefore changes devices. It leaves two
+fingers of one input PMOS open, and the duty error rises to 1.48 to 1.82%
+over the four corners (limit 1%).
+
 3. Detector, OTA and filter
 ===========================
 

@@ -15,8 +15,8 @@
 xmnr vm vm vss vss sg13_lv_nmos w=7u l=0.13u ng=2
 + as=2.38p ad=1.33p ps=15.36u pd=7.76u
 * twice the NMOS for a trip point near vdd/2
-xmpr vm vm vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4
-+ as=3.71p ad=2.66p ps=23.12u pd=15.52u
+xmpr vm vm vdd vdd sg13_lv_pmos w=14u l=0.13u ng=2
++ as=4.76p ad=2.66p ps=29.36u pd=14.76u
 
 * ---------------------------------------------------------------------------
 * True path, in_p to out
@@ -27,17 +27,17 @@ xcip in_p ap cap_cmim w=14u l=14u
 * 50 kohm with the coupling capacitor gives a 17 ns bias time constant
 xrbp vm ap vss rppd w=0.5u l=96u
 * 0.15 mA at the trip point at tt keeps the edges fast at ss_cold
-xmnp1 bp ap vss vss sg13_lv_nmos w=14u l=0.13u ng=4
-+ as=3.71p ad=2.66p ps=23.12u pd=15.52u
+xmnp1 bp ap vss vss sg13_lv_nmos w=14u l=0.13u ng=2
++ as=4.76p ad=2.66p ps=29.36u pd=14.76u
 * twice the NMOS, as the replica
-xmpp1 bp ap vdd vdd sg13_lv_pmos w=28u l=0.13u ng=8
-+ as=6.37p ad=5.32p ps=38.64u pd=31.04u
+xmpp1 bp ap vdd vdd sg13_lv_pmos w=28u l=0.13u ng=4
++ as=7.42p ad=5.32p ps=44.12u pd=29.52u
 * output driver for about 20 fF of detector input
 xmnp2 out bp vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * twice the NMOS, so both trip points agree
-xmpp2 out bp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-+ as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmpp2 out bp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---------------------------------------------------------------------------
 * Complement path, in_n to out_b
@@ -48,17 +48,17 @@ xcin in_n an cap_cmim w=14u l=14u
 * as the true path
 xrbn vm an vss rppd w=0.5u l=96u
 * as the true path
-xmnn1 bn an vss vss sg13_lv_nmos w=14u l=0.13u ng=4
-+ as=3.71p ad=2.66p ps=23.12u pd=15.52u
+xmnn1 bn an vss vss sg13_lv_nmos w=14u l=0.13u ng=2
++ as=4.76p ad=2.66p ps=29.36u pd=14.76u
 * as the true path
-xmpn1 bn an vdd vdd sg13_lv_pmos w=28u l=0.13u ng=8
-+ as=6.37p ad=5.32p ps=38.64u pd=31.04u
+xmpn1 bn an vdd vdd sg13_lv_pmos w=28u l=0.13u ng=4
++ as=7.42p ad=5.32p ps=44.12u pd=29.52u
 * as the true path
 xmnn2 out_b bn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * as the true path
-xmpn2 out_b bn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-+ as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmpn2 out_b bn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---------------------------------------------------------------------------
 * Cross-coupled pair
@@ -71,21 +71,13 @@ xmpn2 out_b bn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xmxn1 bn bp vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * twice the NMOS
-xmxp1 bn bp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-+ as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmxp1 bn bp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * as xmxn1
 xmxn2 bp bn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * as xmxp1
-xmxp2 bp bn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-+ as=1.36p ad=0.76p ps=9.36u pd=4.76u
-
-* ---------------------------------------------------------------------------
-* Wire loads
-* ---------------------------------------------------------------------------
-
-* outputs run about 50 um to the detector at 0.1 fF/um
-cwout  out   vss 5f
-cwoutb out_b vss 5f
+xmxp2 bp bn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 .ends el_c2c
