@@ -34,10 +34,9 @@ rrefn ref_src_n ref_n 50
 * Divider-like CML drive
 * ---------------------------------------------------------------------------
 
-* Each side swings 0.4 V down from vdd through 1 kohm, the order of the last
-* divider stage's load. It rises more slowly (resistor pull-up) than it falls
-* (tail current switched in), so each side alone has a long high phase, as a
-* real CML output has.
+* Each side swings 0.4 V down from vdd through 1 kohm. Its rising edge
+* (resistor pull-up) is twice as long as its falling edge (tail switched in),
+* so each side alone is unbalanced, as a CML output is.
 vcmlp cml_src_p 0 pwl(0 {vdd-cmlamp/2} {tpull/2} {vdd} {tref/2-tsteer/2} {vdd}
 + {tref/2+tsteer/2} {vdd-cmlamp} {tref-tpull/2} {vdd-cmlamp} {tref+tpull/2} {vdd}) r={tpull/2}
 vcmln cml_src_n 0 pwl(0 {vdd-cmlamp/2} {tsteer/2} {vdd-cmlamp} {tref/2-tpull/2} {vdd-cmlamp}

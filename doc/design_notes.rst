@@ -167,10 +167,11 @@ Three points came up while el_c2c was drawn (layout/el_c2c.py):
 - Via landings of 0.4 um on 0.3 um Metal2 links left 0.15 um notches between
   stacked vias (six M2.b errors). The links are now 0.4 um wide.
 - The first drawing kept the schematic's 3.5 um fingers, and every finger is
-  its own PSP instance after extraction. The converter went from 14 MOS
-  instances to 42, and the beats run took about 4 minutes instead of under 2.
-  Fingers are now 7 um wherever the device allows (the schematic's ng follows),
-  which leaves 24 instances.
+  its own PSP instance after extraction, so the converter went from 14 MOS
+  instances to 42. Fingers are now 7 um wherever the device allows (the
+  schematic's ng follows), which leaves 24. The duty deck then takes 10.9 CPU
+  seconds at tt against 5.8 s on the schematic (8.9 s without the wiring
+  capacitors), and the beats bench 395 s against 157 s of wall time.
 
 2.10 Duty bench source with the wrong period
 --------------------------------------------

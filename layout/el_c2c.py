@@ -5,7 +5,7 @@
 import pya
 
 # ---------------------------------------------------------------------------
-# Layers and rules
+# Layers and grid
 # ---------------------------------------------------------------------------
 
 LAYERS = {
@@ -87,6 +87,8 @@ def via(lower, x, y, side=1):
     square(f"metal{lower + 1}", x, y, pad, side)
 
 
+# Wires are as wide as the via landings, because 0.3 um links left Metal2
+# notches (M2.b) between two landings on one link.
 def wire(layer, x1, y1, x2, y2, side=1, width=0.4):
     """Straight wire between two centre points, ending past each point by half its width."""
     half = width / 2
