@@ -154,6 +154,7 @@ def mos(kind, width, fingers, right, side):
 rect("metal1", -HALF_W, VSS_RAIL[0], HALF_W, VSS_RAIL[1])
 rect("metal1", -HALF_W, VDD_RAIL[0], HALF_W, VDD_RAIL[1])
 rect("nwell", -HALF_W, NWELL[0], HALF_W, NWELL[1])
+# taps about every 4.5 um under both rails, clear of the axis link
 for x in (-16.5, -12.0, -7.0, -2.5, 1.5, 6.0, 11.0, 15.5):
     place("ptap1", {"w": "1u", "l": "1u"}, x, VSS_RAIL[0])
     place("ntap1", {"w": "1u", "l": "1u"}, x, VDD_RAIL[0])
@@ -189,6 +190,8 @@ via(1, 0.0, sum(N_BAR) / 2)
 # Bias resistors and coupling capacitors
 # ---------------------------------------------------------------------------
 
+# The capacitors and resistors sit below the vss rail, so the coupled node
+# and vm reach the rows on straight Metal2 links.
 CAP_X, CAP_Y = 2.0, -19.0        # MIM corner nearest the axis
 RES_X, RES_Y = 16.5, -21.0       # origin of the resistor turned by 180 degrees
 PIN_Y = -20.72                   # both resistor ends face the capacitor
@@ -218,13 +221,14 @@ for side, input_name, output_name in HALVES:
     # its own PSP instance in the extracted netlist and sets the CPU time of
     # the loop benches.
 
-    # inner column: weak cross-coupled device, gate from the other half
+    # inner column: weak cross-coupled device, one seventh of the input
+    # inverter, gate from the other half
     cross_p_gate, cross_p_drain = mos("pmos", 4, 1, CROSS_X, side)
     cross_n_gate, cross_n_drain = mos("nmos", 2, 1, CROSS_X, side)
-    # middle column: input inverter on the coupled node
+    # middle column: input inverter, twice the replica at the same ratio
     input_p_gate, input_p_drain = mos("pmos", 28, 4, INPUT_X, side)
     input_n_gate, input_n_drain = mos("nmos", 14, 2, INPUT_X, side)
-    # outer column: output driver
+    # outer column: output driver for one detector input and its route
     driver_p_gate, driver_p_drain = mos("pmos", 4, 1, DRIVER_X, side)
     driver_n_gate, driver_n_drain = mos("nmos", 2, 1, DRIVER_X, side)
 
