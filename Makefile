@@ -14,7 +14,7 @@ RTL      := rtl/el_search.sv
 BUILD    := build
 LAYOUTS  := $(patsubst layout/%.py,$(BUILD)/gds/%.gds,$(wildcard layout/el_*.py))
 
-.PHONY: all rtl layout test unit signoff pending ripple plots layout-plots clean
+.PHONY: all rtl layout test unit signoff pending ripple plots layout-plots vco-stress crossed clean
 
 all: rtl layout
 
@@ -75,6 +75,18 @@ plots: ripple
 	$(PYTHON) benches/plots.py bands $(BANDS_TABLE) doc/bands_tt.png
 
 layout-plots: doc/el_c2c_layout.png
+
+# peak device voltages of the running VCO, typical and fast-cold
+vco-stress: all
+	$(SIGNOFF) sim benches/records.toml vco_stress --corner tt,ff_cold --out $(BUILD)/records/vco_stress
+
+# each block's shortest bench at the crossed corners
+CROSSED_CORNERS := ss_cold_high,ff_hot_low,tt_wcs,tt_bcs,ss_cold_bcs,ff_cold_wcs
+CROSSED_BENCHES := bands startup chain restart powerup beats spur loop_ac
+
+crossed: all
+	$(SIGNOFF) sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
+	    --samples 0 --out $(BUILD)/records/crossed
 
 doc/%_layout.png: $(BUILD)/gds/%.gds layout/plot.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/plot.py -rd gds=$< -rd png=$@
