@@ -42,6 +42,11 @@ $(BUILD)/gds/%.gds: layout/%.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=$@
 
+layout-plots: doc/el_qxor_layout.png
+
+doc/el_qxor_layout.png: build/gds/el_qxor.gds
+	$(PYTHON_EXE) layout/plot.py $< $@
+
 # ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
