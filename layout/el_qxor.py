@@ -5,7 +5,7 @@
 # Devices sit in rows. Every terminal drops a Metal2 stub, up from a drain or
 # source or a resistor's upper end, down from a gate or a lower end, to a
 # Metal3 track of its net in the channel beside the row. Nets that reach more
-# than one channel join on a Metal4 spine right of the rows.
+# than one channel join on a Metal4 spine left of the rows.
 
 import klayout.db as db
 
@@ -37,6 +37,8 @@ PITCH     = 0.60
 SPINE_GAP = 0.80
 DEVICE_GAP = 0.70
 CHANNEL_MARGIN = 0.70
+SHIELD    = "vss_shield"
+SHIELDED  = [("pd_p", "pd_n"), ("avg_f", "avg_fx"), ("avg_q", "avg_qx")]
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -151,33 +153,45 @@ def tap(kind, net, size):
     return Device(cell, terminals, extras)
 
 
-def cmim(upper, lower, size):
-    """Top plate to a Metal2 stub above, bottom plate to a stub below."""
+def cmim(upper, lower, size, both_down=False):
+    """Top plate to a Metal2 stub above, bottom plate to a stub below.
+
+    both_down takes the top plate down beside the bottom plate's stub, so a
+    differential pair of plates meets its tracks in one channel.
+    """
     cell = pcell("cmim", w=f"{size}u", l=f"{size}u")
     centre = size / 2
     top_y = size + 0.6 + 1.5
     bottom_y = -0.6 - 1.2
-    terminals = [(centre, top_y, upper, "up"), (centre, bottom_y, lower, "down")]
+    top_x = bottom_x = centre
+    if both_down:
+        top_x, bottom_x = centre - 2.5, centre + 2.5
+        top_y = bottom_y - 0.5
+    terminals = [(top_x, top_y, upper, "down" if both_down else "up"),
+                 (bottom_x, bottom_y, lower, "down")]
     to_top = pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1", vn_columns=1, vn_rows=1)
     to_bottom = pcell("via_stack", b_layer="Metal2", t_layer="Metal5", vn_columns=1, vn_rows=1)
 
     def extras(x, y):
         # The top plate leaves the MIM on a TopMetal1 tab to its own via stack
         # clear of the bottom plate.
-        box(TOPMETAL1, x + centre - 0.9, y + size - 1.0, x + centre + 0.9, y + top_y + 0.82)
-        top.insert(db.DCellInstArray(to_top.cell_index(), db.DTrans(x + centre, y + top_y)))
-        box(METAL5, x + centre - 0.5, y + bottom_y - 0.4, x + centre + 0.5, y)
-        top.insert(db.DCellInstArray(to_bottom.cell_index(), db.DTrans(x + centre, y + bottom_y)))
+        if both_down:
+            box(TOPMETAL1, x + top_x - 0.9, y + top_y - 0.82, x + top_x + 0.9, y + 1.0)
+        else:
+            box(TOPMETAL1, x + top_x - 0.9, y + size - 1.0, x + top_x + 0.9, y + top_y + 0.82)
+        top.insert(db.DCellInstArray(to_top.cell_index(), db.DTrans(x + top_x, y + top_y)))
+        box(METAL5, x + bottom_x - 0.5, y + bottom_y - 0.4, x + bottom_x + 0.5, y)
+        top.insert(db.DCellInstArray(to_bottom.cell_index(), db.DTrans(x + bottom_x, y + bottom_y)))
         # M3.d, M4.d: the stacks' own landing pads are below the minimum area
-        for stack_y in (top_y, bottom_y):
-            square(METAL3, x + centre, y + stack_y, 0.4)
-            square(METAL4, x + centre, y + stack_y, 0.4)
+        for stack_x, stack_y in ((top_x, top_y), (bottom_x, bottom_y)):
+            square(METAL3, x + stack_x, y + stack_y, 0.4)
+            square(METAL4, x + stack_x, y + stack_y, 0.4)
 
     return Device(cell, terminals, extras)
 
 
 # ---------------------------------------------------------------------------
-# Rows, bottom to top
+# Device groups
 # ---------------------------------------------------------------------------
 
 def nmos(nets, w, l="0.13u", ng=1):
@@ -232,10 +246,10 @@ load = dict(w="1u", l="3.75u")
 resistor_row = [
     ptap(),
     rppd("vss", "vss", **tail),
-    rppd("tail_m", "vss", **tail),
-    rppd("tail_a", "vss", **tail),
-    rppd("tail_a", "vss", **tail),
-    rppd("tail_m", "vss", **tail),
+    rppd("vss", "tail_m", **tail),
+    rppd("vss", "tail_a", **tail),
+    rppd("vss", "tail_a", **tail),
+    rppd("vss", "tail_m", **tail),
     rppd("vss", "vss", **tail),
     ptap(),
     rppd("vss", "vss", **load),
@@ -245,12 +259,12 @@ resistor_row = [
     rppd("vdd", "pd_p", **load),
     rppd("vss", "vss", **load),
     ptap(),
+    cmim("pd_p", "pd_n", 12.0, both_down=True),
 ]
 
-# Load capacitor, then the F averages f x x f between grounded dummies
+# F and Q averages f x x f between grounded dummies
 unit = 7.07
 f_cap_row = [
-    cmim("pd_p", "pd_n", 12.0),
     cmim("vss", "vss", unit),
     cmim("avg_f", "vss", unit),
     cmim("avg_fx", "vss", unit),
@@ -267,8 +281,8 @@ q_cap_row = [
     cmim("vss", "vss", unit),
 ]
 
-# Average resistors, two series halves joined at the top by Metal1, XOR and
-# XNOR in a b b a order between grounded dummies
+# Average resistors, two series halves joined at the bottom by Metal1, XOR
+# and XNOR in a b b a order between grounded dummies
 half = dict(w="0.5u", l="38.5u")
 average_pairs = [
     ("xor_f1", "avg_f"), ("xnor_f1", "avg_fx"), ("xnor_f2", "avg_fx"), ("xor_f2", "avg_f"),
@@ -278,8 +292,8 @@ average_row = [ptap(), rppd("vss", "vss", **half)]
 joins = []
 for gate_net, average in average_pairs:
     middle = f"mid_{len(joins)}"
-    average_row.append(rppd(middle, gate_net, **half))
-    average_row.append(rppd(middle, average, **half))
+    average_row.append(rppd(gate_net, middle, **half))
+    average_row.append(rppd(average, middle, **half))
     joins.append(middle)
 average_row += [rppd("vss", "vss", **half), ptap()]
 
@@ -325,9 +339,15 @@ beat_p_row = [ntap(), pmos(PDUMMY, **pass_p)]
 beat_p_row += [pmos((out, on, source), **pass_p) for out, _, on, source in gates]
 beat_p_row += [pmos(PDUMMY, **pass_p), ntap()] + latch_p + [ntap()]
 
-rows = [detector_row, resistor_row, f_cap_row, q_cap_row, average_row, beat_n_row, beat_p_row]
-well_rows = {6}
-cap_rows = {2, 3}
+# ---------------------------------------------------------------------------
+# Rows, bottom to top
+# ---------------------------------------------------------------------------
+
+# The rows that take ref and div sit together and the spines sit at their
+# input end, which keeps the wire load on the converter outputs short.
+rows = [q_cap_row, f_cap_row, average_row, beat_p_row, beat_n_row, detector_row, resistor_row]
+well_rows = {3}
+cap_rows = {0, 1}
 
 # ---------------------------------------------------------------------------
 # Placement
@@ -348,6 +368,16 @@ for index, row in enumerate(rows):
         for _, _, net, direction in device.terminals:
             if direction == "up" and net not in up_nets and net not in joins:
                 up_nets.append(net)
+
+    # Each group takes neighbouring tracks between two vss tracks, so a pair
+    # sees the same neighbours and no latch edge couples into an average.
+    for nets in (down_nets, up_nets):
+        for number, group in enumerate(SHIELDED):
+            members = [net for net in group if net in nets]
+            if members:
+                for net in members:
+                    nets.remove(net)
+                nets += [f"{SHIELD}{number}a"] + members + [f"{SHIELD}{number}b"]
 
     channel_bottom = y_cursor
     down_tracks = {net: channel_bottom + CHANNEL_MARGIN + k * PITCH for k, net in enumerate(down_nets)}
@@ -385,7 +415,7 @@ for index, device, x, y in placed:
         via((29, 0), METAL2, METAL3, ax, track_y)
         track_x.setdefault((index, direction, net), []).append(ax)
 
-# Metal1 joins of the series halves at the top of the bank
+# Metal1 joins of the series halves at the foot of the bank
 join_points = {}
 for index, device, x, y in placed:
     for tx, ty, net, _ in device.terminals:
@@ -406,7 +436,7 @@ for index in well_rows:
 # Tracks and spines
 # ---------------------------------------------------------------------------
 
-rows_right = max(x + d.right for _, d, x, _ in placed)
+rows_left = min(x + d.left for _, d, x, _ in placed)
 tracks_of = {}
 for (index, direction, net), xs in track_x.items():
     y = channels[(index, direction)][net]
@@ -415,25 +445,37 @@ for (index, direction, net), xs in track_x.items():
 # pd_p and pd_n take neighbouring spines and equal spans, so both see the same wiring
 ordered = sorted(tracks_of, key=lambda n: (n not in ("pd_p", "pd_n"), n))
 spine_x = {}
+spine_next = rows_left - 2.0
 for net in ordered:
     if len(tracks_of[net]) > 1:
-        spine_x[net] = rows_right + 2.0 + len(spine_x) * SPINE_GAP
+        # an empty column before each shielded group keeps the F and Q spines apart
+        if any(net == group[0] for group in SHIELDED[1:]):
+            spine_next -= SPINE_GAP
+        spine_x[net] = spine_next
+        spine_next -= SPINE_GAP
 
-for index, direction in channels:
-    key_p, key_n = (index, direction, "pd_p"), (index, direction, "pd_n")
-    if key_p in track_x and key_n in track_x:
-        span = track_x[key_p] + track_x[key_n]
-        for net in ("pd_p", "pd_n"):
-            y = channels[(index, direction)][net]
-            tracks_of[net] = [(ty, min(span), max(span)) if ty == y else (ty, lo, hi)
-                              for ty, lo, hi in tracks_of[net]]
+for (index, direction), tracks in channels.items():
+    for number, group in enumerate(SHIELDED):
+        keys = [(index, direction, net) for net in group if (index, direction, net) in track_x]
+        if not keys:
+            continue
+        span = sum((track_x[key] for key in keys), [])
+        if group == SHIELDED[0]:
+            for net in ("pd_p", "pd_n"):
+                y = tracks[net]
+                tracks_of[net] = [(ty, min(span), max(span)) if ty == y else (ty, lo, hi)
+                                  for ty, lo, hi in tracks_of[net]]
+        # both shields span the group and join the vss spine
+        spines = [spine_x[net] for net in group if net in spine_x and net in tracks]
+        for side in "ab":
+            tracks_of["vss"].append((tracks[f"{SHIELD}{number}{side}"], min(span + spines), max(span)))
 
 for net, tracks in tracks_of.items():
     for y, lo, hi in tracks:
-        right = spine_x.get(net, hi)
-        box(METAL3, lo - PAD / 2, y - TRACK / 2, max(hi, right) + PAD / 2, y + TRACK / 2)
+        left = spine_x.get(net, lo)
+        box(METAL3, min(lo, left) - PAD / 2, y - TRACK / 2, hi + PAD / 2, y + TRACK / 2)
         if net in spine_x:
-            via(VIA3, METAL3, METAL4, right, y)
+            via(VIA3, METAL3, METAL4, left, y)
     if net in spine_x:
         ys = [t[0] for t in tracks]
         x = spine_x[net]
@@ -448,7 +490,7 @@ ports = ["ref_i", "ref_ib", "ref_q", "ref_qb", "div_i", "div_ib", "div_q", "div_
          "pd_p", "pd_n", "beatf", "beatq", "vdd", "vss"]
 for net in ports:
     y, lo, _ = tracks_of[net][0]
-    box(PIN[METAL3], lo - PAD / 2, y - TRACK / 2, lo + 0.5, y + TRACK / 2)
+    box(PIN[METAL3], lo - PAD / 2, y - TRACK / 2, lo + PAD / 2, y + TRACK / 2)
     text = db.DText(net, db.DTrans(lo, y))
     top.shapes(layer(TEXT[METAL3])).insert(text)
 
