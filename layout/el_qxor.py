@@ -442,13 +442,17 @@ for (index, direction, net), xs in track_x.items():
     y = channels[(index, direction)][net]
     tracks_of.setdefault(net, []).append((y, min(xs), max(xs)))
 
-# pd_p and pd_n take neighbouring spines and equal spans, so both see the same wiring
-ordered = sorted(tracks_of, key=lambda n: (n not in ("pd_p", "pd_n"), n))
+# pd_p and pd_n take the spines nearest the rows. The averages take the
+# outermost ones, each pair behind an empty column, so no latch spine runs
+# beside an average.
+averages = [net for group in SHIELDED[1:] for net in group]
+ordered = ["pd_p", "pd_n"]
+ordered += sorted(net for net in tracks_of if net not in ordered + averages)
+ordered += averages
 spine_x = {}
 spine_next = rows_left - 2.0
 for net in ordered:
-    if len(tracks_of[net]) > 1:
-        # an empty column before each shielded group keeps the F and Q spines apart
+    if len(tracks_of.get(net, [])) > 1:
         if any(net == group[0] for group in SHIELDED[1:]):
             spine_next -= SPINE_GAP
         spine_x[net] = spine_next
