@@ -32,7 +32,7 @@ TEXT      = {METAL3: (30, 25)}
 VIA       = 0.19
 PAD       = 0.29
 STUB      = 0.20
-TRACK     = 0.20
+TRACK     = 0.29
 PITCH     = 0.60
 SPINE_GAP = 0.80
 DEVICE_GAP = 0.70
@@ -442,21 +442,52 @@ for (index, direction, net), xs in track_x.items():
     y = channels[(index, direction)][net]
     tracks_of.setdefault(net, []).append((y, min(xs), max(xs)))
 
-# pd_p and pd_n take the spines nearest the rows. The averages take the
-# outermost ones, each pair behind an empty column, so no latch spine runs
-# beside an average.
+# Supplies and the beat averages take spines left of the rows, each average
+# pair behind an empty column, so no signal spine runs beside an average.
+# Every other net gets its own spine near its devices, which keeps the wire
+# load on the converter outputs and on the XOR nodes short.
 averages = [net for group in SHIELDED[1:] for net in group]
-ordered = ["pd_p", "pd_n"]
-ordered += sorted(net for net in tracks_of if net not in ordered + averages)
-ordered += averages
 spine_x = {}
 spine_next = rows_left - 2.0
-for net in ordered:
+for net in ["vss", "vdd"] + averages:
     if len(tracks_of.get(net, [])) > 1:
         if any(net == group[0] for group in SHIELDED[1:]):
             spine_next -= SPINE_GAP
         spine_x[net] = spine_next
         spine_next -= SPINE_GAP
+
+columns = []  # (x, low, high) of the local spines
+
+
+def column_free(x, low, high):
+    return all(abs(x - cx) >= SPINE_GAP or high < cl - PAD or low > ch + PAD
+               for cx, cl, ch in columns)
+
+
+def local_spine(net, want):
+    ys = [t[0] for t in tracks_of[net]]
+    low, high = min(ys), max(ys)
+    for step in range(2000):
+        x = want + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1)
+        if x > 0 and column_free(x, low, high):
+            columns.append((x, low, high))
+            spine_x[net] = x
+            return
+    raise RuntimeError(f"no spine column for {net}")
+
+
+stub_x = {}
+for (_, _, net), xs in track_x.items():
+    stub_x.setdefault(net, []).extend(xs)
+
+# the pd pair first, on neighbouring columns at the centre of the quads
+pair_x = sorted(stub_x["pd_p"] + stub_x["pd_n"])
+for net in ("pd_p", "pd_n"):
+    local_spine(net, pair_x[len(pair_x) // 2])
+for net in sorted(tracks_of, key=lambda n: -len(stub_x.get(n, []))):
+    if net not in spine_x and len(tracks_of[net]) > 1:
+        xs = sorted(stub_x[net])
+        local_spine(net, xs[len(xs) // 2])
 
 for (index, direction), tracks in channels.items():
     for number, group in enumerate(SHIELDED):
@@ -472,14 +503,18 @@ for (index, direction), tracks in channels.items():
         # both shields span the group and join the vss spine
         spines = [spine_x[net] for net in group if net in spine_x and net in tracks]
         for side in "ab":
-            tracks_of["vss"].append((tracks[f"{SHIELD}{number}{side}"], min(span + spines), max(span)))
+            tracks_of["vss"].append((tracks[f"{SHIELD}{number}{side}"],
+                                     min(span + spines), max(span + spines)))
 
 for net, tracks in tracks_of.items():
     for y, lo, hi in tracks:
-        left = spine_x.get(net, lo)
-        box(METAL3, min(lo, left) - PAD / 2, y - TRACK / 2, hi + PAD / 2, y + TRACK / 2)
+        spine = spine_x.get(net, lo)
+        left, right = min(lo, spine), max(hi, spine)
+        # M3.d: a short track is stretched to the Metal3 minimum area
+        right = max(right, left + 0.5)
+        box(METAL3, left - PAD / 2, y - TRACK / 2, right + PAD / 2, y + TRACK / 2)
         if net in spine_x:
-            via(VIA3, METAL3, METAL4, left, y)
+            via(VIA3, METAL3, METAL4, spine, y)
     if net in spine_x:
         ys = [t[0] for t in tracks]
         x = spine_x[net]
