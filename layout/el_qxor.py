@@ -1,11 +1,6 @@
 # ---------------------------------------------------------------------------
 # el_qxor.py   layout of the dual-path quadrature XOR detector
 # ---------------------------------------------------------------------------
-#
-# Devices sit in rows. Every terminal drops a Metal2 stub, up from a drain or
-# source or a resistor's upper end, down from a gate or a lower end, to a
-# Metal3 track of its net in the channel beside the row. Nets that reach more
-# than one channel join on a Metal4 spine left of the rows.
 
 import klayout.db as db
 
@@ -13,7 +8,6 @@ import klayout.db as db
 # Layers and rules
 # ---------------------------------------------------------------------------
 
-ACTIV     = (1, 0)
 GATPOLY   = (5, 0)
 CONT      = (6, 0)
 METAL1    = (8, 0)
@@ -26,8 +20,8 @@ VIA1      = (19, 0)
 VIA2      = (29, 0)
 VIA3      = (49, 0)
 NWELL     = (31, 0)
-PIN       = {METAL3: (30, 2)}
-TEXT      = {METAL3: (30, 25)}
+M3_PIN    = (30, 2)
+M3_TEXT   = (30, 25)
 
 VIA       = 0.19
 PAD       = 0.29
@@ -35,10 +29,12 @@ STUB      = 0.20
 TRACK     = 0.29
 PITCH     = 0.60
 SPINE_GAP = 0.80
-DEVICE_GAP = 0.70
-CHANNEL_MARGIN = 0.70
+GAP       = 0.70
+CAP_GAP   = 0.90
+MARGIN    = 0.70
 SHIELD    = "vss_shield"
 SHIELDED  = [("pd_p", "pd_n"), ("avg_f", "avg_fx"), ("avg_q", "avg_qx")]
+JOIN      = "mid_"
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -65,8 +61,7 @@ def via(cut, lower, upper, x, y):
 
 
 def pcell(name, **params):
-    return layout.create_cell(name, "SG13_dev", {k: str(v) if isinstance(v, str) else v
-                                                for k, v in params.items()})
+    return layout.create_cell(name, "SG13_dev", params)
 
 
 def merged_boxes(cell, spec):
@@ -94,20 +89,20 @@ class Device:
 
 
 def mos(kind, nets, w, l, ng=1):
-    """nets: (drain, gate, source). Strips alternate source, drain, source."""
+    """nets: (drain, gate, source); strips alternate source, drain, source."""
     cell = pcell(kind, w=w, l=l, ng=ng)
     drain, gate, source = nets
     terminals = []
     for index, strip in enumerate(merged_boxes(cell, METAL1)):
         y = max(strip.bottom + PAD / 2, strip.top - PAD / 2)
         terminals.append((strip.center().x, y, source if index % 2 == 0 else drain, "up"))
-    fingers = [f for f in merged_boxes(cell, GATPOLY)]
+    fingers = merged_boxes(cell, GATPOLY)
     contact_y = fingers[0].bottom - 0.25
     for finger in fingers:
         terminals.append((finger.center().x, contact_y, gate, "down"))
 
     def extras(x, y):
-        # Poly contact under each finger, with Via1 stacked on the contact
+        # poly contact under each finger, Via1 stacked on it
         for finger in fingers:
             cx = x + finger.center().x
             yb = y + finger.bottom
@@ -136,7 +131,7 @@ def rppd(upper, lower, w, l):
 
     def extras(x, y):
         for tx, ty, net, _ in terminals:
-            if not net.startswith("mid_"):
+            if not net.startswith(JOIN):
                 via(VIA1, METAL1, METAL2, x + tx, y + ty)
 
     return Device(cell, terminals, extras)
@@ -154,11 +149,7 @@ def tap(kind, net, size):
 
 
 def cmim(upper, lower, size, both_down=False):
-    """Top plate to a Metal2 stub above, bottom plate to a stub below.
-
-    both_down takes the top plate down beside the bottom plate's stub, so a
-    differential pair of plates meets its tracks in one channel.
-    """
+    """Top plate up and bottom plate down; both_down brings a pair to one channel."""
     cell = pcell("cmim", w=f"{size}u", l=f"{size}u")
     centre = size / 2
     top_y = size + 0.6 + 1.5
@@ -173,8 +164,7 @@ def cmim(upper, lower, size, both_down=False):
     to_bottom = pcell("via_stack", b_layer="Metal2", t_layer="Metal5", vn_columns=1, vn_rows=1)
 
     def extras(x, y):
-        # The top plate leaves the MIM on a TopMetal1 tab to its own via stack
-        # clear of the bottom plate.
+        # top plate out on a TopMetal1 tab to a via stack clear of the bottom plate
         if both_down:
             box(TOPMETAL1, x + top_x - 0.9, y + top_y - 0.82, x + top_x + 0.9, y + 1.0)
         else:
@@ -191,7 +181,7 @@ def cmim(upper, lower, size, both_down=False):
 
 
 # ---------------------------------------------------------------------------
-# Device groups
+# Device rows
 # ---------------------------------------------------------------------------
 
 def nmos(nets, w, l="0.13u", ng=1):
@@ -291,7 +281,7 @@ average_pairs = [
 average_row = [ptap(), rppd("vss", "vss", **half)]
 joins = []
 for gate_net, average in average_pairs:
-    middle = f"mid_{len(joins)}"
+    middle = f"{JOIN}{len(joins)}"
     average_row.append(rppd(gate_net, middle, **half))
     average_row.append(rppd(average, middle, **half))
     joins.append(middle)
@@ -340,21 +330,21 @@ beat_p_row += [pmos((out, on, source), **pass_p) for out, _, on, source in gates
 beat_p_row += [pmos(PDUMMY, **pass_p), ntap()] + latch_p + [ntap()]
 
 # ---------------------------------------------------------------------------
-# Rows, bottom to top
+# Placement
 # ---------------------------------------------------------------------------
+#
+# Rows run bottom to top. Every terminal drops a Metal2 stub, up from a drain,
+# source or upper resistor end and down from a gate or lower end, to a Metal3
+# track of its net in the channel beside the row. Nets on more than one
+# channel join on a Metal4 spine.
 
-# The rows that take ref and div sit together and the spines sit at their
-# input end, which keeps the wire load on the converter outputs short.
+# the three rows that take ref and div sit together
 rows = [q_cap_row, f_cap_row, average_row, beat_p_row, beat_n_row, detector_row, resistor_row]
 well_rows = {3}
 cap_rows = {0, 1}
 
-# ---------------------------------------------------------------------------
-# Placement
-# ---------------------------------------------------------------------------
-
-placed = []  # (row, device, x, y)
-channels = {}  # (row, direction) -> {net: [x, ...]}
+placed = []    # (row, device, x, y)
+channels = {}  # (row, direction) -> {net: track y}
 y_cursor = 0.0
 row_spans = []
 for index, row in enumerate(rows):
@@ -380,16 +370,16 @@ for index, row in enumerate(rows):
                 nets += [f"{SHIELD}{number}a"] + members + [f"{SHIELD}{number}b"]
 
     channel_bottom = y_cursor
-    down_tracks = {net: channel_bottom + CHANNEL_MARGIN + k * PITCH for k, net in enumerate(down_nets)}
+    down_tracks = {net: channel_bottom + MARGIN + k * PITCH for k, net in enumerate(down_nets)}
     row_low = min(d.bottom for d in row)
     row_high = max(d.top for d in row)
-    origin_y = channel_bottom + 2 * CHANNEL_MARGIN + len(down_nets) * PITCH - row_low
-    up_base = origin_y + row_high + CHANNEL_MARGIN
+    origin_y = channel_bottom + 2 * MARGIN + len(down_nets) * PITCH - row_low
+    up_base = origin_y + row_high + MARGIN
     up_tracks = {net: up_base + k * PITCH for k, net in enumerate(up_nets)}
-    y_cursor = up_base + len(up_nets) * PITCH + CHANNEL_MARGIN
+    y_cursor = up_base + len(up_nets) * PITCH + MARGIN
     row_spans.append((origin_y + row_low, origin_y + row_high))
 
-    gap = 0.9 if index in cap_rows else DEVICE_GAP
+    gap = CAP_GAP if index in cap_rows else GAP
     x = 0.0
     for device in row:
         dx = x - device.left
@@ -412,7 +402,7 @@ for index, device, x, y in placed:
         ax, ay = x + tx, y + ty
         track_y = channels[(index, direction)][net]
         box(METAL2, ax - STUB / 2, ay, ax + STUB / 2, track_y)
-        via((29, 0), METAL2, METAL3, ax, track_y)
+        via(VIA2, METAL2, METAL3, ax, track_y)
         track_x.setdefault((index, direction, net), []).append(ax)
 
 # Metal1 joins of the series halves at the foot of the bank
@@ -425,7 +415,7 @@ for net, points in join_points.items():
     (x1, y1), (x2, y2) = sorted(points)
     box(METAL1, x1 - 0.25, y1 - 0.15, x2 + 0.25, y1 + 0.15)
 
-# Pmos rows sit in one well each
+# one well for each PMOS row
 for index in well_rows:
     xs = [x + d.left for i, d, x, _ in placed if i == index]
     xe = [x + d.right for i, d, x, _ in placed if i == index]
@@ -529,8 +519,7 @@ ports = ["ref_i", "ref_ib", "ref_q", "ref_qb", "div_i", "div_ib", "div_q", "div_
          "pd_p", "pd_n", "beatf", "beatq", "vdd", "vss"]
 for net in ports:
     y, lo, _ = tracks_of[net][0]
-    box(PIN[METAL3], lo - PAD / 2, y - TRACK / 2, lo + PAD / 2, y + TRACK / 2)
-    text = db.DText(net, db.DTrans(lo, y))
-    top.shapes(layer(TEXT[METAL3])).insert(text)
+    box(M3_PIN, lo - PAD / 2, y - TRACK / 2, lo + PAD / 2, y + TRACK / 2)
+    top.shapes(layer(M3_TEXT)).insert(db.DText(net, db.DTrans(lo, y)))
 
 layout.write(output)
