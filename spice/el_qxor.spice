@@ -23,12 +23,12 @@
 * ---------------------------------------------------------------------------
 
 * 520 ohm with 0.7 mA a path sets about 0.36 V/rad. Each load is two
-* parallel 1 um units, interleaved p n n p in the layout; two halves keep the
+* parallel 1 um units, placed p n n p in the layout. Two such halves have the
 * body and contact resistance of one 2 um resistor.
-xrl_p1  vdd pd_p vss  rppd w=1u l=3.75u
-xrl_p2  vdd pd_p vss  rppd w=1u l=3.75u
-xrl_n1  vdd pd_n vss  rppd w=1u l=3.75u
-xrl_n2  vdd pd_n vss  rppd w=1u l=3.75u
+xrl_p1  vdd    pd_p vss  rppd w=1u l=3.75u
+xrl_p2  vdd    pd_p vss  rppd w=1u l=3.75u
+xrl_n1  vdd    pd_n vss  rppd w=1u l=3.75u
+xrl_n2  vdd    pd_n vss  rppd w=1u l=3.75u
 * 0.22 pF across the pair, with the OTA gates a pole near 210 MHz
 xcl     pd_p pd_n     cap_cmim w=12u l=12u
 
@@ -38,8 +38,8 @@ xcl     pd_p pd_n     cap_cmim w=12u l=12u
 
 * tail resistor sets 0.7 mA from the switch source level, two parallel units
 * placed m a a m with the auxiliary tail
-xrt_m1  tail_m vss vss  rppd w=1u l=2.5u
-xrt_m2  tail_m vss vss  rppd w=1u l=2.5u
+xrt_m1  tail_m vss  vss  rppd w=1u l=2.5u
+xrt_m2  tail_m vss  vss  rppd w=1u l=2.5u
 * bottom switches run in triode, wide for a low drop
 xm_mi   main_a ref_i  tail_m vss  sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 * matched to xm_mi
@@ -58,8 +58,8 @@ xm_m4   pd_p div_ib main_b vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p
 * ---------------------------------------------------------------------------
 
 * copy of the main path, a quarter period later
-xrt_a1  tail_a vss vss  rppd w=1u l=2.5u
-xrt_a2  tail_a vss vss  rppd w=1u l=2.5u
+xrt_a1  tail_a vss  vss  rppd w=1u l=2.5u
+xrt_a2  tail_a vss  vss  rppd w=1u l=2.5u
 * copy of xm_mi
 xm_aq   aux_a ref_q  tail_a vss  sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 * copy of xm_mib
@@ -160,14 +160,14 @@ xb_q4xp xnor_q2 ref_qb div_ib vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.20
 * 40 kohm from each gate, with 150 fF a 3 ns average. Each resistor is two
 * series halves of 38.5 um, which adds 0.35% of contact resistance and halves
 * the height of the bank.
-xrb_f1a xor_f1  mid_f1  vss  rppd w=0.5u l=38.5u
-xrb_f1b mid_f1  avg_f   vss  rppd w=0.5u l=38.5u
-xrb_f2a xor_f2  mid_f2  vss  rppd w=0.5u l=38.5u
-xrb_f2b mid_f2  avg_f   vss  rppd w=0.5u l=38.5u
-xrb_q1a xor_q1  mid_q1  vss  rppd w=0.5u l=38.5u
-xrb_q1b mid_q1  avg_q   vss  rppd w=0.5u l=38.5u
-xrb_q2a xor_q2  mid_q2  vss  rppd w=0.5u l=38.5u
-xrb_q2b mid_q2  avg_q   vss  rppd w=0.5u l=38.5u
+xrb_f1a  xor_f1  mid_f1  vss  rppd w=0.5u l=38.5u
+xrb_f1b  mid_f1  avg_f   vss  rppd w=0.5u l=38.5u
+xrb_f2a  xor_f2  mid_f2  vss  rppd w=0.5u l=38.5u
+xrb_f2b  mid_f2  avg_f   vss  rppd w=0.5u l=38.5u
+xrb_q1a  xor_q1  mid_q1  vss  rppd w=0.5u l=38.5u
+xrb_q1b  mid_q1  avg_q   vss  rppd w=0.5u l=38.5u
+xrb_q2a  xor_q2  mid_q2  vss  rppd w=0.5u l=38.5u
+xrb_q2b  mid_q2  avg_q   vss  rppd w=0.5u l=38.5u
 xrb_f1xa xnor_f1 mid_f1x vss  rppd w=0.5u l=38.5u
 xrb_f1xb mid_f1x avg_fx  vss  rppd w=0.5u l=38.5u
 xrb_f2xa xnor_f2 mid_f2x vss  rppd w=0.5u l=38.5u
@@ -178,14 +178,14 @@ xrb_q2xa xnor_q2 mid_q2x vss  rppd w=0.5u l=38.5u
 xrb_q2xb mid_q2x avg_qx  vss  rppd w=0.5u l=38.5u
 * averaging capacitors, each two 7.07 um units placed a b b a with its
 * complement
-xcb_f1  avg_f  vss  cap_cmim w=7.07u l=7.07u
-xcb_f2  avg_f  vss  cap_cmim w=7.07u l=7.07u
-xcb_fx1 avg_fx vss  cap_cmim w=7.07u l=7.07u
-xcb_fx2 avg_fx vss  cap_cmim w=7.07u l=7.07u
-xcb_q1  avg_q  vss  cap_cmim w=7.07u l=7.07u
-xcb_q2  avg_q  vss  cap_cmim w=7.07u l=7.07u
-xcb_qx1 avg_qx vss  cap_cmim w=7.07u l=7.07u
-xcb_qx2 avg_qx vss  cap_cmim w=7.07u l=7.07u
+xcb_f1   avg_f  vss  cap_cmim w=7.07u l=7.07u
+xcb_f2   avg_f  vss  cap_cmim w=7.07u l=7.07u
+xcb_fx1  avg_fx vss  cap_cmim w=7.07u l=7.07u
+xcb_fx2  avg_fx vss  cap_cmim w=7.07u l=7.07u
+xcb_q1   avg_q  vss  cap_cmim w=7.07u l=7.07u
+xcb_q2   avg_q  vss  cap_cmim w=7.07u l=7.07u
+xcb_qx1  avg_qx vss  cap_cmim w=7.07u l=7.07u
+xcb_qx2  avg_qx vss  cap_cmim w=7.07u l=7.07u
 
 * ---------------------------------------------------------------------------
 * Beat comparators
