@@ -23,6 +23,8 @@ NWELL     = (31, 0)
 M3_PIN    = (30, 2)
 M3_TEXT   = (30, 25)
 
+# Pads are the via plus 0.05 um on every side. Tracks are as wide as a pad,
+# so a spine's via never leaves a notch beside a stub's via.
 VIA       = 0.19
 PAD       = 0.29
 STUB      = 0.20

@@ -18,6 +18,9 @@
 .subckt el_qxor ref_i ref_ib ref_q ref_qb div_i div_ib div_q div_qb pd_p pd_n
 + beatf beatq vdd vss
 
+* The layout's dummies have every terminal on vss (vdd for PMOS), which LVS
+* drops, so they are not listed here.
+
 * ---------------------------------------------------------------------------
 * Load pair
 * ---------------------------------------------------------------------------
