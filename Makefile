@@ -42,11 +42,6 @@ $(BUILD)/gds/%.gds: layout/%.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=$@
 
-layout-plots: doc/el_qxor_layout.png
-
-doc/el_qxor_layout.png: build/gds/el_qxor.gds
-	$(PYTHON_EXE) layout/plot.py $< $@
-
 # ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
@@ -79,7 +74,7 @@ plots: ripple
 	$(SIGNOFF) sim signoff/escort_lock.toml bands --corner tt
 	$(PYTHON) benches/plots.py bands $(BANDS_TABLE) doc/bands_tt.png
 
-layout-plots: doc/el_c2c_layout.png
+layout-plots: doc/el_c2c_layout.png doc/el_qxor_layout.png
 
 # peak device voltages of the running VCO, typical and fast-cold
 vco-stress: all
