@@ -185,3 +185,111 @@ change was checked against the cases that the plan review worked.
    * - Settling within the lock-time budget (R4)
      - The zero moves from 3.5 to 3.0 MHz.
      - lock bench (lock_settle) and the model (search_from_reset).
+
+4. Review of the first landing
+==============================
+
+The first landing was read cell by cell, with its benches' figures and
+waveforms checked against the specification. The findings are listed in the
+following table. L6 and L7 change the logic and the model and are listed in
+the pending list of the sign-off configuration until they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - Kvco runs from 50 to 195 MHz/V over the bands and Vctrl, but loop_ac
+       judged one band at the hold voltage. A lock near 1.0 V at ss_hot
+       crosses over near 5 MHz.
+     - high
+     - loop_ac finds every point where the loop can settle and judges both
+       Kvco extremes. The varactors are split into two staggered groups.
+     - loop_ac at every corner prints each extreme's band, target, Vctrl,
+       Kvco, margin and crossover (phase_margin and crossover rows).
+   * - L2
+     - Vctrl reaches 1.280 V at ff_cold after a band accepted up to 40 MHz
+       off, with I_max times R1 on top.
+     - high
+     - The search keeps the nearer of the two bands around the target and
+       the hold point moves to 0.4 vdd.
+     - lock bench at every corner (lock_vctrl_high), the model sweep
+       (model_vctrl_high), and lock runs at 2.32 and 2.48 GHz at tt
+       (make lock-range).
+   * - L3
+     - The tank peaks near 2 V at ff_cold on sg13_lv devices, and an off
+       bank switch with its gate at vdd conducts about 1 mA at the trough.
+     - high
+     - Off switch gates drop to vdd/2, and the tail resistor rises to
+       100 ohm so that the core pair stays inside 1.65 V.
+     - make vco-stress (vco_stress deck at tt and ff_cold), section 4.1.
+   * - L4
+     - The lock deck names the compiled logic by its absolute path, which
+       ngspice lowercases, so a checkout path with a capital letter hangs
+       the run or leaves the logic dead.
+     - high
+     - The logic is copied into the run folder and named there, and every
+       lock run stops at once on the co-simulation shim's messages.
+     - tests/test_cosim.py runs the logic from a folder with capitals and
+       stops a run whose logic cannot load.
+   * - L5
+     - The lock run took 35 to 37 CPU minutes beside other runs against a
+       45-minute limit.
+     - medium
+     - The eight start-band runs are replaced by the band curves that the
+       model needs anyway, and the run is shortened to the settling window.
+     - The lock bench prints cpu_s, and the README records it.
+   * - L6
+     - LOCK rises with ota_en and never falls, and is asserted at band 0 or
+       7 with the loop unlocked.
+     - high
+     - Not built yet (pending: lock_detect).
+     - Icarus testbench cases, to come.
+   * - L7
+     - The model has no spur from path mismatch, and its lock time agrees
+       at one start condition only.
+     - medium
+     - Not built yet (pending: model_mismatch_spur); the lock runs at 2.32
+       and 2.48 GHz record the model's agreement at other channels.
+     - make lock-range, to be extended.
+
+4.1 Device voltages in the VCO
+------------------------------
+
+The peak voltages over 8 ns of steady oscillation are given in the following
+table (make vco-stress, schematic, Vctrl at vdd/2). The kit rates sg13_lv
+devices for a gate-source voltage of 1.65 V (SG13G2 Process Specification,
+section 2.1), and that figure is taken for every pair of terminals.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device and voltage
+     - tt, band 0 / 4 / 7
+     - ff_cold, band 0 / 4 / 7
+   * - Tank peak
+     - 1.65 / 1.73 / 1.79 V
+     - 1.93 / 2.00 / 2.05 V
+   * - Core pair, drain-source
+     - 1.04 / 1.14 / 1.25 V
+     - 1.30 / 1.41 / 1.51 V
+   * - Core pair, gate-drain
+     - -0.91 / -1.05 / -1.18 V
+     - -1.23 / -1.35 / -1.46 V
+   * - Enable switch, drain-source
+     - 0.07 V
+     - 0.08 V
+   * - Off bank switch, gate-source
+     - -0.13 (bit 2, band 4), -0.07 (band 7) V
+     - -0.06 (bit 2, band 4), -0.01 (band 7) V
+   * - Off bank switch, gate-drain
+     - -1.13 V
+     - -1.32 V
+   * - On bank switch, gate-source
+     - 1.21 V
+     - 1.34 V

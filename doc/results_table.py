@@ -12,12 +12,44 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 SOURCES = {"model": "model", "search_rtl": "RTL in Icarus", "search_flow": "routed logic"}
 
 
-def rows_of(config):
-    rows = []
+def merged(config):
+    """Rows, benches, library cells and drawn cells of a configuration and its includes."""
     data = tomllib.loads(config.read_text())
+    found = {"spec": [], "bench": [], "cells": [], "drawn": set()}
     for include in [data.get("include")] if data.get("include") else []:
-        rows += rows_of(pathlib.Path(include))
-    return rows + data.get("spec", [])
+        inner = merged(pathlib.Path(include))
+        for key in ("spec", "bench", "cells"):
+            found[key] += inner[key]
+        found["drawn"] |= inner["drawn"]
+    found["spec"] += data.get("spec", [])
+    found["bench"] += data.get("bench", [])
+    found["cells"] += data.get("library", {}).get("cells", [])
+    found["drawn"] |= {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
+    return found
+
+
+def rows_of(config):
+    return merged(config)["spec"]
+
+
+def bench_cells(bench, library):
+    """Cells a bench simulates: its cell list, or the library cells its deck names."""
+    if "cell" in bench:
+        return [bench["cell"]] if isinstance(bench["cell"], str) else list(bench["cell"])
+    if "deck" in bench:
+        text = pathlib.Path(bench["deck"]).read_text()
+        return [cell for cell in library if cell in text]
+    return []
+
+
+def netlist_of(config, bench_name):
+    """'extracted CELLS' where a bench simulates drawn cells, else 'schematic'."""
+    found = merged(config)
+    benches = {bench["name"]: bench for bench in found["bench"]}
+    if bench_name not in benches:
+        raise ValueError(f"no bench {bench_name} in {config}")
+    drawn = [cell for cell in bench_cells(benches[bench_name], found["cells"]) if cell in found["drawn"]]
+    return "extracted " + " and ".join(sorted(drawn)) if drawn else "schematic"
 
 
 def limit_text(row):
@@ -59,9 +91,10 @@ def table(config, values, run_name):
             status = "stretch, met" if good else "stretch, unmet"
         else:
             status = "met" if good else "unmet"
-        source = SOURCES.get(row["figure"].split(".")[0], "schematic")
+        bench = row["figure"].split(".")[0]
+        source = SOURCES.get(bench) or netlist_of(config, bench)
         if row["figure"] == "lock.model_error_pct":
-            source = "model against schematic"
+            source = f"model against {netlist_of(config, bench)}"
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells)
                      + f" | {status} | {source}, {run_name} |")
     return "\n".join(lines)
