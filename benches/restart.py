@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import os
+import re
 import subprocess
 import sys
 
@@ -76,13 +77,13 @@ def release_times():
     return [ASSERT + HOLD + index * step for index in range(CASES)]
 
 
-def deck(header, netlist, converter):
+def deck(header, netlist, converter, tag="restart"):
     stop = release_times()[-1] + WATCH
     runs = []
     for index, moment in enumerate(release_times()):
         runs.append(f"alterparam trelease = {moment:.6e}\nreset\n"
                     f"tran 2p {stop:.4e} 0 5p\n"
-                    f"wrdata restart_{index}.txt v(div_i_p) v(div_i_n) v(rst)")
+                    f"wrdata {tag}_{index}.txt v(div_i_p) v(div_i_n) v(rst)")
     return f"""escort-lock divider restart
 .include {header}
 .include {netlist}
@@ -144,6 +145,43 @@ def environment(name):
     return value
 
 
+def fast_passives(header_text):
+    """The same corner with bcs resistors and capacitors in place of wcs ones."""
+    swapped, count = re.subn(r"\b(res|cap)_wcs\b", r"\1_bcs", header_text)
+    if count != 2:
+        raise MeasureError(f"{count} wcs passive sections in the header, 2 expected")
+    return swapped
+
+
+def run_cases(folder, header, netlist, converter, vdd, tag):
+    """Release at eight VCO phases; figures of the second div I edges."""
+    path = os.path.join(folder, f"{tag}.sp")
+    with open(path, "w") as handle:
+        handle.write(deck(os.path.abspath(header), os.path.abspath(netlist), converter, tag))
+    for index in range(CASES):
+        stale = os.path.join(folder, f"{tag}_{index}.txt")
+        if os.path.exists(stale):
+            os.remove(stale)
+    result = subprocess.run(["ngspice", "-b", f"{tag}.sp"], cwd=folder,
+                            capture_output=True, text=True)
+    with open(os.path.join(folder, f"{tag}.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice ended with {result.returncode}")
+
+    releases, first, second = [], [], []
+    for index in range(CASES):
+        table = load_table(os.path.join(folder, f"{tag}_{index}.txt"), ["i_p", "i_n", "rst"])
+        moment = release_time(table["x"], table["rst"], vdd, ASSERT)
+        edges = rises_after(table["x"], table["i_p"] - table["i_n"], moment, 2)
+        releases.append(moment)
+        first.append(edges[0])
+        second.append(edges[1])
+        print(f"{tag} case {index}: release {moment * 1e9:.4f} ns, "
+              f"div I edges {edges[0] * 1e9:.4f} and {edges[1] * 1e9:.4f} ns")
+    return restart_figures(releases, first, second, FREF)
+
+
 def main():
     folder = environment("SIGNOFF_DIR")
     header = environment("SIGNOFF_HEADER")
@@ -153,34 +191,19 @@ def main():
     if not os.path.isfile(converter):
         raise MeasureError(f"{converter} is missing")
 
-    path = os.path.join(folder, "restart.sp")
-    with open(path, "w") as handle:
-        handle.write(deck(os.path.abspath(header), os.path.abspath(netlist), converter))
-    for index in range(CASES):
-        stale = os.path.join(folder, f"restart_{index}.txt")
-        if os.path.exists(stale):
-            os.remove(stale)
-    result = subprocess.run(["ngspice", "-b", "restart.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    with open(os.path.join(folder, "restart.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice ended with {result.returncode}")
-
-    releases, first, second = [], [], []
-    for index in range(CASES):
-        table = load_table(os.path.join(folder, f"restart_{index}.txt"), ["i_p", "i_n", "rst"])
-        moment = release_time(table["x"], table["rst"], vdd, ASSERT)
-        edges = rises_after(table["x"], table["i_p"] - table["i_n"], moment, 2)
-        releases.append(moment)
-        first.append(edges[0])
-        second.append(edges[1])
-        print(f"case {index}: release {moment * 1e9:.4f} ns, "
-              f"div I edges {edges[0] * 1e9:.4f} and {edges[1] * 1e9:.4f} ns")
-    spread, settled, delay = restart_figures(releases, first, second, FREF)
+    spread, settled, delay = run_cases(folder, header, netlist, converter, vdd, "restart")
     print(f"restart_spread_deg = {spread:.4g}")
     print(f"restart_settled_spread_deg = {settled:.4g}")
     print(f"restart_delay_ns = {delay:.4g}")
+
+    # Slow cold transistors with bcs passives captured a restart half a period
+    # off with the first pull-ups, so the slow cold corner runs that crossing too.
+    if os.environ.get("SIGNOFF_CORNER") == "ss_cold":
+        crossed = os.path.join(folder, "header_bcs.spice")
+        with open(header) as source, open(crossed, "w") as handle:
+            handle.write(fast_passives(source.read()))
+        _, settled, _ = run_cases(folder, crossed, netlist, converter, vdd, "restart_bcs")
+        print(f"restart_bcs_settled_spread_deg = {settled:.4g}")
 
 
 if __name__ == "__main__":

@@ -230,6 +230,18 @@ it by under 0.2% at ff_cold, and 200 fF on one coupled input node by under
 fingers of one input PMOS open, and the duty error rises to 1.48 to 1.82%
 over the four corners (limit 1%).
 
+2.12 Restart captured half a period off at ss_cold_bcs
+------------------------------------------------------
+
+Slow cold transistors with bcs passives lie inside the specification's ranges
+but outside the locked corners. There the restart spread read 229.8 degrees
+and at ff_hot_low 88.7 degrees (crossed record, restart). The reset pull-ups
+were widened from 12 um to 18 um per unit of stage size, which brings every
+crossing and every corner under 46 degrees. The restart bench now also runs
+the slow cold corner with bcs passives (row divider_restart_crossed). The
+planted fault div2_weak_pullup draws the pull-ups at a third of their width
+and reads 161.5 degrees at ss_hot.
+
 3. Detector, OTA and filter
 ===========================
 
@@ -504,3 +516,47 @@ instantiated sg13g2_inv_1 as (A Y VDD VSS), while the kit's order is
 (Y A VDD VSS), so the load inverter drove the beat output from a floating
 input and fought the comparator. The beat loads of every bench now follow the
 kit's order.
+
+
+5. Detector layout
+==================
+
+5.1 Metal area on narrow strips
+-------------------------------
+
+The first DRC run of el_qxor broke the Metal1 minimum area on the 0.3 um
+device strips (M1.d) and the Metal3 and Metal4 minimum areas on the
+capacitor via stacks (M3.d, M4.d). The strips got taller Metal1 pads and the
+stacks 0.4 um Metal3 and Metal4 patches. A pin box wider than a one-stub
+track broke Pin.f_M3 and is now exactly the via pad.
+
+5.2 Input wiring moved the locked phase
+---------------------------------------
+
+With the input rows far apart and the spines on the far side, each input
+wire carried 73 to 88 fF and the detector's zero-current phase sat 4.34
+degrees from 90 at ss_hot, against 1.35 degrees on the schematic
+(qxor_phase, ss_hot). A scratch run without wire capacitance gave 1.07
+degrees. The three input rows were put side by side and every signal net got
+its own spine beside its devices, which brought the inputs to 24 to 30 fF and
+the offset to 2.02 degrees.
+
+5.3 Unequal detector outputs
+----------------------------
+
+pd_p and pd_n carried 48 and 42 fF, with main_b coupling 4.96 fF into pd_p
+and 2.61 fF into pd_n. A vss shield track on each outer side of the pair and
+both plates of the load capacitor in one channel give 32.8 and 33.3 fF with
+equal couplings.
+
+5.4 Beat duty error from wiring
+-------------------------------
+
+The extracted beats read 1.28 to 1.48% duty error against 0.05% on the
+schematic, and 0.037% without wire capacitance. The latch nets coupled into
+the averages (avg_q to beatf 11 fF, avg_qx to reset_q 12 fF), and each XOR
+node carried 30 to 48 fF. Shielded averages, spines kept away from the latch
+and local spines bring the error to 0.4 to 1.0% (beats, every corner, largest
+gap 13.27 cycles against 15). Local spines first left Metal3 notches (M3.b)
+and short tracks under the minimum area, so tracks are now a full pad wide
+with a minimum length.

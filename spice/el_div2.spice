@@ -9,7 +9,7 @@
 .param wclk  = {10u*k}
 .param wdat  = {40u*k}
 .param wref  = {1u*k}
-.param wpull = {12u*k}
+.param wpull = {18u*k}
 .param wload = {2u*k}
 
 * ---------------------------------------------------------------------------

@@ -131,3 +131,16 @@ def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(MeasureError):
         restart.main()
+
+
+def test_fast_passives_swaps_both_sections():
+    header = (".lib /kit/cornerRES.lib res_wcs\n.lib /kit/cornerCAP.lib cap_wcs\n"
+              ".lib /kit/cornerMOSlv.lib mos_ss\n")
+    swapped = restart.fast_passives(header)
+    assert "res_bcs" in swapped and "cap_bcs" in swapped
+    assert "wcs" not in swapped and "mos_ss" in swapped
+
+
+def test_fast_passives_refuses_a_typical_header():
+    with pytest.raises(restart.MeasureError):
+        restart.fast_passives(".lib /kit/cornerRES.lib res_typ\n.lib /kit/cornerCAP.lib cap_typ\n")
