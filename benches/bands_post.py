@@ -10,6 +10,10 @@ import numpy as np
 
 import measure
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
+
+import el_model  # noqa: E402
+
 BANDS  = 8
 TARGET = 2.4e9
 
@@ -122,7 +126,7 @@ def write_table(path, points_by_band):
 
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    hold = float(os.environ["SIGNOFF_VDD"]) / 2
+    hold = el_model.HOLD_FRACTION * float(os.environ["SIGNOFF_VDD"])
     points_by_band = []
     currents = []
     for band in range(BANDS):

@@ -17,13 +17,17 @@ import measure
 import pd_common
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import el_model  # noqa: E402
+
 STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-FREF        = 300e6
-TREF        = 1 / FREF
 DIVIDE      = 8
 TARGET_HZ   = 2.4e9
+FREF        = TARGET_HZ / DIVIDE
+TREF        = 1 / FREF
 ENABLE_S    = 2e-9
 RUN_S       = 0.9e-6
 LOCK_BY_S   = 0.6e-6
@@ -189,7 +193,7 @@ def vco_deck(header, netlist, band):
         *common_lines(header, netlist),
         *band_sources(band),
         "ven en 0 {vdd}",
-        "vhold hold 0 {vdd/2}",
+        f"vhold hold 0 {{vdd*{el_model.HOLD_FRACTION}}}",
         "rhold hold vctrl 10k",
         "xvco tank_p tank_n vctrl band0 band1 band2 en vdd 0 el_vco",
         "xcoil tank_p tank_n vdd el_coil",
@@ -326,7 +330,6 @@ def start_band_for(frequencies):
 def model_error(bench, frequencies, figures):
     """Model settling time from the run's own start condition against the transistors."""
     import model_params
-    import el_model
 
     parameters, _ = model_params.extract(bench, frequencies)
     band = int(figures["start_band"])
@@ -341,7 +344,20 @@ def model_error(bench, frequencies, figures):
     return 100.0 * abs(settled - transistor) / transistor, settled * 1e6
 
 
+def set_target(text):
+    """Take the VCO target in Hz; the reference becomes target / DIVIDE."""
+    global TARGET_HZ, FREF, TREF
+    try:
+        target = float(text)
+    except ValueError:
+        raise ValueError(f"target {text!r} is not a frequency in Hz") from None
+    if not 1.5e9 < target < 3.5e9:
+        raise ValueError(f"target {target:.4g} Hz is outside the VCO range")
+    TARGET_HZ, FREF, TREF = target, target / DIVIDE, DIVIDE / target
+
+
 def main():
+    set_target(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("LOCK_TARGET_HZ", "2.4e9"))
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -365,6 +381,7 @@ def main():
     bench = pd_common.Bench()
     figures["model_error_pct"], figures["model_settled_us"] = model_error(bench, frequencies, figures)
     figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    figures["target_ghz"] = TARGET_HZ / 1e9
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

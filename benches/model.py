@@ -16,8 +16,9 @@ import measure
 import pd_common as pd
 
 TARGETS_HZ   = (2.32e9, 2.40e9, 2.48e9)
-# the divider restart puts div I within about 30 degrees of lock
-RELEASE_DEG  = (60.0, 90.0, 120.0)
+# The restart puts div I 84 to 130 degrees behind ref I over the corners,
+# with a spread of 45 degrees over the VCO phase, so 60 to 150 covers it.
+RELEASE_DEG  = tuple(float(angle) for angle in range(60, 151, 15))
 ANY_RELEASE  = tuple(float(angle) for angle in range(0, 360, 45))
 DURATION_S   = 2.6e-6
 LOCKED_PPM   = 1.0

@@ -10,9 +10,9 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
 
+import bands_post  # noqa: E402
 import el_model  # noqa: E402
 import loop_ac  # noqa: E402
-import lock  # noqa: E402
 import measure  # noqa: E402
 import noise  # noqa: E402
 import pd_common as pd  # noqa: E402
@@ -73,6 +73,41 @@ def complex_table(bench, name):
 
 
 # ---------------------------------------------------------------------------
+# Band curves
+# ---------------------------------------------------------------------------
+
+def curve_deck(bench):
+    """The bands bench deck with this corner's header and netlist."""
+    bench.require(["el_vco", "el_div2"])
+    deck = (pd.ROOT / "benches" / "bands.sp").read_text().replace("$ROOT", str(pd.ROOT))
+    lines = deck.splitlines()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise measure.MeasureError("bands.sp does not end with .end")
+    return [lines[0], f".include {bench.header}", f".include {bench.netlist}"] + lines[1:-1]
+
+
+def band_curves(bench):
+    """Effective Vctrl and frequency at each plateau of each band, Vctrl rising."""
+    bench.run("bands", curve_deck(bench))
+    curves = []
+    for band in range(bands_post.BANDS):
+        table = bench.table(f"bands_b{band}.txt", bands_post.COLUMNS)
+        curves.append(sorted(bands_post.band_points(table)))
+    return curves
+
+
+def shifted_curves(curves, hold_hz, hold_v):
+    """Curves moved in frequency so that each passes through its given hold frequency."""
+    if len(hold_hz) != len(curves):
+        raise measure.MeasureError(f"{len(hold_hz)} hold frequencies for {len(curves)} bands")
+    moved = []
+    for points, target in zip(curves, hold_hz):
+        offset = float(target) - float(el_model.monotone_curve(points, hold_v))
+        moved.append([(vctrl, frequency + offset) for vctrl, frequency in points])
+    return moved
+
+
+# ---------------------------------------------------------------------------
 # Whole parameter set
 # ---------------------------------------------------------------------------
 
@@ -94,12 +129,18 @@ def gate_relaxation(f, follow):
 
 
 def extract(bench, bands=None):
-    """Model parameters and a record of how each was found."""
-    hold_v = bench.vdd / 2
+    """Model parameters and a record of how each was found.
+
+    bands, when given, are a run's own band frequencies at the hold voltage,
+    and the measured curves are moved onto them.
+    """
+    hold_v = el_model.HOLD_FRACTION * bench.vdd
     record = {}
 
-    if bands is None:
-        bands = lock.band_frequencies(bench.folder, str(bench.header), str(bench.netlist))
+    curves = band_curves(bench)
+    if bands is not None:
+        curves = shifted_curves(curves, bands, hold_v)
+    bands = el_model.hold_frequencies(curves, hold_v)
     loop = loop_ac.loop_parameters(bench)
     high = pd.ota_current(bench, pd.LOCK_DEG + SATURATION_DEG, hold_v, "imax")
     low = pd.ota_current(bench, pd.LOCK_DEG - SATURATION_DEG, hold_v, "imax")
@@ -115,6 +156,6 @@ def extract(bench, bands=None):
         band_hz=bands, kvco_hz_v=loop["kvco"], k_pd=loop["k_pd"], i_max=i_max,
         r1=r1, c1=c1, c2=c2, r3=r3, c_vctrl=loop["vctrl_cap"], vdd=bench.vdd,
         loop_delay=loop["delay"], pd_pole_hz=loop["pd_pole"], i_noise=i_noise,
-        gate_follow=follow, gate_tau=tau)
+        gate_follow=follow, gate_tau=tau, band_curves=curves)
     record.update(crossover_mhz=loop["crossover"] / 1e6, phase_margin_deg=loop["margin"])
     return parameters, record

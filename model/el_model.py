@@ -7,13 +7,15 @@ import math
 
 import numpy as np
 
-BOLTZMANN = 1.380649e-23
+BOLTZMANN    = 1.380649e-23
+# hold voltage over vdd, where pulling a band up and down cost about the same Vctrl
+HOLD_FRACTION = 0.4
 
 
 @dataclasses.dataclass
 class Parameters:
     band_hz: list             # VCO frequency of each band at the hold voltage
-    kvco_hz_v: float          # tuning gain near the locked point
+    kvco_hz_v: float          # tuning gain near the locked point, for the linear loop
     k_pd: float               # detector and OTA gain, A/rad
     i_max: float              # OTA output saturation, A
     r1: float = 1.5e3
@@ -34,33 +36,120 @@ class Parameters:
     noise_factor: float = 4.0
     gate_follow: float = 0.0       # share of a fast vctrl step that the varactor gates follow
     gate_tau: float = 150e-9       # relaxation of the varactor gate bias, s
+    band_curves: list = None       # per band, (effective Vctrl, Hz) points; linear Kvco when None
 
     @property
     def v_hold(self):
-        return self.vdd / 2
+        return HOLD_FRACTION * self.vdd
+
+    def frequency(self, bands, tuning_v):
+        """VCO frequency of each band at its effective Vctrl."""
+        bands = np.asarray(bands, int)
+        tuning_v = np.asarray(tuning_v, float)
+        if self.band_curves is None:
+            return np.asarray(self.band_hz, float)[bands] + self.kvco_hz_v * (tuning_v - self.v_hold)
+        table = curve_table(self.band_curves)
+        position = np.clip((tuning_v - CURVE_LOW_V) / CURVE_STEP_V, 0, CURVE_POINTS - 1.001)
+        index = position.astype(int)
+        share = position - index
+        return table[bands, index] * (1 - share) + table[bands, index + 1] * share
+
+
+# ---------------------------------------------------------------------------
+# Band curves
+# ---------------------------------------------------------------------------
+
+CURVE_LOW_V  = -0.6
+CURVE_HIGH_V = 1.8
+CURVE_STEP_V = 2e-3
+CURVE_POINTS = int(round((CURVE_HIGH_V - CURVE_LOW_V) / CURVE_STEP_V)) + 1
+_curve_cache = {}
+
+
+def monotone_curve(points, v):
+    """Frequency at v through measured (Vctrl, Hz) points, monotone cubic between them.
+
+    Outside the points the end slopes carry on in a straight line.
+    """
+    points = sorted((float(x), float(y)) for x, y in points)
+    x = np.array([point[0] for point in points])
+    y = np.array([point[1] for point in points])
+    if len(x) < 3 or not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)):
+        raise ValueError("a band curve needs at least three finite points")
+    if np.any(np.diff(x) <= 0):
+        raise ValueError("band curve points share a control voltage")
+    slopes = np.diff(y) / np.diff(x)
+    if np.any(slopes <= 0):
+        raise ValueError("band curve does not rise with Vctrl")
+
+    # Fritsch-Carlson tangents
+    h = np.diff(x)
+    tangent = np.zeros(len(x))
+    for k in range(1, len(x) - 1):
+        w1, w2 = 2 * h[k] + h[k - 1], h[k] + 2 * h[k - 1]
+        tangent[k] = (w1 + w2) / (w1 / slopes[k - 1] + w2 / slopes[k])
+    tangent[0] = max(((2 * h[0] + h[1]) * slopes[0] - h[0] * slopes[1]) / (h[0] + h[1]), 0.0)
+    tangent[-1] = max(((2 * h[-1] + h[-2]) * slopes[-1] - h[-1] * slopes[-2]) / (h[-1] + h[-2]), 0.0)
+    # a flat end would let the model pull without limit, so keep the end slope positive
+    tangent[0] = tangent[0] if tangent[0] > 0 else slopes[0]
+    tangent[-1] = tangent[-1] if tangent[-1] > 0 else slopes[-1]
+
+    v = np.asarray(v, float)
+    k = np.clip(np.searchsorted(x, v) - 1, 0, len(x) - 2)
+    t = np.clip((v - x[k]) / h[k], 0.0, 1.0)
+    inside = (y[k] * (2 * t ** 3 - 3 * t ** 2 + 1) + h[k] * tangent[k] * (t ** 3 - 2 * t ** 2 + t)
+              + y[k + 1] * (-2 * t ** 3 + 3 * t ** 2) + h[k] * tangent[k + 1] * (t ** 3 - t ** 2))
+    below = y[0] + tangent[0] * (v - x[0])
+    above = y[-1] + tangent[-1] * (v - x[-1])
+    return np.where(v < x[0], below, np.where(v > x[-1], above, inside))
+
+
+def curve_table(band_curves):
+    key = tuple(tuple(map(tuple, points)) for points in band_curves)
+    if key not in _curve_cache:
+        grid = CURVE_LOW_V + CURVE_STEP_V * np.arange(CURVE_POINTS)
+        _curve_cache.clear()
+        _curve_cache[key] = np.array([monotone_curve(points, grid) for points in band_curves])
+    return _curve_cache[key]
+
+
+def hold_frequencies(band_curves, hold_v):
+    """Frequency of each band at the hold voltage."""
+    return [float(monotone_curve(points, hold_v)) for points in band_curves]
 
 
 # ---------------------------------------------------------------------------
 # Search logic, cycle by cycle
 # ---------------------------------------------------------------------------
 
-STARTUP, SETTLE, WINDOW, QUIET, RESTART = 16, 8, 32, 15, 2
+STARTUP, SETTLE, WINDOW, QUIET, NEAR, RESTART = 16, 8, 60, 15, 24, 2
 
 
 def accepted_bands(band_hz, target_hz, divide=8):
     """Bands the search can end on for a target, from their frequencies at the hold voltage.
 
-    A close pair of beat edges (under QUIET cycles) steps the band, and the
-    beats give four edges a beat period, so a band is kept while its error at
-    the VCO is under divide * fref / (4 * QUIET). One cycle of sampling
-    slack widens that window.
+    The beats give four edges a beat period, so a band off the target by e
+    at the VCO shows edge gaps of divide * fref / (4 |e|) reference cycles.
+    A band whose gap reaches NEAR cycles is accepted when it is reached, and
+    otherwise the search keeps whichever of the two bands around the target
+    shows the longer gap, so it ends on the band nearest the target. A
+    neighbour whose gap is within one cycle of the nearest band's can win on
+    sampling slack, and so can any band whose gap is within one cycle of
+    NEAR. Past the last band on either side the search ends on that band.
     """
-    fref = target_hz / divide
-    window = divide * fref / (4 * (QUIET - 1))
     errors = np.asarray(band_hz, float) - target_hz
     if errors.ndim != 1 or not len(errors) or not np.all(np.isfinite(errors)):
         raise ValueError("band frequencies are empty or garbled")
-    return [band for band, error in enumerate(errors) if abs(error) < window]
+    fref = target_hz / divide
+    with np.errstate(divide="ignore"):
+        gaps = divide * fref / (4 * np.abs(errors))
+    nearest = int(np.argmin(np.abs(errors)))
+    bands = {nearest}
+    for band in range(len(errors)):
+        beside = abs(band - nearest) == 1 and gaps[band] >= gaps[nearest] - 1
+        if beside or gaps[band] >= NEAR - 1:
+            bands.add(band)
+    return sorted(bands)
 
 
 class Search:
@@ -74,10 +163,11 @@ class Search:
         self.state = "wait"
         self.count = 0
         self.quiet = 0
+        self.home_quiet = 0
         self.seen_edge = False
         self.stepped = False
         self.last_up = False
-        self.reversed = False
+        self.probing = False
         self.div_rst = False
         self.lock = False
 
@@ -100,22 +190,31 @@ class Search:
                 self.state, self.count = "window", 0
         elif self.state == "window":
             active = self.count >= SETTLE
-            close = active and any_edge and self.seen_edge and self.quiet < QUIET
-            at_limit = self.band == 7 if slow else self.band == 0
-            accept = active and (self.quiet == QUIET - 1 and not any_edge
-                                 or self.count == SETTLE + WINDOW - 1)
-            step = close and not at_limit and not self.reversed
+            pair = active and any_edge and self.seen_edge
+            far = pair and self.quiet < QUIET
+            up = (not self.last_up) if self.probing else slow
+            at_limit = self.band == 7 if up else self.band == 0
+            reversal = self.stepped and up != self.last_up
+            go_back = self.probing and pair and self.quiet <= self.home_quiet
+            go_far = not self.probing and far and not at_limit
+            go_probe = not self.probing and pair and not far and not at_limit and not reversal
+            step = go_back or go_far or go_probe
+            step_back = go_back or go_far and reversal
+            quiet_end = self.quiet == (self.home_quiet if self.probing else NEAR - 1)
+            accept = (active and (quiet_end and not any_edge or self.count == SETTLE + WINDOW - 1)
+                      or pair and not step or step_back)
+            quiet = self.quiet
             self.count += 1
             if active:
                 self.quiet = 0 if any_edge else self.quiet + 1
                 self.seen_edge = self.seen_edge or any_edge
             if step:
-                reversal = self.stepped and slow != self.last_up
-                self.band += 1 if slow else -1
-                self.last_up, self.stepped, self.reversed = slow, True, reversal
-                self.count, self.quiet, self.seen_edge = 0, 0, False
-            elif close or accept or self.reversed and self.count == SETTLE:
+                self.band += 1 if up else -1
+            if accept:
                 self.state, self.count, self.div_rst = "restart", 0, True
+            elif step:
+                self.last_up, self.stepped, self.probing = up, True, go_probe
+                self.count, self.quiet, self.seen_edge, self.home_quiet = 0, 0, False, quiet
         elif self.state == "restart":
             self.count += 1
             if self.count == RESTART:
@@ -161,7 +260,6 @@ def simulate(p, target_hz, start_bands, release_deg, duration=2.5e-6, start_lag=
 
     searches = [Search(band) for band, _ in cases]
     release = np.radians([phase for _, phase in cases]) / (2 * math.pi)
-    band_hz = np.asarray(p.band_hz, float)
     inverse, capacitance = filter_step_matrix(p, dt)
     pole = 1 - math.exp(-2 * math.pi * p.pd_pole_hz * dt)
 
@@ -194,8 +292,8 @@ def simulate(p, target_hz, start_bands, release_deg, duration=2.5e-6, start_lag=
         for _ in range(STEPS_PER_CYCLE):
             vctrl = state[2]
             # the varactor sees vctrl less the part its AC-coupled gates follow
-            tuning = vctrl - p.v_hold - p.gate_follow * (vctrl - slow)
-            frequency = band_hz[bands] + p.kvco_hz_v * tuning
+            tuning = vctrl - p.gate_follow * (vctrl - slow)
+            frequency = p.frequency(bands, tuning)
             slow += relax * (vctrl - slow)
             lag += (fref - frequency / p.divide) * dt
             target = np.where(enabled, detector_current(lag, p), 0.0)
@@ -203,7 +301,7 @@ def simulate(p, target_hz, start_bands, release_deg, duration=2.5e-6, start_lag=
             source = np.vstack([current, np.zeros(count), np.zeros(count)])
             held = capacitance @ state + source
             state = inverse @ held
-            # hold switch ties the filter to vdd/2 until release
+            # hold switch ties the filter to the hold voltage until release
             state[:, ~enabled] = p.v_hold
             total += state[2]
             vctrl_min = np.minimum(vctrl_min, state[2])
@@ -219,7 +317,7 @@ def simulate(p, target_hz, start_bands, release_deg, duration=2.5e-6, start_lag=
         "vctrl_max": vctrl_max,
         "final_band": final_band,
         "final_lag": np.mod(lag, 1.0),
-        "final_hz": band_hz[final_band] + p.kvco_hz_v * (cycle_means[-1] - p.v_hold),
+        "final_hz": p.frequency(final_band, cycle_means[-1]),
     }
 
 

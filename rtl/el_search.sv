@@ -22,8 +22,9 @@ module el_search (
 
     localparam int unsigned STARTUP_CYCLES = 16;
     localparam int unsigned SETTLE_CYCLES  = 8;
-    localparam int unsigned WINDOW_CYCLES  = 32;
+    localparam int unsigned WINDOW_CYCLES  = 60;
     localparam int unsigned QUIET_CYCLES   = 15;
+    localparam int unsigned NEAR_CYCLES    = 24;
     localparam int unsigned RESTART_CYCLES = 2;
 
     typedef enum logic [2:0] {
@@ -83,29 +84,48 @@ module el_search (
     // -----------------------------------------------------------------------
 
     state_t     state;
-    logic [5:0] count;
-    logic [3:0] quiet;
+    logic [6:0] count;
+    logic [4:0] quiet;
+    logic [4:0] home_quiet;
     logic       seen_edge;
     logic       stepped;
     logic       last_up;
-    logic       reversed;
+    logic       probing;
 
-    logic       close_pair;
+    logic       active;
+    logic       pair;
+    logic       far;
     logic       step_up;
     logic       at_limit;
     logic       reversal;
-    logic       accept;
+    logic       go_back;
+    logic       go_far;
+    logic       go_probe;
     logic       do_step;
+    logic       step_back;
+    logic       quiet_end;
+    logic       accept;
 
-    assign close_pair = state == WINDOW && count >= SETTLE_CYCLES && any_edge && seen_edge
-                        && quiet < QUIET_CYCLES;
-    assign step_up    = vco_slow;
-    assign at_limit   = step_up ? band == 3'd7 : band == 3'd0;
-    assign reversal   = stepped && step_up != last_up;
-    assign accept     = state == WINDOW && count >= SETTLE_CYCLES
-                        && (quiet == QUIET_CYCLES - 1 && !any_edge
-                            || count == SETTLE_CYCLES + WINDOW_CYCLES - 1);
-    assign do_step    = close_pair && !at_limit && !reversed;
+    // A pair of edges closer than QUIET_CYCLES is far off the target and
+    // steps the band. A longer pair marks a band within about a band step, so
+    // the next band towards the target is probed and the one with the longer
+    // gap, the nearer one, is kept. NEAR_CYCLES without an edge accepts at
+    // once. A step back to a band already judged ends the search on the same
+    // edge, because that band needs no second window.
+    assign active    = state == WINDOW && count >= SETTLE_CYCLES;
+    assign pair      = active && any_edge && seen_edge;
+    assign far       = pair && quiet < QUIET_CYCLES;
+    assign step_up   = probing ? ~last_up : vco_slow;
+    assign at_limit  = step_up ? band == 3'd7 : band == 3'd0;
+    assign reversal  = stepped && step_up != last_up;
+    assign go_back   = probing && pair && quiet <= home_quiet;
+    assign go_far    = !probing && far && !at_limit;
+    assign go_probe  = !probing && pair && !far && !at_limit && !reversal;
+    assign do_step   = go_back || go_far || go_probe;
+    assign step_back = go_back || go_far && reversal;
+    assign quiet_end = quiet == (probing ? home_quiet : 5'(NEAR_CYCLES - 1));
+    assign accept    = active && (quiet_end && !any_edge || count == SETTLE_CYCLES + WINDOW_CYCLES - 1)
+                       || pair && !do_step || step_back;
 
     // The band loads start_band on clock edges during reset, because an
     // asynchronous load of a pin value has no standard cell.
@@ -116,16 +136,17 @@ module el_search (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state     <= WAIT;
-            count     <= '0;
-            quiet     <= '0;
-            seen_edge <= 1'b0;
-            stepped   <= 1'b0;
-            last_up   <= 1'b0;
-            reversed  <= 1'b0;
-            div_rst   <= 1'b0;
-            ota_en    <= 1'b0;
-            lock      <= 1'b0;
+            state      <= WAIT;
+            count      <= '0;
+            quiet      <= '0;
+            home_quiet <= '0;
+            seen_edge  <= 1'b0;
+            stepped    <= 1'b0;
+            last_up    <= 1'b0;
+            probing    <= 1'b0;
+            div_rst    <= 1'b0;
+            ota_en     <= 1'b0;
+            lock       <= 1'b0;
         end else begin
             case (state)
                 // first window starts when the settle count of WINDOW ends
@@ -139,22 +160,23 @@ module el_search (
 
                 WINDOW: begin
                     count <= count + 1'b1;
-                    if (count >= SETTLE_CYCLES) begin
+                    if (active) begin
                         quiet <= any_edge ? '0 : quiet + 1'b1;
                         if (any_edge) seen_edge <= 1'b1;
                     end
 
-                    if (do_step) begin
-                        last_up   <= step_up;
-                        stepped   <= 1'b1;
-                        reversed  <= reversal;
-                        count     <= '0;
-                        quiet     <= '0;
-                        seen_edge <= 1'b0;
-                    end else if (close_pair || accept || reversed && count == SETTLE_CYCLES - 1) begin
+                    if (accept) begin
                         state   <= RESTART;
                         count   <= '0;
                         div_rst <= 1'b1;
+                    end else if (do_step) begin
+                        last_up    <= step_up;
+                        stepped    <= 1'b1;
+                        probing    <= go_probe;
+                        count      <= '0;
+                        quiet      <= '0;
+                        seen_edge  <= 1'b0;
+                        home_quiet <= quiet;
                     end
                 end
 

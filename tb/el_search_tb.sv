@@ -11,12 +11,13 @@ module el_search_tb;
     // -----------------------------------------------------------------------
 
     localparam real REF_MHZ        = 300.0;
-    localparam real BAND0_MHZ      = 2176.0;
-    localparam real BAND_STEP_MHZ  = 52.0;
-    localparam real ACCEPT_MHZ     = 40.0;
     localparam int  DIVIDE         = 8;
+    localparam int  NEAR_CYCLES    = 24;
     localparam int  PERIOD_PS      = 3333;
-    localparam int  LIMIT_CYCLES   = 16 + 8 * 40 + 4;
+    localparam int  LIMIT_CYCLES   = 16 + 8 * 68 + 4;
+
+    // band frequencies at the hold voltage, with the uneven steps of the VCO
+    real band_table[8] = '{2200.0, 2243.0, 2290.0, 2339.0, 2393.0, 2448.0, 2509.0, 2573.0};
 
     logic       clk = 1'b0;
     logic       en = 1'b0;
@@ -37,7 +38,28 @@ module el_search_tb;
     real beat_turns;
 
     function automatic real band_mhz(input logic [2:0] index);
-        return BAND0_MHZ + BAND_STEP_MHZ * index;
+        return band_table[index];
+    endfunction
+
+    // edge gap in reference cycles; beats give four edges a beat period
+    function automatic real gap_cycles(input logic [2:0] index);
+        real error_mhz;
+        error_mhz = band_mhz(index) - target_mhz;
+        if (error_mhz < 0) error_mhz = -error_mhz;
+        return error_mhz > 0.0 ? DIVIDE * REF_MHZ / (4.0 * error_mhz) : 1.0e9;
+    endfunction
+
+    // the nearest band, a neighbour within a cycle of its gap, or a band
+    // within a cycle of the near limit
+    function automatic logic acceptable(input logic [2:0] index);
+        int nearest;
+        nearest = 0;
+        for (int k = 1; k < 8; k++)
+            if (gap_cycles(k[2:0]) > gap_cycles(nearest[2:0])) nearest = k;
+        if (index == nearest) return 1'b1;
+        if (gap_cycles(index) >= NEAR_CYCLES - 1) return 1'b1;
+        return (index == nearest + 1 || index + 1 == nearest)
+               && gap_cycles(index) >= gap_cycles(nearest[2:0]) - 1.0;
     endfunction
 
     always #100 begin
@@ -115,14 +137,15 @@ module el_search_tb;
         if (!rose) fail("no divider restart before lock");
         if (div_rst) fail("divider still in reset at lock");
         if (cycles < 16) fail("locked before the start-up wait");
-        if (error_mhz > ACCEPT_MHZ || error_mhz < -ACCEPT_MHZ)
-            fail($sformatf("accepted band %0d is %0.1f MHz off", band, error_mhz));
+        if (!acceptable(band))
+            fail($sformatf("accepted band %0d is %0.1f MHz off, not the nearest", band, error_mhz));
 
         repeat (40) @(posedge clk);
         if (!lock || band != previous) fail("lock or band moved after lock");
     endtask
 
-    real targets[3] = '{2320.0, 2400.0, 2480.0};
+    // the last three put a band between the near and far limits
+    real targets[6] = '{2320.0, 2400.0, 2480.0, 2418.0, 2530.0, 2265.0};
     real phases[2]  = '{0.1, 0.6};
 
     initial begin

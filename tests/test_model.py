@@ -53,11 +53,120 @@ def test_search_stops_at_the_last_band():
     assert search.lock and search.band == 7
 
 
+def test_search_keeps_the_nearer_band_above():
+    # band 2 is 30 MHz slow, band 3 19 MHz fast
+    for start in (0, 2):
+        search = run_search(start, lambda band: (band - 3) * 49e6 + 19e6)
+        assert search.lock and search.band == 3
+
+
+def test_search_keeps_the_nearer_band_below():
+    # band 4 is 25 MHz slow, band 5 30 MHz fast, from either side
+    for start in (3, 4, 5, 7):
+        search = run_search(start, lambda band: (band - 4) * 55e6 - 25e6)
+        assert search.lock and search.band == 4
+    for start in (3, 4, 5, 7):
+        search = run_search(start, lambda band: (band - 4) * 55e6 - 30e6)
+        assert search.lock and search.band == 5
+
+
+def test_search_accepts_a_band_20_mhz_off_without_a_probe():
+    search = run_search(4, lambda band: (band - 4) * 55e6 + 18e6)
+    assert search.lock and search.band == 4 and not search.stepped
+
+
 def test_search_waits_for_start_up():
     search = el_model.Search(2)
     for cycle in range(17):
         search.clock(cycle % 2 == 0, cycle % 2 == 1)
         assert search.band == 2 and not search.div_rst
+
+
+# ---------------------------------------------------------------------------
+# Accepted bands
+# ---------------------------------------------------------------------------
+
+STEPS = [2.200e9, 2.243e9, 2.290e9, 2.339e9, 2.393e9, 2.448e9, 2.509e9, 2.573e9]
+
+
+def test_accepted_band_is_the_nearer_of_two():
+    # 25 MHz below band 5 and 30 above band 4, then the other way round
+    assert el_model.accepted_bands(STEPS, 2.423e9) == [5]
+    assert el_model.accepted_bands(STEPS, 2.418e9) == [4]
+
+
+def test_accepted_bands_include_a_neighbour_within_a_cycle():
+    # 27 and 28 MHz give gaps of 22.2 and 21.4 cycles
+    assert el_model.accepted_bands(STEPS, 2.420e9) == [4, 5]
+
+
+def test_accepted_band_past_the_last_band():
+    assert el_model.accepted_bands(STEPS, 2.70e9) == [7]
+    assert el_model.accepted_bands(STEPS, 2.10e9) == [0]
+
+
+def test_accepted_bands_refuse_garbled_frequencies():
+    with pytest.raises(ValueError):
+        el_model.accepted_bands([], 2.4e9)
+    with pytest.raises(ValueError):
+        el_model.accepted_bands([2.3e9, float("nan")], 2.4e9)
+
+
+# ---------------------------------------------------------------------------
+# Band curves
+# ---------------------------------------------------------------------------
+
+# Kvco of 150 MHz/V up to 0.6 V and 50 MHz/V above, as a band flattens
+BENT = [(0.1, 2.300e9), (0.35, 2.3375e9), (0.6, 2.375e9), (0.85, 2.3875e9), (1.1, 2.400e9)]
+
+
+def test_curve_passes_through_its_points_and_keeps_their_slopes():
+    points = np.array(BENT)
+    assert el_model.monotone_curve(BENT, points[:, 0]) == pytest.approx(points[:, 1], abs=1.0)
+    low = el_model.monotone_curve(BENT, 0.3) - el_model.monotone_curve(BENT, 0.2)
+    high = el_model.monotone_curve(BENT, 1.0) - el_model.monotone_curve(BENT, 0.9)
+    assert low / 0.1 == pytest.approx(150e6, rel=0.03)
+    assert high / 0.1 == pytest.approx(50e6, rel=0.03)
+
+
+def test_curve_carries_on_straight_outside_its_points():
+    above = el_model.monotone_curve(BENT, 1.3)
+    below = el_model.monotone_curve(BENT, -0.1)
+    assert above == pytest.approx(2.400e9 + 0.2 * 50e6, rel=0, abs=0.3e6)
+    assert below == pytest.approx(2.300e9 - 0.2 * 150e6, rel=0, abs=0.6e6)
+
+
+def test_curve_refuses_garbled_points():
+    with pytest.raises(ValueError):
+        el_model.monotone_curve(BENT[:2], 0.5)
+    with pytest.raises(ValueError):
+        el_model.monotone_curve([(v, -f) for v, f in BENT], 0.5)
+    with pytest.raises(ValueError):
+        el_model.monotone_curve(BENT[:-1] + [(1.1, float("nan"))], 0.5)
+
+
+def test_parameters_follow_the_curve_of_each_band():
+    curves = [[(v, f + 60e6 * band) for v, f in BENT] for band in range(8)]
+    p = parameters(band_curves=curves)
+    assert p.v_hold == pytest.approx(el_model.HOLD_FRACTION * 1.2)
+    found = p.frequency([0, 3, 3], [0.35, 0.35, 0.85])
+    assert found == pytest.approx([2.3375e9, 2.5175e9, 2.5675e9], abs=0.05e6)
+    assert el_model.hold_frequencies(curves, 0.6)[2] == pytest.approx(2.495e9, abs=1.0)
+
+
+def test_linear_gain_without_curves():
+    p = parameters()
+    assert p.frequency([4], [p.v_hold + 0.1])[0] == pytest.approx(p.band_hz[4] + 11e6)
+
+
+def test_loop_with_a_bent_curve_settles_where_the_curve_meets_the_target():
+    curves = [[(v, f - 2.3375e9 + 2.30e9 + 80e6 * band) for v, f in BENT] for band in range(8)]
+    # band 2 reaches 2.51 GHz at 0.85 V, where the curve is flat
+    p = parameters(band_curves=curves, band_hz=el_model.hold_frequencies(curves, 0.48))
+    record = el_model.simulate(p, 2.51e9, [2], [90.0], duration=1.8e-6)
+    assert record["final_band"][0] == 2
+    assert record["final_hz"][0] == pytest.approx(2.51e9, rel=2e-6)
+    assert np.mean(record["cycle_means"][-64:, 0]) == pytest.approx(0.85, abs=0.01)
 
 
 # ---------------------------------------------------------------------------

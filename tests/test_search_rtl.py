@@ -1,0 +1,93 @@
+# ---------------------------------------------------------------------------
+# test_search_rtl.py   model search against the RTL, cycle by cycle
+# ---------------------------------------------------------------------------
+
+import pathlib
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+import el_model
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CYCLES = 600
+STEP_HZ = [43e6, 47e6, 49e6, 54e6, 55e6, 61e6, 64e6]
+
+
+def band_errors(target_hz, band0_hz=2.20e9):
+    return np.concatenate([[0.0], np.cumsum(STEP_HZ)]) + band0_hz - target_hz
+
+
+def closed_loop_beats(start, errors, lag=0.1, cycles=CYCLES):
+    """Beat levels that a VCO with the given band errors feeds the model search."""
+    search = el_model.Search(start)
+    levels, trace = [], []
+    for _ in range(cycles):
+        beatf, beatq = el_model.beats(lag)
+        levels.append((int(beatf), int(beatq)))
+        search.clock(bool(beatf), bool(beatq))
+        trace.append((search.band, int(search.div_rst), int(search.lock)))
+        lag += -errors[search.band] / 8 / 300e6
+    return levels, trace
+
+
+def model_trace(start, levels):
+    search = el_model.Search(start)
+    trace = []
+    for beatf, beatq in levels:
+        search.clock(bool(beatf), bool(beatq))
+        trace.append((search.band, int(search.div_rst), int(search.lock)))
+    return trace
+
+
+@pytest.fixture(scope="module")
+def replay(tmp_path_factory):
+    if not shutil.which("iverilog") or not shutil.which("vvp"):
+        pytest.fail("Icarus Verilog is not installed")
+    folder = tmp_path_factory.mktemp("replay")
+    binary = folder / "replay.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "el_search_replay_tb",
+                    str(ROOT / "rtl/el_search.sv"), str(ROOT / "tb/el_search_replay_tb.sv")],
+                   check=True)
+
+    def run(start, levels, name):
+        stimulus = folder / f"{name}.mem"
+        stimulus.write_text("".join(f"{f}{q}\n" for f, q in levels))
+        result = subprocess.run(["vvp", "-n", str(binary), f"+stimulus={stimulus}",
+                                 f"+cycles={len(levels)}", f"+start={start}"],
+                                capture_output=True, text=True, check=True)
+        rows = [line.split() for line in result.stdout.splitlines() if line[:1].isdigit()]
+        return [tuple(int(value) for value in row) for row in rows]
+
+    return run
+
+
+# (start band, target): far steps, a probe kept from either side, a probe
+# undone, a near band, a middle band reached by a far step the other way,
+# and both end bands
+CASES = [(0, 2.40e9), (7, 2.32e9), (2, 2.32e9), (5, 2.418e9), (3, 2.418e9), (4, 2.39e9),
+         (7, 2.530e9), (0, 2.10e9), (6, 2.70e9)]
+
+
+@pytest.mark.parametrize("start, target", CASES)
+def test_model_search_matches_rtl(replay, start, target):
+    levels, trace = closed_loop_beats(start, band_errors(target))
+    assert trace[-1][2] == 1
+    assert replay(start, levels, f"case_{start}_{int(target / 1e6)}") == trace
+
+
+def test_model_search_matches_rtl_on_random_beats(replay):
+    generator = np.random.default_rng(7)
+    for index in range(6):
+        flips = generator.random((CYCLES, 2)) < [0.03 + 0.02 * index, 0.05]
+        levels = [tuple(int(bit) for bit in row) for row in np.cumsum(flips, axis=0) % 2]
+        start = int(generator.integers(0, 8))
+        assert replay(start, levels, f"random_{index}") == model_trace(start, levels)
+
+
+def test_replay_sees_a_changed_search(replay):
+    levels, trace = closed_loop_beats(0, band_errors(2.40e9))
+    shifted = [(0, 0)] + levels[:-1]
+    assert replay(0, shifted, "shifted") != trace
