@@ -14,7 +14,7 @@ RTL      := rtl/el_search.sv
 BUILD    := build
 LAYOUTS  := $(patsubst layout/%.py,$(BUILD)/gds/%.gds,$(wildcard layout/el_*.py))
 
-.PHONY: all rtl layout test unit signoff pending ripple plots layout-plots clean
+.PHONY: all rtl layout test unit signoff pending ripple plots lock-range layout-plots clean
 
 all: rtl layout
 
@@ -69,6 +69,9 @@ BANDS_TABLE := build/signoff/escort_lock.sim.bands/spec/bands/tt/bands_table.csv
 ripple: all
 	$(SIGNOFF) sim benches/records.toml ripple --corner tt
 	$(PYTHON) benches/plots.py ripple build/ripple/ripple.csv doc/ripple_tt.png
+
+lock-range: rtl
+	$(SIGNOFF) sim benches/records.toml lock_232 lock_248 --corner tt -j 2
 
 plots: ripple
 	$(SIGNOFF) sim signoff/escort_lock.toml bands --corner tt

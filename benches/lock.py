@@ -112,8 +112,7 @@ def analyse(table, vdd, vdd_hv):
 
     # search record
     def band_at(when):
-        bits = [np.interp(when, t, table[f"band{index}"]) > level for index in range(3)]
-        return sum(int(bit) << index for index, bit in enumerate(bits))
+        return band_code(table, when, level)
 
     decision = enable + FIRST_DECISION_CYCLES * TREF
     figures["start_band"] = band_at(decision - TREF)
@@ -131,33 +130,43 @@ def analyse(table, vdd, vdd_hv):
     return figures
 
 
+def band_code(table, when, level):
+    bits = [np.interp(when, table["x"], table[f"band{index}"]) > level for index in range(3)]
+    return sum(int(bit) << index for index, bit in enumerate(bits))
+
+
 def search_record(table, vdd):
     """Band steps and accept of the search in reference cycles after enable, for the model."""
     t = table["x"]
     level = vdd / 2
     enable = first_crossing(t, table["en"], level)
     locked = first_crossing(t, table["lock"], level, after=enable)
+    # The band loads start_band on the first clock edges, which can come after
+    # enable at the slow corners, and no step comes before the first decision.
+    first = enable + (FIRST_DECISION_CYCLES - 1) * TREF
     times = []
     for index in range(3):
         for edge in ("rise", "fall"):
             times += [time for time in measure.crossings(t, table[f"band{index}"], level, edge)
-                      if enable + 2 * TREF < time < locked]
+                      if first < time < locked]
     # bits of one step change within a bridge delay of each other
     changes = []
     for time in sorted(times):
         if not changes or time - changes[-1] > TREF / 2:
             changes.append(time)
     stops = [0.0] + [change - enable for change in changes] + [locked - enable]
-    frequencies = []
+    frequencies, bands = [], []
     for begin, end in zip(stops[:-1], stops[1:]):
         frequencies.append(measure.frequency(t, table["div_i"], level, enable + begin + 4 * TREF,
                                              enable + end) * DIVIDE)
+        bands.append(band_code(table, enable + 0.5 * (begin + end), level))
     decision = enable + FIRST_DECISION_CYCLES * TREF
     return {
         "generator": "benches/lock.py, search_record of a lock run",
         "step_cycles": [(change - enable) / TREF for change in changes],
         "accept_cycle": (locked - enable) / TREF - 2,
         "band_hz": frequencies,
+        "bands": bands,
         "first_decision_cycle": FIRST_DECISION_CYCLES,
         "first_decision_phase_deg": phase_after(t, table["clk_ref"], table["div_i"], level, decision - TREF),
     }
@@ -327,11 +336,24 @@ def start_band_for(frequencies):
     return max(nearest - 1, 0), nearest
 
 
-def model_error(bench, frequencies, figures):
-    """Model settling time from the run's own start condition against the transistors."""
-    import model_params
+def run_frequencies(frequencies, record):
+    """Band frequencies moved by the mean offset that the run's own bands showed at the hold voltage.
 
-    parameters, _ = model_params.extract(bench, frequencies)
+    The lock run's coarser time step leaves its VCO some MHz below the band runs.
+    """
+    visited = record["bands"]
+    if not visited or len(visited) != len(record["band_hz"]) \
+            or not all(0 <= band < len(frequencies) for band in visited):
+        raise measure.MeasureError("the search record does not fit the band frequencies")
+    offsets = [found - frequencies[band] for found, band in zip(record["band_hz"], visited)]
+    if not all(math.isfinite(offset) for offset in offsets):
+        raise measure.MeasureError("the search record holds a garbled band frequency")
+    offset = float(np.mean(offsets))
+    return [frequency + offset for frequency in frequencies]
+
+
+def model_run(parameters, frequencies, figures):
+    """Model of the run from its own start band, start phase and release phase, against its figures."""
     band = int(figures["start_band"])
     fref = TARGET_HZ / DIVIDE
     decision_s = FIRST_DECISION_CYCLES / fref
@@ -341,7 +363,23 @@ def model_error(bench, frequencies, figures):
                                duration=RUN_S, start_lag=start_lag)
     settled = el_model.settled_time(record["cycle_means"], record["tref"])[0]
     transistor = figures["settled_from_enable_us"] * 1e-6
-    return 100.0 * abs(settled - transistor) / transistor, settled * 1e6
+    if not transistor > 0:
+        raise measure.MeasureError("the run has no settling time")
+    return {
+        "model_error_pct": 100.0 * abs(settled - transistor) / transistor,
+        "model_settled_us": settled * 1e6,
+        "model_vctrl_min_v": float(record["vctrl_min"][0]),
+        "model_vctrl_max_v": float(record["vctrl_max"][0]),
+        "model_final_band": int(record["final_band"][0]),
+    }
+
+
+def model_error(bench, frequencies, figures):
+    """Model settling and Vctrl extremes from the run's own start condition."""
+    import model_params
+
+    parameters, _ = model_params.extract(bench, frequencies)
+    return model_run(parameters, frequencies, figures)
 
 
 def set_target(text):
@@ -379,7 +417,7 @@ def main():
     record.update(corner=os.environ.get("SIGNOFF_CORNER", ""), start_band=figures["start_band"])
     (folder / "search_record.json").write_text(json.dumps(record, indent=1) + "\n")
     bench = pd_common.Bench()
-    figures["model_error_pct"], figures["model_settled_us"] = model_error(bench, frequencies, figures)
+    figures.update(model_error(bench, run_frequencies(frequencies, record), figures))
     figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     figures["target_ghz"] = TARGET_HZ / 1e9
     for name, value in figures.items():

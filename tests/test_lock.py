@@ -111,8 +111,112 @@ def test_measured_reads_a_value_and_refuses_a_missing_one():
         lock.measured(log, "tmid")
 
 
+def test_search_record_ignores_the_start_band_load():
+    table = synthetic()
+    # start band 2 loaded on a late first clock edge, 4 cycles after enable
+    late = lock.ENABLE_S + 4 * lock.TREF
+    table["band1"] = step(table["x"], late)
+    record = lock.search_record(table, VDD)
+    assert len(record["step_cycles"]) == 1
+    assert record["bands"] == [2, 3]
+
+
 def test_search_record_times_the_step_and_accept():
     record = lock.search_record(synthetic(), VDD)
     assert record["step_cycles"] == pytest.approx([(0.2e-6 - lock.ENABLE_S) / lock.TREF], abs=0.05)
     assert record["accept_cycle"] == pytest.approx((0.4e-6 - lock.ENABLE_S) / lock.TREF - 2, abs=0.05)
     assert len(record["band_hz"]) == 2
+    assert record["bands"] == [2, 3]
+
+
+# ---------------------------------------------------------------------------
+# Target and hold
+# ---------------------------------------------------------------------------
+
+@pytest.fixture
+def target_restored(monkeypatch):
+    for name in ("TARGET_HZ", "FREF", "TREF"):
+        monkeypatch.setattr(lock, name, getattr(lock, name))
+
+
+def test_target_sets_the_reference(target_restored):
+    lock.set_target("2.32e9")
+    assert lock.FREF == pytest.approx(290e6)
+    assert lock.TREF == pytest.approx(1 / 290e6)
+    deck = lock.lock_deck("header.spice", "netlist.spice", 3, "out.txt")
+    assert f"{1 / 290e6:.6e}" in deck and f"{1 / 300e6:.6e}" not in deck
+    lock.set_target("2.48e9")
+    assert lock.TREF == pytest.approx(1 / 310e6)
+
+
+def test_target_shifts_the_frequency_error(target_restored):
+    table = synthetic()
+    lock.set_target("2.48e9")
+    figures = lock.analyse(table, VDD, 3.3)
+    # the synthetic divider runs at 300 MHz, 1/31 below a 310 MHz reference
+    assert figures["freq_error_ppm"] == pytest.approx(1e6 / 31, rel=1e-3)
+
+
+def test_target_refuses_garbled_and_far_values(target_restored):
+    for text in ("nokit", "", "2.4", "24e9"):
+        with pytest.raises(ValueError):
+            lock.set_target(text)
+    assert lock.TARGET_HZ == pytest.approx(2.4e9)
+
+
+def test_band_runs_hold_at_the_hold_fraction():
+    deck = lock.vco_deck("header.spice", "netlist.spice", 4)
+    assert f"vhold hold 0 {{vdd*{lock.el_model.HOLD_FRACTION}}}" in deck
+    assert "vdd/2" not in deck.split("vhold")[1].splitlines()[0]
+
+
+# ---------------------------------------------------------------------------
+# Model from the run's own conditions
+# ---------------------------------------------------------------------------
+
+BANDS_HZ = [2.19e9 + 50e6 * band for band in range(8)]
+
+
+def test_run_frequencies_take_the_mean_offset_of_the_visited_bands():
+    record = {"bands": [3, 4, 3], "band_hz": [2.327e9, 2.379e9, 2.328e9]}
+    moved = lock.run_frequencies(BANDS_HZ, record)
+    # offsets of -13, -11 and -12 MHz
+    assert moved[0] == pytest.approx(2.178e9)
+    assert moved[7] - BANDS_HZ[7] == pytest.approx(-12e6)
+    record = {"bands": [4, 3], "band_hz": [2.379e9, 2.327e9]}
+    assert lock.run_frequencies(BANDS_HZ, record)[5] == pytest.approx(2.44e9 - 12e6)
+
+
+def test_run_frequencies_refuse_a_record_that_does_not_fit():
+    for record in ({"bands": [], "band_hz": []}, {"bands": [3], "band_hz": [2.3e9, 2.4e9]},
+                   {"bands": [9], "band_hz": [2.3e9]}, {"bands": [3], "band_hz": [float("nan")]}):
+        with pytest.raises(measure.MeasureError):
+            lock.run_frequencies(BANDS_HZ, record)
+
+
+def model_parameters():
+    return lock.el_model.Parameters(band_hz=BANDS_HZ, kvco_hz_v=110e6, k_pd=660e-6, i_max=225e-6)
+
+
+def test_model_run_compares_settling_in_both_directions():
+    figures = {"start_band": 3, "first_decision_phase_deg": 0.0, "release_phase_deg": 90.0,
+               "settled_from_enable_us": 1.0}
+    own = lock.model_run(model_parameters(), BANDS_HZ, figures)
+    assert own["model_final_band"] == 4
+    assert own["model_vctrl_min_v"] <= own["model_vctrl_max_v"]
+    settled = own["model_settled_us"]
+    assert 0.1 < settled < 0.9
+    for factor in (0.5, 2.0):
+        figures["settled_from_enable_us"] = settled * factor
+        found = lock.model_run(model_parameters(), BANDS_HZ, figures)["model_error_pct"]
+        assert found == pytest.approx(100 * abs(1 - factor) / factor, rel=1e-6)
+
+
+def test_model_run_refuses_a_run_without_settling():
+    figures = {"start_band": 3, "first_decision_phase_deg": 0.0, "release_phase_deg": 90.0,
+               "settled_from_enable_us": 0.0}
+    with pytest.raises(measure.MeasureError):
+        lock.model_run(model_parameters(), BANDS_HZ, figures)
+    del figures["release_phase_deg"]
+    with pytest.raises(KeyError):
+        lock.model_run(model_parameters(), BANDS_HZ, figures)

@@ -58,3 +58,55 @@ def test_gate_relaxation_without_a_corner_fails():
     f = np.logspace(4, 8, 41)
     with pytest.raises(measure.MeasureError):
         model_params.gate_relaxation(f, np.full(f.shape, 0.1))
+
+
+# ---------------------------------------------------------------------------
+# Band curves
+# ---------------------------------------------------------------------------
+
+CURVE = [(0.1, 2.30e9), (0.2, 2.315e9), (0.6, 2.36e9), (1.0, 2.385e9), (1.1, 2.39e9)]
+
+
+def test_shifted_curves_pass_through_the_given_hold_frequencies():
+    import el_model
+    curves = [CURVE, [(v, f + 50e6) for v, f in CURVE]]
+    moved = model_params.shifted_curves(curves, [2.35e9, 2.38e9], 0.6)
+    assert el_model.monotone_curve(moved[0], 0.6) == pytest.approx(2.35e9)
+    assert el_model.monotone_curve(moved[1], 0.6) == pytest.approx(2.38e9)
+    # the shape is kept: 25 MHz from 0.6 to 1.0 V in each band
+    for points in moved:
+        assert points[3][1] - points[2][1] == pytest.approx(25e6)
+        assert [v for v, _ in points] == [v for v, _ in CURVE]
+
+
+def test_shifted_curves_refuse_a_count_mismatch():
+    with pytest.raises(measure.MeasureError):
+        model_params.shifted_curves([CURVE, CURVE], [2.35e9], 0.6)
+
+
+class FakeBench:
+    header = "/runs/header.spice"
+    netlist = "/runs/netlist.spice"
+
+    def __init__(self, cells):
+        self.cells = cells
+
+    def require(self, cells):
+        missing = set(cells) - set(self.cells)
+        if missing:
+            raise model_params.pd.BenchError(f"missing {sorted(missing)}")
+
+
+def test_curve_deck_is_the_bands_deck_with_this_run_s_netlist():
+    lines = model_params.curve_deck(FakeBench(["el_vco", "el_div2"]))
+    assert lines[0].startswith("escort-lock")
+    assert lines[1:3] == [".include /runs/header.spice", ".include /runs/netlist.spice"]
+    text = "\n".join(lines)
+    assert "$ROOT" not in text and f"{model_params.pd.ROOT}/spice/el_coil.spice" in text
+    assert ".end" not in [line.strip().lower() for line in lines]
+    assert "wrdata bands_b{$code}.txt" in text
+
+
+def test_curve_deck_needs_the_vco_and_divider():
+    with pytest.raises(model_params.pd.BenchError):
+        model_params.curve_deck(FakeBench(["el_vco"]))
