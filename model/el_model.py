@@ -122,7 +122,7 @@ def hold_frequencies(band_curves, hold_v):
 # Search logic, cycle by cycle
 # ---------------------------------------------------------------------------
 
-STARTUP, SETTLE, WINDOW, QUIET, NEAR, RESTART = 16, 8, 60, 15, 24, 2
+STARTUP, SETTLE, WINDOW, QUIET, HALF_STEP, NEAR, RESTART = 16, 8, 60, 15, 19, 24, 2
 
 
 def accepted_bands(band_hz, target_hz, divide=8):
@@ -130,12 +130,14 @@ def accepted_bands(band_hz, target_hz, divide=8):
 
     The beats give four edges a beat period, so a band off the target by e
     at the VCO shows edge gaps of divide * fref / (4 |e|) reference cycles.
-    A band whose gap reaches NEAR cycles is accepted when it is reached, and
-    otherwise the search keeps whichever of the two bands around the target
-    shows the longer gap, so it ends on the band nearest the target. A
-    neighbour whose gap is within one cycle of the nearest band's can win on
-    sampling slack, and so can any band whose gap is within one cycle of
-    NEAR. Past the last band on either side the search ends on that band.
+    A band whose gap reaches NEAR cycles is accepted when it is reached. A
+    band whose gap is under HALF_STEP cycles is more than half the largest
+    band step off, so the search takes the next band towards the target,
+    and between those two gaps it keeps whichever of the two bands around
+    the target shows the longer gap. Either way it ends on the band nearest
+    the target, or on a neighbour whose gap is within one cycle of the
+    nearest band's, or on any band whose gap is within one cycle of NEAR.
+    Past the last band on either side the search ends on that band.
     """
     errors = np.asarray(band_hz, float) - target_hz
     if errors.ndim != 1 or not len(errors) or not np.all(np.isfinite(errors)):
@@ -198,11 +200,12 @@ class Search:
             go_back = self.probing and pair and self.quiet <= self.home_quiet
             go_far = not self.probing and far and not at_limit
             go_probe = not self.probing and pair and not far and not at_limit and not reversal
+            jump = go_probe and self.quiet < HALF_STEP
             step = go_back or go_far or go_probe
-            step_back = go_back or go_far and reversal
+            last_step = go_back or go_far and reversal or jump
             quiet_end = self.quiet == (self.home_quiet if self.probing else NEAR - 1)
             accept = (active and (quiet_end and not any_edge or self.count == SETTLE + WINDOW - 1)
-                      or pair and not step or step_back)
+                      or pair and not step or last_step)
             quiet = self.quiet
             self.count += 1
             if active:

@@ -24,6 +24,7 @@ module el_search (
     localparam int unsigned SETTLE_CYCLES  = 8;
     localparam int unsigned WINDOW_CYCLES  = 60;
     localparam int unsigned QUIET_CYCLES   = 15;
+    localparam int unsigned HALF_CYCLES    = 19;
     localparam int unsigned NEAR_CYCLES    = 24;
     localparam int unsigned RESTART_CYCLES = 2;
 
@@ -101,17 +102,20 @@ module el_search (
     logic       go_back;
     logic       go_far;
     logic       go_probe;
+    logic       jump;
     logic       do_step;
-    logic       step_back;
+    logic       last_step;
     logic       quiet_end;
     logic       accept;
 
     // A pair of edges closer than QUIET_CYCLES is far off the target and
-    // steps the band. A longer pair marks a band within about a band step, so
-    // the next band towards the target is probed and the one with the longer
-    // gap, the nearer one, is kept. NEAR_CYCLES without an edge accepts at
-    // once. A step back to a band already judged ends the search on the same
-    // edge, because that band needs no second window.
+    // steps the band. A pair under HALF_CYCLES apart is more than half the
+    // largest band step (65 MHz) off, so the next band towards the target is
+    // nearer and is taken at once. A longer pair is within half a step, so
+    // the next band is probed and the one with the longer gap, the nearer
+    // one, is kept. NEAR_CYCLES without an edge accepts at once. A step that
+    // ends the search restarts the divider on the same edge, because the
+    // band it lands on needs no window of its own.
     assign active    = state == WINDOW && count >= SETTLE_CYCLES;
     assign pair      = active && any_edge && seen_edge;
     assign far       = pair && quiet < QUIET_CYCLES;
@@ -121,11 +125,12 @@ module el_search (
     assign go_back   = probing && pair && quiet <= home_quiet;
     assign go_far    = !probing && far && !at_limit;
     assign go_probe  = !probing && pair && !far && !at_limit && !reversal;
+    assign jump      = go_probe && quiet < HALF_CYCLES;
     assign do_step   = go_back || go_far || go_probe;
-    assign step_back = go_back || go_far && reversal;
+    assign last_step = go_back || go_far && reversal || jump;
     assign quiet_end = quiet == (probing ? home_quiet : 5'(NEAR_CYCLES - 1));
     assign accept    = active && (quiet_end && !any_edge || count == SETTLE_CYCLES + WINDOW_CYCLES - 1)
-                       || pair && !do_step || step_back;
+                       || pair && !do_step || last_step;
 
     // The band loads start_band on clock edges during reset, because an
     // asynchronous load of a pin value has no standard cell.

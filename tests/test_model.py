@@ -70,6 +70,27 @@ def test_search_keeps_the_nearer_band_below():
         assert search.lock and search.band == 5
 
 
+def lock_cycle(start, error_hz_of_band):
+    search = el_model.Search(start)
+    lag = 0.1
+    for cycle in range(400):
+        beatf, beatq = el_model.beats(lag)
+        search.clock(bool(beatf), bool(beatq))
+        if search.lock:
+            return search.band, cycle
+        lag += -error_hz_of_band(search.band) / 8 / 300e6
+    raise AssertionError("no lock")
+
+
+def test_search_takes_the_next_band_over_half_a_step_at_once():
+    # band 4 34 MHz slow: band 5 (21 MHz fast) is taken without a window of its own
+    jumped, jump_cycle = lock_cycle(3, lambda band: (band - 4) * 55e6 - 34e6)
+    # band 4 26 MHz slow: band 5 (29 MHz fast) is probed and band 4 kept
+    kept, probe_cycle = lock_cycle(3, lambda band: (band - 4) * 55e6 - 26e6)
+    assert (jumped, kept) == (5, 4)
+    assert probe_cycle > jump_cycle + el_model.SETTLE + el_model.QUIET
+
+
 def test_search_accepts_a_band_20_mhz_off_without_a_probe():
     search = run_search(4, lambda band: (band - 4) * 55e6 + 18e6)
     assert search.lock and search.band == 4 and not search.stepped

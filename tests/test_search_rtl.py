@@ -64,11 +64,11 @@ def replay(tmp_path_factory):
     return run
 
 
-# (start band, target): far steps, a probe kept from either side, a probe
-# undone, a near band, a middle band reached by a far step the other way,
-# and both end bands
-CASES = [(0, 2.40e9), (7, 2.32e9), (2, 2.32e9), (5, 2.418e9), (3, 2.418e9), (4, 2.39e9),
-         (7, 2.530e9), (0, 2.10e9), (6, 2.70e9)]
+# (start band, target): far steps, a probe kept, a probe undone, a jump over
+# half a step, a near band, a middle band reached by a far step the other
+# way, and both end bands
+CASES = [(0, 2.40e9), (7, 2.32e9), (2, 2.32e9), (4, 2.421e9), (3, 2.418e9), (3, 2.426e9),
+         (5, 2.418e9), (4, 2.39e9), (7, 2.530e9), (0, 2.10e9), (6, 2.70e9)]
 
 
 @pytest.mark.parametrize("start, target", CASES)
