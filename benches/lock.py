@@ -155,8 +155,11 @@ def search_record(table, vdd):
         if not changes or time - changes[-1] > TREF / 2:
             changes.append(time)
     stops = [0.0] + [change - enable for change in changes] + [locked - enable]
+    # A band taken without a window of its own is held too briefly to time.
     frequencies, bands = [], []
     for begin, end in zip(stops[:-1], stops[1:]):
+        if end - begin < 8 * TREF:
+            continue
         frequencies.append(measure.frequency(t, table["div_i"], level, enable + begin + 4 * TREF,
                                              enable + end) * DIVIDE)
         bands.append(band_code(table, enable + 0.5 * (begin + end), level))

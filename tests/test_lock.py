@@ -121,6 +121,16 @@ def test_search_record_ignores_the_start_band_load():
     assert record["bands"] == [2, 3]
 
 
+def test_search_record_skips_a_band_held_too_briefly_to_time():
+    table = synthetic()
+    # a second step 2 ns before the restart, as when the search jumps a band
+    table["band2"] = step(table["x"], 0.4e-6 - 3e-9)
+    record = lock.search_record(table, VDD)
+    assert len(record["step_cycles"]) == 2
+    assert record["bands"] == [2, 3]
+    assert len(record["band_hz"]) == 2
+
+
 def test_search_record_times_the_step_and_accept():
     record = lock.search_record(synthetic(), VDD)
     assert record["step_cycles"] == pytest.approx([(0.2e-6 - lock.ENABLE_S) / lock.TREF], abs=0.05)
