@@ -420,3 +420,165 @@ instantiated sg13g2_inv_1 as (A Y VDD VSS), while the kit's order is
 (Y A VDD VSS), so the load inverter drove the beat output from a floating
 input and fought the comparator. The beat loads of every bench now follow the
 kit's order.
+
+4.9 Vctrl above 1.2 V at ff_cold
+--------------------------------
+
+The search accepted any band within about 40 MHz of the target, the filter
+was held at vdd/2 and the OTA's output limit adds I_max times R1 (about
+0.33 V) while the loop pulls in. At ff_cold the lock run accepted band 2,
+19 MHz below 2.40 GHz, where Kvco is lowest, and Vctrl reached 1.280 V
+(lock, ff_cold). The model, given one Kvco, read at most 1.101 V at tt
+although the transistors had passed 1.2 V on a channel inside its sweep.
+
+The model now takes the measured band curves (the bands deck, rerun in the
+model bench at the same corner) in place of one Kvco, and sweeps the release
+phase from 60 to 150 degrees. With the old search its sweep read 1.542 V at
+tt and 1.644 V at ff_cold. Two changes were swept at every corner and both
+were applied:
+
+* The search keeps the nearer of the two bands around the target. The edge
+  gap of the beats gives the error of a band (600 MHz over the gap in
+  reference cycles at 300 MHz). A band with a gap of 24 cycles or more is
+  accepted. A band with a gap of 19 cycles or less is more than half the
+  largest band step (65 MHz) off, so the next band towards the target is
+  taken at once. Between the two the next band is probed and the one with
+  the longer gap is kept.
+* The hold divider of el_ota sits at 0.4 vdd. Kvco at tt falls from 144 to
+  64 MHz/V between 0.2 and 1.0 V, so a pull up costs about twice the voltage
+  of a pull down, and the nearest band at 0.4 vdd needs 0.33 to 0.67 V at
+  2.32, 2.40 and 2.48 GHz over the corners (bands, 2 ps runs).
+
+The table below gives the model's Vctrl range over every start band, the
+three targets and every release phase (model, schematic block runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search and hold
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Within 40 MHz, vdd/2 (before)
+     - 0.164 to 1.542 V
+     - 0.186 to 1.335 V
+     - 0.162 to 1.363 V
+     - 0.169 to 1.644 V
+   * - Within 40 MHz, 0.4 vdd
+     - 0.021 to 1.078 V
+     - 0.035 to 0.946 V
+     - 0.011 to 1.020 V
+     - 0.035 to 1.445 V
+   * - Nearer band, vdd/2
+     - 0.164 to 1.401 V
+     - 0.186 to 0.956 V
+     - 0.162 to 1.034 V
+     - 0.229 to 1.409 V
+   * - Nearer band, 0.45 vdd
+     - 0.148 to 1.091 V
+     - 0.183 to 0.945 V
+     - 0.144 to 1.021 V
+     - 0.164 to 1.119 V
+   * - Nearer band, 0.4 vdd (applied)
+     - 0.119 to 1.078 V
+     - 0.160 to 0.946 V
+     - 0.117 to 1.020 V
+     - 0.140 to 1.097 V
+   * - Nearer band, 0.35 vdd
+     - 0.012 to 0.882 V
+     - 0.046 to 0.734 V
+     - 0.006 to 0.800 V
+     - 0.103 to 1.087 V
+
+The nearer-band rows come from a first cut of the rule that probed every
+band between 20 and 40 MHz. The applied rule (4.11) gives the same extremes
+at every corner (model at each corner). The highest point in each row comes from a
+release at 150 degrees and the lowest from 60 degrees. The transistor runs
+released at 88 to 156 degrees (4.13). The release at ss_cold lies beyond the sweep, so the
+model was also run there with every start band and target at 165 and
+180 degrees, and read 0.994 and 1.038 V (1.077 and 1.128 V at ss_hot).
+
+4.10 Search record counted the start-band load
+-----------------------------------------------
+
+At ss_cold the first clock edge that loads start_band into the band
+register came 4 cycles after enable, and the lock bench counted that load
+as a band step. Its frequency window was then empty and the bench stopped
+with "only 0 rising edges to time" after a good lock (lock, ss_cold). The
+search record now counts band changes only after the first decision.
+
+4.11 Settling missed at tt with a probe
+---------------------------------------
+
+In the first lock run with the nearer-band search at tt, band 4 ran 33 MHz
+slow in the lock run's VCO, the search probed band 5, kept it and asserted
+LOCK at 0.322 us. Vctrl then fell 0.145 V to 0.335 V, and the tail that the
+varactor gates' relaxation leaves (about 0.14 of the step, 90 to 150 ns)
+was still 2.75 mV off at 0.6 us against 2 mV (lock, tt). A band more than
+half the largest band step off cannot be the nearer one, so the search now
+takes the next band without a window of its own when the gap is 19 cycles
+or less (31.6 MHz), and restarts the divider on the same edge. Every step
+that ends the search (this one, a step back from a probe and a reversal)
+restarts at once.
+
+4.12 Jumped band too brief to time
+----------------------------------
+
+The first lock run at tt with the jump locked correctly, but the search
+record then held a band for less than two cycles before the restart and
+the bench stopped on an empty frequency window. Bands held for less than
+8 reference cycles are now left out of the record's band frequencies.
+
+4.13 Lock runs with the nearer-band search
+------------------------------------------
+
+The table below gives the lock runs at 2.40 GHz from one band below the
+nearest (lock, schematic). Attempt 1 is the nearer-band search with a probe
+for every band between 25 and 40 MHz and the hold at 0.4 vdd, and attempt 2
+adds the jump of 4.11. The paths at ss_cold, ss_hot and ff_cold hold no
+band between 25 and 40 MHz, so the jump cannot act there and attempt 1
+stands for both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, attempt
+     - Bands
+     - LOCK
+     - Vctrl at 0.6 us
+     - Vctrl range
+     - Release
+   * - tt, 1
+     - 3, 4, 5
+     - 0.322 us
+     - 2.75 mV
+     - 0.231 to 0.737 V
+     - 95 deg
+   * - tt, 2
+     - 3, 4, 5
+     - TT_LOCK
+     - TT_SETTLE
+     - TT_RANGE
+     - TT_RELEASE
+   * - ss_cold, 1
+     - 5, 6
+     - 0.223 us
+     - 1.28 mV
+     - 0.336 to 0.832 V
+     - 156 deg
+   * - ss_hot, 1
+     - 5, 6
+     - 0.219 us
+     - 0.52 mV
+     - 0.372 to 0.825 V
+     - 133 deg
+   * - ff_cold, 1
+     - 2, 3
+     - 0.229 us
+     - 0.70 mV
+     - 0.436 to 0.823 V
+     - 93 deg
+
+The lock bench at ff_cold took 42 CPU minutes on a loaded machine, model
+runs included, so its limit is 90 minutes.
