@@ -493,11 +493,12 @@ three targets and every release phase (model, schematic block runs).
 
 The nearer-band rows come from a first cut of the rule that probed every
 band between 20 and 40 MHz. The applied rule (4.11) gives the same extremes
-at every corner (model at each corner). The highest point in each row comes from a
-release at 150 degrees and the lowest from 60 degrees. The transistor runs
-released at 88 to 156 degrees (4.13). The release at ss_cold lies beyond the sweep, so the
-model was also run there with every start band and target at 165 and
-180 degrees, and read 0.994 and 1.038 V (1.077 and 1.128 V at ss_hot).
+at every corner (model at each corner). The highest point in each row
+comes from a release at 150 degrees and the lowest from 60 degrees. The
+transistor runs released at 88 to 156 degrees (4.13). The release at
+ss_cold lies beyond the sweep, so the model was also run there with every
+start band and target at 165 and 180 degrees, and read 0.994 and 1.038 V
+(1.077 and 1.128 V at ss_hot).
 
 4.10 Search record counted the start-band load
 -----------------------------------------------
@@ -557,10 +558,10 @@ stands for both.
      - 95 deg
    * - tt, 2
      - 3, 4, 5
-     - TT_LOCK
-     - TT_SETTLE
-     - TT_RANGE
-     - TT_RELEASE
+     - 0.236 us
+     - 0.70 mV
+     - 0.241 to 0.648 V
+     - 88 deg
    * - ss_cold, 1
      - 5, 6
      - 0.223 us
@@ -582,3 +583,54 @@ stands for both.
 
 The lock bench at ff_cold took 42 CPU minutes on a loaded machine, model
 runs included, so its limit is 90 minutes.
+
+4.14 Lock at the ends of the target range
+-----------------------------------------
+
+``make lock-range`` runs the lock bench at 2.32 and 2.48 GHz at tt with the
+reference at one eighth of the target (``signoff sim benches/records.toml
+lock_232 lock_248 --corner tt``). The model is started from each run's own
+start band, start phase and release phase, with the band frequencies moved
+by the offset that the run's own bands showed. The table below gives both
+(schematic and model, tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Bands
+     - LOCK
+     - Release
+     - Vctrl range, transistors
+     - Vctrl range, model
+     - Settled, transistors
+     - Settled, model
+   * - 2.32 GHz
+     - 2, 3
+     - 0.254 us
+     - 102 deg
+     - 0.445 to 0.840 V
+     - 0.480 to 0.669 V
+     - 0.446 us
+     - 0.293 us
+   * - 2.40 GHz
+     - 3, 4, 5
+     - 0.236 us
+     - 88 deg
+     - 0.241 to 0.648 V
+     - 0.265 to 0.480 V
+     - 0.544 us
+     - 0.487 us
+   * - 2.48 GHz
+     - 5, 6
+     - 0.206 us
+     - 87 deg
+     - 0.437 to 0.661 V
+     - 0.439 to 0.480 V
+     - 0.375 us
+     - 0.255 us
+
+The model stays inside the transistors' range at all three targets. Its
+overshoot above the final Vctrl is smaller by up to 0.17 V, and it settles
+0.06 to 0.15 us early where the final band needs little pull, so the model's
+margins to 0.1 and 1.1 V are not a bound on the transistors.
