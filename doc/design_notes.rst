@@ -632,5 +632,5 @@ by the offset that the run's own bands showed. The table below gives both
 
 The model stays inside the transistors' range at all three targets. Its
 overshoot above the final Vctrl is smaller by up to 0.17 V, and it settles
-0.06 to 0.15 us early, so the model's
-margins to 0.1 and 1.1 V are not a bound on the transistors.
+0.06 to 0.15 us early, so the model's margins to 0.1 and 1.1 V are not a
+bound on the transistors.
