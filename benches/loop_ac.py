@@ -348,62 +348,64 @@ def margins(point, k_pd, delay):
     return measure.loop_margins(point["f"], gain)
 
 
-def loop_parameters(bench):
-    """Benched loop quantities at the hold point and at both Kvco extremes, in SI units."""
-    hold_v = bench.vdd / 2
+def loop_parameters(bench, extremes=True):
+    """Benched loop quantities at the 2.40 GHz lock point and at both Kvco extremes, in SI units.
+
+    extremes=False leaves out the two extreme operating points.
+    """
+    hold_v = el_model.HOLD_FRACTION * bench.vdd
     k_pd, lock_deg = pd.detector_gain(bench)
 
     curves = pd.band_curves(bench)
-    at_hold = [bands_post.local_fit(points, hold_v) for points in curves]
-    nearest = int(np.argmin([abs(frequency - pd.TARGET_HZ) for frequency, _ in at_hold]))
+    at_hold = [bands_post.local_fit(points, hold_v)[0] for points in curves]
     points, unreachable = operating_points(curves, hold_v)
+    centre = min(operating_points(curves, hold_v, targets=(pd.TARGET_HZ,))[0],
+                 key=lambda point: abs(at_hold[point["band"]] - pd.TARGET_HZ))
     low, high = kvco_extremes(points)
 
-    hold = small_signal(bench, nearest, hold_v, at_hold[nearest][1])
-    divider, converter, switching = loop_delay(bench, hold["pd_pole"])
+    locked = small_signal(bench, centre["band"], centre["vctrl"], centre["kvco"])
+    divider, converter, switching = loop_delay(bench, locked["pd_pole"])
     delay = divider + converter + switching
+    locked["crossover"], locked["margin"] = margins(locked, k_pd, delay)
 
-    extremes = {}
-    for name, point in (("low", low), ("high", high)):
-        extremes[name] = small_signal(bench, point["band"], point["vctrl"], point["kvco"])
-        extremes[name]["target"] = point["target"]
-        extremes[name]["crossover"], extremes[name]["margin"] = margins(extremes[name], k_pd, delay)
-    hold["crossover"], hold["margin"] = margins(hold, k_pd, delay)
+    found = {}
+    for name, point in (("low", low), ("high", high)) if extremes else ():
+        found[name] = small_signal(bench, point["band"], point["vctrl"], point["kvco"])
+        found[name]["target"] = point["target"]
+        found[name]["crossover"], found[name]["margin"] = margins(found[name], k_pd, delay)
 
-    worst_margin = min(point["margin"] for point in extremes.values())
-    worst_crossover = min(point["crossover"] for point in extremes.values())
+    judged = list(found.values()) or [locked]
     return {
-        "lock_deg": lock_deg, "k_pd": k_pd, "kvco": hold["kvco"], "f": hold["f"],
-        "follow": hold["follow"], "vctrl_cap": hold["vctrl_cap"], "pd_pole": hold["pd_pole"],
-        "band_hz": [frequency for frequency, _ in at_hold], "curves": curves,
+        "lock_deg": lock_deg, "k_pd": k_pd, "kvco": locked["kvco"], "f": locked["f"],
+        "follow": locked["follow"], "vctrl_cap": locked["vctrl_cap"], "pd_pole": locked["pd_pole"],
+        "band_hz": at_hold, "curves": curves,
         "divider": divider, "converter": converter, "switching": switching, "delay": delay,
-        "hold": hold, "extremes": extremes, "operating_points": len(points),
-        "unreachable": unreachable, "crossover": worst_crossover, "margin": worst_margin,
+        "locked": locked, "extremes": found, "operating_points": len(points),
+        "unreachable": unreachable,
+        "crossover": min(point["crossover"] for point in judged),
+        "margin": min(point["margin"] for point in judged),
     }
 
 
 def main():
     loop = loop_parameters(pd.Bench())
-    hold = loop["hold"]
-    follow_at_crossover = abs(np.interp(hold["crossover"], hold["f"], hold["follow"].real))
+    locked = loop["locked"]
+    follow_at_crossover = abs(np.interp(locked["crossover"], locked["f"], locked["follow"].real))
 
     print(f"lock_phase_deg = {loop['lock_deg']:.2f}")
     print(f"k_pd_ua_rad = {loop['k_pd'] * 1e6:.1f}")
-    print(f"kvco_mhz_v = {loop['kvco'] / 1e6:.1f}")
     print(f"varactor_follow_pct = {100 * follow_at_crossover:.1f}")
-    print(f"vctrl_cap_pf = {loop['vctrl_cap'] * 1e12:.3f}")
     print(f"pd_pole_mhz = {loop['pd_pole'] / 1e6:.1f}")
     print(f"divider_delay_ps = {loop['divider'] * 1e12:.1f}")
     print(f"converter_delay_ps = {loop['converter'] * 1e12:.1f}")
     print(f"detector_delay_ps = {loop['switching'] * 1e12:.1f}")
     print(f"loop_delay_ps = {loop['delay'] * 1e12:.1f}")
-    print(f"hold_crossover_mhz = {hold['crossover'] / 1e6:.2f}")
-    print(f"hold_phase_margin_deg = {hold['margin']:.2f}")
     print(f"operating_points = {loop['operating_points']}")
     print(f"unreachable_points = {loop['unreachable']}")
-    for name, point in loop["extremes"].items():
+    for name, point in (("centre", locked), *loop["extremes"].items()):
+        if name != "centre":
+            print(f"{name}_kvco_target_ghz = {point['target'] / 1e9:.3f}")
         print(f"{name}_kvco_band = {point['band']}")
-        print(f"{name}_kvco_target_ghz = {point['target'] / 1e9:.3f}")
         print(f"{name}_kvco_vctrl_v = {point['vctrl']:.3f}")
         print(f"{name}_kvco_mhz_v = {point['kvco'] / 1e6:.1f}")
         print(f"{name}_kvco_vctrl_cap_pf = {point['vctrl_cap'] * 1e12:.3f}")

@@ -72,6 +72,21 @@ def complex_table(bench, name):
 
 
 # ---------------------------------------------------------------------------
+# Band curves
+# ---------------------------------------------------------------------------
+
+def shifted_curves(curves, hold_hz, hold_v):
+    """Curves moved in frequency so that each passes through its given hold frequency."""
+    if len(hold_hz) != len(curves):
+        raise measure.MeasureError(f"{len(hold_hz)} hold frequencies for {len(curves)} bands")
+    moved = []
+    for points, target in zip(curves, hold_hz):
+        offset = float(target) - float(el_model.monotone_curve(points, hold_v))
+        moved.append([(vctrl, frequency + offset) for vctrl, frequency in points])
+    return moved
+
+
+# ---------------------------------------------------------------------------
 # Whole parameter set
 # ---------------------------------------------------------------------------
 
@@ -92,14 +107,22 @@ def gate_relaxation(f, follow):
     return top, 1 / (2 * math.pi * corner)
 
 
-def extract(bench, bands=None):
-    """Model parameters and a record of how each was found."""
-    hold_v = bench.vdd / 2
+def extract(bench, bands=None, full=True):
+    """Model parameters and a record of how each was found.
+
+    bands, when given, are a run's own band frequencies at the hold voltage,
+    and the measured curves are moved onto them. full=False leaves out the
+    open loop at the Kvco extremes and the noise, which only the model bench
+    reports.
+    """
+    hold_v = el_model.HOLD_FRACTION * bench.vdd
     record = {}
 
-    loop = loop_ac.loop_parameters(bench)
-    if bands is None:
-        bands = loop["band_hz"]
+    loop = loop_ac.loop_parameters(bench, extremes=full)
+    curves = loop["curves"]
+    if bands is not None:
+        curves = shifted_curves(curves, bands, hold_v)
+    bands = el_model.hold_frequencies(curves, hold_v)
     high = pd.ota_current(bench, pd.LOCK_DEG + SATURATION_DEG, hold_v, "imax")
     low = pd.ota_current(bench, pd.LOCK_DEG - SATURATION_DEG, hold_v, "imax")
     i_max = 0.5 * (abs(high) + abs(low))
@@ -108,12 +131,13 @@ def extract(bench, bands=None):
     r1, c1, c2, r3 = filter_values(complex_table(bench, "filter_open.txt"),
                                    complex_table(bench, "filter_short.txt"))
     follow, tau = gate_relaxation(loop["f"], loop["follow"])
-    i_noise = noise.detector_noise(bench)
+    i_noise = noise.detector_noise(bench) if full else el_model.Parameters.i_noise
 
     parameters = el_model.Parameters(
         band_hz=bands, kvco_hz_v=loop["kvco"], k_pd=loop["k_pd"], i_max=i_max,
         r1=r1, c1=c1, c2=c2, r3=r3, c_vctrl=loop["vctrl_cap"], vdd=bench.vdd,
         loop_delay=loop["delay"], pd_pole_hz=loop["pd_pole"], i_noise=i_noise,
-        gate_follow=follow, gate_tau=tau)
-    record.update(crossover_mhz=loop["crossover"] / 1e6, phase_margin_deg=loop["margin"])
+        gate_follow=follow, gate_tau=tau, band_curves=curves)
+    record.update(crossover_mhz=loop["crossover"] / 1e6, phase_margin_deg=loop["margin"],
+                  extremes=loop["extremes"])
     return parameters, record

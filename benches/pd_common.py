@@ -338,14 +338,20 @@ def vco_gain(bench, vctrl, step=VCO_STEP_V):
 BANDS_DECK = ROOT / "benches" / "bands.sp"
 
 
-def band_curves(bench):
-    """Frequency against effective Vctrl for every band, [[(V, Hz), ...], ...], from the bands deck."""
+def bands_deck(bench):
+    """The bands bench deck with this corner's header and netlist."""
     bench.require(["el_vco", "el_div2"])
     if not BANDS_DECK.is_file():
         raise BenchError(f"missing {BANDS_DECK}")
     lines = BANDS_DECK.read_text().replace("$ROOT", str(ROOT)).splitlines()
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    bench.run("band_curves", [lines[0], f".include {bench.header}", f".include {bench.netlist}", *body])
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise measure.MeasureError("bands.sp does not end with .end")
+    return [lines[0], f".include {bench.header}", f".include {bench.netlist}"] + lines[1:-1]
+
+
+def band_curves(bench):
+    """Effective Vctrl and frequency at each plateau of each band, Vctrl rising."""
+    bench.run("band_curves", bands_deck(bench))
     curves = []
     for band in range(bands_post.BANDS):
         table = bench.table(f"bands_b{band}.txt", bands_post.COLUMNS)
