@@ -62,6 +62,13 @@ def main():
     print(f"model_phase_margin_deg = {margin:.2f}")
     print(f"bench_crossover_mhz = {record['crossover_mhz']:.3f}")
     print(f"bench_phase_margin_deg = {record['phase_margin_deg']:.2f}")
+
+    # the model's open loop at the bench's two Kvco extremes
+    for name, point in record["extremes"].items():
+        at_point = dataclasses.replace(parameters, kvco_hz_v=point["kvco"], c_vctrl=point["vctrl_cap"])
+        crossover, margin = measure.loop_margins(f, el_model.open_loop(at_point, f))
+        print(f"model_{name}_kvco_crossover_mhz = {crossover / 1e6:.3f}")
+        print(f"model_{name}_kvco_phase_margin_deg = {margin:.2f}")
     print(f"k_pd_ua_rad = {parameters.k_pd * 1e6:.1f}")
     print(f"i_max_ua = {parameters.i_max * 1e6:.1f}")
     print(f"kvco_mhz_v = {parameters.kvco_hz_v / 1e6:.1f}")

@@ -732,6 +732,19 @@ overshoot above the final Vctrl is smaller by up to 0.17 V, and it settles
 bound on the transistors.
 
 
+4.15 Co-simulation from a path with capitals
+--------------------------------------------
+
+ngspice lowercases its model cards, so a d_cosim card that named the compiled
+logic by its absolute path failed in any checkout whose path held a capital
+letter. Icarus could not open the file, the shim reported mismatched input
+counts, and the run either hung after the operating point or ran with dead
+logic until LOCK failed to rise. The lock bench now copies the logic into the
+run folder and names it there. It runs ngspice line-buffered and stops the
+run as soon as the shim's messages appear. tests/test_cosim.py runs the logic
+from a folder with capitals and checks the band it loads, and stops a run
+whose logic cannot load.
+
 5. Detector layout
 ==================
 

@@ -293,3 +293,86 @@ section 2.1), and that figure is taken for every pair of terminals.
    * - On bank switch, gate-source
      - 1.21 V
      - 1.34 V
+
+5. Review of the search, VCO and lock-range change
+==================================================
+
+The nearer-band search, the hold point at 0.4 vdd, the staggered varactor
+groups, the bank switch gate drive and the open loop judged over the lock
+range were reviewed as a change of the architecture, by hand calculation on
+the specification and the changed plan. The findings are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - V1
+     - With the plan's own figures the crossover reads 5.3 MHz at ss_hot
+       (Kvco 90 MHz/V at 0.22 V) and the margin 46.6 degrees at ff_cold
+       (15.3 MHz). K_PD times R1 spreads 1.9 times over the corners (K_PD
+       400 to 921 uA/rad), against about 1.4 times that the filter allows.
+     - high
+     - Not fixed. The detector's rppd tail sets its current from vdd less
+       a threshold, so K_PD follows process and supply. A tail current
+       taken from the OTA's constant-gm bias is the next change and needs
+       the detector redrawn. phase_margin and crossover stand in the
+       pending list with their best figures.
+     - loop_ac at every corner, both Kvco extremes.
+   * - V2
+     - A step back from a probe is followed by a beat edge that reads as a
+       far pair and reverses the step again, so the search can alternate
+       between two bands at ss_hot and 2.32 GHz and never assert LOCK.
+     - high
+     - Every step that ends the search (a step back from a probe, a jump, a
+       reversal) restarts the divider on the same clock edge, so no window
+       follows it and no second reversal can occur.
+     - search_rtl (96 cases, logic_bench) and tests/test_search_rtl.py,
+       which replays beat sequences through the RTL and the model.
+   * - V3
+     - The varactor gates relax with about 115 ns after a Vctrl step and
+       leave a tail that can hold the cycle mean more than 2 mV off at
+       0.6 us when LOCK comes late.
+     - high
+     - A band more than half a step off is left at once (the jump), which
+       brings LOCK near 0.22 us. The open loop takes the measured gate
+       following into Kvco, and the model carries the gate relaxation.
+     - lock bench at every corner (lock_settle); loop_ac prints
+       varactor_follow_pct.
+   * - V4
+     - At band 7 with a middle error the search would accept band 7
+       although band 6 is nearer.
+     - note
+     - The limit test takes the direction of the step, so from band 7 a
+       fast VCO probes band 6. No change.
+     - search_rtl, which starts every target from every band, band 0 and
+       band 7 among them.
+   * - V5
+     - The lock run's 10 ps step leaves its VCO about 13 MHz below the 2 ps
+       band runs, so its nearest band can differ from the one the start
+       band is chosen by.
+     - medium
+     - The start band stays one below the band nearest 2.40 GHz in the
+       2 ps curves, so the run can search two bands (3, 4, 5 at tt). The
+       model is started on the run's own band frequencies.
+     - lock bench prints start_band and final_band and model_error_pct.
+   * - V6
+     - The bands deck now runs inside bands, loop_ac, model and lock at
+       every corner.
+     - medium
+     - Measured at about 3 CPU minutes a run; the README records the CPU
+       time of every bench and of the whole run.
+     - README, CPU time table.
+   * - V7
+     - From a start band far from the target the reference beat can reach
+       about 49 MHz, with edges 1.5 cycles apart, which the beat averages
+       may not follow, so a band could be accepted on a silent beat.
+     - medium
+     - Not run yet. The beats bench covers a 47 MHz error at the VCO only.
+       Listed in the pending list (beat_large_offset).
+     - A beats deck at the largest offset, to come.

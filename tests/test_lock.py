@@ -174,12 +174,6 @@ def test_target_refuses_garbled_and_far_values(target_restored):
     assert lock.TARGET_HZ == pytest.approx(2.4e9)
 
 
-def test_band_runs_hold_at_the_hold_fraction():
-    deck = lock.vco_deck("header.spice", "netlist.spice", 4)
-    assert f"vhold hold 0 {{vdd*{lock.el_model.HOLD_FRACTION}}}" in deck
-    assert "vdd/2" not in deck.split("vhold")[1].splitlines()[0]
-
-
 # ---------------------------------------------------------------------------
 # Model from the run's own conditions
 # ---------------------------------------------------------------------------

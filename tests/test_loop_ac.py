@@ -135,14 +135,15 @@ def test_settle_vctrl_known_answer():
 
 
 def test_operating_points_follow_each_accepted_band():
-    curves = [linear_curve(2.30e9, 100e6), linear_curve(2.35e9, 200e6), linear_curve(2.45e9, 100e6)]
+    # 20 and 20.5 MHz off, so the beat gaps are within a cycle and either band can win
+    curves = [linear_curve(2.30e9, 100e6), linear_curve(2.3405e9, 200e6), linear_curve(2.45e9, 100e6)]
     points, unreachable = loop_ac.operating_points(curves, 0.6, targets=(2.32e9,))
     assert unreachable == 0
     by_band = {point["band"]: point for point in points}
     # the third band is 130 MHz off and never accepted
     assert sorted(by_band) == [0, 1]
     assert by_band[0]["vctrl"] == pytest.approx(0.8, abs=1e-6)
-    assert by_band[1]["vctrl"] == pytest.approx(0.45, abs=1e-6)
+    assert by_band[1]["vctrl"] == pytest.approx(0.4975, abs=1e-6)
     assert by_band[0]["kvco"] == pytest.approx(100e6, rel=1e-6)
     assert by_band[1]["kvco"] == pytest.approx(200e6, rel=1e-6)
 
@@ -150,6 +151,7 @@ def test_operating_points_follow_each_accepted_band():
 def test_operating_points_count_unreachable_targets():
     # accepted 30 MHz low, but the band tunes only 25 MHz above the hold point
     curves = [linear_curve(2.29e9, 50e6), linear_curve(2.50e9, 50e6)]
+    assert loop_ac.el_model.accepted_bands([2.29e9, 2.50e9], 2.32e9) == [0]
     points, unreachable = loop_ac.operating_points(curves, 0.6, targets=(2.32e9, 2.50e9))
     assert unreachable == 1
     assert [point["band"] for point in points] == [1]

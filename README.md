@@ -27,7 +27,18 @@ The core pins are listed in the following table. The search logic connects to th
 
 ## 2. Operation
 
-While `en` is low the search is in reset, the band follows start_band and the hold switch ties the loop filter to vdd/2. After `en` rises the VCO starts from its kick, the search waits 16 reference cycles and then judges each band in a window of up to 32 cycles after 8 cycles of settling. Two edges of BEATF or BEATQ closer than 15 cycles mean an error above 5 MHz at the reference (40 MHz at the VCO), and the band is stepped in the direction that the other beat gives. 15 quiet cycles accept the band. On acceptance the logic asserts div_rst for two cycles. A kit flip-flop beside the divider releases it on the ref I converter edge, so div I restarts near its locked phase of 90 degrees behind ref I, and ota_en and lock rise on the same edge.
+While `en` is low the search is in reset, the band follows start_band and the hold switch ties the loop filter to 0.4 vdd. After `en` rises the VCO starts from its kick, the search waits 16 reference cycles and then judges each band after 8 cycles of settling. The gap g between successive edges of BEATF and BEATQ, in reference cycles, gives the band's error at the VCO as 600 MHz / g. The search acts on each gap as given in the following table.
+
+| Gap | Error at the VCO | Action |
+|---|---|---|
+| under 15 cycles | over 40 MHz | step towards the target, in the direction that the other beat gives |
+| 15 to 18 cycles | 33 to 40 MHz, over half the largest band step | take the next band and end the search |
+| 19 to 23 cycles | 26 to 32 MHz | probe the next band and keep the one with the longer gap |
+| 24 quiet cycles | under 25 MHz | accept the band |
+
+A window that reaches 60 cycles accepts its band, and every step that ends the search restarts the divider on the same edge, so the search always ends on the band nearest the target or on a neighbour within one cycle of its gap. On acceptance the logic asserts div_rst for two cycles. A kit flip-flop beside the divider releases it on the ref I converter edge, so div I restarts near its locked phase of 90 degrees behind ref I, and ota_en and lock rise on the same edge.
+
+The hold point sits below mid-supply because the loop settles within about half a band step of it, and the varactor groups tune fastest between 0.4 and 0.9 V. The VCO's five varactor cells are split into two groups whose gates are biased at vss and at 0.45 vdd, which flattens Kvco over the control range.
 
 The auxiliary XOR path cancels the Vctrl ripple at twice the reference. The components at the reference and its third harmonic come only from the converters' duty error and the mismatch of the two paths, so the converters hold their duty error under 1% at every corner.
 
@@ -86,6 +97,9 @@ The project needs the following tools, all found on the chip machine image.
 | Icarus Verilog 13 | the search testbench and the logic inside the lock run |
 | Yosys with read_slang, OpenROAD flow scripts | the stock flow of the search logic |
 | Python 3.11 with numpy and pytest | command benches, measurements, the phase-domain model and their tests |
+| matplotlib | the plots of `make plots`, outside CI |
+| KLayout 0.30 with the kit's SG13_dev PCells | the layout scripts of el_qxor and el_c2c, and their plots |
+| Magic and Netgen | extraction and LVS inside `signoff run` of the drawn cells |
 
 ## 5. Setup and test
 
@@ -119,30 +133,46 @@ The CPU time of each bench at tt is given in the following table, from single ru
 
 ## 6. Records kept out of CI
 
-The figures below come from make targets that CI does not run. `make ripple` runs the ripple bench (`signoff sim benches/records.toml ripple --corner tt`) and draws doc/ripple_tt.png with benches/plots.py. It holds the auxiliary path's inputs static in its own deck, so only the main path steers. `make plots` also redraws doc/bands_tt.png from the bands bench at tt. Both plots come from the schematic.
+The figures below come from make targets that CI does not run. Each writes its runs under build/records/ or build/ripple/.
 
-The ripple components at tt are given in the following table (`make ripple`, tt, schematic).
+| Target | Runs | Record |
+|---|---|---|
+| `make ripple` | the ripple bench at tt, with the auxiliary path's inputs held static in a second case | doc/ripple_tt.png and the table below |
+| `make plots` | `make ripple` and the bands bench at tt | doc/bands_tt.png |
+| `make layout-plots` | the layout plotter on build/gds | doc/el_qxor_layout.png, doc/el_c2c_layout.png |
+| `make vco-stress` | peak device voltages of the running VCO at tt and ff_cold | escort-lock design review, section 4.1 |
+| `make crossed` | each block's shortest bench at six crossed corners | escort-lock crossed-corner record |
+| `make lock-range` | transistor lock runs at 2.32 and 2.48 GHz at tt | escort-lock design notes, section 4.14 |
+
+The ripple components at tt are given in the following table (`make ripple`, tt, extracted el_c2c and el_qxor).
 
 | Case | Locked phase | A_1 | A_2 | A_3 | Spur |
 |---|---|---|---|---|---|
-| Both paths | 91.1 deg | 0.0054 mV | 0.0012 mV | 0.0013 mV | -119.7 dBc |
-| Main path alone | 90.2 deg | 0.071 mV | 8.24 mV | 0.036 mV | -62.1 dBc |
+| Both paths | 91.7 deg | 0.135 mV | 0.060 mV | 0.039 mV | -90.5 dBc |
+| Main path alone | 90.9 deg | 0.120 mV | 6.77 mV | 0.040 mV | -62.5 dBc |
 
-The auxiliary path lowers the component at twice the reference by 77 dB.
+The auxiliary path lowers the component at twice the reference by 41 dB, against 77 dB with the schematic detector in the first landing's record.
 
 ![Vctrl ripple with both paths and with the main path alone](doc/ripple_tt.png)
 
 ![VCO frequency over Vctrl for the eight bands](doc/bands_tt.png)
+
+The drawn cells are shown below (`make layout-plots`).
+
+![Layout of el_qxor](doc/el_qxor_layout.png)
+
+![Layout of el_c2c](doc/el_c2c_layout.png)
 
 ## 7. Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit per cell, el_top.spice (connections only) and el_coil.spice (lumped coil) |
+| layout/ | one KLayout script per drawn cell (el_qxor, el_c2c) and the layout plotter |
 | rtl/, tb/ | el_search.sv, its Icarus testbench and the d_cosim wrapper |
 | benches/ | bench decks and command benches, shared measurements, make-target records |
 | model/ | the phase-domain model |
 | flow/ | the stock OpenROAD flow settings and slack script of the search |
-| signoff/ | the sign-off configuration, the locked limits copy and the pending list |
-| doc/ | design review, design notes, plots and the results-table generator |
+| signoff/ | the sign-off configurations of the core and of each drawn cell, the locked limits copy and the pending list |
+| doc/ | design review, design notes, the crossed-corner record, plots and the results-table generator |
 | tests/ | unit tests, tests/cases (the project's own inputs) and tests/faults (planted bugs) |
