@@ -429,6 +429,8 @@ def servo_lines(sense, target_v):
         f"gservo_int 0 servo {sense} servo_ref 1",
         "cservo servo 0 1e6",
         "rservo servo 0 1e3",
-        "gservo_out pd_p 0 servo 0 1e-4",
+        # The servo's current is limited to 100 uA. Unlimited, it found a false
+        # operating point at ff_cold with pd_p at -1.3 V and vf at 2.6 V.
+        "bservo_out pd_p 0 i = 100u*tanh(v(servo))",
         f".nodeset v({sense})={target_v} v(servo)=0",
     ]
