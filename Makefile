@@ -52,10 +52,21 @@ test: unit signoff pending
 unit: all
 	$(PYTHON) -m pytest -q tests
 
+# The drawn cells' configurations run beside the core's, whose lock runs
+# set the wall time, and their logs follow it.
+CORE     := signoff/escort_lock.toml
+CELLS    := $(filter-out $(CORE),$(CONFIGS))
+
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
-	    $(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p $(BUILD)/logs; status=0; pids=""; \
+	for config in $(CELLS); do \
+	    $(SIGNOFF) run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	$(SIGNOFF) run $(CORE) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CELLS); do cat $(BUILD)/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"

@@ -433,6 +433,64 @@ below gives the peak Vctrl components at tt (ripple, tt, through
 
 The auxiliary path lowers the component at 2fref by 69 dB.
 
+3.14 Loop gain over the lock range
+----------------------------------
+
+loop_ac now finds every point where the loop can settle (every target from
+2.32 to 2.48 GHz in 10 MHz steps, every band the search can end on, and the
+Vctrl where that band meets the target) and judges the margin and crossover
+at the lowest and the highest Kvco among them. Three design attempts were
+run. The table below gives the worst margin and crossover of each attempt at
+each corner (loop_ac; a dash marks a corner not run for that attempt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - A: one varactor group, 40 MHz accept window, hold at vdd/2
+     - 50.0 deg, 5.37 MHz
+     - \-
+     - \-
+     - \-
+   * - B: staggered varactor groups, nearest band, hold at vdd/2
+     - 50.6 deg, 10.5 MHz
+     - 52.0 deg, 7.64 MHz
+     - 50.6 deg, 5.29 MHz
+     - 46.6 deg, 12.8 MHz
+   * - C (applied): B with the nearer-band search, hold at 0.4 vdd, drawn
+       detector and converters
+     - 50.3 deg, 9.84 MHz
+     - 51.2 deg, 6.01 MHz
+     - 50.7 deg, 5.30 MHz
+     - 47.2 deg, 11.5 MHz
+
+Attempt C holds both rows at tt. The crossover misses at the slow corners,
+where the low-Kvco point sits at 0.18 to 0.22 V (90 to 103 MHz/V), and the
+margin misses at ff_cold, where the points above about 120 MHz/V cross over
+above 13 MHz. Kvco now spreads 1.3 to 1.9 times over each corner's operating points,
+but K_PD spreads from 400 uA/rad at the slow corners to 895 uA/rad at
+ff_cold, and K_PD times R1 1.9 times. The filter leaves a window of about 1.4
+times between 8 MHz and the 50 degree margin, so no choice of R1 and C1
+holds both rows. The detector's rppd tail sets its current from vdd less a
+switch threshold, so the detector gain follows process and supply. A tail
+current from the OTA's constant-gm reference is the next change, and it
+needs the detector redrawn. Both rows stand in the pending list with the
+figures of attempt C.
+
+3.15 False operating point of the open-loop servo
+-------------------------------------------------
+
+At ff_cold the open-loop deck at the high-Kvco point (band 4, 0.64 V)
+converged to pd_p at -1.28 V, vf at 2.58 V and a servo current of 0.19 A,
+and the detector's output impedance read 23 ohm instead of about 1 kohm.
+The bench servo that holds vf at its target is now limited to 100 uA with a
+tanh, which gives vf within 0.2 mV of the target and the detector near
+0.88 V (scratch operating point of the same deck).
+
 4. Whole loop
 =============
 
@@ -744,6 +802,22 @@ run folder and names it there. It runs ngspice line-buffered and stops the
 run as soon as the shim's messages appear. tests/test_cosim.py runs the logic
 from a folder with capitals and checks the band it loads, and stops a run
 whose logic cannot load.
+
+4.16 Settling and model agreement in the full run
+-------------------------------------------------
+
+With the staggered varactors, the drawn detector and converters and the
+nearer-band search, the full sign-off run locked at every corner (LOCK at
+0.219 to 0.249 us, Vctrl from 0.17 to 0.83 V). Two figures missed. At ss_cold
+the cycle mean of Vctrl was 2.10 mV off its final value at 0.6 us against
+2 mV. The varactor gates relax with about 115 ns after the pull-in, and each
+group's gates follow a fast Vctrl step by about 0.18 of it, so the tail of
+the pull-in is slower than the loop. At ff_cold the model settled at
+0.363 us against 0.271 us on the transistors, an error of 34% against 20%.
+Both stand in the pending list with these figures. A varactor coupling
+capacitor larger against the varactor, or a shorter gate bias time constant,
+shrinks the tail, and the model's gate relaxation is to be checked against
+the ff_cold run.
 
 5. Detector layout
 ==================
