@@ -141,3 +141,11 @@ def extract(bench, bands=None, full=True):
     record.update(crossover_mhz=loop["crossover"] / 1e6, phase_margin_deg=loop["margin"],
                   extremes=loop["extremes"])
     return parameters, record
+
+
+def proportional_step(parameters):
+    """I_max times R1, the step that R1 adds to Vctrl while the OTA output is limited, V."""
+    step = parameters.i_max * parameters.r1
+    if not math.isfinite(step) or step <= 0:
+        raise measure.MeasureError(f"proportional step comes out {step!r}")
+    return step

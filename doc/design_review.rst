@@ -243,6 +243,9 @@ the pending list of the sign-off configuration until they are built.
      - medium
      - The eight start-band runs are replaced by the band curves that the
        model needs anyway, and the run is shortened to the settling window.
+       With the drawn detector and converters the run still takes 48 to 81
+       CPU minutes beside other jobs, so its limit is 150 minutes and the CI
+       budget stands in the pending list (ci_cpu_budget).
      - The lock bench prints cpu_s, and the README records it.
    * - L6
      - LOCK rises with ota_en and never falls, and is asserted at band 0 or

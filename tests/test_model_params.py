@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+import types
 
 import numpy as np
 import pytest
@@ -110,3 +111,14 @@ def test_bands_deck_is_the_bands_bench_with_this_run_s_netlist():
 def test_bands_deck_needs_the_vco_and_divider():
     with pytest.raises(model_params.pd.BenchError):
         model_params.pd.bands_deck(FakeBench(["el_vco"]))
+
+
+def test_proportional_step_known_answer():
+    parameters = types.SimpleNamespace(i_max=220e-6, r1=1.5e3)
+    assert model_params.proportional_step(parameters) == pytest.approx(0.33, rel=1e-9)
+
+
+def test_proportional_step_refuses_garbled_values():
+    for i_max in (float("nan"), 0.0, -1e-4):
+        with pytest.raises(measure.MeasureError):
+            model_params.proportional_step(types.SimpleNamespace(i_max=i_max, r1=1.5e3))

@@ -44,47 +44,58 @@ The auxiliary XOR path cancels the Vctrl ripple at twice the reference. The comp
 
 ## 3. Results
 
-Every locked row and every row of the project's own is given in the following table, with its worst figure at each corner where it runs. The table was written by doc/results_table.py from the values of one whole `signoff run signoff/escort_lock.toml` on this source (the full sign-off run, 8 cores). That run ended SIGNOFF FAIL because the pending list did not yet name three unmet rows and still named two met ones, and because one planted fault named a row that already failed. The list and the fault were mended after it, and CI runs the whole check again. The analog blocks are simulated as schematics with junction areas and estimated wire loads, and nothing is drawn yet. A row marked unmet stands in signoff/pending with its best figure.
+Every locked row and every row of the project's own is given in the following table, with its worst figure at each corner where it runs. The table was written by doc/results_table.py from the figures of one whole `signoff run signoff/escort_lock.toml` (the full sign-off run, 8 cores). loop_ac and the model failed at ff_cold in that run, on a false operating point of the open-loop servo, and their ff_cold figures come from reruns of those two benches after the servo was limited. proportional_step was added after the run, and its figures are the product of the run's printed I_max and R1. The detector and the converters are drawn, and every bench that lists them simulates their extracted netlists, as the Source column says. The other cells are simulated as schematics with junction areas and estimated wire loads. A row marked unmet stands in signoff/pending with its best figure.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status | Source |
 |---|---|---|---|---|---|---|---|
-| lock_freq_tt | at most 50 ppm | 0.04547 |  |  |  | met | schematic, full sign-off run |
-| lock_freq | at most 50 ppm | 0.04547 | 1.043 | 1.793 | 0.2687 | met | schematic, full sign-off run |
-| lock_time | at most 0.6 us | 0.1958 | 0.2093 | 0.2159 | 0.1925 | met | schematic, full sign-off run |
-| lock_settle | at most 2 mV | 0.2716 | 1.052 | 1.049 | 0.9281 | met | schematic, full sign-off run |
-| lock_vctrl_low | at least 0 V | 0.5666 | 0.3226 | 0.3538 | 0.6048 | met | schematic, full sign-off run |
-| lock_vctrl_high | at most 1.2 V | 1.111 | 0.841 | 0.829 | 1.28 | unmet | schematic, full sign-off run |
-| band_low_edge | at most 2.3 GHz | 2.158 | 2.08 | 2.076 | 2.24 | met | schematic, full sign-off run |
-| band_high_edge | at least 2.5 GHz | 2.618 | 2.54 | 2.539 | 2.699 | met | schematic, full sign-off run |
-| band_overlap | at least 20 % | 38.78 | 34.22 | 30.63 | 47.28 | met | schematic, full sign-off run |
-| spur | at most -60 dBc | -119.7 | -109.1 | -120.2 | -123.3 | met | schematic, full sign-off run |
-| spur_mismatch | at most -60 dBc | -72.3 |  |  |  | met | schematic, full sign-off run |
-| spur_stretch | at most -70 dBc | -119.7 | -109.1 | -120.2 | -123.3 | stretch, met | schematic, full sign-off run |
-| inband_noise | at most -105 dBc/Hz | -134.1 | -132.4 | -130.9 | -136.9 | met | schematic, full sign-off run |
-| phase_margin | at least 50 deg | 53.42 | 54.52 | 54 | 51.94 | met | schematic, full sign-off run |
-| crossover | at least 8 MHz | 11.22 | 8.36 | 8.12 | 13.05 | met | schematic, full sign-off run |
-| vco_startup | at least 400 mV | 1053 | 677.2 | 648.6 | 1267 | met | schematic, full sign-off run |
-| bias_startup | at least 0.95 | 1 | 1 | 1 | 1 | met | schematic, full sign-off run |
-| search_from_reset | at most 1.5 us | 0.7323 | 0.8065 | 0.8133 | 0.6897 | met | model, full sign-off run |
-| model_agreement | at most 20 % | 11.98 | 22.58 | 8.26 | 22.39 | unmet | model against schematic, full sign-off run |
-| jitter_stretch | at most 1 ps | 0.099 | 0.1047 | 0.1221 | 0.08 | stretch, met | model, full sign-off run |
-| power | at most 21 mW | 16.24 |  |  |  | met | schematic, full sign-off run |
+| lock_freq_tt | at most 50 ppm | 1.528 |  |  |  | met | extracted el_c2c and el_qxor, full sign-off run |
+| lock_freq | at most 50 ppm | 1.528 | 3.745 | 4.396 | 0.5105 | met | extracted el_c2c and el_qxor, full sign-off run |
+| lock_time | at most 0.6 us | 0.2325 | 0.2493 | 0.246 | 0.2191 | met | extracted el_c2c and el_qxor, full sign-off run |
+| lock_settle | at most 2 mV | 1.335 | 2.102 | 1.39 | 0.2561 | unmet | extracted el_c2c and el_qxor, full sign-off run |
+| lock_vctrl_low | at least 0 V | 0.1725 | 0.2576 | 0.2216 | 0.4103 | met | extracted el_c2c and el_qxor, full sign-off run |
+| lock_vctrl_high | at most 1.2 V | 0.583 | 0.7846 | 0.8297 | 0.6443 | met | extracted el_c2c and el_qxor, full sign-off run |
+| band_low_edge | at most 2.3 GHz | 2.165 | 2.084 | 2.088 | 2.24 | met | schematic, full sign-off run |
+| band_high_edge | at least 2.5 GHz | 2.644 | 2.575 | 2.575 | 2.723 | met | schematic, full sign-off run |
+| band_overlap | at least 20 % | 43.08 | 41.02 | 37.2 | 48.9 | met | schematic, full sign-off run |
+| spur | at most -60 dBc | -90.47 | -94.25 | -94.24 | -88.92 | met | extracted el_c2c and el_qxor, full sign-off run |
+| spur_mismatch | at most -60 dBc | -73.68 |  |  |  | met | extracted el_c2c and el_qxor, full sign-off run |
+| spur_stretch | at most -70 dBc | -90.47 | -94.25 | -94.24 | -88.92 | stretch, met | extracted el_c2c and el_qxor, full sign-off run |
+| inband_noise | at most -105 dBc/Hz | -134.1 | -132.5 | -131 | -136.7 | met | extracted el_c2c and el_qxor, full sign-off run |
+| phase_margin | at least 50 deg | 50.29 | 51.24 | 50.65 | 47.23 | unmet | extracted el_c2c and el_qxor, full sign-off run |
+| crossover | at least 8 MHz | 9.84 | 6.01 | 5.3 | 11.48 | unmet | extracted el_c2c and el_qxor, full sign-off run |
+| vco_startup | at least 400 mV | 915.3 | 544.8 | 471 | 1235 | met | schematic, full sign-off run |
+| bias_startup | at least 0.95 | 1 | 1 | 1 | 1 | met | extracted el_qxor, full sign-off run |
+| search_from_reset | at most 1.5 us | 0.7567 | 0.8933 | 0.99 | 0.8034 | met | model, full sign-off run |
+| model_agreement | at most 20 % | 10.83 | 6.214 | 4.013 | 33.99 | unmet | model against extracted el_c2c and el_qxor, full sign-off run |
+| jitter_stretch | at most 1 ps | 0.1026 | 0.1042 | 0.1171 | 0.0862 | stretch, met | model, full sign-off run |
+| power | at most 21 mW | 15.49 |  |  |  | met | extracted el_c2c and el_qxor, full sign-off run |
 | logic_bench | at most 0 | 0 |  |  |  | met | RTL in Icarus, full sign-off run |
-| logic_cases | at least 48 | 48 |  |  |  | met | RTL in Icarus, full sign-off run |
+| logic_cases | at least 48 | 96 |  |  |  | met | RTL in Icarus, full sign-off run |
 | logic_reset | at most 0 | 0 |  |  |  | met | RTL in Icarus, full sign-off run |
-| flow_setup | at least 0 ns | 0.71 |  |  |  | met | routed logic, full sign-off run |
-| flow_hold | at least 0 ns | 0.0834 |  |  |  | met | routed logic, full sign-off run |
+| flow_setup | at least 0 ns | 0.5432 |  |  |  | met | routed logic, full sign-off run |
+| flow_hold | at least 0 ns | 0.0926 |  |  |  | met | routed logic, full sign-off run |
 | flow_route | at most 0 | 0 |  |  |  | met | routed logic, full sign-off run |
-| converter_duty | at most 1 % | 0.286 | 0.3169 | 0.3613 | 0.1064 | met | schematic, full sign-off run |
-| divider_headroom | at least 100 mV |  | 112.4 |  |  | met | schematic, full sign-off run |
-| divider_restart | at most 90 deg | 44.84 | 45.2 | 45.3 | 44.87 | met | schematic, full sign-off run |
-| bias_value | at most 30 % | 0 | 0 | 0 | 0 | met | schematic, full sign-off run |
-| beat_gap | at most 15 cycles | 12.8 | 12.84 | 12.83 | 12.83 | met | schematic, full sign-off run |
-| beat_sense | at most 0 | 0 | 0 | 0 | 0 | met | schematic, full sign-off run |
-| model_vctrl_low | at least 0 V | 0.0559 | 0.0901 | 0.1085 | 0.0425 | met | model, full sign-off run |
-| model_vctrl_high | at most 1.2 V | 1.101 | 1.004 | 1.01 | 1.206 | unmet | model, full sign-off run |
+| converter_duty | at most 1 % | 0.1999 | 0.3431 | 0.3338 | 0.186 | met | extracted el_c2c, full sign-off run |
+| divider_headroom | at least 100 mV |  | 111.4 |  |  | met | extracted el_c2c, full sign-off run |
+| divider_restart | at most 90 deg | 0.2651 | 0.655 | 0.3842 | 44.88 | met | schematic, full sign-off run |
+| divider_restart_crossed | at most 90 deg |  | 45.54 |  |  | met | schematic, full sign-off run |
+| bias_value | at most 30 % | 0 | 0 | 0 | 0 | met | extracted el_qxor, full sign-off run |
+| beat_gap | at most 15 cycles | 13.09 | 13.26 | 13.19 | 13.08 | met | extracted el_c2c and el_qxor, full sign-off run |
+| beat_sense | at most 0 | 0 | 0 | 0 | 0 | met | extracted el_c2c and el_qxor, full sign-off run |
+| model_vctrl_low | at least 0 V | 0.0696 | 0.0671 | -0.0067 | 0.1268 | unmet | model, full sign-off run |
+| model_vctrl_high | at most 1.2 V | 0.9894 | 0.8652 | 0.9262 | 1.044 | met | model, full sign-off run |
+| proportional_step | at most 0.35 V | 0.3233 | 0.2365 | 0.319 | 0.3086 | met | model, full sign-off run |
 
-The mismatch row runs 12 fixed-seed samples at tt. The lock run finds its start band one below the band nearest 2.40 GHz at the hold voltage with 2 ps VCO runs, and prints its search and settling apart. At tt it starts in band 3, steps once, accepts band 4 and asserts LOCK 0.196 us after enable; the settled div I edge after the restart comes at 112 degrees behind ref I (90 degrees at lock).
+The mismatch row runs 12 fixed-seed samples at tt. The lock run finds its start band one below the band nearest 2.40 GHz at the hold voltage in 2 ps runs of the band curves, and prints its search and settling apart. At tt it starts in band 3, searches to band 5 (its coarser time step puts the VCO some MHz lower) and asserts LOCK 0.233 us after enable. The settled div I edge after the restart comes at 86 degrees behind ref I at tt, 159 at ss_cold, 149 at ss_hot and 79 at ff_cold (90 at lock). Power is 15.5 mW at tt from the run with the drawn detector and converters.
+
+The drawn cells have their own configurations, which both end SIGNOFF PASS with DRC, LVS and extraction (`signoff run` on each). Their rows are given in the following table (extracted).
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Area |
+|---|---|---|---|---|---|---|
+| el_qxor locked_phase (zero-current phase off 90 degrees) | at most 5 deg | 1.30 | 1.84 | 2.02 | 0.60 | 15,933 um2 |
+| el_c2c duty_error | at most 1 % | 0.257 | 0.437 | 0.382 | 0.218 | 1,885 um2 |
+
+el_c2c carries the planted layout fault c2c_drain_bar, which its configuration catches at every corner (1.48 to 1.82 %).
 
 ## 4. Tools
 
@@ -103,7 +114,7 @@ The project needs the following tools, all found on the chip machine image.
 
 ## 5. Setup and test
 
-Setup installs the Python packages and builds the logic; the test runs the unit tests, `signoff run` on every configuration in `signoff/` and prints the pending list.
+Setup installs the Python packages and builds the logic and the layouts; the test runs the unit tests, `signoff run` on every configuration in `signoff/` and prints the pending list.
 
 ```
 python3 -m pip install numpy pytest && make
@@ -112,24 +123,25 @@ make test
 
 `bash .ci/run` does both from a clean clone, with the system packages it needs.
 
-The CPU time of each bench at tt is given in the following table, from single runs with `signoff sim` unless noted. The whole of `signoff run`, planted faults included, took 31.6 minutes on 8 cores and 159 CPU minutes (the full sign-off run), so a 2-core machine needs about 80 minutes.
+The time of each bench is given in the following table, from the full sign-off run on 8 cores with eight to ten jobs on the machine. Each run is one ngspice thread, so its time is close to its CPU time. The whole of `signoff run signoff/escort_lock.toml`, planted faults included, took 100 minutes and 524 CPU minutes, so the whole of CI takes about 105 minutes here. 524 CPU minutes is far over the 200 that would let a 2-core machine finish inside CI's 120 minutes, and the budget stands in the pending list (ci_cpu_budget).
 
-| Bench | CPU time at tt | Note |
+| Bench | Time a run | Note |
 |---|---|---|
-| lock | 14.4 min | 19.6 min in the full run beside other jobs, 24.8 min at ff_cold; minutes = 45 |
-| model | 2.4 min | block runs for its parameters, then 216 model cases |
-| bands | 78 s | eight bands, five Vctrl plateaus each |
-| startup | 52 s | eight bands |
-| chain | 39 s | |
-| restart | 39 s | 48 s at ss_cold |
-| spur | 52 s | 15.3 min for the 12 mismatch samples |
-| noise | 20 s | |
-| loop_ac | 51 s | |
-| powerup | 5 s | |
-| beats | 105 s | |
+| lock | 61 min at tt and ss_cold, 48 min at ss_hot, 81 min at ff_cold | block runs for the start band and the model, then 0.84 us of the whole loop; minutes = 150 |
+| model | 7 to 9 min | band curves and loop runs for its parameters, then the sweep |
+| loop_ac | 6 min | band curves, then AC at three operating points |
+| spur | 7 to 8.5 min | 12 mismatch samples at tt, about 85 minutes in all |
+| beats | 11 min | extracted detector and converters |
+| bands | 2.8 min | eight bands, five Vctrl plateaus each |
+| startup | 1.5 min | eight bands |
+| chain | 1.5 to 1.8 min | |
+| restart | 1.1 min | twice as long at ss_cold, which also runs bcs passives |
+| noise | 1.6 to 2 min | |
+| powerup | 15 s | |
 | search_rtl | 1 s | |
-| search_flow | 4 min | stock flow on 2 cores, once |
-| ripple (make ripple, not in CI) | 3.2 min | |
+| search_flow | 5.7 min | stock flow on 2 cores, once |
+| faults | 15 min | restart and the model at every corner, the logic bench once |
+| el_qxor, el_c2c configurations | under 5 min each | run beside the core's |
 
 ## 6. Records kept out of CI
 
