@@ -689,7 +689,8 @@ the bench stopped on an empty frequency window. Bands held for less than
 ------------------------------------------
 
 The table below gives the lock runs at 2.40 GHz from one band below the
-nearest (lock, schematic). Attempt 1 is the nearer-band search with a probe
+nearest (lock, schematic, with the VCO's single varactor group of 1.10; the
+present design's full run is in 4.16). Attempt 1 is the nearer-band search with a probe
 for every band between 25 and 40 MHz and the hold at 0.4 vdd, and attempt 2
 adds the jump of 4.11. The paths at ss_cold, ss_hot and ff_cold hold no
 band between 25 and 40 MHz, so the jump cannot act there and attempt 1
@@ -736,7 +737,9 @@ stands for both.
      - 93 deg
 
 The lock bench at ff_cold took 42 CPU minutes on a loaded machine, model
-runs included, so its limit is 90 minutes.
+runs included, so its limit was raised to 90 minutes. With the drawn detector
+and converters it took 81 CPU minutes in the full run, and the limit is now
+150 minutes.
 
 4.14 Lock at the ends of the target range
 -----------------------------------------
@@ -746,7 +749,8 @@ reference at one eighth of the target (``signoff sim benches/records.toml
 lock_232 lock_248 --corner tt``). The model is started from each run's own
 start band, start phase and release phase, with the band frequencies moved
 by the offset that the run's own bands showed. The table below gives both
-(schematic and model, tt).
+(schematic with the single varactor group, and model, tt). These records
+were not rerun on the staggered varactors.
 
 .. list-table::
    :header-rows: 1
