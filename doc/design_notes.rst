@@ -689,7 +689,7 @@ the bench stopped on an empty frequency window. Bands held for less than
 ------------------------------------------
 
 The table below gives the lock runs at 2.40 GHz from one band below the
-nearest (lock, schematic, with the VCO's single varactor group of 1.10; the
+nearest (lock, schematic, with the single varactor group that 1.10 replaced; the
 present design's full run is in 4.16). Attempt 1 is the nearer-band search with a probe
 for every band between 25 and 40 MHz and the hold at 0.4 vdd, and attempt 2
 adds the jump of 4.11. The paths at ss_cold, ss_hot and ff_cold hold no
