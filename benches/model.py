@@ -73,7 +73,6 @@ def main():
     print(f"i_max_ua = {parameters.i_max * 1e6:.1f}")
     print(f"kvco_mhz_v = {parameters.kvco_hz_v / 1e6:.1f}")
     print(f"r1_kohm = {parameters.r1 / 1e3:.3f}")
-    print(f"proportional_step_v = {model_params.proportional_step(parameters):.4f}")
     print(f"c1_pf = {parameters.c1 * 1e12:.2f}")
 
 

@@ -87,6 +87,24 @@ def shifted_curves(curves, hold_hz, hold_v):
 
 
 # ---------------------------------------------------------------------------
+# OTA limit and loop filter from their block runs
+# ---------------------------------------------------------------------------
+
+def ota_limit(bench, hold_v):
+    """Mean of the OTA's limited output currents with the phase 70 degrees off lock, A."""
+    high = pd.ota_current(bench, pd.LOCK_DEG + SATURATION_DEG, hold_v, "imax")
+    low = pd.ota_current(bench, pd.LOCK_DEG - SATURATION_DEG, hold_v, "imax")
+    return 0.5 * (abs(high) + abs(low))
+
+
+def loop_filter(bench):
+    """R1, C1, C2 and R3 of the drawn filter from its AC run."""
+    bench.run("filter", filter_deck(bench))
+    return filter_values(complex_table(bench, "filter_open.txt"),
+                         complex_table(bench, "filter_short.txt"))
+
+
+# ---------------------------------------------------------------------------
 # Whole parameter set
 # ---------------------------------------------------------------------------
 
@@ -123,13 +141,8 @@ def extract(bench, bands=None, full=True):
     if bands is not None:
         curves = shifted_curves(curves, bands, hold_v)
     bands = el_model.hold_frequencies(curves, hold_v)
-    high = pd.ota_current(bench, pd.LOCK_DEG + SATURATION_DEG, hold_v, "imax")
-    low = pd.ota_current(bench, pd.LOCK_DEG - SATURATION_DEG, hold_v, "imax")
-    i_max = 0.5 * (abs(high) + abs(low))
-
-    bench.run("filter", filter_deck(bench))
-    r1, c1, c2, r3 = filter_values(complex_table(bench, "filter_open.txt"),
-                                   complex_table(bench, "filter_short.txt"))
+    i_max = ota_limit(bench, hold_v)
+    r1, c1, c2, r3 = loop_filter(bench)
     follow, tau = gate_relaxation(loop["f"], loop["follow"])
     i_noise = noise.detector_noise(bench) if full else el_model.Parameters.i_noise
 
@@ -143,9 +156,9 @@ def extract(bench, bands=None, full=True):
     return parameters, record
 
 
-def proportional_step(parameters):
+def proportional_step(i_max, r1):
     """I_max times R1, the step that R1 adds to Vctrl while the OTA output is limited, V."""
-    step = parameters.i_max * parameters.r1
+    step = i_max * r1
     if not math.isfinite(step) or step <= 0:
         raise measure.MeasureError(f"proportional step comes out {step!r}")
     return step

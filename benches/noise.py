@@ -55,8 +55,13 @@ def thermal_ratio(noise_v_rthz, resistance, temp_c):
 # Decks
 # ---------------------------------------------------------------------------
 
+# ngspice's .noise does not run under KLU, which the sign-off options select
+SPARSE_SOLVER = ".option sparse"
+
+
 def noise_tail(out_name):
     return [
+        SPARSE_SOLVER,
         ".control",
         f"noise v(noise_out) inoise_in dec 10 {OFFSET_HZ} {10 * OFFSET_HZ}",
         "setplot noise1",
@@ -85,6 +90,7 @@ def resistor_deck(bench):
     lines += [
         f"itest 0 noise_out dc {TEST_OHM_A} ac 1",
         "xtest noise_out 0 0 rppd w=0.5u l=20u",
+        SPARSE_SOLVER,
         ".control",
         "op",
         "let resistance = v(noise_out) / " + f"{TEST_OHM_A}",

@@ -2,10 +2,13 @@
 # pd_common.py   shared runs of the detector and loop benches
 # ---------------------------------------------------------------------------
 
+import fcntl
+import hashlib
 import math
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 
 import numpy as np
@@ -72,10 +75,26 @@ class Bench:
         return lines
 
     def run(self, name, lines):
-        """Run one deck in the signoff folder; raise when ngspice reports a failure."""
+        """Run one deck in the signoff folder; raise when ngspice reports a failure.
+
+        A deck that another bench of the same sign-off run has already run,
+        with the same header, cells and included files, is not run again: its
+        log and output files are copied from that run (see run_cache).
+        """
+        text = "\n".join(lines) + "\n.end\n"
         deck = self.folder / f"{name}.sp"
-        deck.write_text("\n".join(lines) + "\n.end\n")
-        log = self.folder / f"{name}.log"
+        with run_cache(self, text) as cached:
+            deck.write_text(text)
+            if cached.restore(self.folder, name):
+                log_text = (self.folder / f"{name}.log").read_text(errors="replace")
+            else:
+                before = folder_state(self.folder)
+                log_text = self.simulate(deck)
+                cached.save(self.folder, before)
+        return log_text
+
+    def simulate(self, deck):
+        log = deck.with_suffix(".log")
         with open(log, "w") as stream:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
                                     stdout=stream, stderr=subprocess.STDOUT)
@@ -87,6 +106,102 @@ class Bench:
 
     def table(self, name, columns):
         return measure.load_table(self.folder / name, columns)
+
+
+# ---------------------------------------------------------------------------
+# Runs shared between the benches of one sign-off run
+# ---------------------------------------------------------------------------
+
+# The lock, model and loop_ac benches all start from the same block runs (band
+# curves, small-signal loop, OTA limit) at each corner. A run is keyed by its
+# deck with the header, the cells and every included file read in, so only a
+# deck that would give the same result byte for byte is shared. The store lives
+# in the sign-off run's own folder, which signoff empties before every run.
+
+INCLUDE = re.compile(r"(?im)^(\s*\.(?:include|lib)\s+)(\S+)")
+
+
+def run_root(folder):
+    """Folder of the sign-off run that holds folder (it carries .signoff), or None."""
+    for parent in [folder, *folder.parents]:
+        if (parent / ".signoff").exists():
+            return parent
+    return None
+
+
+def deck_key(text):
+    """Hash of a deck with each included file, one level down, read in for its path.
+
+    The header and cells of each bench lie in the bench's own folder, so the
+    paths differ between benches while the contents agree. Comment lines are
+    left out of the included files.
+    """
+    def content(match):
+        included = pathlib.Path(match.group(2))
+        if not included.is_file():
+            raise BenchError(f"deck includes a missing file {included}")
+        # comment lines differ between benches (the cells file names its bench)
+        body = "\n".join(line for line in included.read_text(errors="replace").splitlines()
+                         if not line.lstrip().startswith("*"))
+        return match.group(1) + hashlib.sha256(body.encode()).hexdigest()
+    return hashlib.sha256(INCLUDE.sub(content, text).encode()).hexdigest()
+
+
+def folder_state(folder):
+    return {entry.name: (entry.stat().st_mtime_ns, entry.stat().st_size)
+            for entry in folder.iterdir() if entry.is_file()}
+
+
+class CachedRun:
+    """The stored files of one deck's run, in a folder named by its key."""
+
+    def __init__(self, store):
+        self.store = store
+
+    def restore(self, folder, name):
+        """Copy a finished run's files into folder; False when there is none."""
+        if self.store is None or not (self.store / "done").is_file():
+            return False
+        origin, *names = (self.store / "done").read_text().splitlines()
+        for stored in names:
+            shutil.copyfile(self.store / stored, folder / stored)
+        with open(folder / "shared_runs.txt", "a") as note:
+            note.write(f"{name}.sp was not run: its files come from the same deck run in {origin}\n")
+        return True
+
+    def save(self, folder, before):
+        if self.store is None:
+            return
+        written = sorted(entry for entry, state in folder_state(folder).items()
+                         if before.get(entry) != state and entry != "shared_runs.txt")
+        self.store.mkdir(parents=True, exist_ok=True)
+        for entry in written:
+            shutil.copyfile(folder / entry, self.store / entry)
+        (self.store / "done").write_text("\n".join([str(folder), *written]) + "\n")
+
+
+class run_cache:
+    """Context holding the run's lock on a deck's key, so that a second bench waits for the first."""
+
+    def __init__(self, bench, text):
+        self.root = run_root(bench.folder)
+        self.key = deck_key(text) if self.root else None
+        self.handle = None
+
+    def __enter__(self):
+        if self.root is None:
+            return CachedRun(None)
+        store = self.root / "shared_runs"
+        store.mkdir(exist_ok=True)
+        self.handle = open(store / f"{self.key}.lock", "w")
+        fcntl.flock(self.handle, fcntl.LOCK_EX)
+        return CachedRun(store / self.key)
+
+    def __exit__(self, *exc):
+        if self.handle is not None:
+            fcntl.flock(self.handle, fcntl.LOCK_UN)
+            self.handle.close()
+        return False
 
 
 # ---------------------------------------------------------------------------

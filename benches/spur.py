@@ -12,7 +12,8 @@ import pd_common as pd
 
 SEARCH_RUNS        = 6
 SEARCH_TOLERANCE_A = 0.3e-6
-FIRST_PHASES       = (80.0, 100.0)
+# the phases of the detector gain runs, whose runs the search shares
+FIRST_PHASES       = (pd.LOCK_DEG - 10.0, pd.LOCK_DEG + 10.0)
 RIPPLE_SETTLE      = 5
 RIPPLE_PERIODS     = 6
 HARMONICS          = (1, 2, 3)
@@ -98,7 +99,7 @@ def ripple_deck(bench, phase_deg, band, hold_v, out_name="spur_ripple.txt", stat
 # Bench
 # ---------------------------------------------------------------------------
 
-def lock_phase(bench, hold_v, tag="search", static_aux=False):
+def lock_phase(bench, hold_v, tag="kpd", static_aux=False):
     """Phase where the OTA current averages zero, with the current left there."""
     def current_at(phase):
         return pd.ota_current(bench, phase, hold_v, tag, static_aux)

@@ -823,6 +823,70 @@ capacitor larger against the varactor, or a shorter gate bias time constant,
 shrinks the tail, and the model's gate relaxation is to be checked against
 the ff_cold run.
 
+4.17 CPU time of the sign-off run
+---------------------------------
+
+The full sign-off run took 524 CPU minutes, against 200 for a 2-core machine
+to finish CI inside 120 minutes. Most of it went to the lock runs and to
+block runs that several benches repeated at each corner. Five changes were
+made.
+
+ngspice 45 is built with KLU but solves with Sparse 1.3 unless an option
+selects KLU. The sign-off options now do. A 60 ns slice of the tt lock deck
+took the same 25,401 Newton iterations with either solver, and its factor
+time fell from 40 s to 5.4 s (scratch runs of the lock deck, 146 s against
+100 s in all). The noise decks select Sparse again, because .noise does not
+run under KLU.
+
+With any XSPICE device in the circuit, ngspice lowers trtol from 7 to 1 for
+the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"). The lock
+deck restores 7 with ``set xtrtol=7``. The logic samples its inputs only at
+clock edges, well away from the beat edges it reads. The time step is held
+near the 10 ps maximum either way, and trtol 7 takes about 11% fewer Newton
+iterations.
+
+The bands, lock, model, loop_ac, noise, spur and ota_limit benches ran the
+same band curve, detector, small-signal and filter decks at each corner.
+Bench.run now keys every deck by its text with the contents of its included
+files, and a bench that meets a deck already run in the same sign-off run
+copies that run's log and output files (its shared_runs.txt names the
+source). The store lies in the run's own folder, which signoff empties first,
+and a mismatch sample or a planted fault changes the header or the cells, so
+neither is ever shared. loop_ac and model run together at tt shared 14 decks
+and took 211 CPU seconds, against 176 and about 280 apart.
+
+The planted OTA fault ran the whole model bench at every corner for the one
+row it must fail. proportional_step now comes from the short ota_limit bench,
+which runs the two limited-detector runs and the filter run that the model
+also uses. The bands bench goes through the shared runs as well.
+
+The lock run at tt, alone on the machine, gave the figures in the following
+table (lock, schematic OTA with extracted detector and converters). The
+search path and the release phase move a little with the solver, and every
+row is met in both runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver, trtol
+     - CPU
+     - LOCK
+     - Settle at 0.6 us
+     - Vctrl range
+     - Model error
+   * - KLU, 1
+     - 21.7 min
+     - 0.233 us
+     - 1.56 mV
+     - 0.172 to 0.583 V
+     - 16.9%
+   * - KLU, 7
+     - 18.0 min
+     - 0.229 us
+     - 1.06 mV
+     - 0.195 to 0.653 V
+     - 4.4%
+
 5. Detector layout
 ==================
 

@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import math
-import types
 
 import numpy as np
 import pytest
@@ -114,11 +113,10 @@ def test_bands_deck_needs_the_vco_and_divider():
 
 
 def test_proportional_step_known_answer():
-    parameters = types.SimpleNamespace(i_max=220e-6, r1=1.5e3)
-    assert model_params.proportional_step(parameters) == pytest.approx(0.33, rel=1e-9)
+    assert model_params.proportional_step(220e-6, 1.5e3) == pytest.approx(0.33, rel=1e-9)
 
 
 def test_proportional_step_refuses_garbled_values():
     for i_max in (float("nan"), 0.0, -1e-4):
         with pytest.raises(measure.MeasureError):
-            model_params.proportional_step(types.SimpleNamespace(i_max=i_max, r1=1.5e3))
+            model_params.proportional_step(i_max, 1.5e3)
