@@ -89,7 +89,7 @@ plots: ripple
 	$(SIGNOFF) sim signoff/escort_lock.toml bands --corner tt
 	$(PYTHON) benches/plots.py bands $(BANDS_TABLE) doc/bands_tt.png
 
-layout-plots: doc/el_c2c_layout.png doc/el_qxor_layout.png
+layout-plots: doc/el_c2c_layout.png doc/el_qxor_layout.png doc/el_ota_layout.png
 
 # peak device voltages of the running VCO, typical and fast-cold
 vco-stress: all
