@@ -35,6 +35,8 @@ MARGIN    = 0.70
 RING      = 0.50    # guard ring Activ and Metal1 width
 RING_GAP  = 0.80    # device extent to the ring's inner edge
 CONT_STEP = 0.40
+INPUTS    = ["pd_p", "pd_n"]
+SHIELDS   = ["vss_shield_a", "vss_shield_b"]
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -280,6 +282,12 @@ for index, spec in enumerate(ROWS):
     if spec["ring"] not in nets["up"]:
         nets["up"].append(spec["ring"])
 
+    # The input pair's tracks sit between two vss shields, so pd_p and pd_n
+    # see the same neighbours and load the detector alike.
+    if "pd_p" in nets["down"]:
+        nets["down"] = [net for net in nets["down"] if net not in INPUTS]
+        nets["down"] += [SHIELDS[0]] + INPUTS + [SHIELDS[1]]
+
     row_low = min(d.bottom for d in devices)
     row_high = max(d.top for d in devices)
     down_tracks = {net: y_cursor + MARGIN + k * PITCH for k, net in enumerate(nets["down"])}
@@ -366,6 +374,13 @@ tracks_of = {}
 for (index, direction, net), xs in track_x.items():
     y = channels[(index, direction)][net]
     tracks_of.setdefault(net, []).append((y, min(xs), max(xs)))
+
+# both shields span the pair's tracks and join the vss spine
+for (index, direction), tracks in channels.items():
+    if SHIELDS[0] in tracks:
+        span = sum((track_x[(index, direction, net)] for net in INPUTS), [])
+        for shield in SHIELDS:
+            tracks_of["vss"].append((tracks[shield], min(span), max(span)))
 
 # Supplies take spines left of the rings, every other net its own spine near
 # its devices to keep the wire load on the input and output nets short.
