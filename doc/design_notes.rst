@@ -929,3 +929,84 @@ and local spines bring the error to 0.4 to 1.0% (beats, every corner, largest
 gap 13.27 cycles against 15). Local spines first left Metal3 notches (M3.b)
 and short tracks under the minimum area, so tracks are now a full pad wide
 with a minimum length.
+
+6. OTA layout
+=============
+
+el_ota is drawn in rows, each in a guard ring of its own. A run named
+``ota_imax, CORNER`` is ``signoff sim signoff/el_ota.toml ota_imax --corner
+CORNER`` and simulates the extracted layout unless ``--schematic`` is named.
+
+6.1 Wire load inside the drawn cell
+-----------------------------------
+
+The schematic held a 10 fF estimate of the route from the output devices to
+the filter (cw_vf). An ideal capacitor inside a drawn cell fails LVS, so it
+was taken out of the OTA schematic. The route lies outside el_ota and must be
+carried by the level that places the OTA beside the filter.
+
+6.2 Well enclosure of the guard rings
+-------------------------------------
+
+The first DRC run gave 12 errors of NW.e1 on the PMOS rows. Each ntap ring
+lies inside ThickGateOx, where the kit asks for 0.62 um of NWell round an
+ntap, and the ring wells had been drawn 0.5 um beyond the ring. The wells
+now extend 0.7 um and the thick oxide 0.8 um beyond every ring.
+
+6.3 Unequal input loading
+-------------------------
+
+With the tail track beside pd_p alone, the extracted pd_p carried 85.6 fF
+and pd_n 70.0 fF, of which 59.0 and 44.2 fF were to tail. The input tracks
+now sit between two vss shield tracks, as on the detector, which gives
+88.3 and 81.3 fF with 43.6 and 43.2 fF to tail. The rest of the difference
+is the pd_p stubs, which cross the pd_n track and one shield on their way
+down.
+
+6.4 Output limit of the drawn OTA
+---------------------------------
+
+The ota_imax bench drives the pair fully to one side with 0.4 V at 0.75 vdd,
+holds vf at 0.4 vdd and multiplies the larger of the two limits by R1, an
+rppd of the filter's size at the same corner. The following table gives the
+extracted layout against the schematic (ota_imax, every corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sourced
+     - Sunk
+     - R1
+     - Step, layout
+     - Step, schematic
+   * - tt
+     - 224.8 uA
+     - 201.3 uA
+     - 1.528 kohm
+     - 0.343 V
+     - 0.344 V
+   * - ss_cold
+     - 153.7 uA
+     - 136.9 uA
+     - 1.663 kohm
+     - 0.256 V
+     - 0.253 V
+   * - ss_hot
+     - 199.4 uA
+     - 179.4 uA
+     - 1.693 kohm
+     - 0.338 V
+     - 0.340 V
+   * - ff_cold
+     - 243.8 uA
+     - 214.9 uA
+     - 1.368 kohm
+     - 0.333 V
+     - 0.330 V
+
+The sourced limit is about 11% above the sunk one, because the PMOS output
+mirror copies with more channel-length modulation at vf = 0.4 vdd than the
+NMOS sink does. The row's limit of 0.35 V is the bound on the proportional
+step given in the architecture (loop behaviour at release), and tt leaves
+7 mV of margin.
