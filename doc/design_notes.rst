@@ -1005,8 +1005,8 @@ extracted layout against the schematic (ota_imax, every corner).
      - 0.333 V
      - 0.330 V
 
-The sourced limit is about 11% above the sunk one, because the PMOS output
-mirror copies with more channel-length modulation at vf = 0.4 vdd than the
-NMOS sink does. The row's limit of 0.35 V is the bound on the proportional
+The sourced limit is about 11% above the sunk one. At vf = 0.4 vdd the PMOS
+output device of the mirror has about 2.8 V across it and the NMOS sink
+about 0.5 V, so channel-length modulation favours the sourced side. The row's limit of 0.35 V is the bound on the proportional
 step given in the architecture (loop behaviour at release), and tt leaves
 7 mV of margin.
