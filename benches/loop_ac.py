@@ -167,7 +167,7 @@ def ac_deck(bench, band, vctrl_v, shorted=False):
         lines += [f"vshort vf 0 {vctrl_v}"]
         results = ["wrdata loop_ac_short.txt real(i(vammeter)) imag(i(vammeter))"]
     else:
-        lines += ["xfilter vf vctrl 0 el_loop_filter"]
+        lines += ["xfilter vf vctrl 0 el_loop_filter", pd.filter_route()]
         lines += pd.vctrl_load_lines(bench, band)
         lines += pd.servo_lines("vf", vctrl_v)
         results = ["let pd_diff = v(pd_p) - v(pd_n)",

@@ -294,6 +294,13 @@ def front_end_lines(bench, static_aux=False):
 
 FRONT_CELLS = ["el_c2c", "el_qxor", "el_ota"]
 
+# route from the OTA output to the filter, as cw_vf of el_top
+FILTER_ROUTE_F = 10e-15
+
+
+def filter_route(node="vf"):
+    return f"cw_{node} {node} 0 {FILTER_ROUTE_F:g}"
+
 
 # ---------------------------------------------------------------------------
 # OTA current against phase

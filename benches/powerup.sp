@@ -20,6 +20,7 @@ vdd_hv vdd_hv 0 pwl(0 0 1u {vdd_hv})
 xqxor vdd 0 0 vdd 0 vdd 0 vdd pd_p pd_n beatf beatq vdd 0 el_qxor
 xota  pd_p pd_n vf vdd vdd vdd_hv 0 el_ota
 xlf   vf vctrl 0 el_loop_filter
+cw_vf vf 0 10f
 
 * The VCO is held disabled in band 0, because a running tank would make
 * this run as long as the lock run. Its varactors load vctrl all the same.
@@ -37,6 +38,7 @@ vdd_hv_ref vdd_hv_ref 0 {vdd_hv}
 xqxor_ref  vdd_ref 0 0 vdd_ref 0 vdd_ref 0 vdd_ref rpd_p rpd_n rbeatf rbeatq vdd_ref 0 el_qxor
 xota_ref   rpd_p rpd_n rvf vdd_ref vdd_ref vdd_hv_ref 0 el_ota
 xlf_ref    rvf rvctrl 0 el_loop_filter
+cw_rvf     rvf 0 10f
 xvco_ref   rtank_p rtank_n rvctrl 0 0 0 0 vdd_ref 0 el_vco
 xcoil_ref  rtank_p rtank_n vdd_ref el_coil
 .nodeset v(xota_ref.pbias)={vdd_hv - 0.75} v(xota_ref.nbias)=1.2 v(rbeatf)=0
@@ -45,7 +47,21 @@ xcoil_ref  rtank_p rtank_n vdd_ref el_coil
 * Run and figures
 * ---------------------------------------------------------------------------
 
-.save @n.xota.xb_p1.nsg13_hv_pmos[ids] @n.xota_ref.xb_p1.nsg13_hv_pmos[ids]
+* ---------------------------------------------------------------------------
+* Core current of each copy
+* ---------------------------------------------------------------------------
+
+* The extracted OTA's devices carry no names, so each copy's core current is
+* read from a replica of its diode (xb_p1 of el_ota) biased at the same
+* source-gate voltage.
+erep_g     rep_g     0 xota.pbias 0 1
+vrep_s     vdd_hv    rep_s 0
+xrep       rep_g rep_g rep_s vdd_hv sg13_hv_pmos w=50u l=0.5u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
+erep_ref_g rep_ref_g 0 xota_ref.pbias 0 1
+vrep_ref_s vdd_hv_ref rep_ref_s 0
+xrep_ref   rep_ref_g rep_ref_g rep_ref_s vdd_hv_ref sg13_hv_pmos w=50u l=0.5u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
+
+.save i(vrep_s) i(vrep_ref_s)
 
 .control
 * The varactor's well diode gives NaN capacitance above about 55 C, so it is
@@ -55,8 +71,8 @@ foreach cell 1 2 3 4 5
   alter @d.xvco_ref.xvar{$cell}.dsubw[temp] = 27
 end
 tran 1n 3u 0 5n
-let bias_ua     = 1e6 * abs(@n.xota.xb_p1.nsg13_hv_pmos[ids])
-let bias_ref_ua = 1e6 * abs(@n.xota_ref.xb_p1.nsg13_hv_pmos[ids])
+let bias_ua     = 1e6 * abs(i(vrep_s))
+let bias_ref_ua = 1e6 * abs(i(vrep_ref_s))
 * 200 ns and 2 us after the ramps end
 meas tran bias_early_ua    find bias_ua     at=1.2u
 meas tran bias_late_ua     find bias_ua     at=3u

@@ -79,7 +79,7 @@ def ripple_deck(bench, phase_deg, band, hold_v, out_name="spur_ripple.txt", stat
     lines.append(f".include {pd.STDCELLS}")
     lines += pd.drive_lines(phase_deg, stop)
     lines += pd.front_end_lines(bench, static_aux)
-    lines += ["vammeter ota_out vf 0", "xfilter vf vctrl 0 el_loop_filter"]
+    lines += ["vammeter ota_out vf 0", "xfilter vf vctrl 0 el_loop_filter", pd.filter_route()]
     lines += pd.vctrl_load_lines(bench, band)
     # The loop is open here, so the filter starts at the hold level and the
     # searched phase keeps its mean current at zero.

@@ -836,7 +836,11 @@ selects KLU. The sign-off options now do. A 60 ns slice of the tt lock deck
 took the same 25,401 Newton iterations with either solver, and its factor
 time fell from 40 s to 5.4 s (scratch runs of the lock deck, 146 s against
 100 s in all). The noise decks select Sparse again, because .noise does not
-run under KLU.
+run under KLU. The lock deck's operating point failed at ss_cold under KLU
+(singular matrix, then "Transient op failed, timestep too small"), where
+Sparse had reached it through the transient homotopy. With rshunt=1e12 in
+the lock deck, a 1 Tohm shunt at every node that moves no node by more than
+a picoampere's worth, dynamic gmin stepping converges at once.
 
 With any XSPICE device in the circuit, ngspice lowers trtol from 7 to 1 for
 the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"). The lock
@@ -1010,3 +1014,14 @@ output device of the mirror has about 2.8 V across it and the NMOS sink
 about 0.5 V, so channel-length modulation favours the sourced side. The row's limit of 0.35 V is the bound on the proportional
 step given in the architecture (loop behaviour at release), and tt leaves
 7 mV of margin.
+
+6.5 The drawn OTA in the core's benches
+---------------------------------------
+
+The 10 fF of 6.1 now sits on vf in el_top and in every bench deck that joins
+the OTA to the filter (loop_ac, spur, powerup). The powerup bench read the
+core current of each OTA copy from the named diode device, which the
+extracted netlist no longer names. It now reads it from a replica of that
+diode in the bench, held at the same source-gate voltage as the copy's
+pbias node, and gave the same 15.58 uA at tt as the schematic probe
+(powerup, tt, extracted el_qxor and el_ota).

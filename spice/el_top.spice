@@ -59,6 +59,7 @@ cw_ref_qb ref_qb vss 8f
 cw_pd_p   pd_p   vss 5f
 cw_pd_n   pd_n   vss 5f
 cw_vctrl  vctrl  vss 15f
+cw_vf     vf     vss 10f
 cw_d3_i_p d3_i_p vss 5f
 cw_d3_i_n d3_i_n vss 5f
 cw_d3_q_p d3_q_p vss 5f
