@@ -43,20 +43,15 @@ xmpp2 out bp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 * Complement path, in_n to out_b
 * ---------------------------------------------------------------------------
 
-* as the true path
+* copy of the true path
 xcin in_n an cap_cmim w=14u l=14u
-* as the true path
 xrbn vm an vss rppd w=0.5u l=96u
-* as the true path
 xmnn1 bn an vss vss sg13_lv_nmos w=14u l=0.13u ng=2
 + as=4.76p ad=2.66p ps=29.36u pd=14.76u
-* as the true path
 xmpn1 bn an vdd vdd sg13_lv_pmos w=28u l=0.13u ng=4
 + as=7.42p ad=5.32p ps=44.12u pd=29.52u
-* as the true path
 xmnn2 out_b bn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* as the true path
 xmpn2 out_b bn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -70,13 +65,10 @@ xmpn2 out_b bn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 * one seventh of the input inverter, so the input stage always overrides it
 xmxn1 bn bp vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* twice the NMOS
 xmxp1 bn bp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* as xmxn1
 xmxn2 bp bn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* as xmxp1
 xmxp2 bp bn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

@@ -32,15 +32,12 @@ xmref vb vb vss vss sg13_lv_nmos w={wref} l=0.13u ng=1
 * which rise with the clock swing, stay near the stage targets.
 * 100 fF coupling
 xccp clk_p cp cap_cmim w=8.15u l=8.15u
-* as xccp
 xccn clk_n cn cap_cmim w=8.15u l=8.15u
 * 250 fF at k = 1, 22 fF at k = 0.375
 xcsp cp vss cap_cmim w={13u*k**1.25} l={13u*k**1.25}
-* as xcsp
 xcsn cn vss cap_cmim w={13u*k**1.25} l={13u*k**1.25}
 * 100 kohm holds a stopped clock level for at least 14 ns, twice the reset pulse
 xrbp vb cp vss rppd w=0.5u l=192u
-* as xrbp
 xrbn vb cn vss rppd w=0.5u l=192u
 
 * ---------------------------------------------------------------------------
@@ -49,7 +46,6 @@ xrbn vb cn vss rppd w=0.5u l=192u
 
 * 690 ohm at k = 1 for a 0.35 V swing at tt
 xrmp vdd i_p vss rppd w={wload} l=5u
-* as xrmp
 xrmn vdd i_n vss rppd w={wload} l=5u
 
 * The clock switches have no tail device below them, which leaves the stack
@@ -57,21 +53,18 @@ xrmn vdd i_n vss rppd w={wload} l=5u
 * mirrors the reference, about 0.37 mA mean at k = 1
 xmmt mt cp vss vss sg13_lv_nmos w={wclk} l=0.13u ng=4
 + as={wclk*0.265u} ad={wclk*0.19u} ps={1.5*wclk+2.12u} pd={wclk+1.52u}
-* as xmmt
 xmmh mh cn vss vss sg13_lv_nmos w={wclk} l=0.13u ng=4
 + as={wclk*0.265u} ad={wclk*0.19u} ps={1.5*wclk+2.12u} pd={wclk+1.52u}
 
 * wide for a low gate drive, which lifts the switch drains and the loop gain
 xmmtp i_n q_n mt vss sg13_lv_nmos w={wdat} l=0.13u ng=8
 + as={wdat*0.2275u} ad={wdat*0.19u} ps={1.25*wdat+3.64u} pd={wdat+3.04u}
-* as xmmtp
 xmmtn i_p q_p mt vss sg13_lv_nmos w={wdat} l=0.13u ng=8
 + as={wdat*0.2275u} ad={wdat*0.19u} ps={1.25*wdat+3.64u} pd={wdat+3.04u}
 
 * equal to the track pair, hold gain above 1 for self-oscillation
 xmmhp i_n i_p mh vss sg13_lv_nmos w={wdat} l=0.13u ng=8
 + as={wdat*0.2275u} ad={wdat*0.19u} ps={1.25*wdat+3.64u} pd={wdat+3.04u}
-* as xmmhp
 xmmhn i_p i_n mh vss sg13_lv_nmos w={wdat} l=0.13u ng=8
 + as={wdat*0.2275u} ad={wdat*0.19u} ps={1.25*wdat+3.64u} pd={wdat+3.04u}
 
@@ -79,29 +72,25 @@ xmmhn i_p i_n mh vss sg13_lv_nmos w={wdat} l=0.13u ng=8
 * Slave latch, transparent while clk_n is high
 * ---------------------------------------------------------------------------
 
-* as the master loads
+* loads as in the master
 xrsp vdd q_p vss rppd w={wload} l=5u
-* as the master loads
 xrsn vdd q_n vss rppd w={wload} l=5u
 
-* as the master switches
+* clock switches as in the master
 xmst st cn vss vss sg13_lv_nmos w={wclk} l=0.13u ng=4
 + as={wclk*0.265u} ad={wclk*0.19u} ps={1.5*wclk+2.12u} pd={wclk+1.52u}
-* as the master switches
 xmsh sh cp vss vss sg13_lv_nmos w={wclk} l=0.13u ng=4
 + as={wclk*0.265u} ad={wclk*0.19u} ps={1.5*wclk+2.12u} pd={wclk+1.52u}
 
-* as the master track pair
+* track pair as in the master
 xmstp q_n i_p st vss sg13_lv_nmos w={wdat} l=0.13u ng=8
 + as={wdat*0.2275u} ad={wdat*0.19u} ps={1.25*wdat+3.64u} pd={wdat+3.04u}
-* as the master track pair
 xmstn q_p i_n st vss sg13_lv_nmos w={wdat} l=0.13u ng=8
 + as={wdat*0.2275u} ad={wdat*0.19u} ps={1.25*wdat+3.64u} pd={wdat+3.04u}
 
-* as the master hold pair
+* hold pair as in the master
 xmshp q_n q_p sh vss sg13_lv_nmos w={wdat} l=0.13u ng=8
 + as={wdat*0.2275u} ad={wdat*0.19u} ps={1.25*wdat+3.64u} pd={wdat+3.04u}
-* as the master hold pair
 xmshn q_p q_n sh vss sg13_lv_nmos w={wdat} l=0.13u ng=8
 + as={wdat*0.2275u} ad={wdat*0.19u} ps={1.25*wdat+3.64u} pd={wdat+3.04u}
 
@@ -122,7 +111,6 @@ xmrp rst_b rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * holds i_n within 20 mV of vdd against the latch current
 xmpi i_n rst_b vdd vdd sg13_lv_pmos w={wpull} l=0.13u ng=2
 + as={wpull*0.34u} ad={wpull*0.19u} ps={2*wpull+1.36u} pd={wpull+0.76u}
-* as xmpi
 xmpq q_p rst_b vdd vdd sg13_lv_pmos w={wpull} l=0.13u ng=2
 + as={wpull*0.34u} ad={wpull*0.19u} ps={2*wpull+1.36u} pd={wpull+0.76u}
 

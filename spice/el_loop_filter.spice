@@ -13,17 +13,11 @@
 xr1     vf zero vss  rppd w=2u l=11.55u
 * seven 5 pF plates in parallel, 35 pF
 xc1a    zero vss  cap_cmim w=57.7u l=57.7u
-* second plate of C1
 xc1b    zero vss  cap_cmim w=57.7u l=57.7u
-* third plate of C1
 xc1c    zero vss  cap_cmim w=57.7u l=57.7u
-* fourth plate of C1
 xc1d    zero vss  cap_cmim w=57.7u l=57.7u
-* fifth plate of C1
 xc1e    zero vss  cap_cmim w=57.7u l=57.7u
-* sixth plate of C1
 xc1f    zero vss  cap_cmim w=57.7u l=57.7u
-* seventh plate of C1
 xc1g    zero vss  cap_cmim w=57.7u l=57.7u
 * 10 fF, the varactor already loads R1
 xc2     vf vss    cap_cmim w=2.5u l=2.5u

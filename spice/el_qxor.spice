@@ -45,15 +45,11 @@ xrt_m1  tail_m vss  vss  rppd w=1u l=2.5u
 xrt_m2  tail_m vss  vss  rppd w=1u l=2.5u
 * bottom switches run in triode, wide for a low drop
 xm_mi   main_a ref_i  tail_m vss  sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-* matched to xm_mi
 xm_mib  main_b ref_ib tail_m vss  sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 * top quad, with the beat gates 13 to 38 fF on a div converter output
 xm_m1   pd_p div_i  main_a vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
-* XOR high steers into pd_n
 xm_m2   pd_n div_ib main_a vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
-* XOR high steers into pd_n
 xm_m3   pd_n div_i  main_b vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
-* matched to xm_m1
 xm_m4   pd_p div_ib main_b vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
 
 * ---------------------------------------------------------------------------
@@ -63,17 +59,11 @@ xm_m4   pd_p div_ib main_b vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p
 * copy of the main path, a quarter period later
 xrt_a1  tail_a vss  vss  rppd w=1u l=2.5u
 xrt_a2  tail_a vss  vss  rppd w=1u l=2.5u
-* copy of xm_mi
 xm_aq   aux_a ref_q  tail_a vss  sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-* copy of xm_mib
 xm_aqb  aux_b ref_qb tail_a vss  sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-* copy of xm_m1
 xm_a1   pd_p div_q  aux_a vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
-* copy of xm_m2
 xm_a2   pd_n div_qb aux_a vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
-* copy of xm_m3
 xm_a3   pd_n div_q  aux_b vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
-* copy of xm_m4
 xm_a4   pd_p div_qb aux_b vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
 
 * ---------------------------------------------------------------------------
@@ -83,37 +73,25 @@ xm_a4   pd_p div_qb aux_b vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p 
 * The F pair sees the detector phase and the Q pair the same phase plus 90
 * degrees, so the two averages are triangles in quadrature at the beat.
 
-* F pair, ref I with div I: passes div_i while ref I is low
+* F pair, ref I with div I
 xb_f1n  xor_f1 ref_ib div_i  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* pmos half of the same gate
 xb_f1p  xor_f1 ref_i  div_i  vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* passes div_ib while ref I is high
 xb_f2n  xor_f1 ref_i  div_ib vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* pmos half of the same gate
 xb_f2p  xor_f1 ref_ib div_ib vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * F pair, ref Q with div Q
 xb_f3n  xor_f2 ref_qb div_q  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* pmos half of the same gate
 xb_f3p  xor_f2 ref_q  div_q  vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* passes div_qb while ref Q is high
 xb_f4n  xor_f2 ref_q  div_qb vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* pmos half of the same gate
 xb_f4p  xor_f2 ref_qb div_qb vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * Q pair, ref I with div Q
 xb_q1n  xor_q1 ref_ib div_q  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* pmos half of the same gate
 xb_q1p  xor_q1 ref_i  div_q  vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* passes div_qb while ref I is high
 xb_q2n  xor_q1 ref_i  div_qb vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* pmos half of the same gate
 xb_q2p  xor_q1 ref_ib div_qb vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * Q pair, ref Q with div I inverted (div Q a quarter later)
 xb_q3n  xor_q2 ref_qb div_ib vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* pmos half of the same gate
 xb_q3p  xor_q2 ref_q  div_ib vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* passes div_i while ref Q is high
 xb_q4n  xor_q2 ref_q  div_i  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* pmos half of the same gate
 xb_q4p  xor_q2 ref_qb div_i  vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * ---------------------------------------------------------------------------
@@ -123,37 +101,25 @@ xb_q4p  xor_q2 ref_qb div_i  vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204
 * Every XNOR gate repeats its XOR gate with the div pair swapped, so it loads
 * each div converter output with one more pass gate of junction and channel.
 
-* F pair XNOR, copy of xb_f1 on div_ib
+* F pair XNOR, ref I
 xb_f1xn xnor_f1 ref_ib div_ib vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* pmos half of the same gate
 xb_f1xp xnor_f1 ref_i  div_ib vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* copy of xb_f2 on div_i
 xb_f2xn xnor_f1 ref_i  div_i  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* pmos half of the same gate
 xb_f2xp xnor_f1 ref_ib div_i  vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* copy of xb_f3 on div_qb
+* F pair XNOR, ref Q
 xb_f3xn xnor_f2 ref_qb div_qb vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* pmos half of the same gate
 xb_f3xp xnor_f2 ref_q  div_qb vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* copy of xb_f4 on div_q
 xb_f4xn xnor_f2 ref_q  div_q  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* pmos half of the same gate
 xb_f4xp xnor_f2 ref_qb div_q  vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* Q pair XNOR, copy of xb_q1 on div_qb
+* Q pair XNOR, ref I
 xb_q1xn xnor_q1 ref_ib div_qb vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* pmos half of the same gate
 xb_q1xp xnor_q1 ref_i  div_qb vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* copy of xb_q2 on div_q
 xb_q2xn xnor_q1 ref_i  div_q  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* pmos half of the same gate
 xb_q2xp xnor_q1 ref_ib div_q  vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* copy of xb_q3 on div_i
+* Q pair XNOR, ref Q
 xb_q3xn xnor_q2 ref_qb div_i  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* pmos half of the same gate
 xb_q3xp xnor_q2 ref_q  div_i  vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* copy of xb_q4 on div_ib
 xb_q4xn xnor_q2 ref_q  div_ib vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* pmos half of the same gate
 xb_q4xp xnor_q2 ref_qb div_ib vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * ---------------------------------------------------------------------------
@@ -199,56 +165,40 @@ xcb_qx2  avg_qx vss  cap_cmim w=7.07u l=7.07u
 * Their inputs rest near vdd/2 when locked, so both devices are long to hold
 * the crowbar current to 1 uA an inverter at tt (2.4 uA at ff_cold).
 
-* strong long NMOS pulls the trip point down to about 0.3 vdd
+* a strong long NMOS and a weak long PMOS pull the trip point down to
+* about 0.3 vdd
 xt_fn   reset_f avg_f  vss vss  sg13_lv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-* weak long PMOS
 xt_fp   reset_f avg_f  vdd vdd  sg13_lv_pmos w=0.3u l=1u   as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* copy of xt_fn on the XNOR average
+* the same on the XNOR average
 xt_fxn  set_f   avg_fx vss vss  sg13_lv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-* copy of xt_fp
 xt_fxp  set_f   avg_fx vdd vdd  sg13_lv_pmos w=0.3u l=1u   as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * beatf NOR, reset side, drives one inv_1 and the other NOR
 xl_f1n  beatf   reset_f  vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* second input of the same NOR
 xl_f2n  beatf   beatf_b  vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * series PMOS twice the NMOS
 xl_f1p  stack_f reset_f  vdd     vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* second PMOS of the stack
 xl_f2p  beatf   beatf_b  stack_f vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * beatf_b NOR, set side, copy of the reset side
 xl_f3n  beatf_b set_f    vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* second input of the same NOR
 xl_f4n  beatf_b beatf    vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* series PMOS twice the NMOS
 xl_f3p  stbk_f  set_f    vdd     vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* second PMOS of the stack
 xl_f4p  beatf_b beatf    stbk_f  vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* copy of xt_fn
+* Q trip inverters as F
 xt_qn   reset_q avg_q  vss vss  sg13_lv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-* copy of xt_fp
 xt_qp   reset_q avg_q  vdd vdd  sg13_lv_pmos w=0.3u l=1u   as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* copy of xt_fn
 xt_qxn  set_q   avg_qx vss vss  sg13_lv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-* copy of xt_fp
 xt_qxp  set_q   avg_qx vdd vdd  sg13_lv_pmos w=0.3u l=1u   as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* copy of xl_f1n
+* beatq latch as beatf
 xl_q1n  beatq   reset_q  vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* copy of xl_f2n
 xl_q2n  beatq   beatq_b  vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* copy of xl_f1p
 xl_q1p  stack_q reset_q  vdd     vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* copy of xl_f2p
 xl_q2p  beatq   beatq_b  stack_q vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* copy of xl_f3n
 xl_q3n  beatq_b set_q    vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* copy of xl_f4n
 xl_q4n  beatq_b beatq    vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* copy of xl_f3p
 xl_q3p  stbk_q  set_q    vdd     vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* copy of xl_f4p
 xl_q4p  beatq_b beatq    stbk_q  vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends el_qxor

@@ -11,7 +11,6 @@
 * 2.9 mA each; 48 um still starts band 0 to 680 mV in 30 ns at ss_cold
 xm_core_p tank_p tank_n tail vss sg13_lv_nmos w=48u l=0.13u ng=8
 + as=10.9p ad=9.12p ps=63.6u pd=51u
-* matched to xm_core_p
 xm_core_n tank_n tank_p tail vss sg13_lv_nmos w=48u l=0.13u ng=8
 + as=10.9p ad=9.12p ps=63.6u pd=51u
 
@@ -78,38 +77,32 @@ xvar5 gate_b_p vctrl gate_b_n vss sg13_hv_svaricap w=9.74u l=0.8u Nx=10
 
 * bit 0, 223 fF per side, about 100 fF differential step
 xc_bit0_p tank_p bank0_p cap_cmim w=12.2u l=12.2u
-* matched to xc_bit0_p
 xc_bit0_n tank_n bank0_n cap_cmim w=12.2u l=12.2u
 * 13 ohm on, switch Q about 40
 xm_bit0 bank0_p gate0 bank0_n vss sg13_lv_nmos w=48u l=0.13u ng=8
 + as=10.9p ad=9.12p ps=63.6u pd=51u
 * 17 kohm bias, 4 ns with the bit capacitance
 xr_bit0_p bank0_p band0 vss rppd w=0.5u l=34u
-* matched to xr_bit0_p
 xr_bit0_n bank0_n band0 vss rppd w=0.5u l=34u
 
 * bit 1, twice bit 0
 xc_bit1_p tank_p bank1_p cap_cmim w=17.3u l=17.3u
-* matched to xc_bit1_p
 xc_bit1_n tank_n bank1_n cap_cmim w=17.3u l=17.3u
 * twice bit 0, same switch Q
 xm_bit1 bank1_p gate1 bank1_n vss sg13_lv_nmos w=96u l=0.13u ng=16
 + as=20p ad=18.2p ps=115u pd=102u
 * half of bit 0, same time constant
 xr_bit1_p bank1_p band1 vss rppd w=0.5u l=17u
-* matched to xr_bit1_p
 xr_bit1_n bank1_n band1 vss rppd w=0.5u l=17u
 
 * bit 2, four times bit 0
 xc_bit2_p tank_p bank2_p cap_cmim w=24.5u l=24.5u
-* matched to xc_bit2_p
 xc_bit2_n tank_n bank2_n cap_cmim w=24.5u l=24.5u
 * four times bit 0, same switch Q
 xm_bit2 bank2_p gate2 bank2_n vss sg13_lv_nmos w=192u l=0.13u ng=32
 + as=38.3p ad=36.5p ps=217u pd=204u
 * a quarter of bit 0, same time constant
 xr_bit2_p bank2_p band2 vss rppd w=0.5u l=8.5u
-* matched to xr_bit2_p
 xr_bit2_n bank2_n band2 vss rppd w=0.5u l=8.5u
 
 * ---------------------------------------------------------------------------
@@ -143,7 +136,6 @@ xc_gate2 gate2 vss cap_cmim w=14u l=14u
 
 * 150 um of Metal3 along the bank at about 0.1 fF/um
 cw_tank_p tank_p vss 15f
-* matched to cw_tank_p
 cw_tank_n tank_n vss 15f
 * 150 um from the pin to the varactor wells. Some rppd sources on a bare
 * vctrl stalled the timestep at 1.0 V; this load alone cleared it.
