@@ -379,3 +379,33 @@ following table.
      - Not run yet. The beats bench covers a 47 MHz error at the VCO only.
        Listed in the pending list (beat_large_offset).
      - A beats deck at the largest offset, to come.
+
+6. Review of the netlist comments
+=================================
+
+The netlists were read for their comments. Most devices carried a line that
+repeated its neighbour, so the comments that give the reason for a size or
+name a hazard were hard to find. The finding is listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - Routine per-device comments (a copy, a matched device, the PMOS half
+       of a gate) in el_c2c, el_div2, el_loop_filter, el_qxor and el_vco
+       hid the sizing reasons and hazards among them.
+     - note
+     - Each run of routine lines is replaced by a short label above its
+       group. Every reason and hazard is kept, and only comments changed.
+       el_ota and the layout scripts are unchanged.
+     - Each netlist was compared with its previous version after comment
+       lines and trailing ``;`` and ``$`` comments were removed. All eight
+       netlists agree line for line, and the check reports a difference
+       when one value is changed.
