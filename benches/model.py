@@ -48,7 +48,7 @@ def main():
 
     worst = sweep(parameters)
     anywhere = sweep(parameters, targets=(2.40e9,), releases=ANY_RELEASE)
-    jitter = el_model.jitter(parameters, 2.40e9)
+    jitter = el_model.jitter(parameters, 2.40e9, bench.temp)
     f = np.logspace(5, 9, 4000)
     crossover, margin = measure.loop_margins(f, el_model.open_loop(parameters, f))
 

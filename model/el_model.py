@@ -352,24 +352,44 @@ def open_loop(p, f):
     return detector * filter_impedance(p, f) * 2 * np.pi * p.kvco_hz_v * gates / (p.divide * s)
 
 
-def vco_noise(p, f, carrier_hz):
-    """Leeson estimate of the free-running VCO phase noise, rad^2/Hz."""
+ZERO_CELSIUS = 273.15
+
+
+def kelvin(temp_c):
+    """Absolute temperature of a corner given in degrees C."""
+    temp_k = float(temp_c) + ZERO_CELSIUS
+    if not math.isfinite(temp_k) or temp_k <= 0:
+        raise ValueError(f"corner temperature {temp_c!r} C is not a temperature")
+    return temp_k
+
+
+def vco_noise(p, f, carrier_hz, temp_c):
+    """Leeson estimate of the free-running VCO phase noise at temp_c, rad^2/Hz."""
     power = p.vco_swing ** 2 / (2 * p.tank_r)
-    floor = 2 * p.noise_factor * BOLTZMANN * 300.0 / power
+    floor = 2 * p.noise_factor * BOLTZMANN * kelvin(temp_c) / power
     return 2 * floor * (1 + (carrier_hz / (2 * p.vco_q * np.asarray(f, float))) ** 2)
 
 
-def output_noise(p, f, carrier_hz):
-    """Phase noise of the locked output, rad^2/Hz, from the detector and the VCO."""
+def output_noise(p, f, carrier_hz, temp_c):
+    """Phase noise of the locked output, rad^2/Hz, from the detector and the VCO.
+
+    p.i_noise must come from a .noise run at the same corner, because only
+    the VCO term is scaled to temp_c here.
+    """
     gain = open_loop(p, f)
     closed = gain / (1 + gain)
     detector = (p.i_noise / p.k_pd * p.divide) ** 2 * np.abs(closed) ** 2
-    return detector + vco_noise(p, f, carrier_hz) * np.abs(1 / (1 + gain)) ** 2
+    return detector + vco_noise(p, f, carrier_hz, temp_c) * np.abs(1 / (1 + gain)) ** 2
 
 
-def jitter(p, carrier_hz, low=10e3, high=100e6, points=2000):
-    """rms jitter, s, integrated from low to high offset."""
+def jitter(p, carrier_hz, temp_c, low=10e3, high=100e6, points=2000):
+    """rms jitter, s, integrated from low to high offset.
+
+    It holds the VCO and the detector and OTA noise, the latter taken at
+    1 MHz and held flat. The reference's own noise, the dividers, the
+    converters and the filter resistors are left out.
+    """
     f = np.logspace(math.log10(low), math.log10(high), points)
-    noise = output_noise(p, f, carrier_hz)
+    noise = output_noise(p, f, carrier_hz, temp_c)
     area = np.sum(0.5 * (noise[1:] + noise[:-1]) * np.diff(f))
     return math.sqrt(area) / (2 * math.pi * carrier_hz)

@@ -248,17 +248,42 @@ def test_margin_falls_with_a_slow_detector_pole():
 
 def test_in_band_noise_follows_the_detector_formula():
     p = parameters()
-    noise = el_model.output_noise(p, np.array([1e6]), 2.4e9)[0] / 2
+    noise = el_model.output_noise(p, np.array([1e6]), 2.4e9, 27.0)[0] / 2
     expected = 20 * math.log10(8 * p.i_noise / (math.sqrt(2) * p.k_pd))
     assert 10 * math.log10(noise) == pytest.approx(expected, abs=0.5)
-    doubled = el_model.output_noise(parameters(i_noise=500e-12), np.array([1e6]), 2.4e9)[0] / 2
+    doubled = el_model.output_noise(parameters(i_noise=500e-12), np.array([1e6]), 2.4e9, 27.0)[0] / 2
     assert 10 * math.log10(doubled) == pytest.approx(expected + 6.0, abs=0.5)
 
 
 def test_jitter_grows_with_noise():
-    quiet = el_model.jitter(parameters(i_noise=1e-15), 2.4e9)
-    noisy = el_model.jitter(parameters(), 2.4e9)
+    quiet = el_model.jitter(parameters(i_noise=1e-15), 2.4e9, 27.0)
+    noisy = el_model.jitter(parameters(), 2.4e9, 27.0)
     assert 0 < quiet < noisy < 10e-12
+
+
+def test_vco_noise_takes_the_corner_temperature():
+    # F = 4, 0.8 V peak on 362 ohm, at the Leeson corner the bracket is 2
+    p = parameters()
+    corner = 2.4e9 / (2 * p.vco_q)
+    power = 0.8 ** 2 / (2 * 362.0)
+    for temp_c, temp_k in ((-40.0, 233.15), (85.0, 358.15)):
+        expected = 2 * 2 * (2 * 4.0 * 1.380649e-23 * temp_k / power)
+        found = el_model.vco_noise(p, corner, 2.4e9, temp_c)
+        assert found == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+def test_jitter_of_the_vco_scales_with_absolute_temperature():
+    p = parameters(i_noise=0.0)
+    cold = el_model.jitter(p, 2.4e9, -40.0)
+    hot = el_model.jitter(p, 2.4e9, 85.0)
+    assert hot / cold == pytest.approx(math.sqrt(358.15 / 233.15), rel=1e-9)
+
+
+def test_noise_refuses_a_temperature_below_absolute_zero():
+    with pytest.raises(ValueError):
+        el_model.jitter(parameters(), 2.4e9, -300.0)
+    with pytest.raises(ValueError):
+        el_model.vco_noise(parameters(), 1e6, 2.4e9, float("nan"))
 
 
 def test_gate_follow_lowers_the_fast_tuning_gain():
