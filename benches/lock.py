@@ -387,7 +387,7 @@ def set_target(text):
 
 
 def main():
-    import model_params
+    import el_params
 
     set_target(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("LOCK_TARGET_HZ", "2.4e9"))
     bench = pd_common.Bench()
@@ -395,7 +395,7 @@ def main():
     header, netlist = str(bench.header), str(bench.netlist)
 
     # block runs first: the band curves give the start band and the model's parameters
-    parameters, _ = model_params.extract(bench, full=False)
+    parameters, _ = el_params.extract(bench, full=False)
     frequencies = parameters.band_hz
     start, nearest = start_band_for(frequencies)
     with open(folder / "bands.txt", "w") as record:
@@ -414,8 +414,8 @@ def main():
 
     # the model runs on the bands as this run's coarser time step found them
     moved = run_frequencies(frequencies, record)
-    parameters.band_curves = model_params.shifted_curves(parameters.band_curves, moved,
-                                                         parameters.v_hold)
+    parameters.band_curves = el_params.shifted_curves(parameters.band_curves, moved,
+                                                      parameters.v_hold)
     parameters.band_hz = moved
     figures.update(model_run(parameters, moved, figures))
     figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

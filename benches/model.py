@@ -10,10 +10,13 @@ import sys
 
 import numpy as np
 
-import model_params
-import el_model
 import measure
 import pd_common as pd
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
+
+import el_model  # noqa: E402
+import el_params  # noqa: E402
 
 TARGETS_HZ   = (2.32e9, 2.40e9, 2.48e9)
 # The restart puts div I 84 to 130 degrees behind ref I over the corners,
@@ -42,7 +45,7 @@ def sweep(parameters, targets=TARGETS_HZ, releases=RELEASE_DEG, duration=DURATIO
 
 def main():
     bench = pd.Bench()
-    parameters, record = model_params.extract(bench)
+    parameters, record = el_params.extract(bench)
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     (folder / "parameters.json").write_text(json.dumps(dataclasses.asdict(parameters), indent=1) + "\n")
 

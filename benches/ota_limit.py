@@ -11,16 +11,16 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
 
 import el_model  # noqa: E402
+import el_params  # noqa: E402
 import measure  # noqa: E402
-import model_params  # noqa: E402
 import pd_common as pd  # noqa: E402
 
 
 def main():
     bench = pd.Bench()
-    i_max = model_params.ota_limit(bench, el_model.HOLD_FRACTION * bench.vdd)
-    r1, _, _, _ = model_params.loop_filter(bench)
-    step = model_params.proportional_step(i_max, r1)
+    i_max = el_params.ota_limit(bench, el_model.HOLD_FRACTION * bench.vdd)
+    r1, _, _, _ = el_params.loop_filter(bench)
+    step = el_params.proportional_step(i_max, r1)
     print(f"i_max_ua = {i_max * 1e6:.1f}")
     print(f"r1_kohm = {r1 / 1e3:.3f}")
     print(f"proportional_step_v = {step:.4f}")

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# model_params.py   phase-domain model parameters from block runs
+# el_params.py   phase-domain model parameters from block runs
 # ---------------------------------------------------------------------------
 
 import math
@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 
 import el_model  # noqa: E402
 import loop_ac  # noqa: E402

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_model_params.py   known-answer tests of the parameter extraction
+# test_el_params.py   known-answer tests of the parameter extraction
 # ---------------------------------------------------------------------------
 
 import math
@@ -7,10 +7,10 @@ import math
 import numpy as np
 import pytest
 
+import el_params
 import measure
-import model_params
 
-FREQUENCIES = (model_params.FILTER_LOW_HZ, model_params.FILTER_MID_HZ, model_params.FILTER_HIGH_HZ)
+FREQUENCIES = (el_params.FILTER_LOW_HZ, el_params.FILTER_MID_HZ, el_params.FILTER_HIGH_HZ)
 
 
 def impedances(r1, c1, c2, r3, wire=15e-15):
@@ -23,7 +23,7 @@ def impedances(r1, c1, c2, r3, wire=15e-15):
 
 
 def test_filter_values_are_recovered():
-    r1, c1, c2, r3 = model_params.filter_values(*impedances(1.5e3, 35e-12, 25e-15, 100.0))
+    r1, c1, c2, r3 = el_params.filter_values(*impedances(1.5e3, 35e-12, 25e-15, 100.0))
     assert r1 == pytest.approx(1.5e3, rel=0.02)
     assert c1 == pytest.approx(35e-12, rel=0.02)
     assert c2 == pytest.approx(25e-15, rel=0.05)
@@ -31,7 +31,7 @@ def test_filter_values_are_recovered():
 
 
 def test_filter_values_tell_r1_from_r3():
-    r1, _, _, r3 = model_params.filter_values(*impedances(300.0, 35e-12, 25e-15, 2e3))
+    r1, _, _, r3 = el_params.filter_values(*impedances(300.0, 35e-12, 25e-15, 2e3))
     assert r1 == pytest.approx(300.0, rel=0.02)
     assert r3 == pytest.approx(2e3, rel=0.02)
 
@@ -39,7 +39,7 @@ def test_filter_values_tell_r1_from_r3():
 def test_filter_values_refuse_a_garbled_run():
     open_z, short_z = impedances(1.5e3, 35e-12, 25e-15, 100.0)
     with pytest.raises(measure.MeasureError):
-        model_params.filter_values(-open_z, short_z)
+        el_params.filter_values(-open_z, short_z)
 
 
 def test_gate_relaxation_of_a_high_pass():
@@ -47,17 +47,17 @@ def test_gate_relaxation_of_a_high_pass():
     tau = 150e-9
     s = 2j * np.pi * f
     follow = 0.14 * s * tau / (1 + s * tau)
-    share, found = model_params.gate_relaxation(f, follow)
+    share, found = el_params.gate_relaxation(f, follow)
     assert share == pytest.approx(0.14, rel=0.01)
     assert found == pytest.approx(tau, rel=0.05)
-    doubled = model_params.gate_relaxation(f, 0.14 * s * 2 * tau / (1 + s * 2 * tau))[1]
+    doubled = el_params.gate_relaxation(f, 0.14 * s * 2 * tau / (1 + s * 2 * tau))[1]
     assert doubled == pytest.approx(2 * tau, rel=0.05)
 
 
 def test_gate_relaxation_without_a_corner_fails():
     f = np.logspace(4, 8, 41)
     with pytest.raises(measure.MeasureError):
-        model_params.gate_relaxation(f, np.full(f.shape, 0.1))
+        el_params.gate_relaxation(f, np.full(f.shape, 0.1))
 
 
 # ---------------------------------------------------------------------------
@@ -70,7 +70,7 @@ CURVE = [(0.1, 2.30e9), (0.2, 2.315e9), (0.6, 2.36e9), (1.0, 2.385e9), (1.1, 2.3
 def test_shifted_curves_pass_through_the_given_hold_frequencies():
     import el_model
     curves = [CURVE, [(v, f + 50e6) for v, f in CURVE]]
-    moved = model_params.shifted_curves(curves, [2.35e9, 2.38e9], 0.6)
+    moved = el_params.shifted_curves(curves, [2.35e9, 2.38e9], 0.6)
     assert el_model.monotone_curve(moved[0], 0.6) == pytest.approx(2.35e9)
     assert el_model.monotone_curve(moved[1], 0.6) == pytest.approx(2.38e9)
     # the shape is kept: 25 MHz from 0.6 to 1.0 V in each band
@@ -81,7 +81,7 @@ def test_shifted_curves_pass_through_the_given_hold_frequencies():
 
 def test_shifted_curves_refuse_a_count_mismatch():
     with pytest.raises(measure.MeasureError):
-        model_params.shifted_curves([CURVE, CURVE], [2.35e9], 0.6)
+        el_params.shifted_curves([CURVE, CURVE], [2.35e9], 0.6)
 
 
 class FakeBench:
@@ -94,29 +94,29 @@ class FakeBench:
     def require(self, cells):
         missing = set(cells) - set(self.cells)
         if missing:
-            raise model_params.pd.BenchError(f"missing {sorted(missing)}")
+            raise el_params.pd.BenchError(f"missing {sorted(missing)}")
 
 
 def test_bands_deck_is_the_bands_bench_with_this_run_s_netlist():
-    lines = model_params.pd.bands_deck(FakeBench(["el_vco", "el_div2"]))
+    lines = el_params.pd.bands_deck(FakeBench(["el_vco", "el_div2"]))
     assert lines[0].startswith("escort-lock")
     assert lines[1:3] == [".include /runs/header.spice", ".include /runs/netlist.spice"]
     text = "\n".join(lines)
-    assert "$ROOT" not in text and f"{model_params.pd.ROOT}/spice/el_coil.spice" in text
+    assert "$ROOT" not in text and f"{el_params.pd.ROOT}/spice/el_coil.spice" in text
     assert ".end" not in [line.strip().lower() for line in lines]
     assert "wrdata bands_b{$code}.txt" in text
 
 
 def test_bands_deck_needs_the_vco_and_divider():
-    with pytest.raises(model_params.pd.BenchError):
-        model_params.pd.bands_deck(FakeBench(["el_vco"]))
+    with pytest.raises(el_params.pd.BenchError):
+        el_params.pd.bands_deck(FakeBench(["el_vco"]))
 
 
 def test_proportional_step_known_answer():
-    assert model_params.proportional_step(220e-6, 1.5e3) == pytest.approx(0.33, rel=1e-9)
+    assert el_params.proportional_step(220e-6, 1.5e3) == pytest.approx(0.33, rel=1e-9)
 
 
 def test_proportional_step_refuses_garbled_values():
     for i_max in (float("nan"), 0.0, -1e-4):
         with pytest.raises(measure.MeasureError):
-            model_params.proportional_step(i_max, 1.5e3)
+            el_params.proportional_step(i_max, 1.5e3)

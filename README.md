@@ -185,7 +185,7 @@ The drawn cells are shown below (`make layout-plots`).
 | layout/ | one KLayout script per drawn cell (el_qxor, el_c2c) and the layout plotter |
 | rtl/, tb/ | el_search.sv, its Icarus testbench and the d_cosim wrapper |
 | benches/ | bench decks and command benches, shared measurements, make-target records |
-| model/ | the phase-domain model |
+| model/ | the phase-domain model and the extraction of its parameters from block runs |
 | flow/ | the stock OpenROAD flow settings and slack script of the search |
 | signoff/ | the sign-off configurations of the core and of each drawn cell, the locked limits copy and the pending list |
 | doc/ | design review, design notes, the crossed-corner record, plots and the results-table generator |
