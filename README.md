@@ -88,7 +88,7 @@ Every locked row and every row of the project's own is given in the following ta
 
 The mismatch row runs 12 fixed-seed samples at tt. The lock run finds its start band one below the band nearest 2.40 GHz at the hold voltage in 2 ps runs of the band curves, and prints its search and settling apart. At tt it starts in band 3, searches to band 5 (its coarser time step puts the VCO some MHz lower) and asserts LOCK 0.233 us after enable. The settled div I edge after the restart comes at 86 degrees behind ref I at tt, 159 at ss_cold, 149 at ss_hot and 79 at ff_cold (90 at lock). Power is 15.5 mW at tt from the run with the drawn detector and converters.
 
-jitter_stretch is the model's rms jitter at 2.40 GHz, integrated from 10 kHz to 100 MHz offset. It contains the VCO's Leeson noise at the corner temperature and the detector and OTA noise current of the noise bench's .noise runs at the same corner, taken at 1 MHz and held flat. The reference's own noise, the dividers, the converters and the loop filter resistors are left out. The figures in the table were made when the model took the VCO noise at 300 K at every corner. The VCO gives 0.027 ps of the 0.103 ps at tt. With the parameters of a tt model run (`signoff sim signoff/escort_lock.toml model --corner tt`), the jitter at -40 C and 85 C reads 0.1019 and 0.1033 ps, so the cold and hot corners are expected to move by under 1%.
+jitter_stretch is the model's rms jitter at 2.40 GHz, integrated from 10 kHz to 100 MHz offset. It contains the VCO's Leeson noise at the corner temperature and the detector and OTA noise current from .noise runs at the same corner, taken at 1 MHz and held flat. The reference's own noise, the dividers, the converters and the loop filter resistors are left out. The figures in the table were made when the model took the VCO noise at 300 K at every corner. At tt the figure reads 0.1027 ps both before and after the change (two runs of `signoff sim signoff/escort_lock.toml model --corner tt`), of which the VCO alone gives 0.027 ps. With the parameters of that run the jitter at -40 C and 85 C reads 0.1019 and 0.1033 ps, so the cold and hot corners are expected to move by under 1%.
 
 The drawn cells have their own configurations, which both end SIGNOFF PASS with DRC, LVS and extraction (`signoff run` on each). Their rows are given in the following table (extracted).
 
