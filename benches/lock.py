@@ -38,11 +38,13 @@ FINAL       = 64
 FIRST_DECISION_CYCLES = 18
 
 # Messages of the co-simulation shim when Icarus cannot load the logic. The run
-# then hangs or goes on with the logic dead, so it is stopped at once.
-COSIM_FAILURE = re.compile(r"Unable to open input file|mismatched XSPICE/co-simulator")
+# then hangs or goes on with the logic dead, so it is stopped at once. A file
+# that is no compiled design gives only the parser's message.
+COSIM_FAILURE = re.compile(r"Unable to open input file|mismatched XSPICE/co-simulator"
+                           r"|\.vvp:\d+: syntax error")
 
-SIGNALS = ["vctrl", "clk_ref", "div_i", "lock", "en", "band0", "band1", "band2",
-           "div_rst_ret", "tank", "i_vdd", "i_vdd_hv"]
+SIGNALS = ["vctrl", "clk_ref", "div_i", "lock", "ota_en", "at_limit", "en", "band0", "band1",
+           "band2", "div_rst_ret", "tank", "i_vdd", "i_vdd_hv"]
 
 
 # ---------------------------------------------------------------------------
@@ -87,6 +89,7 @@ def analyse(table, vdd, vdd_hv):
     final_start = end - FINAL * TREF
 
     enable = first_crossing(t, table["en"], level)
+    closed = first_crossing(t, table["ota_en"], level, after=enable)
     locked = first_crossing(t, table["lock"], level, after=enable)
     figures = {"lock_time_us": (locked - enable) * 1e6}
 
@@ -106,9 +109,11 @@ def analyse(table, vdd, vdd_hv):
     figures["vctrl_max_v"] = float(np.max(table["vctrl"]))
     outside = np.nonzero(np.abs(means - final) > 2e-3)[0]
     settled = starts[outside[-1]] + TREF if len(outside) else starts[0]
-    figures["settle_time_us"] = max(settled - locked, 0.0) * 1e6
+    figures["settle_time_us"] = max(settled - closed, 0.0) * 1e6
     figures["settled_from_enable_us"] = (settled - enable) * 1e6
-    figures["search_time_us"] = (locked - enable) * 1e6
+    figures["search_time_us"] = (closed - enable) * 1e6
+    figures["lock_after_settled_us"] = (locked - settled) * 1e6
+    figures["at_limit"] = int(table["at_limit"][-1] > level)
 
     # supplies draw negative source current
     power = vdd * -window_mean(t, table["i_vdd"], final_start, end) \
@@ -145,7 +150,8 @@ def search_record(table, vdd):
     t = table["x"]
     level = vdd / 2
     enable = first_crossing(t, table["en"], level)
-    locked = first_crossing(t, table["lock"], level, after=enable)
+    # LOCK waits for quiet beats after the loop closes, so ota_en ends the search
+    closed = first_crossing(t, table["ota_en"], level, after=enable)
     # The band loads start_band on the first clock edges, which can come after
     # enable at the slow corners, and no step comes before the first decision.
     first = enable + (FIRST_DECISION_CYCLES - 1) * TREF
@@ -153,13 +159,13 @@ def search_record(table, vdd):
     for index in range(3):
         for edge in ("rise", "fall"):
             times += [time for time in measure.crossings(t, table[f"band{index}"], level, edge)
-                      if first < time < locked]
+                      if first < time < closed]
     # bits of one step change within a bridge delay of each other
     changes = []
     for time in sorted(times):
         if not changes or time - changes[-1] > TREF / 2:
             changes.append(time)
-    stops = [0.0] + [change - enable for change in changes] + [locked - enable]
+    stops = [0.0] + [change - enable for change in changes] + [closed - enable]
     # A band taken without a window of its own is held too briefly to time.
     frequencies, bands = [], []
     for begin, end in zip(stops[:-1], stops[1:]):
@@ -172,7 +178,7 @@ def search_record(table, vdd):
     return {
         "generator": "benches/lock.py, search_record of a lock run",
         "step_cycles": [(change - enable) / TREF for change in changes],
-        "accept_cycle": (locked - enable) / TREF - 2,
+        "accept_cycle": (closed - enable) / TREF - 2,
         "band_hz": frequencies,
         "bands": bands,
         "first_decision_cycle": FIRST_DECISION_CYCLES,
@@ -262,8 +268,9 @@ def lock_deck(header, netlist, start_band, out):
         ".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
         cosim_model(),
         "ain [clk_l en start2 start1 start0 beatf_l beatq_l] [d_clk d_en d_s2 d_s1 d_s0 d_bf d_bq] to_logic",
-        "asearch [d_clk d_en d_s2 d_s1 d_s0 d_bf d_bq] [d_lock d_ota d_rst d_b2 d_b1 d_b0] search",
-        "aout [d_lock d_ota d_rst d_b2 d_b1 d_b0] [lock_l ota_l rst_l b2_l b1_l b0_l] to_analog",
+        "asearch [d_clk d_en d_s2 d_s1 d_s0 d_bf d_bq] [d_lim d_lock d_ota d_rst d_b2 d_b1 d_b0] search",
+        "aout [d_lim d_lock d_ota d_rst d_b2 d_b1 d_b0] [lim_l lock_l ota_l rst_l b2_l b1_l b0_l] to_analog",
+        "xlim_buf  at_limit lim_l vdd 0 sg13g2_buf_2",
         "xlock_buf lock lock_l vdd 0 sg13g2_buf_2",
         "xota_buf  ota_en ota_l vdd 0 sg13g2_buf_2",
         "xrst_buf  div_rst rst_l vdd 0 sg13g2_buf_2",
@@ -271,18 +278,19 @@ def lock_deck(header, netlist, start_band, out):
         "xb1_buf   band1 b1_l vdd 0 sg13g2_buf_2",
         "xb0_buf   band0 b0_l vdd 0 sg13g2_buf_2",
         "clock lock 0 10f",
+        "clim at_limit 0 10f",
         "",
         f".include {ROOT}/benches/kick.inc",
         "",
         ".control",
-        "save vctrl clk_ref xtop.div_i lock en band0 band1 band2 xtop.div_rst_ret tank_p tank_n i(vdd) i(vdd_hv)",
+        "save vctrl clk_ref xtop.div_i lock ota_en at_limit en band0 band1 band2 xtop.div_rst_ret tank_p tank_n i(vdd) i(vdd_hv)",
         *varactor_temperature("xtop."),
         "* ngspice cuts trtol from 7 to 1 for a circuit with XSPICE devices; the",
         "* logic samples its inputs only at clock edges, so the default stands",
         "set xtrtol=7",
         f"tran 5p {RUN_S:.3e} 0 10p",
         "let tank = v(tank_p) - v(tank_n)",
-        f"wrdata {out} vctrl clk_ref xtop.div_i lock en band0 band1 band2 xtop.div_rst_ret tank i(vdd) i(vdd_hv)",
+        f"wrdata {out} vctrl clk_ref xtop.div_i lock ota_en at_limit en band0 band1 band2 xtop.div_rst_ret tank i(vdd) i(vdd_hv)",
         ".endc",
         ".end",
     ]) + "\n"

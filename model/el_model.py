@@ -123,6 +123,7 @@ def hold_frequencies(band_curves, hold_v):
 # ---------------------------------------------------------------------------
 
 STARTUP, SETTLE, WINDOW, QUIET, HALF_STEP, NEAR, RESTART = 16, 8, 60, 15, 19, 24, 2
+LOCK = 100
 
 
 def accepted_bands(band_hz, target_hz, divide=8):
@@ -171,7 +172,9 @@ class Search:
         self.last_up = False
         self.probing = False
         self.div_rst = False
+        self.ota_en = False
         self.lock = False
+        self.at_limit = False
 
     def clock(self, beatf, beatq):
         if self.reset_sync < 2:
@@ -195,11 +198,12 @@ class Search:
             pair = active and any_edge and self.seen_edge
             far = pair and self.quiet < QUIET
             up = (not self.last_up) if self.probing else slow
-            at_limit = self.band == 7 if up else self.band == 0
+            at_end = self.band == 7 if up else self.band == 0
             reversal = self.stepped and up != self.last_up
             go_back = self.probing and pair and self.quiet <= self.home_quiet
-            go_far = not self.probing and far and not at_limit
-            go_probe = not self.probing and pair and not far and not at_limit and not reversal
+            go_far = not self.probing and far and not at_end
+            go_probe = not self.probing and pair and not far and not at_end and not reversal
+            blocked = not self.probing and pair and at_end
             jump = go_probe and self.quiet < HALF_STEP
             step = go_back or go_far or go_probe
             last_step = go_back or go_far and reversal or jump
@@ -215,13 +219,25 @@ class Search:
                 self.band += 1 if up else -1
             if accept:
                 self.state, self.count, self.div_rst = "restart", 0, True
+                self.at_limit = blocked
             elif step:
                 self.last_up, self.stepped, self.probing = up, True, go_probe
                 self.count, self.quiet, self.seen_edge, self.home_quiet = 0, 0, False, quiet
         elif self.state == "restart":
             self.count += 1
             if self.count == RESTART:
-                self.state, self.div_rst, self.lock = "locked", False, True
+                self.state, self.count, self.div_rst, self.ota_en = "closed", 0, False, True
+        elif self.state == "closed":
+            # lock after LOCK quiet cycles; a close pair while locked is a slip
+            quiet = self.count
+            if any_edge:
+                self.count = 0
+            elif self.count != LOCK:
+                self.count += 1
+            if self.lock and any_edge and quiet < QUIET:
+                self.lock = False
+            elif quiet == LOCK - 1 and not any_edge and not self.at_limit:
+                self.lock = True
 
 
 # ---------------------------------------------------------------------------
@@ -271,6 +287,7 @@ def simulate(p, target_hz, start_bands, release_deg, duration=2.5e-6, start_lag=
     relax = dt / p.gate_tau
     lag = np.full(count, float(start_lag))
     current = np.zeros(count)
+    closed_at = np.full(count, np.nan)
     locked_at = np.full(count, np.nan)
     enabled = np.zeros(count, bool)
     cycle_means = np.zeros((cycles, count))
@@ -282,12 +299,14 @@ def simulate(p, target_hz, start_bands, release_deg, duration=2.5e-6, start_lag=
         # logic on the reference edge
         beatf, beatq = beats(lag)
         for index, search in enumerate(searches):
-            was_locked = search.lock
+            was_closed = search.ota_en
             search.clock(bool(beatf[index]), bool(beatq[index]))
-            if search.lock and not was_locked:
-                locked_at[index] = cycle * tref
+            if search.ota_en and not was_closed:
+                closed_at[index] = cycle * tref
                 enabled[index] = True
                 lag[index] = release[index]
+            if search.lock and np.isnan(locked_at[index]):
+                locked_at[index] = cycle * tref
         bands = np.array([search.band for search in searches])
         final_band[:] = bands
 
@@ -314,6 +333,7 @@ def simulate(p, target_hz, start_bands, release_deg, duration=2.5e-6, start_lag=
     return {
         "cases": cases,
         "tref": tref,
+        "closed_at": closed_at,
         "locked_at": locked_at,
         "cycle_means": cycle_means,
         "vctrl_min": vctrl_min,

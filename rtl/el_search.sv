@@ -13,7 +13,8 @@ module el_search (
     output logic [2:0] band,
     output logic       div_rst,
     output logic       ota_en,
-    output logic       lock
+    output logic       lock,
+    output logic       at_limit
 );
 
     // -----------------------------------------------------------------------
@@ -28,11 +29,17 @@ module el_search (
     localparam int unsigned NEAR_CYCLES    = 24;
     localparam int unsigned RESTART_CYCLES = 2;
 
+    // LOCK waits for LOCK_CYCLES without a beat edge after ota_en. The model
+    // at tt and 2.40 GHz has Vctrl within 2 mV of final 52 to 99 cycles
+    // after ota_en for release phases of 60 to 150 degrees, so LOCK follows
+    // the settling. A search of up to 78 cycles still puts LOCK by 0.6 us.
+    localparam int unsigned LOCK_CYCLES    = 100;
+
     typedef enum logic [2:0] {
         WAIT,
         WINDOW,
         RESTART,
-        LOCKED
+        CLOSED
     } state_t;
 
     // -----------------------------------------------------------------------
@@ -97,7 +104,8 @@ module el_search (
     logic       pair;
     logic       far;
     logic       step_up;
-    logic       at_limit;
+    logic       at_end;
+    logic       blocked;
     logic       reversal;
     logic       go_back;
     logic       go_far;
@@ -107,6 +115,7 @@ module el_search (
     logic       last_step;
     logic       quiet_end;
     logic       accept;
+    logic       slip;
 
     // A pair of edges closer than QUIET_CYCLES is far off the target and
     // steps the band. A pair under HALF_CYCLES apart is more than half the
@@ -120,17 +129,23 @@ module el_search (
     assign pair      = active && any_edge && seen_edge;
     assign far       = pair && quiet < QUIET_CYCLES;
     assign step_up   = probing ? ~last_up : vco_slow;
-    assign at_limit  = step_up ? band == 3'd7 : band == 3'd0;
+    assign at_end    = step_up ? band == 3'd7 : band == 3'd0;
     assign reversal  = stepped && step_up != last_up;
     assign go_back   = probing && pair && quiet <= home_quiet;
-    assign go_far    = !probing && far && !at_limit;
-    assign go_probe  = !probing && pair && !far && !at_limit && !reversal;
+    assign go_far    = !probing && far && !at_end;
+    assign go_probe  = !probing && pair && !far && !at_end && !reversal;
+    assign blocked   = !probing && pair && at_end;
     assign jump      = go_probe && quiet < HALF_CYCLES;
     assign do_step   = go_back || go_far || go_probe;
     assign last_step = go_back || go_far && reversal || jump;
     assign quiet_end = quiet == (probing ? home_quiet : 5'(NEAR_CYCLES - 1));
     assign accept    = active && (quiet_end && !any_edge || count == SETTLE_CYCLES + WINDOW_CYCLES - 1)
                        || pair && !do_step || last_step;
+
+    // A slip is the same close pair that steps the band in the search. The
+    // quiet count saturates at LOCK_CYCLES, so the first edge after lock
+    // only starts the gap and never counts as a pair on its own.
+    assign slip      = state == CLOSED && lock && any_edge && count < QUIET_CYCLES;
 
     // The band loads start_band on clock edges during reset, because an
     // asynchronous load of a pin value has no standard cell.
@@ -152,6 +167,7 @@ module el_search (
             div_rst    <= 1'b0;
             ota_en     <= 1'b0;
             lock       <= 1'b0;
+            at_limit   <= 1'b0;
         end else begin
             case (state)
                 // first window starts when the settle count of WINDOW ends
@@ -171,9 +187,10 @@ module el_search (
                     end
 
                     if (accept) begin
-                        state   <= RESTART;
-                        count   <= '0;
-                        div_rst <= 1'b1;
+                        state    <= RESTART;
+                        count    <= '0;
+                        div_rst  <= 1'b1;
+                        at_limit <= blocked;
                     end else if (do_step) begin
                         last_up    <= step_up;
                         stepped    <= 1'b1;
@@ -188,15 +205,27 @@ module el_search (
                 RESTART: begin
                     count <= count + 1'b1;
                     if (count == RESTART_CYCLES - 1) begin
-                        state   <= LOCKED;
+                        state   <= CLOSED;
+                        count   <= '0;
                         div_rst <= 1'b0;
                         ota_en  <= 1'b1;
-                        lock    <= 1'b1;
                     end
                 end
 
+                // lock detection on the beats
+                CLOSED: begin
+                    if (any_edge)                  count <= '0;
+                    else if (count != LOCK_CYCLES) count <= count + 1'b1;
+
+                    // a band at an end that still shows an error never locks
+                    if (slip)
+                        lock <= 1'b0;
+                    else if (count == LOCK_CYCLES - 1 && !any_edge && !at_limit)
+                        lock <= 1'b1;
+                end
+
                 default: begin
-                    state <= LOCKED;
+                    state <= CLOSED;
                 end
             endcase
         end

@@ -7,7 +7,7 @@
 // d_cosim gives the first pin of each list the most significant bit
 module el_search_cosim (
     input  logic [6:0] inputs,
-    output logic [5:0] outputs
+    output logic [6:0] outputs
 );
 
     el_search search (
@@ -19,7 +19,8 @@ module el_search_cosim (
         .band       (outputs[2:0]),
         .div_rst    (outputs[3]),
         .ota_en     (outputs[4]),
-        .lock       (outputs[5])
+        .lock       (outputs[5]),
+        .at_limit   (outputs[6])
     );
 
 endmodule

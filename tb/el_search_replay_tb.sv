@@ -18,6 +18,7 @@ module el_search_replay_tb;
     logic       div_rst;
     logic       ota_en;
     logic       lock;
+    logic       at_limit;
 
     logic [1:0] beats [CYCLES];
     int         cycles;
@@ -28,8 +29,9 @@ module el_search_replay_tb;
 
     always #(PERIOD_NS / 2) clk = ~clk;
 
-    // Each line of the stimulus holds BEATF and BEATQ for one clock edge,
-    // and each output line the band, div_rst and lock just after that edge.
+    // Each line of the stimulus holds BEATF and BEATQ for one clock edge, and
+    // each output line the band, div_rst, ota_en, lock and at_limit just
+    // after that edge.
     initial begin
         if (!$value$plusargs("stimulus=%s", stimulus)) $fatal(1, "no +stimulus given");
         if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "no +cycles given");
@@ -43,7 +45,7 @@ module el_search_replay_tb;
             {beatf, beatq} = beats[k];
             @(posedge clk);
             #1;
-            $display("%0d %0d %0d", band, div_rst, lock);
+            $display("%0d %0d %0d %0d %0d", band, div_rst, ota_en, lock, at_limit);
         end
         $finish;
     end

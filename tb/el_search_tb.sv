@@ -28,6 +28,7 @@ module el_search_tb;
     logic       div_rst;
     logic       ota_en;
     logic       lock;
+    logic       at_limit;
 
     el_search dut (.*);
 

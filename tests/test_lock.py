@@ -21,13 +21,16 @@ def step(t, when, high=True):
     return np.where(rising if high else ~rising, VDD, 0.0)
 
 
-def synthetic(lock_at=0.4e-6, ppm=0.0, settle_mv=0.0, release_lag_deg=90.0, end=0.9e-6):
+def synthetic(lock_at=0.4e-6, ppm=0.0, settle_mv=0.0, release_lag_deg=90.0, end=0.9e-6,
+              closed_at=None, at_limit=False):
+    """A lock run whose loop closes at closed_at and whose LOCK rises at lock_at."""
     t = np.arange(0, end, STEP)
-    release = lock_at - 1e-9
+    closed_at = lock_at if closed_at is None else closed_at
+    release = closed_at - 1e-9
     div_frequency = lock.FREF * (1 + ppm * 1e-6)
     delay = release_lag_deg / 360 * lock.TREF
     div_i = square(t, div_frequency, delay)
-    vctrl = 0.6 + 0.05 * np.exp(-np.clip(t - lock_at, 0, None) / 30e-9) * (t > lock_at)
+    vctrl = 0.6 + 0.05 * np.exp(-np.clip(t - closed_at, 0, None) / 30e-9) * (t > closed_at)
     vctrl = vctrl + np.where(t > 0.62e-6, settle_mv * 1e-3, 0.0) * (t < 0.64e-6)
     table = {
         "x": t,
@@ -35,6 +38,8 @@ def synthetic(lock_at=0.4e-6, ppm=0.0, settle_mv=0.0, release_lag_deg=90.0, end=
         "clk_ref": square(t, lock.FREF),
         "div_i": div_i,
         "lock": step(t, lock_at),
+        "ota_en": step(t, closed_at),
+        "at_limit": step(t, closed_at - 3 * lock.TREF) if at_limit else np.zeros_like(t),
         "en": step(t, lock.ENABLE_S),
         "band0": step(t, 0.2e-6),  # start band 2, final band 3
         "band1": np.full_like(t, VDD),
@@ -137,6 +142,53 @@ def test_search_record_times_the_step_and_accept():
     assert record["accept_cycle"] == pytest.approx((0.4e-6 - lock.ENABLE_S) / lock.TREF - 2, abs=0.05)
     assert len(record["band_hz"]) == 2
     assert record["bands"] == [2, 3]
+
+
+def test_lock_after_the_loop_closes():
+    figures = lock.analyse(synthetic(lock_at=0.55e-6, closed_at=0.23e-6), VDD, 3.3)
+    assert figures["lock_time_us"] == pytest.approx(0.55 - 0.002, abs=1e-4)
+    assert figures["search_time_us"] == pytest.approx(0.23 - 0.002, abs=1e-4)
+    # vctrl is within 2 mV of final 30 ns * ln(25) after the loop closes
+    assert figures["settle_time_us"] == pytest.approx(0.0966, abs=0.004)
+    assert figures["lock_after_settled_us"] == pytest.approx(0.55 - 0.23 - 0.0966, abs=0.004)
+    assert figures["at_limit"] == 0
+
+
+def test_search_record_ends_at_ota_en():
+    record = lock.search_record(synthetic(lock_at=0.55e-6, closed_at=0.3e-6), VDD)
+    assert record["accept_cycle"] == pytest.approx((0.3e-6 - lock.ENABLE_S) / lock.TREF - 2, abs=0.05)
+    assert record["bands"] == [2, 3]
+    # a band change after the loop closes is no step of the search
+    table = synthetic(lock_at=0.55e-6, closed_at=0.3e-6)
+    table["band2"] = step(table["x"], 0.45e-6)
+    assert len(lock.search_record(table, VDD)["step_cycles"]) == 1
+
+
+def test_lock_before_settling_shows_a_negative_margin():
+    figures = lock.analyse(synthetic(lock_at=0.25e-6, closed_at=0.23e-6), VDD, 3.3)
+    assert figures["lock_after_settled_us"] < 0
+
+
+def test_at_limit_is_reported():
+    assert lock.analyse(synthetic(at_limit=True), VDD, 3.3)["at_limit"] == 1
+
+
+def test_loop_never_closed_fails():
+    table = synthetic()
+    table["ota_en"] = np.zeros_like(table["x"])
+    with pytest.raises(measure.MeasureError):
+        lock.analyse(table, VDD, 3.3)
+    with pytest.raises(measure.MeasureError):
+        lock.search_record(table, VDD)
+
+
+def test_deck_buffers_at_limit_and_saves_ota_en():
+    deck = lock.lock_deck("header.spice", "netlist.spice", 3, "out.txt")
+    assert "[d_lim d_lock d_ota d_rst d_b2 d_b1 d_b0]" in deck
+    assert "xlim_buf  at_limit lim_l vdd 0 sg13g2_buf_2" in deck
+    assert "xtop.div_i lock ota_en at_limit en" in deck
+    # at_limit drives nothing of the core
+    assert "at_limit" not in deck.split("xtop ")[1].split("\n")[0]
 
 
 # ---------------------------------------------------------------------------

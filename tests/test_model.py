@@ -27,7 +27,7 @@ def run_search(start, error_hz_of_band, cycles=400):
     for _ in range(cycles):
         beatf, beatq = el_model.beats(lag)
         search.clock(bool(beatf), bool(beatq))
-        if search.lock:
+        if search.ota_en:
             break
         lag += -error_hz_of_band(search.band) / 8 / 300e6
     return search
@@ -35,39 +35,39 @@ def run_search(start, error_hz_of_band, cycles=400):
 
 def test_search_steps_up_to_a_slow_band():
     search = run_search(0, lambda band: (band - 4) * 52e6)
-    assert search.lock and search.band in (4, 5)
+    assert search.ota_en and search.band in (4, 5)
 
 
 def test_search_steps_down_to_a_fast_band():
     search = run_search(7, lambda band: (band - 2) * 52e6 - 10e6)
-    assert search.lock and search.band in (2, 3)
+    assert search.ota_en and search.band in (2, 3)
 
 
 def test_search_accepts_a_close_band_at_once():
     search = run_search(3, lambda band: (band - 3) * 52e6 + 5e6)
-    assert search.lock and search.band == 3
+    assert search.ota_en and search.band == 3
 
 
 def test_search_stops_at_the_last_band():
     search = run_search(6, lambda band: -200e6)
-    assert search.lock and search.band == 7
+    assert search.ota_en and search.band == 7 and search.at_limit
 
 
 def test_search_keeps_the_nearer_band_above():
     # band 2 is 30 MHz slow, band 3 19 MHz fast
     for start in (0, 2):
         search = run_search(start, lambda band: (band - 3) * 49e6 + 19e6)
-        assert search.lock and search.band == 3
+        assert search.ota_en and search.band == 3
 
 
 def test_search_keeps_the_nearer_band_below():
     # band 4 is 25 MHz slow, band 5 30 MHz fast, from either side
     for start in (3, 4, 5, 7):
         search = run_search(start, lambda band: (band - 4) * 55e6 - 25e6)
-        assert search.lock and search.band == 4
+        assert search.ota_en and search.band == 4
     for start in (3, 4, 5, 7):
         search = run_search(start, lambda band: (band - 4) * 55e6 - 30e6)
-        assert search.lock and search.band == 5
+        assert search.ota_en and search.band == 5
 
 
 def lock_cycle(start, error_hz_of_band):
@@ -76,10 +76,10 @@ def lock_cycle(start, error_hz_of_band):
     for cycle in range(400):
         beatf, beatq = el_model.beats(lag)
         search.clock(bool(beatf), bool(beatq))
-        if search.lock:
+        if search.ota_en:
             return search.band, cycle
         lag += -error_hz_of_band(search.band) / 8 / 300e6
-    raise AssertionError("no lock")
+    raise AssertionError("no accept")
 
 
 def test_search_takes_the_next_band_over_half_a_step_at_once():
@@ -93,7 +93,45 @@ def test_search_takes_the_next_band_over_half_a_step_at_once():
 
 def test_search_accepts_a_band_20_mhz_off_without_a_probe():
     search = run_search(4, lambda band: (band - 4) * 55e6 + 18e6)
-    assert search.lock and search.band == 4 and not search.stepped
+    assert search.ota_en and search.band == 4 and not search.stepped
+
+
+def test_search_ends_at_a_near_band_without_at_limit():
+    search = run_search(0, lambda band: 10e6)
+    assert search.ota_en and search.band == 0 and not search.at_limit
+
+
+def test_lock_waits_for_quiet_beats_and_falls_on_a_slip():
+    search = run_search(3, lambda band: (band - 3) * 52e6 + 5e6)
+    assert not search.lock
+    beatf, beatq = bool(search.f_sync[0]), bool(search.q_sync[0])
+    for cycle in range(el_model.LOCK + 4):
+        search.clock(beatf, beatq)
+        if search.lock:
+            break
+    assert el_model.LOCK <= cycle + 1 <= el_model.LOCK + 3
+
+    # an edge, then one QUIET cycles later, is no slip
+    beatf = not beatf
+    for _ in range(el_model.QUIET + 1):
+        search.clock(beatf, beatq)
+    beatq = not beatq
+    for _ in range(4):
+        search.clock(beatf, beatq)
+    assert search.lock
+
+    # the next edge comes 4 cycles after that one
+    beatf = not beatf
+    for _ in range(3):
+        search.clock(beatf, beatq)
+    assert not search.lock
+
+
+def test_search_past_the_last_band_never_locks():
+    search = run_search(6, lambda band: -200e6)
+    for _ in range(3 * el_model.LOCK):
+        search.clock(False, False)
+    assert search.ota_en and not search.lock
 
 
 def test_search_waits_for_start_up():

@@ -32,7 +32,7 @@ def replay(record):
             steps.append(cycle)
         if search.div_rst and accept is None:
             accept = cycle
-        if search.lock:
+        if search.ota_en:
             break
         lag += 1 - frequencies[search.band] / DIVIDE / FREF
     return steps, accept

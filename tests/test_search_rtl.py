@@ -14,22 +14,41 @@ import el_model
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CYCLES = 600
 STEP_HZ = [43e6, 47e6, 49e6, 54e6, 55e6, 61e6, 64e6]
+PULL_HZ = 55e6
 
 
 def band_errors(target_hz, band0_hz=2.20e9):
     return np.concatenate([[0.0], np.cumsum(STEP_HZ)]) + band0_hz - target_hz
 
 
-def closed_loop_beats(start, errors, lag=0.1, cycles=CYCLES):
-    """Beat levels that a VCO with the given band errors feeds the model search."""
+def outputs(search):
+    return (search.band, int(search.div_rst), int(search.ota_en), int(search.lock),
+            int(search.at_limit))
+
+
+def closed_loop_beats(start, errors, lag=0.1, cycles=CYCLES, pull_hz=PULL_HZ, slip_at=None):
+    """Beat levels that a VCO with the given band errors feeds the model search.
+
+    Once ota_en rises the loop pulls the VCO by up to pull_hz and its phase
+    settles on 0.3 cycles, just off the BEATQ edge at 0.25. A slip forces a
+    40 MHz error for 40 cycles from cycle slip_at.
+    """
     search = el_model.Search(start)
     levels, trace = [], []
-    for _ in range(cycles):
+    for cycle in range(cycles):
         beatf, beatq = el_model.beats(lag)
         levels.append((int(beatf), int(beatq)))
         search.clock(bool(beatf), bool(beatq))
-        trace.append((search.band, int(search.div_rst), int(search.lock)))
-        lag += -errors[search.band] / 8 / 300e6
+        trace.append(outputs(search))
+        error = errors[search.band]
+        if search.ota_en:
+            error -= np.clip(error, -pull_hz, pull_hz)
+        if slip_at is not None and slip_at <= cycle < slip_at + 40:
+            lag += 40e6 / 8 / 300e6
+        elif search.ota_en and error == 0:
+            lag = 0.3 + 0.9 * (lag - 0.3)
+        else:
+            lag += -error / 8 / 300e6
     return levels, trace
 
 
@@ -38,7 +57,7 @@ def model_trace(start, levels):
     trace = []
     for beatf, beatq in levels:
         search.clock(bool(beatf), bool(beatq))
-        trace.append((search.band, int(search.div_rst), int(search.lock)))
+        trace.append(outputs(search))
     return trace
 
 
@@ -68,14 +87,34 @@ def replay(tmp_path_factory):
 # half a step, a near band, a middle band reached by a far step the other
 # way, and both end bands
 CASES = [(0, 2.40e9), (7, 2.32e9), (2, 2.32e9), (4, 2.421e9), (3, 2.418e9), (3, 2.426e9),
-         (5, 2.418e9), (4, 2.39e9), (7, 2.530e9), (0, 2.10e9), (6, 2.70e9)]
+         (5, 2.418e9), (4, 2.39e9), (7, 2.530e9)]
+# targets past an end band, where the beats still show an error
+OUTSIDE = [(0, 2.10e9), (6, 2.70e9), (2, 2.17e9), (5, 2.60e9)]
 
 
 @pytest.mark.parametrize("start, target", CASES)
 def test_model_search_matches_rtl(replay, start, target):
     levels, trace = closed_loop_beats(start, band_errors(target))
-    assert trace[-1][2] == 1
+    assert trace[-1][2:] == (1, 1, 0)
     assert replay(start, levels, f"case_{start}_{int(target / 1e6)}") == trace
+
+
+@pytest.mark.parametrize("start, target", OUTSIDE)
+def test_target_outside_the_bands_never_locks(replay, start, target):
+    levels, trace = closed_loop_beats(start, band_errors(target), pull_hz=0.0)
+    assert trace[-1][0] in (0, 7)
+    assert trace[-1][2:] == (1, 0, 1)
+    assert not any(row[3] for row in trace)
+    assert replay(start, levels, f"outside_{start}_{int(target / 1e6)}") == trace
+
+
+def test_slip_drops_lock_and_quiet_beats_restore_it(replay):
+    levels, trace = closed_loop_beats(0, band_errors(2.40e9), cycles=900, slip_at=500)
+    locks = [row[3] for row in trace]
+    assert locks[499] == 1
+    assert 0 in locks[500:560]
+    assert locks[-1] == 1
+    assert replay(0, levels, "slip") == trace
 
 
 def test_model_search_matches_rtl_on_random_beats(replay):
