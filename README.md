@@ -22,7 +22,8 @@ The core pins are listed in the following table. The search logic connects to th
 | tank_p, tank_n | analog | | coil terminals and LO output, 50 fF load each |
 | en | input | CMOS | enables the VCO, low holds the search in reset |
 | start_band[2:0] | input | CMOS | band loaded by the search at reset |
-| lock | output | CMOS | asserted with ota_en when the search has accepted a band and restarted the divider |
+| lock | output | CMOS | asserted once the beats have been quiet for 100 reference cycles after the loop closes, deasserted on a cycle slip |
+| at_limit | output | CMOS | asserted when the search ended at band 0 or band 7 with the beats still showing an error |
 | vctrl | analog | 0 to 1.2 V | control voltage, observable |
 
 ## 2. Operation
@@ -36,7 +37,18 @@ While `en` is low the search is in reset, the band follows start_band and the ho
 | 19 to 23 cycles | 26 to 32 MHz | probe the next band and keep the one with the longer gap |
 | 24 quiet cycles | under 25 MHz | accept the band |
 
-A window that reaches 60 cycles accepts its band, and every step that ends the search restarts the divider on the same edge, so the search always ends on the band nearest the target or on a neighbour within one cycle of its gap. On acceptance the logic asserts div_rst for two cycles. A kit flip-flop beside the divider releases it on the ref I converter edge, so div I restarts near its locked phase of 90 degrees behind ref I, and ota_en and lock rise on the same edge.
+A window that reaches 60 cycles accepts its band, and every step that ends the search restarts the divider on the same edge, so the search always ends on the band nearest the target or on a neighbour within one cycle of its gap. On acceptance the logic asserts div_rst for two cycles. A kit flip-flop beside the divider releases it on the ref I converter edge, so div I restarts near its locked phase of 90 degrees behind ref I, and ota_en rises on the same edge and closes the loop.
+
+Once the loop is closed the beats give lock detection, independent of the loop filter. The pull-in can still cross a beat threshold, and every beat edge restarts a count of quiet reference cycles. The lock and status outputs behave as given in the following table.
+
+| Condition after ota_en rises | lock | at_limit |
+|---|---|---|
+| beats quiet for 100 reference cycles | asserted | low |
+| two beat edges under 15 cycles apart while locked (a cycle slip) | deasserted, and asserted again after 100 quiet cycles | low |
+| search ended at band 0 or band 7 on a gap under 24 cycles, the target past that band by over 25 MHz | held low | asserted |
+| `en` low | low, the search is in reset and starts again from start_band when `en` rises | low |
+
+The phase-domain model at tt and 2.40 GHz has the reference-cycle mean of Vctrl within 2 mV of its final value 52 to 99 cycles after ota_en for release phases of 60 to 150 degrees, so the quiet count of 100 cycles puts LOCK after the settling. A search of up to 78 cycles still gives LOCK by 0.6 us. The slip rule is the gap under which the search steps the band, an error of over 40 MHz at the VCO. A target just past an end band that the loop could still pull in also leaves LOCK low, because the search accepts no band beyond its accept window.
 
 The hold point at 0.4 vdd was chosen from the model's sweep of start band, target and release phase at every corner, With the earlier single varactor group vdd/2 took Vctrl to 1.41 V at ff_cold, and with the present VCO 4/9 vdd took it to -0.026 V at ss_hot (model). The VCO's five varactor cells are split into two groups whose gates are biased at vss and at 0.45 vdd, which flattens Kvco over the control range.
 
