@@ -32,7 +32,8 @@ module el_search (
     // LOCK waits for LOCK_CYCLES without a beat edge after ota_en. The model
     // at tt and 2.40 GHz has Vctrl within 2 mV of final 52 to 99 cycles
     // after ota_en for release phases of 60 to 150 degrees, so LOCK follows
-    // the settling. A search of up to 78 cycles still puts LOCK by 0.6 us.
+    // the settling. A search that closes the loop by cycle 79 still puts LOCK
+    // by 0.6 us.
     localparam int unsigned LOCK_CYCLES    = 100;
 
     typedef enum logic [2:0] {
