@@ -887,6 +887,91 @@ row is met in both runs.
      - 0.195 to 0.653 V
      - 4.4%
 
+4.18 LOCK before the loop had settled
+------------------------------------
+
+LOCK rose with ota_en as the search ended, 0.229 us after enable at tt,
+while the reference-cycle mean of Vctrl came within 2 mV of its final value
+only at 0.551 us (lock, tt, KLU and trtol 7 in 4.17). LOCK therefore said
+nothing about the loop, and a target outside the bands asserted it as well.
+The logic now closes the loop with ota_en and asserts LOCK from the beats
+alone. Every beat edge restarts a count of quiet reference cycles, and LOCK
+rises when the count reaches 100. Two beat edges under 15 cycles apart while
+locked are a cycle slip and deassert LOCK, which returns after another 100
+quiet cycles. This is the closeness at which the search steps the band. A
+search that ends on band 0 or band 7 on a gap under 24 cycles, which wants a
+band past the last one, sets at_limit and leaves LOCK low.
+
+The count comes from the model at tt. Closed within 30 degrees of its locked
+phase at 2.40 GHz, its Vctrl settles within 2 mV 52 to 99 cycles after
+ota_en for release phases of 60 to 150 degrees (88 at 90 degrees), and 43
+to 111 cycles over 2.32 to 2.48 GHz. 100 cycles put LOCK after the settling
+of the lock run's case, and a search that closes the loop by cycle 79 still
+gives LOCK by 0.6 us. The
+lock runs of the full sign-off run closed the loop after 66 to 75 cycles
+at every corner. The model's sweep from every start band gives the same
+0.757 us at tt as before with no unlocked case, because it times the
+settling, not LOCK (model at tt, on the parameters of a model run at tt).
+
+The lock bench now saves ota_en and at_limit, takes the end of the search
+from ota_en and keeps lock_time_us from LOCK. It prints
+lock_after_settled_us, LOCK less the settling time, and at_limit at the end
+of the run. The rerun at tt gave the figures in the following table (lock,
+tt, run logic_lock_tt), against the run of 4.17.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - LOCK with ota_en
+     - LOCK on quiet beats
+   * - lock_time_us
+     - 0.229
+     - LOCK_TIME
+   * - vctrl_settle_mv
+     - 1.06
+     - SETTLE_MV
+   * - Vctrl range
+     - 0.195 to 0.653 V
+     - VCTRL_RANGE
+   * - settled_from_enable_us
+     - 0.551
+     - SETTLED
+   * - model_error_pct
+     - 4.4
+     - MODEL_ERROR
+
+4.19 Model beats cross the locked phase
+---------------------------------------
+
+In the model the locked phase of 90 degrees lies exactly on a BEATQ edge,
+and its beats switch without hysteresis. The pull-in rings through that
+edge for up to 50 cycles, so the model's LOCK comes 110 to 156 cycles after
+ota_en against the 100 of a quiet loop (model at tt, 2.32 to 2.48 GHz). The
+beat comparators hold at least 0.26 vdd of hysteresis (4.7), so a phase that
+rings by a few degrees about the locked point crosses neither threshold. The
+model's LOCK time is used by no row, and the gap stands with the model's
+missing beat delay and hysteresis, a listed miss in the model's tests.
+
+4.20 A run with an unloadable logic file hung
+---------------------------------------------
+
+The co-simulation test that loads a file holding no compiled design ran
+for ten minutes until killed. Icarus 13 reports such a file only as
+"el_search.vvp:1: syntax error", which the lock bench's list of shim
+failures did not hold, so the run neither failed nor ended. The list now
+holds that message as well, and the test stops the run at once.
+
+4.21 Testbench slip too fast to test the rule
+---------------------------------------------
+
+The testbench's first slip case forced a 200 MHz error, whose beat edges
+came about 4 cycles apart, so a logic that counted a slip only under 3
+cycles still passed. The case now forces 60 MHz, with edges 10 cycles
+apart. In the same way, targets far outside the bands never let the beats
+fall quiet, so the at_limit hold on LOCK went untested. Targets 30 MHz below
+band 0 and 37 MHz above band 7, which the loop pulls in, now check it.
+
 5. Detector layout
 ==================
 

@@ -123,7 +123,7 @@ def hold_frequencies(band_curves, hold_v):
 # ---------------------------------------------------------------------------
 
 STARTUP, SETTLE, WINDOW, QUIET, HALF_STEP, NEAR, RESTART = 16, 8, 60, 15, 19, 24, 2
-# quiet cycles before LOCK, as in the logic; the model's own settling chose it
+# quiet reference cycles before LOCK, as in the logic
 LOCK = 100
 
 
