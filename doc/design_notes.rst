@@ -925,21 +925,41 @@ tt, run logic_lock_tt), against the run of 4.17.
    * - Figure
      - LOCK with ota_en
      - LOCK on quiet beats
+   * - search_time_us (enable to ota_en)
+     - 0.229
+     - 0.229
    * - lock_time_us
      - 0.229
-     - LOCK_TIME
-   * - vctrl_settle_mv
-     - 1.06
-     - SETTLE_MV
-   * - Vctrl range
-     - 0.195 to 0.653 V
-     - VCTRL_RANGE
+     - 0.586
    * - settled_from_enable_us
      - 0.551
-     - SETTLED
+     - 0.551
+   * - lock_after_settled_us
+     -
+     - 0.035
+   * - vctrl_settle_mv
+     - 1.06
+     - 1.29
+   * - Vctrl range
+     - 0.195 to 0.653 V
+     - 0.195 to 0.653 V
    * - model_error_pct
      - 4.4
-     - MODEL_ERROR
+     - 4.4
+
+The search, the restart and Vctrl followed the same path. LOCK came 107
+cycles after ota_en, so the pull-in still gave beat edges for a few cycles
+after the loop closed, and LOCK rose 35 ns after the settling and 14 ns
+before the 0.6 us limit. vctrl_settle_mv moved from 1.06 to 1.29 mV with the
+same trajectory. Its worst cycle is the first one of the window, on a tail
+that falls by about 0.08 mV a cycle, and the two solver settings of 4.17
+moved it by 0.5 mV, so the change is taken as the run's numerical spread
+at reltol 1e-3. The cause was not traced further.
+
+At the slow corners the search closed the loop up to 6 cycles later and the
+release phase lay up to 69 degrees off the locked phase (4.6), so the
+pull-in can give beat edges for longer than at tt. lock_time_us has not been
+rerun there with this logic and is kept in the pending list until it is.
 
 4.19 Model beats cross the locked phase
 ---------------------------------------
