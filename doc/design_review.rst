@@ -251,8 +251,13 @@ the pending list of the sign-off configuration until they are built.
      - LOCK rises with ota_en and never falls, and is asserted at band 0 or
        7 with the loop unlocked.
      - high
-     - Not built yet (pending: lock_detect).
-     - Icarus testbench cases, to come.
+     - LOCK rises after 100 quiet beat cycles once the loop is closed and
+       falls on a cycle slip. A search that ends at band 0 or 7 on an error
+       sets at_limit and holds LOCK low. lock_time is not yet rerun at the
+       slow and fast corners (pending: lock_detect_corners).
+     - The Icarus testbench (targets past both end bands, slips, en toggled
+       during the search and in lock), tests/test_search_rtl.py and the lock
+       run at tt.
    * - L7
      - The model has no spur from path mismatch, and its lock time agrees
        at one start condition only.
