@@ -247,6 +247,18 @@ def test_loop_locks_at_target_with_div_lagging_90():
     assert record["final_lag"][0] == pytest.approx(0.25, abs=0.01)
 
 
+def test_lock_follows_the_closed_loop_by_the_quiet_count():
+    record = el_model.simulate(parameters(), 2.40e9, [3], [90.0], duration=1.5e-6)
+    quiet = (record["locked_at"][0] - record["closed_at"][0]) / record["tref"]
+    assert quiet >= el_model.LOCK
+
+
+def test_target_past_the_last_band_closes_the_loop_without_lock():
+    record = el_model.simulate(parameters(), 2.70e9, [6], [90.0], duration=1.2e-6)
+    assert record["final_band"][0] == 7
+    assert np.isfinite(record["closed_at"][0]) and np.isnan(record["locked_at"][0])
+
+
 def test_swapped_gain_sign_locks_at_the_wrong_phase():
     record = el_model.simulate(parameters(kvco_hz_v=-110e6), 2.40e9, [3], [90.0], duration=1.5e-6)
     assert record["final_lag"][0] == pytest.approx(0.75, abs=0.01)
