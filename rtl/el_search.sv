@@ -125,7 +125,8 @@ module el_search (
     // the next band is probed and the one with the longer gap, the nearer
     // one, is kept. NEAR_CYCLES without an edge accepts at once. A step that
     // ends the search restarts the divider on the same edge, because the
-    // band it lands on needs no window of its own.
+    // band it lands on needs no window of its own. A pair that asks for a
+    // band past band 0 or band 7 ends the search there and sets at_limit.
     assign active    = state == WINDOW && count >= SETTLE_CYCLES;
     assign pair      = active && any_edge && seen_edge;
     assign far       = pair && quiet < QUIET_CYCLES;
