@@ -888,7 +888,7 @@ row is met in both runs.
      - 4.4%
 
 4.18 LOCK before the loop had settled
-------------------------------------
+-------------------------------------
 
 LOCK rose with ota_en as the search ended, 0.229 us after enable at tt,
 while the reference-cycle mean of Vctrl came within 2 mV of its final value
