@@ -124,7 +124,7 @@ def hold_frequencies(band_curves, hold_v):
 
 STARTUP, SETTLE, WINDOW, QUIET, HALF_STEP, NEAR, RESTART = 16, 8, 60, 15, 19, 24, 2
 # quiet reference cycles before LOCK, as in the logic
-LOCK = 100
+LOCK = 48
 
 
 def accepted_bands(band_hz, target_hz, divide=8):

@@ -29,12 +29,13 @@ module el_search (
     localparam int unsigned NEAR_CYCLES    = 24;
     localparam int unsigned RESTART_CYCLES = 2;
 
-    // LOCK waits for LOCK_CYCLES without a beat edge after ota_en. The model
-    // at tt and 2.40 GHz has Vctrl within 2 mV of final 52 to 99 cycles
-    // after ota_en for release phases of 60 to 150 degrees, so LOCK follows
-    // the settling. A search that closes the loop by cycle 79 still puts LOCK
-    // by 0.6 us.
-    localparam int unsigned LOCK_CYCLES    = 100;
+    // LOCK waits for LOCK_CYCLES without a beat edge after ota_en. Searches
+    // from one band away close the loop by cycle 75 in the lock runs, and the
+    // model puts the last beat edge at most 56 cycles later over every start
+    // band, target, release phase and corner, so 48 gives LOCK by cycle 179
+    // (0.6 us) even there. 48 is twice the accept gap, so a beat the search
+    // would still reject cannot pass for quiet.
+    localparam int unsigned LOCK_CYCLES    = 48;
 
     typedef enum logic [2:0] {
         WAIT,

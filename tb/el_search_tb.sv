@@ -13,7 +13,7 @@ module el_search_tb;
     localparam real REF_MHZ        = 300.0;
     localparam int  DIVIDE         = 8;
     localparam int  NEAR_CYCLES    = 24;
-    localparam int  LOCK_CYCLES    = 100;
+    localparam int  LOCK_CYCLES    = 48;
     localparam int  PERIOD_PS      = 3333;
     localparam int  LIMIT_CYCLES   = 16 + 8 * 68 + 4;
     // pull-in edges after ota_en come within this many cycles
@@ -242,7 +242,8 @@ module el_search_tb;
             if (lock) fail("lock held through a cycle slip");
             wait_lock(LOCK_CYCLES + PULL_CYCLES, settle);
             if (!lock) fail("no lock again after the slip");
-            if (settle < LOCK_CYCLES - 60) fail("lock returned before the quiet count");
+            // the last slip edge comes at most 10 cycles before the error goes
+            if (settle < LOCK_CYCLES - 12) fail("lock returned before the quiet count");
         end
 
         // en falling with the loop closed returns to reset
