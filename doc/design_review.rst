@@ -2,9 +2,9 @@
 .. design_review.rst   failing cases found in the plan and their cover
 .. ---------------------------------------------------------------------------
 
-=====================
+=========================
 escort-lock design review
-=====================
+=========================
 
 1. Findings of the plan review
 ==============================
@@ -251,13 +251,12 @@ the pending list of the sign-off configuration until they are built.
      - LOCK rises with ota_en and never falls, and is asserted at band 0 or
        7 with the loop unlocked.
      - high
-     - LOCK rises after 100 quiet beat cycles once the loop is closed and
+     - LOCK rises after 48 quiet beat cycles once the loop is closed and
        falls on a cycle slip. A search that ends at band 0 or 7 on an error
-       sets at_limit and holds LOCK low. lock_time is not yet rerun at the
-       slow and fast corners (pending: lock_detect_corners).
+       sets at_limit and holds LOCK low.
      - The Icarus testbench (targets past both end bands, slips, en toggled
        during the search and in lock), tests/test_search_rtl.py and the lock
-       run at tt.
+       run at every corner (lock_time).
    * - L7
      - The model has no spur from path mismatch, and its lock time agrees
        at one start condition only.
@@ -404,12 +403,12 @@ table.
      - Test or run
    * - C1
      - Routine per-device comments (a copy, a matched device, the PMOS half
-       of a gate) in el_c2c, el_div2, el_loop_filter, el_qxor and el_vco
-       hid the sizing reasons and hazards among them.
+       of a gate) in el_c2c, el_div2, el_loop_filter, el_qxor, el_vco and
+       el_ota hid the sizing reasons and hazards among them.
      - note
      - Each run of routine lines is replaced by a short label above its
        group. Every reason and hazard is kept, and only comments changed.
-       el_ota and the layout scripts are unchanged.
+       The layout scripts already gave reasons and are unchanged.
      - Each netlist was compared with its previous version after comment
        lines and trailing ``;`` and ``$`` comments were removed. All eight
        netlists agree line for line, and the check reports a difference

@@ -22,7 +22,7 @@ The core pins are listed in the following table. The search logic connects to th
 | tank_p, tank_n | analog | | coil terminals and LO output, 50 fF load each |
 | en | input | CMOS | enables the VCO, low holds the search in reset |
 | start_band[2:0] | input | CMOS | band loaded by the search at reset |
-| lock | output | CMOS | asserted once the beats have been quiet for 100 reference cycles after the loop closes, deasserted on a cycle slip |
+| lock | output | CMOS | asserted once the beats have been quiet for 48 reference cycles after the loop closes, deasserted on a cycle slip |
 | at_limit | output | CMOS | asserted when the search ended at band 0 or band 7 with the beats still showing an error |
 | vctrl | analog | 0 to 1.2 V | control voltage, observable |
 
@@ -43,12 +43,12 @@ Once the loop is closed the beats give lock detection, independent of the loop f
 
 | Condition after ota_en rises | lock | at_limit |
 |---|---|---|
-| beats quiet for 100 reference cycles | asserted | low |
-| two beat edges under 15 cycles apart while locked (a cycle slip) | deasserted, and asserted again after 100 quiet cycles | low |
+| beats quiet for 48 reference cycles | asserted | low |
+| two beat edges under 15 cycles apart while locked (a cycle slip) | deasserted, and asserted again after 48 quiet cycles | low |
 | search ended at band 0 or band 7 on a gap under 24 cycles, the target past that band by over 25 MHz | held low | asserted |
 | `en` low | low, the search is in reset and starts again from start_band when `en` rises | low |
 
-The phase-domain model at tt and 2.40 GHz has the reference-cycle mean of Vctrl within 2 mV of its final value 52 to 99 cycles after ota_en for release phases of 60 to 150 degrees, so the quiet count of 100 cycles puts LOCK after the settling. A search that closes the loop by cycle 79 still gives LOCK by 0.6 us. The slip rule is the gap under which the search steps the band, an error of over 40 MHz at the VCO. A target just past an end band that the loop could still pull in also leaves LOCK low, because the search accepts no band beyond its accept window.
+Searches from one band away close the loop by cycle 75 in the lock runs, and the phase-domain model puts the last beat edge at most 56 cycles after the loop closes over every start band, target, release phase and corner. The quiet count of 48 cycles therefore gives LOCK by 0.6 us even in the model's worst case, and it is twice the gap at which a band is accepted. The slip rule is the gap under which the search steps the band, an error of over 40 MHz at the VCO. A target just past an end band that the loop could still pull in also leaves LOCK low, because the search accepts no band beyond its accept window.
 
 The hold point at 0.4 vdd was chosen from the model's sweep of start band, target and release phase at every corner, With the earlier single varactor group vdd/2 took Vctrl to 1.41 V at ff_cold, and with the present VCO 4/9 vdd took it to -0.026 V at ss_hot (model). The VCO's five varactor cells are split into two groups whose gates are biased at vss and at 0.45 vdd, which flattens Kvco over the control range.
 
