@@ -123,7 +123,7 @@ The project needs the following tools, all found on the chip machine image.
 | Yosys with read_slang, OpenROAD flow scripts | the stock flow of the search logic |
 | Python 3.11 with numpy and pytest | command benches, measurements, the phase-domain model and their tests |
 | matplotlib | the plots of `make plots`, outside CI |
-| KLayout 0.30 with the kit's SG13_dev PCells | the layout scripts of el_qxor and el_c2c, and their plots |
+| KLayout 0.30 with the kit's SG13_dev PCells | the layout scripts of el_qxor, el_c2c and el_ota, and their plots |
 | Magic and Netgen | extraction and LVS inside `signoff run` of the drawn cells |
 
 ## 5. Setup and test
@@ -165,7 +165,7 @@ The figures below come from make targets that CI does not run. Each writes its r
 |---|---|---|
 | `make ripple` | the ripple bench at tt, with the auxiliary path's inputs held static in a second case | doc/ripple_tt.png and the table below |
 | `make plots` | `make ripple` and the bands bench at tt | doc/bands_tt.png |
-| `make layout-plots` | the layout plotter on build/gds | doc/el_qxor_layout.png, doc/el_c2c_layout.png |
+| `make layout-plots` | the layout plotter on build/gds | doc/el_qxor_layout.png, doc/el_c2c_layout.png, doc/el_ota_layout.png |
 | `make vco-stress` | peak device voltages of the running VCO at tt and ff_cold | escort-lock design review, section 4.1 |
 | `make crossed` | each block's shortest bench at six crossed corners | escort-lock crossed-corner record |
 | `make lock-range` | transistor lock runs at 2.32 and 2.48 GHz at tt | escort-lock design notes, section 4.14 |
@@ -189,12 +189,14 @@ The drawn cells are shown below (`make layout-plots`).
 
 ![Layout of el_c2c](doc/el_c2c_layout.png)
 
+![Layout of el_ota](doc/el_ota_layout.png)
+
 ## 7. Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit per cell, el_top.spice (connections only) and el_coil.spice (lumped coil) |
-| layout/ | one KLayout script per drawn cell (el_qxor, el_c2c) and the layout plotter |
+| layout/ | one KLayout script per drawn cell (el_qxor, el_c2c, el_ota) and the layout plotter |
 | rtl/, tb/ | el_search.sv, its Icarus testbench and the d_cosim wrapper |
 | benches/ | bench decks and command benches, shared measurements, make-target records |
 | model/ | the phase-domain model and the extraction of its parameters from block runs |
