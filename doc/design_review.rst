@@ -384,7 +384,131 @@ following table.
        Listed in the pending list (beat_large_offset).
      - A beats deck at the largest offset, to come.
 
-6. Review of the netlist comments
+6. Review of the lock detection change
+======================================
+
+LOCK from the beats and the at_limit status were reviewed as a change of the
+architecture, by hand calculation and small scripts on the specification and
+the changed plan alone. The findings are listed in the following table. The
+lock runs named below are the lock bench at each corner with the quiet count
+of 48 cycles. A finding marked open stands in the pending list of the
+sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - K1
+     - With a count of 100 cycles LOCK came at 0.586 us at tt, and the plan's
+       model bound (loop closed by cycle 75, last edge 56 cycles later, 48
+       quiet cycles) leaves one cycle against 0.6 us before the
+       synchronisers are counted.
+     - high
+     - The count is 48. The transistor runs close the loop by cycle 75 and
+       give their last beat edge a few cycles later, so LOCK comes near
+       cycle 130. The model bound is not relied on.
+     - lock_time in the lock run at every corner.
+   * - K2
+     - A 2.48 GHz target past band 7 at the hold voltage would end the
+       search at band 7 with at_limit set and LOCK low although the loop
+       can pull in.
+     - high
+     - None needed here. Band 7 reaches 2.575 GHz at 1.0 V at the slow
+       corners and more at the others (bands), and every start band locks at
+       2.48 GHz in the model sweep. A target just past an end band leaving
+       LOCK low is stated in the README.
+     - bands (band_high_edge), the model sweep (unlocked_cases), the Icarus
+       cases past both end bands.
+   * - K3
+     - Below 12.5 MHz of error the beat edges come more than 48 cycles
+       apart, so LOCK can rise with a slow residual beat, and a slow slip
+       never gives two edges under 15 cycles apart.
+     - high
+     - Open. Dropping LOCK on any BEATF edge while locked, if BEATF leaves
+       its level only past the detector's linear range, is to be checked on
+       the beat path's transistor levels.
+     - Pending: lock_review_slow_beat.
+   * - K4
+     - A hang-up near 180 degrees, or a dead divider with both averages
+       inside the hysteresis, gives no beat edge and LOCK rises.
+     - medium
+     - Open. LOCK gated on the locked level of BEATF, and a divider activity
+       check, are the candidates.
+     - Pending: lock_review_false_lock.
+   * - K5
+     - The count bounds the last edge, not the largest quiet gap before it,
+       so LOCK can rise between two late pull-in edges.
+     - medium
+     - Open. The model and the lock runs are to report the largest gap
+       between beat edges after ota_en.
+     - Pending: lock_review_gap.
+   * - K6
+     - BEATQ sits at a threshold in lock, and ripple or offset could make it
+       chatter and hold LOCK low.
+     - medium
+     - None needed. The locked ripple run counts no beat edge at any corner
+       or in any mismatch sample.
+     - spur (beat_edges_locked) at every corner and in the 12-sample
+       mismatch run.
+   * - K7
+     - At the largest error from reset (about 260 MHz at the VCO) the beat
+       average may not cross the hysteresis, so a far band looks quiet.
+     - medium
+     - Open, as before this change.
+     - Pending: beat_large_offset.
+   * - K8
+     - An en pulse shorter than a cycle, or released near a reference edge,
+       and the hold switch's time to return Vctrl to 0.4 vdd before the
+       first decision, are not covered.
+     - medium
+     - Open. en is synchronised by two flops before it releases the search;
+       short pulses and the hold time constant are not yet run.
+     - Icarus cases with en toggled during the search and in lock; pending:
+       lock_review_enable.
+   * - K9
+     - With at_limit set the loop still closes, and a target far past band 7
+       can drive Vctrl above 1.2 V.
+     - medium
+     - Open.
+     - Pending: lock_review_at_limit.
+   * - K10
+     - LOCK low with at_limit low can mean acquiring, failed or lost, and
+       nothing restarts the search after a loss.
+     - medium
+     - Open. A time-out status and the truth table belong in the datasheet.
+     - Pending: lock_review_status.
+   * - K11
+     - The model's agreement would depend on the beat path if it were judged
+       from LOCK.
+     - low
+     - None needed. model_agreement compares the settling time, not LOCK.
+     - lock (model_error_pct) at every corner.
+   * - K12
+     - The quiet counter must saturate and reset with en, and LOCK and
+       at_limit must come from flops.
+     - low
+     - Both are so in the logic.
+     - Icarus reset test (logic_reset) and the lock cases that stay locked
+       to the end of a case.
+   * - K13
+     - Ringing of about 25 degrees near a fast-corner crossover could give
+       BEATQ edges 10 cycles apart and drop LOCK.
+     - low
+     - Open, with K3.
+     - Pending: lock_review_slow_beat.
+   * - K14
+     - The lock row needs a run past 0.6 us for its final value.
+     - low
+     - The lock run lasts 0.84 us, with the last 64 cycles as the final
+       value.
+     - lock at every corner.
+
+7. Review of the netlist comments
 =================================
 
 The netlists were read for their comments. Most devices carried a line that
