@@ -996,6 +996,66 @@ apart. In the same way, targets far outside the bands never let the beats
 fall quiet, so the at_limit hold on LOCK went untested. Targets 30 MHz below
 band 0 and 37 MHz above band 7, which the loop pulls in, now check it.
 
+4.22 LOCK too late at the slow corners
+-------------------------------------
+
+With a quiet count of 100 cycles LOCK came at 0.586 us at tt, and the slow
+corners close the loop up to 6 cycles later, so LOCK would have passed
+0.6 us there. The model puts the last beat edge at most 56 cycles after the
+loop closes over every start band, target, release phase and corner (model
+on the parameters of the model runs at each corner), and the lock runs close
+the loop by cycle 75. The count is now 48 cycles, which gives LOCK by cycle
+179 even on the model's bound. The lock runs at every corner, with the drawn
+detector, converters and OTA, gave the figures in the following table (lock,
+quiet count 48).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loop closed
+     - LOCK
+     - Settled
+     - Settle at 0.6 us
+     - Vctrl range
+     - Model error
+   * - tt
+     - 0.239 us
+     - 0.423 us
+     - 0.558 us
+     - 1.16 mV
+     - 0.196 to 0.646 V
+     - 4.4%
+   * - ss_cold
+     - 0.236 us
+     - 0.506 us
+     - 0.564 us
+     - 1.23 mV
+     - 0.261 to 0.802 V
+     - 10.4%
+   * - ss_hot
+     - 0.243 us
+     - 0.443 us
+     - 0.558 us
+     - 1.29 mV
+     - 0.228 to 0.816 V
+     - 5.8%
+   * - ff_cold
+     - 0.236 us
+     - 0.416 us
+     - 0.395 us
+     - 0.07 mV
+     - 0.492 to 0.982 V
+     - 17.2%
+
+LOCK comes before the 2 mV settling at three corners, which the lock row
+allows, because it asks for the settling by 0.6 us. At ss_cold the release
+phase of 166 degrees leaves the longest pull-in, and its beats stayed active
+for about 33 cycles after the loop closed. lock_settle and model_agreement,
+which missed at ss_cold and ff_cold in the earlier full run, are met at every
+corner in these runs, with the same search paths and the solver settings of
+4.17.
+
 5. Detector layout
 ==================
 
