@@ -1190,3 +1190,13 @@ extracted netlist no longer names. It now reads it from a replica of that
 diode in the bench, held at the same source-gate voltage as the copy's
 pbias node, and gave the same 15.58 uA at tt as the schematic probe
 (powerup, tt, extracted el_qxor and el_ota).
+
+6.6 Planted OTA fault hidden by the layout
+-----------------------------------------
+
+The planted circuit fault that moved a figure of the model widened the OTA's
+output mirror in its schematic. Once the core's benches simulate the
+extracted OTA, a schematic patch no longer reaches the bench, and only LVS
+would see it. The fault now lengthens R1 in the loop filter, which stays a
+schematic, and doubles the proportional step (0.637 V at tt and 0.472 V at
+ss_cold against 0.35 V, ota_limit on a patched copy).
