@@ -15,7 +15,8 @@ BUILD    := build
 LAYOUTS  := $(patsubst layout/%.py,$(BUILD)/gds/%.gds,$(wildcard layout/el_*.py))
 
 .PHONY: all rtl layout test unit signoff pending ripple plots lock-range layout-plots vco-stress \
-        crossed clean
+        crossed clean characteristics datasheet-plots lock-plot loop-plot noise-plot \
+        lock-record model-record
 
 all: rtl layout
 
@@ -105,6 +106,43 @@ crossed: all
 
 doc/%_layout.png: $(BUILD)/gds/%.gds layout/plot.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/plot.py -rd gds=$< -rd png=$@
+
+# ---------------------------------------------------------------------------
+# Datasheet
+# ---------------------------------------------------------------------------
+
+VALUES   ?= $(BUILD)/signoff/escort_lock/spec/values.csv
+RUN_NAME ?= full sign-off run
+
+characteristics:
+	@test -f $(VALUES) || { echo "no $(VALUES); set VALUES to a sign-off run's values.csv"; exit 1; }
+	$(PYTHON) doc/results_table.py signoff/escort_lock.toml $(VALUES) "$(RUN_NAME)" \
+	    --rst "make characteristics VALUES=$(VALUES) RUN_NAME='$(RUN_NAME)'" > doc/characteristics.rst.new
+	mv doc/characteristics.rst.new doc/characteristics.rst
+
+# The plots read finished runs only. Their record targets start the runs
+# (lock about 20 CPU minutes at tt, model and loop_ac about 4).
+LOCK_RUN    ?= $(BUILD)/records/lock/spec/lock/tt
+MODEL_RUN   ?= $(BUILD)/records/model/spec/model/tt
+LOOP_AC_RUN ?= $(BUILD)/records/model/spec/loop_ac/tt
+MODEL_TEMP  ?= 27
+
+datasheet-plots: lock-plot loop-plot noise-plot
+
+lock-plot:
+	$(PYTHON) benches/plots.py lock $(LOCK_RUN) doc/lock_tt.png
+
+loop-plot:
+	$(PYTHON) benches/plots.py loop $(MODEL_RUN) $(LOOP_AC_RUN) doc/loop_gain_tt.png
+
+noise-plot:
+	$(PYTHON) benches/plots.py noise $(MODEL_RUN) $(MODEL_TEMP) doc/phase_noise_tt.png
+
+lock-record: all
+	$(SIGNOFF) sim signoff/escort_lock.toml lock --corner tt --out $(BUILD)/records/lock
+
+model-record: all
+	$(SIGNOFF) sim signoff/escort_lock.toml model loop_ac --corner tt -j 2 --out $(BUILD)/records/model
 
 clean:
 	rm -rf $(BUILD) spec
