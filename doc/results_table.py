@@ -12,6 +12,10 @@ import tomllib
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 SOURCES = {"model": "model", "search_rtl": "RTL in Icarus", "search_flow": "routed logic"}
 
+# The bands bench lists every cell so that it shares its band-curve runs with
+# the other benches, but its decks hold the VCO and the first divider alone.
+NETLISTS = {"bands": "schematic"}
+
 
 def merged(config):
     """Rows, benches, library cells and drawn cells of a configuration and its includes."""
@@ -67,17 +71,17 @@ def within(row, value):
 
 
 def read_values(values):
-    """Figures by row and corner, and the runs that made each row."""
+    """Figures and the runs that made them, by row and corner."""
     figures = collections.defaultdict(lambda: collections.defaultdict(list))
-    runs = collections.defaultdict(list)
+    runs = collections.defaultdict(lambda: collections.defaultdict(list))
     with open(values, newline="") as stream:
         for record in csv.DictReader(stream):
             # mismatch samples are reported under their corner
             where = record["where"].split()[0]
             figures[record["row"]][where].append(float(record["value"]))
             run = record.get("run")
-            if run and run not in runs[record["row"]]:
-                runs[record["row"]].append(run)
+            if run and run not in runs[record["row"]][where]:
+                runs[record["row"]][where].append(run)
     return figures, runs
 
 
@@ -88,28 +92,28 @@ def rows(config, values, run_name):
     for row in rows_of(config):
         found = figures.get(row["name"], {})
         corners = [corner for corner in CORNERS if corner in row.get("corners", CORNERS)]
-        cells, good, any_figure = [], True, False
+        cells, good, made_by = [], True, []
         for corner in CORNERS:
             samples = found.get(corner) if corner in corners else None
             if not samples:
                 cells.append("")
                 continue
-            any_figure = True
+            made_by += [run for run in runs[row["name"]][corner] if run not in made_by]
             worst = max(samples) if "max" in row else min(samples)
             good &= within(row, worst)
             cells.append(f"{worst:.4g}")
-        if not any_figure:
+        if not any(cells):
             status = "not run"
         elif row.get("stretch"):
             status = "stretch, met" if good else "stretch, unmet"
         else:
             status = "met" if good else "unmet"
         bench = row["figure"].split(".")[0]
-        source = SOURCES.get(bench) or netlist_of(config, bench)
+        source = SOURCES.get(bench) or NETLISTS.get(bench) or netlist_of(config, bench)
         if row["figure"] == "lock.model_error_pct":
             source = f"model against {netlist_of(config, bench)}"
-        made_by = ", ".join(runs[row["name"]]) if runs.get(row["name"]) else run_name
-        found_rows.append([row["name"], limit_text(row)] + cells + [status, f"{source}, {made_by}"])
+        found_rows.append([row["name"], limit_text(row)] + cells
+                          + [status, f"{source}, {', '.join(made_by) or run_name}"])
     return found_rows
 
 

@@ -1,0 +1,772 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst   datasheet of the escort-lock LO core
+.. ---------------------------------------------------------------------------
+
+=====================
+escort-lock datasheet
+=====================
+
+1. Description
+==============
+
+escort-lock is a 2.40 GHz integer-N LO synthesizer core on IHP SG13G2. It
+multiplies a 300 MHz quadrature reference by 8. The LC VCO has a lumped coil,
+a 3-bit band bank and two varactor groups, and drives three CML divide-by-2
+stages. Four CML-to-CMOS converters (el_c2c) square the reference and the
+divider outputs for the dual-path quadrature XOR detector (el_qxor). Its main
+path compares ref I with div I and its auxiliary path ref Q with div Q, and
+both currents are summed in one load, so the ripple at twice the reference
+cancels and the loop can be wide. A 3.3 V OTA (el_ota) drives a passive loop
+filter whose output is Vctrl.
+
+The detector also gives the beat signals BEATF and BEATQ. Before the loop is
+closed, a SystemVerilog search (el_search) uses them to pick one of the eight
+VCO bands, restarts the divider near its locked phase and closes the loop.
+Once the loop is closed, the same beats give lock detection that is
+independent of the loop filter.
+
+The block diagram is shown below.
+
+::
+
+   ref I/Q --50R--> C2C x2 --+                     +--> BEATF, BEATQ --> el_search (RTL)
+                             +--> el_qxor ---------+                      |  band[2:0], div_rst
+   div I/Q -------> C2C x2 --+        pd_p/pd_n    +--> el_ota (3.3 V) --> el_loop_filter --> vctrl
+      ^                                                                    |   ota_en         |
+      +-- el_div2 <-- el_div2 <-- el_div2 <-- el_vco (coil, 3-bit bank, varactor) <----------+
+
+The detector, the converters and the OTA are drawn, and every figure that
+comes from a bench simulating them uses their extracted netlists. The VCO,
+the dividers and the loop filter are simulated as schematics with junction
+areas and estimated wire loads.
+
+2. Pins
+=======
+
+The core pins are listed in the following table. The search logic connects
+to the core through internal nets (band[2:0], div_rst, ota_en, beatf, beatq,
+clk_ref).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 18 46
+
+   * - Pin
+     - Direction
+     - Level
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+     - VCO, dividers, converters, detector and logic
+   * - vdd_hv
+     - supply
+     - 3.0 to 3.6 V
+     - OTA
+   * - ref_i_p, ref_i_n, ref_q_p, ref_q_n
+     - input
+     - differential, 0.6 V common mode
+     - 300 MHz reference, Q lagging I by 90 degrees, 50 ohm source
+   * - tank_p, tank_n
+     - analog
+     -
+     - coil terminals and LO output, 50 fF load each
+   * - en
+     - input
+     - CMOS
+     - enables the VCO, and low holds the search in reset
+   * - start_band[2:0]
+     - input
+     - CMOS
+     - band loaded by the search at reset
+   * - lock
+     - output
+     - CMOS
+     - asserted after 48 quiet reference cycles of the beats once the loop
+       is closed, deasserted on a cycle slip (section 5)
+   * - at_limit
+     - output
+     - CMOS
+     - asserted when the search ended at band 0 or band 7 with the beats
+       still showing an error
+   * - vctrl
+     - analog
+     - 0 to 1.2 V
+     - control voltage, observable
+
+3. Operating conditions
+=======================
+
+The core is specified over the conditions in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - vdd
+     - 1.08
+     - 1.20
+     - 1.32
+     - V
+   * - vdd_hv
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Reference frequency
+     -
+     - 300
+     -
+     - MHz
+   * - Reference common mode
+     -
+     - 0.6
+     -
+     - V
+   * - Reference source impedance
+     -
+     - 50
+     -
+     - ohm
+   * - LO frequency (reference times 8)
+     -
+     - 2.40
+     -
+     - GHz
+   * - Load on each tank pin
+     -
+     - 50
+     -
+     - fF
+
+Every figure of this datasheet is taken at the corners in the following
+table. Resistors, capacitors and HBTs follow the transistor corner (wcs at
+the slow corners, bcs at ff_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - vdd_hv
+     - Temperature
+     - Passives
+   * - tt
+     - tt
+     - 1.20 V
+     - 3.3 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.08 V
+     - 3.0 V
+     - -40 C
+     - wcs
+   * - ss_hot
+     - ss
+     - 1.08 V
+     - 3.0 V
+     - 85 C
+     - wcs
+   * - ff_cold
+     - ff
+     - 1.32 V
+     - 3.6 V
+     - -40 C
+     - bcs
+
+The phase-domain model sweeps the search and the lock over targets of 2.32,
+2.40 and 2.48 GHz, and loop_ac judges the loop over 2.32 to 2.48 GHz.
+Transistor lock runs at 2.32 and 2.48 GHz are kept as a record at tt
+(escort-lock design notes, section 4.14).
+
+4. Electrical characteristics
+=============================
+
+The full sign-off run of the present design has not been made yet. The
+figures below come from scratch runs of the present design, every one of
+them with the drawn detector, converters and OTA, and are merged into one
+table with the run that made each row. The runs are listed in the following
+table. A run named ``BENCH, CORNER`` is ``signoff sim signoff/escort_lock.toml
+BENCH --corner CORNER``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 36
+
+   * - Run
+     - Benches and corners
+     - Note
+   * - v4
+     - lock and model at tt, ss_cold, ss_hot and ff_cold
+     - LOCK quiet count of 48 cycles
+   * - v5
+     - spur at every corner with 12 fixed-seed mismatch samples
+     - stopped early; every sample ran at tt and ss_cold, 7 at ss_hot and
+       none at ff_cold
+   * - v6
+     - powerup at ss_cold, ss_hot and ff_cold
+     -
+   * - ota_tt
+     - noise, loop_ac and ota_limit at tt
+     -
+   * - pre2
+     - beats, chain, startup and restart at ss_cold, ss_hot and ff_cold
+     - made before el_ota was drawn; these benches do not contain the OTA
+   * - tt_short
+     - bands, startup, chain, restart, powerup and beats at tt
+     - no mismatch samples
+   * - rtl48
+     - search_rtl (the Icarus testbench of the search logic)
+     -
+
+Every row of the specification and of the project's own configuration is
+given in the following table, with its worst figure at each corner where it
+ran. The Source column says whether the figure comes from the model, the
+schematic or an extracted layout, and names the run. A row marked not run
+has no figure yet in these runs. A row marked unmet stands in the pending
+list of the sign-off configuration (section 10).
+
+.. include:: characteristics.rst
+
+The rows are defined as follows where the name alone does not say it.
+spur is the largest of 20log(Kvco A_k / (2 k fref)) for k = 1 to 3, with the
+detector and converters driven at the locked phase into the OTA and filter,
+untrimmed. inband_noise is 20log(8 i_n / (sqrt(2) K_PD)) at 1 MHz offset, an
+estimate from .noise on the detector and OTA linearised at their locked
+states. phase_margin and crossover are the worst of the lowest- and the
+highest-Kvco points at which the loop can settle over 2.32 to 2.48 GHz.
+model_agreement compares the model's settling time from the start-band
+condition with the transistor lock run at the same corner.
+
+The drawn cells have their own sign-off configurations. Their rows are
+given in the following table (extracted layout).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Run
+   * - el_qxor locked_phase (zero-current phase off 90 degrees)
+     - at most 5 deg
+     - 1.30
+     - 1.84
+     - 2.02
+     - 0.60
+     - sign-off run of el_qxor
+   * - el_c2c duty_error
+     - at most 1 %
+     - 0.257
+     - 0.437
+     - 0.382
+     - 0.218
+     - sign-off run of el_c2c
+   * - el_ota limit_step (output limit times R1)
+     - at most 0.35 V
+     - 0.343
+     - 0.256
+     - 0.338
+     - 0.333
+     - ota_imax at every corner (escort-lock design notes, section 6.4)
+
+5. Search and lock timing
+=========================
+
+5.1 Band search
+---------------
+
+While en is low the search is held in reset, the band follows start_band
+and the hold switch ties the loop filter to 0.4 vdd. After en rises the VCO
+starts from its kick, the search waits 16 reference cycles and then judges
+each band after 8 cycles of settling. The gap g between successive edges of
+BEATF and BEATQ, in reference cycles, gives the band's error at the VCO as
+600 MHz / g. The search acts on each gap as given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gap
+     - Error at the VCO
+     - Action
+   * - under 15 cycles
+     - over 40 MHz
+     - step towards the target, in the direction that the other beat gives
+   * - 15 to 18 cycles
+     - 33 to 40 MHz, over half the largest band step
+     - take the next band and end the search
+   * - 19 to 23 cycles
+     - 26 to 32 MHz
+     - probe the next band and keep the one with the longer gap
+   * - 24 quiet cycles
+     - under 25 MHz
+     - accept the band
+
+A window that reaches 60 cycles accepts its band. Every step that ends the
+search restarts the divider on the same edge, so the search ends on the band
+nearest the target or on a neighbour within one cycle of its gap. On
+acceptance the logic asserts div_rst for two cycles. A kit flip-flop beside
+the divider releases it on the ref I converter edge, so div I restarts near
+its locked phase of 90 degrees behind ref I. ota_en rises on the same edge
+and closes the loop.
+
+5.2 LOCK and at_limit
+---------------------
+
+Once the loop is closed, every beat edge restarts a count of quiet
+reference cycles. LOCK rises when the count reaches 48. The outputs behave
+as given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 28 22
+
+   * - Condition after ota_en rises
+     - lock
+     - at_limit
+   * - beats quiet for 48 reference cycles
+     - asserted
+     - low
+   * - two beat edges under 15 cycles apart while locked (a cycle slip)
+     - deasserted, and asserted again after 48 quiet cycles
+     - low
+   * - search ended at band 0 or band 7 on a gap under 24 cycles, the target
+       past that band by over 25 MHz
+     - held low
+     - asserted
+   * - en low
+     - low, with the search in reset until en rises, when it starts again
+       from start_band
+     - low
+
+The slip rule uses the gap under which the search steps the band, an error
+of over 40 MHz at the VCO. LOCK low with at_limit low does not tell
+acquisition from a failed or lost lock, and nothing restarts the search
+after a loss (section 10). A target just past an end band that the loop
+could still pull in also leaves LOCK low, because the search accepts no band
+beyond its accept window.
+
+5.3 Timing
+----------
+
+The count of 48 cycles comes from the model, which puts the last beat edge
+at most 56 cycles after the loop closes over every start band, target,
+release phase and corner (escort-lock design notes, section 4.22). The lock
+runs at 2.40 GHz from one band below the nearest band gave the timing in the
+following table (v4, lock at every corner, extracted detector, converters
+and OTA). Loop closed is enable to ota_en, and settled is enable to the last
+reference cycle whose Vctrl mean lies over 2 mV from its final mean.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bands
+     - Loop closed
+     - Release phase
+     - LOCK
+     - Settled
+     - at_limit
+   * - tt
+     - 3 to 5
+     - 0.239 us
+     - 91 deg
+     - 0.423 us
+     - 0.558 us
+     - low
+   * - ss_cold
+     - 5 to 6
+     - 0.236 us
+     - 166 deg
+     - 0.506 us
+     - 0.564 us
+     - low
+   * - ss_hot
+     - 5 to 6
+     - 0.243 us
+     - 145 deg
+     - 0.443 us
+     - 0.558 us
+     - low
+   * - ff_cold
+     - 2 to 3
+     - 0.236 us
+     - 112 deg
+     - 0.416 us
+     - 0.395 us
+     - low
+
+LOCK comes before the 2 mV settling at three corners. The lock_time row asks
+for LOCK by 0.6 us and lock_settle for the settling by 0.6 us, and both are
+met. At ss_cold the release phase of 166 degrees leaves the longest pull-in,
+and the beats stayed active for about 33 cycles after the loop closed. The
+model's sweep from every start band to 2.32, 2.40 and 2.48 GHz settles by
+0.757, 0.893, 0.990 and 0.728 us at tt, ss_cold, ss_hot and ff_cold
+(search_from_reset, v4, model).
+
+The lock transient at tt is shown below (make lock-plot on the v4 lock run
+at tt, extracted detector, converters and OTA). The search steps from band 3
+to band 5, the loop closes with ota_en at 0.239 us and LOCK rises at
+0.423 us.
+
+.. figure:: lock_tt.png
+   :alt: Vctrl, band code, ota_en and LOCK against time at tt
+
+   Lock at 2.40 GHz, tt (v4, extracted detector, converters and OTA).
+
+6. Loop gain, spur and noise
+============================
+
+6.1 Loop gain
+-------------
+
+The open loop of the model at the two Kvco extremes that loop_ac found at tt
+is shown below (make loop-plot, model parameters of the v4 model run at tt,
+Kvco and Vctrl capacitance of the ota_tt loop_ac run at tt). The extremes
+are 110.2 MHz/V with 2.88 pF on Vctrl (band 3 at 2.32 GHz) and 136.6 MHz/V
+with 2.48 pF (band 5 at 2.47 GHz). The model gives 10.2 MHz and 52.8 degrees
+at the low extreme and 12.6 MHz and 54.0 degrees at the high one, against
+9.81 MHz and 51.2 degrees, and 12.5 MHz and 51.0 degrees, from the
+transistor AC of the same run.
+
+.. figure:: loop_gain_tt.png
+   :alt: Open-loop gain and phase of the model at the low and high Kvco
+
+   Open-loop gain and phase at the Kvco extremes, model, tt (v4 model
+   parameters, ota_tt loop_ac extremes).
+
+6.2 Reference spur
+------------------
+
+The nominal spur from the v5 spur runs is given in the following table
+(extracted detector, converters and OTA). A_1 to A_3 are the peak Vctrl
+components at fref, 2fref and 3fref.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Locked phase
+     - A_1
+     - A_2
+     - A_3
+     - Kvco
+     - Spur
+   * - tt
+     - 91.7 deg
+     - 0.139 mV
+     - 0.056 mV
+     - 0.034 mV
+     - 133.4 MHz/V
+     - -90.2 dBc
+   * - ss_cold
+     - 93.1 deg
+     - 0.076 mV
+     - 0.062 mV
+     - 0.028 mV
+     - 142.9 MHz/V
+     - -94.8 dBc
+   * - ss_hot
+     - 92.5 deg
+     - 0.079 mV
+     - 0.056 mV
+     - 0.023 mV
+     - 130.4 MHz/V
+     - -95.3 dBc
+   * - ff_cold
+     - 91.2 deg
+     - 0.179 mV
+     - 0.053 mV
+     - 0.042 mV
+     - 130.8 MHz/V
+     - -88.2 dBc
+
+The auxiliary path cancels the ripple at twice the reference for any duty
+cycle. The components at fref and 3fref come only from the converters' duty
+error and the mismatch of the two paths, so the converters must hold their
+duty error under 1% at every corner (converter_duty). The ripple record
+(make ripple at tt) compares both paths with the main path alone, whose
+auxiliary inputs are held static. It gave -90.5 dBc with both paths against
+-62.5 dBc with the main path alone, and the auxiliary path lowered the
+component at twice the reference by 41 dB. The record was made with the
+extracted detector and converters before el_ota was drawn, and is shown
+below.
+
+.. figure:: ripple_tt.png
+   :alt: Vctrl ripple with both paths and with the main path alone
+
+   Vctrl ripple at the locked phase, tt (make ripple, extracted detector and
+   converters, schematic OTA).
+
+6.3 Phase noise and jitter
+--------------------------
+
+The in-band noise estimate at 1 MHz offset is -134.1 dBc/Hz at tt (ota_tt,
+noise, extracted detector and OTA). The model's output phase noise at tt is
+shown below (make noise-plot, parameters of the v4 model run at tt, 27 C).
+It contains the VCO's Leeson noise at the corner temperature and the
+detector and OTA noise current from .noise runs at the same corner, taken
+at 1 MHz and held flat. The reference's own noise, the dividers, the
+converters and the loop filter resistors are left out. The rms jitter from
+10 kHz to 100 MHz offset is 0.101, 0.102, 0.117 and 0.084 ps at tt,
+ss_cold, ss_hot and ff_cold (jitter_stretch, v4, model).
+
+.. figure:: phase_noise_tt.png
+   :alt: Model output phase noise at 2.40 GHz against offset
+
+   Output phase noise at 2.40 GHz, model, tt (v4 model parameters).
+
+7. Mismatch and quadrature sensitivity
+======================================
+
+The spur bench is the only bench run with mismatch samples. The v5 run drew
+12 fixed-seed samples at each corner and was stopped before it finished.
+Its figures are given in the following table (extracted detector, converters
+and OTA, untrimmed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples run
+     - Worst spur
+     - Best spur
+     - Beat edges while locked
+   * - tt
+     - 12 of 12
+     - -73.0 dBc
+     - -85.5 dBc
+     - none
+   * - ss_cold
+     - 12 of 12
+     - -66.5 dBc
+     - -88.2 dBc
+     - none
+   * - ss_hot
+     - 7 of 12
+     - -78.0 dBc
+     - -87.1 dBc
+     - none
+   * - ff_cold
+     - 0 of 12
+     -
+     -
+     -
+
+Every sample meets the -60 dBc of spur_mismatch. The worst sample at
+ss_cold lies above the -70 dBc stretch target, which the specification
+states for the nominal spur only. No locked ripple run counted a beat edge,
+so BEATQ, which sits at a threshold in lock, does not chatter in these
+samples.
+
+The quadrature of the signals into the detector is characterised as given
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Run
+   * - Detector zero-current phase off 90 degrees
+     - 1.30 deg
+     - 1.84 deg
+     - 2.02 deg
+     - 0.60 deg
+     - sign-off run of el_qxor, extracted
+   * - div Q behind div I
+     - 90.4 deg
+     - 90.35 deg
+     - 90.41 deg
+     - 90.34 deg
+     - chain, tt_short at tt and pre2 at the others, extracted converters
+   * - Worst converter duty error
+     - 0.200 %
+     - 0.343 %
+     - 0.334 %
+     - 0.186 %
+     - chain, tt_short at tt and pre2 at the others, extracted converters
+
+The following are not characterised yet. No run applies a phase or amplitude
+error between ref I and ref Q, so the spur and the locked phase against a
+reference quadrature error are unknown. The model has no spur from path
+mismatch (model_mismatch_spur). The lock, beats, restart and chain benches
+have no mismatch samples, and the spur samples at ff_cold and five of those
+at ss_hot have not run.
+
+8. Power
+========
+
+The power of both supplies, mean over the last 64 reference cycles of the
+lock run, is given in the following table (v4, lock at every corner,
+extracted detector, converters and OTA). The split by supply was taken from
+the same runs' supply currents over the same window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vdd
+     - vdd_hv
+     - Total
+   * - tt
+     - 13.87 mW
+     - 1.63 mW
+     - 15.49 mW
+   * - ss_cold
+     - 7.34 mW
+     - 1.03 mW
+     - 8.36 mW
+   * - ss_hot
+     - 8.10 mW
+     - 1.36 mW
+     - 9.45 mW
+   * - ff_cold
+     - 22.58 mW
+     - 1.89 mW
+     - 24.48 mW
+
+The specification states power at tt while locked, where the limit is
+21 mW. Note that the core draws 24.5 mW at ff_cold, which the specification
+does not bound.
+
+9. Layout and area
+==================
+
+el_qxor, el_c2c and el_ota are drawn in KLayout with the kit's PCells, and
+each ends its own sign-off run with DRC, LVS and extraction. The VCO, the
+dividers, the loop filter and the search logic are not drawn yet. The areas
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Run
+   * - el_qxor
+     - 15,933 um2
+     - sign-off run of el_qxor
+   * - el_c2c
+     - 1,885 um2
+     - sign-off run of el_c2c
+   * - el_ota
+     - 21,895 um2
+     - sign-off run of el_ota
+
+The OTA's output route to the filter lies outside el_ota. A 10 fF estimate
+of it sits on vf in the core's netlist, and the level that places the OTA
+beside the filter must carry it (escort-lock design notes, section 6.1).
+The layouts are shown below (make layout-plots, drawn GDS).
+
+.. figure:: el_qxor_layout.png
+   :alt: Layout of el_qxor
+
+   el_qxor, drawn layout.
+
+.. figure:: el_c2c_layout.png
+   :alt: Layout of el_c2c
+
+   el_c2c, drawn layout.
+
+.. figure:: el_ota_layout.png
+   :alt: Layout of el_ota
+
+   el_ota, drawn layout.
+
+The band curves of the VCO at tt are shown below (make plots, bands at tt,
+schematic VCO).
+
+.. figure:: bands_tt.png
+   :alt: VCO frequency against Vctrl for the eight bands
+
+   VCO frequency over Vctrl for the eight bands, schematic, tt.
+
+10. Known limitations
+=====================
+
+The open items of the sign-off configuration's pending list are given in
+the following table, in its own words.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Item
+     - Pending list
+   * - phase_margin
+     - best 47.2 deg at ff_cold (51.0, 51.5 and 51.0 deg at tt, ss_cold and
+       ss_hot, limit 50) at the highest-Kvco point the loop can settle at,
+       extracted detector, converters and OTA; three recorded attempts
+       (escort-lock design notes, section 3.14): K_PD times R1 spreads 1.9
+       times over the corners because the detector's rppd tail follows vdd
+       less a threshold, against a window of about 1.4 times that the filter
+       leaves
+   * - crossover
+     - best 5.27 MHz at ss_hot (6.02 at ss_cold, 9.81 at tt, 11.6 at
+       ff_cold, limit 8 MHz) at the lowest-Kvco point the loop can settle
+       at; same three attempts and cause as phase_margin
+   * - model_vctrl_low
+     - best -0.003 V at ss_hot (0.068 to 0.125 V at the other corners,
+       limit 0 V) in the model sweep of every start band, target and release
+       phase from 60 to 150 degrees; moving the hold to 4/9 vdd gave
+       -0.026 V at ss_hot in the model
+   * - model_mismatch_spur
+     - the model does not yet cover the spur from path mismatch
+   * - beat_large_offset
+     - no transistor run yet of the beat path at the largest beat the search
+       can meet from reset (about 260 MHz at the VCO), where a beat too
+       small for the comparators' hysteresis would let a far band pass for
+       quiet (escort-lock design review, K7)
+   * - lock_restart_record
+     - the make target that records one lock run with the restart edge moved
+       by 90 degrees is not built yet
+   * - lock_review_slow_beat
+     - a residual beat under 12.5 MHz at the VCO gives edges more than 48
+       cycles apart, so LOCK can rise with it, and a slow slip or ringing
+       never gives two edges under 15 cycles apart (escort-lock design
+       review, K3 and K13)
+   * - lock_review_false_lock
+     - a hang-up near 180 degrees or a dead divider gives no beat edge and
+       LOCK rises (escort-lock design review, K4)
+   * - lock_review_gap
+     - the largest quiet gap between beat edges after the loop closes is not
+       yet reported by the model or the lock runs (escort-lock design
+       review, K5)
+   * - lock_review_enable
+     - en pulses shorter than a cycle and the hold switch's return of Vctrl
+       to 0.4 vdd before the first decision are not yet run (escort-lock
+       design review, K8)
+   * - lock_review_at_limit
+     - with at_limit set the loop still closes, and a target far past band 7
+       can drive Vctrl above 1.2 V; not yet run (escort-lock design review,
+       K9)
+   * - lock_review_status
+     - LOCK low with at_limit low does not tell acquiring from failed or
+       lost; no time-out status and no restart after a loss (escort-lock
+       design review, K10)
+   * - model_record_tt
+     - listed miss: tests/test_model_record.py replays a recorded tt lock
+       run's search in the model, which does not yet match it (xfail)
+   * - ci_cpu_budget
+     - the CPU time of the whole CI run against 200 CPU minutes for a 2-core
+       machine is being measured on the present design
