@@ -35,8 +35,9 @@ The block diagram is shown below.
       ^                                                                    |   ota_en         |
       +-- el_div2 <-- el_div2 <-- el_div2 <-- el_vco (coil, 3-bit bank, varactor) <----------+
 
-The detector, the converters and the OTA are drawn, and every figure that
-comes from a bench simulating them uses their extracted netlists. The VCO,
+The detector, the converters and the OTA are drawn, and every figure of the
+electrical characteristics (section 4) that comes from a bench simulating
+them uses their extracted netlists. The VCO,
 the dividers and the loop filter are simulated as schematics with junction
 areas and estimated wire loads.
 
@@ -196,9 +197,10 @@ Transistor lock runs at 2.32 and 2.48 GHz are kept as a record at tt
 =============================
 
 The full sign-off run of the present design has not been made yet. The
-figures below come from scratch runs of the present design, every one of
-them with the drawn detector, converters and OTA, and are merged into one
-table with the run that made each row. The runs are listed in the following
+figures below come from scratch runs of the present design, in which every
+bench that holds the detector, the converters or the OTA simulates their
+extracted netlists. They are merged into one table with the run that made
+each row. The runs are listed in the following
 table. A run named ``BENCH, CORNER`` is ``signoff sim signoff/escort_lock.toml
 BENCH --corner CORNER``.
 
@@ -355,8 +357,12 @@ as given in the following table.
        from start_band
      - low
 
-The slip rule uses the gap under which the search steps the band, an error
-of over 40 MHz at the VCO. LOCK low with at_limit low does not tell
+at_limit is set on the edge that ends the search, with div_rst, two
+reference cycles before ota_en rises, and holds until en falls. The logic
+runs on the reference clock (clk_ref). en is synchronised by two flops
+before it releases the search, and the beats are synchronised before their
+edges are counted. The slip rule uses the gap under which the search steps
+the band, an error of over 40 MHz at the VCO. LOCK low with at_limit low does not tell
 acquisition from a failed or lost lock, and nothing restarts the search
 after a loss (section 10). A target just past an end band that the loop
 could still pull in also leaves LOCK low, because the search accepts no band
@@ -654,7 +660,9 @@ does not bound.
 
 el_qxor, el_c2c and el_ota are drawn in KLayout with the kit's PCells, and
 each ends its own sign-off run with DRC, LVS and extraction. The VCO, the
-dividers, the loop filter and the search logic are not drawn yet. The areas
+dividers and the loop filter have no layout yet. The search logic goes
+through the stock OpenROAD flow, whose rows (flow_setup, flow_hold and
+flow_route) have not run in the scratch runs of section 4. The areas
 are given in the following table.
 
 .. list-table::
