@@ -14,7 +14,7 @@ RTL      := rtl/el_search.sv
 BUILD    := build
 LAYOUTS  := $(patsubst layout/%.py,$(BUILD)/gds/%.gds,$(wildcard layout/el_*.py))
 
-.PHONY: all rtl layout test unit signoff pending ripple plots lock-range layout-plots vco-stress \
+.PHONY: all rtl layout test unit signoff pending ripple plots lock-range layout-plots vco-stress beats-far \
         crossed clean characteristics datasheet-plots lock-plot loop-plot noise-plot \
         lock-record model-record
 
@@ -95,6 +95,11 @@ layout-plots: doc/el_c2c_layout.png doc/el_qxor_layout.png doc/el_ota_layout.png
 # peak device voltages of the running VCO, typical and fast-cold
 vco-stress: all
 	$(SIGNOFF) sim benches/records.toml vco_stress --corner tt,ff_cold --out $(BUILD)/records/vco_stress
+
+# beats at the largest VCO error from reset, every corner
+beats-far: all
+	$(SIGNOFF) sim benches/records.toml beats_far --corner tt,ss_cold,ss_hot,ff_cold \
+	    -j 4 --out $(BUILD)/records/beats_far
 
 # each block's shortest bench at the crossed corners
 CROSSED_CORNERS := ss_cold_high,ff_hot_low,tt_wcs,tt_bcs,ss_cold_bcs,ff_cold_wcs

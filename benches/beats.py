@@ -146,7 +146,22 @@ def run_beats(bench, name, sign, stop):
 # Main
 # ---------------------------------------------------------------------------
 
+def beat_frequency(argv):
+    """Reference beat for a VCO error in Hz given as the only argument, else the default."""
+    if len(argv) < 2:
+        return BEAT_HZ
+    try:
+        error = float(argv[1])
+    except ValueError:
+        raise measure.MeasureError(f"VCO error {argv[1]!r} is not a frequency in Hz") from None
+    if not 1e6 <= error <= 1e9:
+        raise measure.MeasureError(f"VCO error {error:.4g} Hz is outside 1 MHz to 1 GHz")
+    return error / pd.DIVIDE
+
+
 def main():
+    global BEAT_HZ
+    BEAT_HZ = beat_frequency(sys.argv)
     bench = pd.Bench()
     stop = SETTLE_S + BEAT_PERIODS / BEAT_HZ
     results = {name: run_beats(bench, f"beats_{name}", sign, stop) for name, sign in RUNS.items()}

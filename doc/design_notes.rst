@@ -1056,6 +1056,49 @@ which missed at ss_cold and ff_cold in the earlier full run, are met at every
 corner in these runs, with the same search paths and the solver settings of
 4.17.
 
+4.23 Silent beats at the largest error from reset
+-------------------------------------------------
+
+A start band far from the target gives a reference beat that the beat
+averages cannot follow. The beats bench was run at larger VCO errors with
+the drawn converters and detector (``make beats-far`` for 400 MHz at every
+corner, and the same bench at 100, 200 and 300 MHz at tt and ss_hot). The
+results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VCO error
+     - tt
+     - ss_hot
+     - ss_cold, ff_cold
+   * - 100 MHz
+     - edges 5.7 to 6.3 cycles apart
+     - 5.5 to 6.5 cycles
+     - not run
+   * - 200 MHz
+     - 2.6 to 3.4 cycles
+     - 2.4 to 3.6 cycles
+     - not run
+   * - 300 MHz
+     - 1.4 to 2.6 cycles
+     - no edge
+     - not run
+   * - 400 MHz
+     - no edge
+     - no edge
+     - no edge
+
+Every run that gave edges gave the right sense. Above about 250 MHz the
+comparators stay still at the slow corners, so a band that far off reads as
+quiet and would be accepted. Band 0 lies about 390 MHz below a 2.48 GHz
+target at the slow corners, so start bands more than four bands from the
+target are not covered, although the model's sweep from every start band
+assumes beats at any error. The lock row starts one band away and is not
+affected. A shorter averaging time in the beat path, or a start band held
+within four bands of the target, is the fix, and the case stays in the
+pending list.
+
 5. Detector layout
 ==================
 

@@ -380,9 +380,10 @@ following table.
        about 49 MHz, with edges 1.5 cycles apart, which the beat averages
        may not follow, so a band could be accepted on a silent beat.
      - medium
-     - Not run yet. The beats bench covers a 47 MHz error at the VCO only.
-       Listed in the pending list (beat_large_offset).
-     - A beats deck at the largest offset, to come.
+     - Not fixed. At 400 MHz at the VCO the comparators gave no edge at any
+       corner, and at 300 MHz none at ss_hot (escort-lock design notes,
+       section 4.23). Listed in the pending list (beat_large_offset).
+     - make beats-far (beats bench at 400 MHz, every corner).
 
 6. Review of the lock detection change
 ======================================
@@ -459,8 +460,9 @@ sign-off configuration.
      - At the largest error from reset (about 260 MHz at the VCO) the beat
        average may not cross the hysteresis, so a far band looks quiet.
      - medium
-     - Open, as before this change.
-     - Pending: beat_large_offset.
+     - Open. The comparators stay still above about 250 MHz at the slow
+       corners (escort-lock design notes, section 4.23).
+     - make beats-far; pending: beat_large_offset.
    * - K8
      - An en pulse shorter than a cycle, or released near a reference edge,
        and the hold switch's time to return Vctrl to 0.4 vdd before the

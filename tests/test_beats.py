@@ -142,3 +142,15 @@ def test_square_points_period_and_delay():
     phase = ((rises[1:] - delay) / period) % 1.0
     assert np.all(np.minimum(phase, 1 - phase) < 1e-6)
     assert falls[falls > rises[1]][0] - rises[1] == pytest.approx(period / 2, rel=1e-9)
+
+
+def test_beat_frequency_from_the_vco_error():
+    assert beats.beat_frequency(["beats.py"]) == beats.BEAT_HZ
+    assert beats.beat_frequency(["beats.py", "400e6"]) == pytest.approx(50e6, rel=1e-12)
+    assert beats.beat_frequency(["beats.py", "47e6"]) == pytest.approx(5.875e6, rel=1e-12)
+
+
+def test_beat_frequency_refuses_garbled_errors():
+    for text in ("fast", "0", "-400e6", "5e9"):
+        with pytest.raises(measure.MeasureError):
+            beats.beat_frequency(["beats.py", text])
