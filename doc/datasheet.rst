@@ -741,10 +741,10 @@ the following table, in its own words.
    * - model_mismatch_spur
      - the model does not yet cover the spur from path mismatch
    * - beat_large_offset
-     - no transistor run yet of the beat path at the largest beat the search
-       can meet from reset (about 260 MHz at the VCO), where a beat too
-       small for the comparators' hysteresis would let a far band pass for
-       quiet (escort-lock design review, K7)
+     - at a 400 MHz VCO error the beat comparators give no edge at any
+       corner, and at 300 MHz none at ss_hot, so a start band more than four
+       bands from the target can be accepted on a silent beat (escort-lock
+       design notes, section 4.23)
    * - lock_restart_record
      - the make target that records one lock run with the restart edge moved
        by 90 degrees is not built yet

@@ -169,6 +169,7 @@ The figures below come from make targets that CI does not run. Each writes its r
 | `make vco-stress` | peak device voltages of the running VCO at tt and ff_cold | escort-lock design review, section 4.1 |
 | `make crossed` | each block's shortest bench at six crossed corners | escort-lock crossed-corner record |
 | `make lock-range` | transistor lock runs at 2.32 and 2.48 GHz at tt | escort-lock design notes, section 4.14 |
+| `make beats-far` | the beats bench at a 400 MHz VCO error at every corner | escort-lock design notes, section 4.23 |
 
 The ripple components at tt are given in the following table (`make ripple`, tt, extracted el_c2c and el_qxor).
 
