@@ -864,8 +864,10 @@ row it must fail. proportional_step now comes from the short ota_limit bench,
 which runs the two limited-detector runs and the filter run that the model
 also uses. The bands bench goes through the shared runs as well.
 
-The lock run at tt, alone on the machine, gave the figures in the following
-table (lock, schematic OTA with extracted detector and converters). The
+The CI run on a clean clone, pinned to two cores, took 98 minutes and 195
+CPU minutes in all, with 25 to 29 CPU minutes a lock run including the
+shared block runs (escort-lock README, section 5). The lock run at tt,
+alone on the machine, gave the figures in the following table (lock, schematic OTA with extracted detector and converters). The
 search path and the release phase move a little with the solver, and every
 row is met in both runs.
 
@@ -997,7 +999,7 @@ fall quiet, so the at_limit hold on LOCK went untested. Targets 30 MHz below
 band 0 and 37 MHz above band 7, which the loop pulls in, now check it.
 
 4.22 LOCK too late at the slow corners
--------------------------------------
+--------------------------------------
 
 With a quiet count of 100 cycles LOCK came at 0.586 us at tt, and the slow
 corners close the loop up to 6 cycles later, so LOCK would have passed
@@ -1235,7 +1237,7 @@ pbias node, and gave the same 15.58 uA at tt as the schematic probe
 (powerup, tt, extracted el_qxor and el_ota).
 
 6.6 Planted OTA fault hidden by the layout
------------------------------------------
+------------------------------------------
 
 The planted circuit fault that moved a figure of the model widened the OTA's
 output mirror in its schematic. Once the core's benches simulate the

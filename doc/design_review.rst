@@ -243,10 +243,12 @@ the pending list of the sign-off configuration until they are built.
      - medium
      - The eight start-band runs are replaced by the band curves that the
        model needs anyway, and the run is shortened to the settling window.
-       With the drawn detector and converters the run still takes 48 to 81
-       CPU minutes beside other jobs, so its limit is 150 minutes and the CI
-       budget stands in the pending list (ci_cpu_budget).
-     - The lock bench prints cpu_s, and the README records it.
+       KLU, trtol 7 in the lock deck and block runs shared between benches
+       (escort-lock design notes, section 4.17) bring the lock run to 25 to
+       29 CPU minutes a corner with the drawn detector, converters and OTA,
+       and the whole CI run to 195 CPU minutes.
+     - The lock bench prints cpu_s. The CI run on a clean clone, pinned to
+       two cores, took 98 minutes (README, section 5).
    * - L6
      - LOCK rises with ota_en and never falls, and is asserted at band 0 or
        7 with the loop unlocked.
@@ -372,9 +374,9 @@ following table.
      - The bands deck now runs inside bands, loop_ac, model and lock at
        every corner.
      - medium
-     - Measured at about 3 CPU minutes a run; the README records the CPU
-       time of every bench and of the whole run.
-     - README, CPU time table.
+     - The bands deck now runs once a corner and is shared with the other
+       benches of the sign-off run (escort-lock design notes, section 4.17).
+     - README, CPU time table of the CI run.
    * - V7
      - From a start band far from the target the reference beat can reach
        about 49 MHz, with edges 1.5 cycles apart, which the beat averages

@@ -50,64 +50,65 @@ Once the loop is closed the beats give lock detection, independent of the loop f
 
 Searches from one band away close the loop by cycle 75 in the lock runs, and the phase-domain model puts the last beat edge at most 56 cycles after the loop closes over every start band, target, release phase and corner. The quiet count of 48 cycles therefore gives LOCK by 0.6 us even in the model's worst case, and it is twice the gap at which a band is accepted. The slip rule is the gap under which the search steps the band, an error of over 40 MHz at the VCO. A target just past an end band that the loop could still pull in also leaves LOCK low, because the search accepts no band beyond its accept window.
 
-The hold point at 0.4 vdd was chosen from the model's sweep of start band, target and release phase at every corner, With the earlier single varactor group vdd/2 took Vctrl to 1.41 V at ff_cold, and with the present VCO 4/9 vdd took it to -0.026 V at ss_hot (model). The VCO's five varactor cells are split into two groups whose gates are biased at vss and at 0.45 vdd, which flattens Kvco over the control range.
+The hold point at 0.4 vdd was chosen from the model's sweep of start band, target and release phase at every corner. With the earlier single varactor group vdd/2 took Vctrl to 1.41 V at ff_cold, and with the present VCO 4/9 vdd took it to -0.026 V at ss_hot (model). The VCO's five varactor cells are split into two groups whose gates are biased at vss and at 0.45 vdd, which flattens Kvco over the control range.
 
 The auxiliary XOR path cancels the Vctrl ripple at twice the reference. The components at the reference and its third harmonic come only from the converters' duty error and the mismatch of the two paths, so the converters hold their duty error under 1% at every corner.
 
 ## 3. Results
 
-Every locked row and every row of the project's own is given in the following table, with its worst figure at each corner where it runs. The table was written by doc/results_table.py from the figures of one whole `signoff run signoff/escort_lock.toml` (the full sign-off run, 8 cores). loop_ac and the model failed at ff_cold in that run, on a false operating point of the open-loop servo, and their ff_cold figures come from reruns of those two benches after the servo was limited. proportional_step was added after the run, and its figures are the product of the run's printed I_max and R1. The detector and the converters are drawn, and every bench that lists them simulates their extracted netlists, as the Source column says. The other cells are simulated as schematics with junction areas and estimated wire loads. A row marked unmet stands in signoff/pending with its best figure.
+Every locked row and every row of the project's own is given in the following table, with its worst figure at each corner where it runs. The table was written by doc/results_table.py from the figures of one whole `signoff run signoff/escort_lock.toml`, the CI run (`.ci/run` on a clean clone with an empty HOME, pinned to two cores). The detector, the converters and the OTA are drawn, and every bench that lists them simulates their extracted netlists, as the Source column says. The VCO, the dividers and the loop filter are simulated as schematics with junction areas and estimated wire loads. A row marked unmet stands in signoff/pending with its best figure. The full characteristics, with each figure's run, are in the escort-lock datasheet, section 4.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status | Source |
 |---|---|---|---|---|---|---|---|
-| lock_freq_tt | at most 50 ppm | 1.528 |  |  |  | met | extracted el_c2c and el_qxor, full sign-off run |
-| lock_freq | at most 50 ppm | 1.528 | 3.745 | 4.396 | 0.5105 | met | extracted el_c2c and el_qxor, full sign-off run |
-| lock_time | at most 0.6 us | 0.2325 | 0.2493 | 0.246 | 0.2191 | met | extracted el_c2c and el_qxor, full sign-off run |
-| lock_settle | at most 2 mV | 1.335 | 2.102 | 1.39 | 0.2561 | unmet | extracted el_c2c and el_qxor, full sign-off run |
-| lock_vctrl_low | at least 0 V | 0.1725 | 0.2576 | 0.2216 | 0.4103 | met | extracted el_c2c and el_qxor, full sign-off run |
-| lock_vctrl_high | at most 1.2 V | 0.583 | 0.7846 | 0.8297 | 0.6443 | met | extracted el_c2c and el_qxor, full sign-off run |
-| band_low_edge | at most 2.3 GHz | 2.165 | 2.084 | 2.088 | 2.24 | met | schematic, full sign-off run |
-| band_high_edge | at least 2.5 GHz | 2.644 | 2.575 | 2.575 | 2.723 | met | schematic, full sign-off run |
-| band_overlap | at least 20 % | 43.08 | 41.02 | 37.2 | 48.9 | met | schematic, full sign-off run |
-| spur | at most -60 dBc | -90.47 | -94.25 | -94.24 | -88.92 | met | extracted el_c2c and el_qxor, full sign-off run |
-| spur_mismatch | at most -60 dBc | -73.68 |  |  |  | met | extracted el_c2c and el_qxor, full sign-off run |
-| spur_stretch | at most -70 dBc | -90.47 | -94.25 | -94.24 | -88.92 | stretch, met | extracted el_c2c and el_qxor, full sign-off run |
-| inband_noise | at most -105 dBc/Hz | -134.1 | -132.5 | -131 | -136.7 | met | extracted el_c2c and el_qxor, full sign-off run |
-| phase_margin | at least 50 deg | 50.29 | 51.24 | 50.65 | 47.23 | unmet | extracted el_c2c and el_qxor, full sign-off run |
-| crossover | at least 8 MHz | 9.84 | 6.01 | 5.3 | 11.48 | unmet | extracted el_c2c and el_qxor, full sign-off run |
-| vco_startup | at least 400 mV | 915.3 | 544.8 | 471 | 1235 | met | schematic, full sign-off run |
-| bias_startup | at least 0.95 | 1 | 1 | 1 | 1 | met | extracted el_qxor, full sign-off run |
-| search_from_reset | at most 1.5 us | 0.7567 | 0.8933 | 0.99 | 0.8034 | met | model, full sign-off run |
-| model_agreement | at most 20 % | 10.83 | 6.214 | 4.013 | 33.99 | unmet | model against extracted el_c2c and el_qxor, full sign-off run |
-| jitter_stretch | at most 1 ps | 0.1026 | 0.1042 | 0.1171 | 0.0862 | stretch, met | model, full sign-off run |
-| power | at most 21 mW | 15.49 |  |  |  | met | extracted el_c2c and el_qxor, full sign-off run |
-| logic_bench | at most 0 | 0 |  |  |  | met | RTL in Icarus, full sign-off run |
-| logic_cases | at least 48 | 96 |  |  |  | met | RTL in Icarus, full sign-off run |
-| logic_reset | at most 0 | 0 |  |  |  | met | RTL in Icarus, full sign-off run |
-| flow_setup | at least 0 ns | 0.5432 |  |  |  | met | routed logic, full sign-off run |
-| flow_hold | at least 0 ns | 0.0926 |  |  |  | met | routed logic, full sign-off run |
-| flow_route | at most 0 | 0 |  |  |  | met | routed logic, full sign-off run |
-| converter_duty | at most 1 % | 0.1999 | 0.3431 | 0.3338 | 0.186 | met | extracted el_c2c, full sign-off run |
-| divider_headroom | at least 100 mV |  | 111.4 |  |  | met | extracted el_c2c, full sign-off run |
-| divider_restart | at most 90 deg | 0.2651 | 0.655 | 0.3842 | 44.88 | met | schematic, full sign-off run |
-| divider_restart_crossed | at most 90 deg |  | 45.54 |  |  | met | schematic, full sign-off run |
-| bias_value | at most 30 % | 0 | 0 | 0 | 0 | met | extracted el_qxor, full sign-off run |
-| beat_gap | at most 15 cycles | 13.09 | 13.26 | 13.19 | 13.08 | met | extracted el_c2c and el_qxor, full sign-off run |
-| beat_sense | at most 0 | 0 | 0 | 0 | 0 | met | extracted el_c2c and el_qxor, full sign-off run |
-| model_vctrl_low | at least 0 V | 0.0696 | 0.0671 | -0.0067 | 0.1268 | unmet | model, full sign-off run |
-| model_vctrl_high | at most 1.2 V | 0.9894 | 0.8652 | 0.9262 | 1.044 | met | model, full sign-off run |
-| proportional_step | at most 0.35 V | 0.3233 | 0.2365 | 0.319 | 0.3086 | met | model, full sign-off run |
+| lock_freq_tt | at most 50 ppm | 2.255 |  |  |  | met | extracted el_c2c and el_ota and el_qxor, CI run |
+| lock_freq | at most 50 ppm | 2.255 | 3.839 | 4.675 | 0.1872 | met | extracted el_c2c and el_ota and el_qxor, CI run |
+| lock_time | at most 0.6 us | 0.4225 | 0.506 | 0.4426 | 0.4158 | met | extracted el_c2c and el_ota and el_qxor, CI run |
+| lock_settle | at most 2 mV | 1.159 | 1.229 | 1.288 | 0.07301 | met | extracted el_c2c and el_ota and el_qxor, CI run |
+| lock_vctrl_low | at least 0 V | 0.1963 | 0.2611 | 0.2283 | 0.492 | met | extracted el_c2c and el_ota and el_qxor, CI run |
+| lock_vctrl_high | at most 1.2 V | 0.6457 | 0.8022 | 0.8159 | 0.9815 | met | extracted el_c2c and el_ota and el_qxor, CI run |
+| band_low_edge | at most 2.3 GHz | 2.165 | 2.084 | 2.088 | 2.24 | met | schematic, CI run |
+| band_high_edge | at least 2.5 GHz | 2.644 | 2.575 | 2.575 | 2.723 | met | schematic, CI run |
+| band_overlap | at least 20 % | 43.08 | 41.02 | 37.2 | 48.89 | met | schematic, CI run |
+| spur | at most -60 dBc | -90.24 | -94.83 | -95.34 | -88.2 | met | extracted el_c2c and el_ota and el_qxor, CI run |
+| spur_mismatch | at most -60 dBc | -73.03 |  |  |  | met | extracted el_c2c and el_ota and el_qxor, CI run |
+| spur_stretch | at most -70 dBc | -90.24 | -94.83 | -95.34 | -88.2 | stretch, met | extracted el_c2c and el_ota and el_qxor, CI run |
+| inband_noise | at most -105 dBc/Hz | -134.1 | -132.5 | -131 | -136.8 | met | extracted el_c2c and el_ota and el_qxor, CI run |
+| phase_margin | at least 50 deg | 51.02 | 51.52 | 51.01 | 47.18 | unmet | extracted el_c2c and el_ota and el_qxor, CI run |
+| crossover | at least 8 MHz | 9.81 | 6.02 | 5.27 | 11.61 | unmet | extracted el_c2c and el_ota and el_qxor, CI run |
+| vco_startup | at least 400 mV | 915.3 | 544.8 | 471 | 1235 | met | schematic, CI run |
+| bias_startup | at least 0.95 | 1 | 1 | 1 | 1 | met | extracted el_ota and el_qxor, CI run |
+| search_from_reset | at most 1.5 us | 0.7567 | 0.8933 | 0.99 | 0.7276 | met | model, CI run |
+| model_agreement | at most 20 % | 4.387 | 10.44 | 5.782 | 17.2 | met | model against extracted el_c2c and el_ota and el_qxor, CI run |
+| jitter_stretch | at most 1 ps | 0.101 | 0.102 | 0.1165 | 0.0836 | stretch, met | model, CI run |
+| power | at most 21 mW | 15.49 |  |  |  | met | extracted el_c2c and el_ota and el_qxor, CI run |
+| logic_bench | at most 0 | 0 |  |  |  | met | RTL in Icarus, CI run |
+| logic_cases | at least 48 | 144 |  |  |  | met | RTL in Icarus, CI run |
+| logic_reset | at most 0 | 0 |  |  |  | met | RTL in Icarus, CI run |
+| flow_setup | at least 0 ns | 0.2432 |  |  |  | met | routed logic, CI run |
+| flow_hold | at least 0 ns | 0.0912 |  |  |  | met | routed logic, CI run |
+| flow_route | at most 0 | 0 |  |  |  | met | routed logic, CI run |
+| converter_duty | at most 1 % | 0.1999 | 0.3431 | 0.3338 | 0.186 | met | extracted el_c2c, CI run |
+| divider_headroom | at least 100 mV |  | 111.4 |  |  | met | extracted el_c2c, CI run |
+| divider_restart | at most 90 deg | 0.2651 | 0.655 | 0.3842 | 44.88 | met | schematic, CI run |
+| divider_restart_crossed | at most 90 deg |  | 45.54 |  |  | met | schematic, CI run |
+| bias_value | at most 30 % | 6.417e-05 | 0 | 0 | 6.571e-05 | met | extracted el_ota and el_qxor, CI run |
+| beat_gap | at most 15 cycles | 13.09 | 13.26 | 13.18 | 13.08 | met | extracted el_c2c and el_qxor, CI run |
+| beat_sense | at most 0 | 0 | 0 | 0 | 0 | met | extracted el_c2c and el_qxor, CI run |
+| model_vctrl_low | at least 0 V | 0.0721 | 0.0682 | -0.003 | 0.1251 | unmet | model, CI run |
+| model_vctrl_high | at most 1.2 V | 0.9874 | 0.8656 | 0.923 | 1.046 | met | model, CI run |
+| proportional_step | at most 0.35 V | 0.3222 | 0.2386 | 0.3158 | 0.3114 | met | extracted el_c2c and el_ota and el_qxor, CI run |
 
-The mismatch row runs 12 fixed-seed samples at tt. The lock run finds its start band one below the band nearest 2.40 GHz at the hold voltage in 2 ps runs of the band curves, and prints its search and settling apart. At tt it starts in band 3, searches to band 5 (its coarser time step puts the VCO some MHz lower) and asserts LOCK 0.233 us after enable. The settled div I edge after the restart comes at 86 degrees behind ref I at tt, 159 at ss_cold, 149 at ss_hot and 79 at ff_cold (90 at lock). Power is 15.5 mW at tt from the run with the drawn detector and converters.
+The mismatch row runs 12 fixed-seed samples at tt. The lock run finds its start band one below the band nearest 2.40 GHz at the hold voltage in 2 ps runs of the band curves. At tt it starts in band 3 and searches to band 5 (its coarser time step puts the VCO some MHz lower), the loop closes 0.239 us after enable and LOCK rises at 0.423 us. The settled div I edge after the restart comes at 91 degrees behind ref I at tt, 166 at ss_cold, 145 at ss_hot and 112 at ff_cold (90 at lock). Power is 15.5 mW at tt.
 
-jitter_stretch is the model's rms jitter at 2.40 GHz, integrated from 10 kHz to 100 MHz offset. It contains the VCO's Leeson noise at the corner temperature and the detector and OTA noise current from .noise runs at the same corner, taken at 1 MHz and held flat. The reference's own noise, the dividers, the converters and the loop filter resistors are left out. The figures in the table were made when the model took the VCO noise at 300 K at every corner. At tt the figure reads 0.1027 ps both before and after the change (two runs of `signoff sim signoff/escort_lock.toml model --corner tt`), of which the VCO alone gives 0.027 ps. With the parameters of that run the jitter at -40 C and 85 C reads 0.1019 and 0.1033 ps, so the cold and hot corners are expected to move by under 1%.
+jitter_stretch is the model's rms jitter at 2.40 GHz, integrated from 10 kHz to 100 MHz offset. It contains the VCO's Leeson noise at the corner temperature and the detector and OTA noise current from .noise runs at the same corner, taken at 1 MHz and held flat. The reference's own noise, the dividers, the converters and the loop filter resistors are left out.
 
-The drawn cells have their own configurations, which both end SIGNOFF PASS with DRC, LVS and extraction (`signoff run` on each). Their rows are given in the following table (extracted).
+The drawn cells have their own configurations, which all end SIGNOFF PASS with DRC, LVS and extraction (`signoff run` on each, in the CI run on a clean clone). Their rows are given in the following table (extracted).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Area |
 |---|---|---|---|---|---|---|
 | el_qxor locked_phase (zero-current phase off 90 degrees) | at most 5 deg | 1.30 | 1.84 | 2.02 | 0.60 | 15,933 um2 |
 | el_c2c duty_error | at most 1 % | 0.257 | 0.437 | 0.382 | 0.218 | 1,885 um2 |
+| el_ota limit_step (larger output limit times R1) | at most 0.35 V | 0.343 | 0.256 | 0.338 | 0.333 | 21,895 um2 |
 
 el_c2c carries the planted layout fault c2c_drain_bar, which its configuration catches at every corner (1.48 to 1.82 %).
 
@@ -137,25 +138,24 @@ make test
 
 `bash .ci/run` does both from a clean clone, with the system packages it needs.
 
-The time of each bench is given in the following table, from the full sign-off run on 8 cores with eight to ten jobs on the machine. Each run is one ngspice thread, so its time is close to its CPU time. The whole of `signoff run signoff/escort_lock.toml`, planted faults included, took 100 minutes and 524 CPU minutes, so the whole of CI takes about 105 minutes here. 524 CPU minutes is far over the 200 that would let a 2-core machine finish inside CI's 120 minutes, and the budget stands in the pending list (ci_cpu_budget).
+The CI run on a clean clone, pinned to two cores with `taskset` so that signoff runs two jobs, took 98 minutes and 195 CPU minutes (user and system time of `.ci/run` as a whole, package installation, build, unit tests and the four sign-off configurations with their planted faults included). The time of each bench in that run is given in the following table, from the times of the files in its run folders. Each run is one ngspice thread, so its time is close to its CPU time. A deck that several benches run at one corner (band curves, detector, small-signal loop, OTA limit and filter) is run once and shared within the sign-off run (escort-lock design notes, section 4.17), and the lock bench, which starts first, carries it.
 
 | Bench | Time a run | Note |
 |---|---|---|
-| lock | 61 min at tt and ss_cold, 48 min at ss_hot, 81 min at ff_cold | block runs for the start band and the model, then 0.84 us of the whole loop; minutes = 150 |
-| model | 7 to 9 min | band curves and loop runs for its parameters, then the sweep |
-| loop_ac | 6 min | band curves, then AC at three operating points |
-| spur | 7 to 8.5 min | 12 mismatch samples at tt, about 85 minutes in all |
-| beats | 11 min | extracted detector and converters |
-| bands | 2.8 min | eight bands, five Vctrl plateaus each |
-| startup | 1.5 min | eight bands |
-| chain | 1.5 to 1.8 min | |
-| restart | 1.1 min | twice as long at ss_cold, which also runs bcs passives |
-| noise | 1.6 to 2 min | |
-| powerup | 15 s | |
+| lock | 25 to 29 CPU min (cpu_s) | the shared block runs at its corner, then 0.84 us of the whole loop; minutes = 150 |
+| spur | 1.8 to 3.0 min, 2.2 to 3.8 min a mismatch sample | 12 samples at tt, 43 minutes in all |
+| beats | 1.4 to 2.1 min | extracted detector and converters |
+| powerup | 0.9 to 3.9 min | |
+| restart | 0.6 to 1.3 min | twice as long at ss_cold, which also runs bcs passives |
+| chain | 0.6 to 1.1 min | |
+| startup | 0.6 to 0.8 min | eight bands |
+| bands, loop_ac, model, noise, ota_limit | under 0.3 min | their decks come from the lock bench's runs; the model's sweep is Python |
 | search_rtl | 1 s | |
-| search_flow | 5.7 min | stock flow on 2 cores, once |
-| faults | 15 min | restart and the model at every corner, the logic bench once |
-| el_qxor, el_c2c configurations | under 5 min each | run beside the core's |
+| search_flow | 5.1 min | stock flow, once |
+| faults | 2.7 min | restart and ota_limit at every corner, the logic bench once |
+| el_qxor, el_c2c, el_ota configurations | a few minutes each | run beside the core's |
+
+The lock run's limit of 150 minutes leaves more than five times its CPU time.
 
 ## 6. Records kept out of CI
 
@@ -170,6 +170,9 @@ The figures below come from make targets that CI does not run. Each writes its r
 | `make crossed` | each block's shortest bench at six crossed corners | escort-lock crossed-corner record |
 | `make lock-range` | transistor lock runs at 2.32 and 2.48 GHz at tt | escort-lock design notes, section 4.14 |
 | `make beats-far` | the beats bench at a 400 MHz VCO error at every corner | escort-lock design notes, section 4.23 |
+| `make lock-record`, `make model-record` | the lock bench, and the model with loop_ac, at tt into build/records/ | inputs of the datasheet plots |
+| `make datasheet-plots` | the plotter on a lock run and a model run (LOCK_RUN, MODEL_RUN, LOOP_AC_RUN) | doc/lock_tt.png, doc/loop_gain_tt.png, doc/phase_noise_tt.png, made from the CI run |
+| `make characteristics` | doc/results_table.py on a sign-off run's values (VALUES, RUN_NAME) | doc/characteristics.rst, made from the CI run |
 
 The ripple components at tt are given in the following table (`make ripple`, tt, extracted el_c2c and el_qxor).
 
@@ -203,5 +206,5 @@ The drawn cells are shown below (`make layout-plots`).
 | model/ | the phase-domain model and the extraction of its parameters from block runs |
 | flow/ | the stock OpenROAD flow settings and slack script of the search |
 | signoff/ | the sign-off configurations of the core and of each drawn cell, the locked limits copy and the pending list |
-| doc/ | design review, design notes, the crossed-corner record, plots and the results-table generator |
+| doc/ | datasheet, design review, design notes, the crossed-corner record, plots and the results-table generator |
 | tests/ | unit tests, tests/cases (the project's own inputs) and tests/faults (planted bugs) |
