@@ -859,6 +859,14 @@ and a mismatch sample or a planted fault changes the header or the cells, so
 neither is ever shared. loop_ac and model run together at tt shared 14 decks
 and took 211 CPU seconds, against 176 and about 280 apart.
 
+KLU also failed the el_qxor configuration's own phase bench at ss_cold, where
+the operating point needed source stepping, so the drawn cells' own
+configurations keep Sparse. The spur bench now lists the same six cells as
+the model, to share its detector runs, and the longer cells file draws the
+mismatch samples in another order. The 12 samples at tt therefore changed,
+and the worst moved from -73.7 to -73.0 dBc (spur, CI run, extracted
+detector, converters and OTA).
+
 The planted OTA fault ran the whole model bench at every corner for the one
 row it must fail. proportional_step now comes from the short ota_limit bench,
 which runs the two limited-detector runs and the filter run that the model
