@@ -16,7 +16,7 @@ LAYOUTS  := $(patsubst layout/%.py,$(BUILD)/gds/%.gds,$(wildcard layout/el_*.py)
 
 .PHONY: all rtl layout test unit signoff pending ripple plots lock-range layout-plots vco-stress beats-far \
         crossed clean characteristics datasheet-plots lock-plot loop-plot noise-plot \
-        lock-record model-record
+        lock-record model-record lock-restart-record
 
 all: rtl layout
 
@@ -86,6 +86,9 @@ ripple: all
 lock-range: all
 	$(SIGNOFF) sim benches/records.toml lock_232 lock_248 --corner tt -j 2 --out $(BUILD)/records/lock_range
 
+lock-restart-record: all
+	$(SIGNOFF) sim benches/records.toml lock_restart --corner tt --out $(BUILD)/records/lock_restart
+
 plots: ripple
 	$(SIGNOFF) sim signoff/escort_lock.toml bands --corner tt
 	$(PYTHON) benches/plots.py bands $(BANDS_TABLE) doc/bands_tt.png
@@ -96,10 +99,12 @@ layout-plots: doc/el_c2c_layout.png doc/el_qxor_layout.png doc/el_ota_layout.png
 vco-stress: all
 	$(SIGNOFF) sim benches/records.toml vco_stress --corner tt,ff_cold --out $(BUILD)/records/vco_stress
 
-# beats at the largest VCO error from reset, every corner
+# beats at the largest VCO error from reset and under the start band rule, every corner
 beats-far: all
 	$(SIGNOFF) sim benches/records.toml beats_far --corner tt,ss_cold,ss_hot,ff_cold \
 	    -j 4 --out $(BUILD)/records/beats_far
+	$(SIGNOFF) sim benches/records.toml beats_rule --corner tt,ss_cold,ss_hot,ff_cold \
+	    -j 4 --out $(BUILD)/records/beats_rule
 
 # each block's shortest bench at the crossed corners
 CROSSED_CORNERS := ss_cold_high,ff_hot_low,tt_wcs,tt_bcs,ss_cold_bcs,ff_cold_wcs

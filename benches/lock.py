@@ -218,7 +218,7 @@ def cosim_model():
     return f'.model search d_cosim simulation="ivlng" sim_args=["{LOGIC.name}"]'
 
 
-def lock_deck(header, netlist, start_band, out):
+def lock_deck(header, netlist, start_band, out, restart_shift_deg=0.0):
     half = TREF / 2 - 100e-12
     quarter = TREF / 4
     reference = []
@@ -271,7 +271,9 @@ def lock_deck(header, netlist, start_band, out):
         cosim_model(),
         "ain [clk_l en start2 start1 start0 beatf_l beatq_l] [d_clk d_en d_s2 d_s1 d_s0 d_bf d_bq] to_logic",
         "asearch [d_clk d_en d_s2 d_s1 d_s0 d_bf d_bq] [d_lim d_lock d_ota d_rst d_b2 d_b1 d_b0] search",
-        "aout [d_lim d_lock d_ota d_rst d_b2 d_b1 d_b0] [lim_l lock_l ota_l rst_l b2_l b1_l b0_l] to_analog",
+        *restart_shift_lines(restart_shift_deg),
+        f"aout [d_lim d_lock d_ota {'d_rst_late' if restart_shift_deg else 'd_rst'} d_b2 d_b1 d_b0] "
+        "[lim_l lock_l ota_l rst_l b2_l b1_l b0_l] to_analog",
         "xlim_buf  at_limit lim_l vdd 0 sg13g2_buf_2",
         "xlock_buf lock lock_l vdd 0 sg13g2_buf_2",
         "xota_buf  ota_en ota_l vdd 0 sg13g2_buf_2",
@@ -296,6 +298,20 @@ def lock_deck(header, netlist, start_band, out):
         ".endc",
         ".end",
     ]) + "\n"
+
+
+def restart_shift_lines(shift_deg):
+    """Nothing, or a delay of shift_deg of the reference on div_rst for a record."""
+    if shift_deg == 0:
+        return []
+    if not 0 < shift_deg < 360:
+        raise ValueError(f"restart shift {shift_deg} degrees is outside 0 to 360")
+    delay = shift_deg / 360 * TREF
+    return [
+        "* record only: the release edge is moved late by a digital delay",
+        "abuf_rst d_rst d_rst_late restart_path",
+        f".model restart_path d_buffer(rise_delay={delay:.4e} fall_delay={delay:.4e})",
+    ]
 
 
 # ---------------------------------------------------------------------------
@@ -400,6 +416,7 @@ def main():
     import el_params
 
     set_target(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("LOCK_TARGET_HZ", "2.4e9"))
+    restart_shift_deg = float(sys.argv[2]) if len(sys.argv) > 2 else 0.0
     bench = pd_common.Bench()
     folder = bench.folder
     header, netlist = str(bench.header), str(bench.netlist)
@@ -415,7 +432,7 @@ def main():
 
     out = "lock.txt"
     install_logic(folder)
-    ngspice(folder, "lock", lock_deck(header, netlist, start, out))
+    ngspice(folder, "lock", lock_deck(header, netlist, start, out, restart_shift_deg))
     table = measure.load_table(folder / out, SIGNALS)
     figures = analyse(table, bench.vdd, bench.vdd_hv)
     record = search_record(table, bench.vdd)
@@ -430,6 +447,7 @@ def main():
     figures.update(model_run(parameters, moved, figures))
     figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     figures["target_ghz"] = TARGET_HZ / 1e9
+    figures["restart_shift_deg"] = restart_shift_deg
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

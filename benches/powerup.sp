@@ -44,10 +44,6 @@ xcoil_ref  rtank_p rtank_n vdd_ref el_coil
 .nodeset v(xota_ref.pbias)={vdd_hv - 0.75} v(xota_ref.nbias)=1.2 v(rbeatf)=0
 
 * ---------------------------------------------------------------------------
-* Run and figures
-* ---------------------------------------------------------------------------
-
-* ---------------------------------------------------------------------------
 * Core current of each copy
 * ---------------------------------------------------------------------------
 
@@ -60,6 +56,10 @@ xrep       rep_g rep_g rep_s vdd_hv sg13_hv_pmos w=50u l=0.5u ng=5 as=11p ad=11p
 erep_ref_g rep_ref_g 0 xota_ref.pbias 0 1
 vrep_ref_s vdd_hv_ref rep_ref_s 0
 xrep_ref   rep_ref_g rep_ref_g rep_ref_s vdd_hv_ref sg13_hv_pmos w=50u l=0.5u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
+
+* ---------------------------------------------------------------------------
+* Run and figures
+* ---------------------------------------------------------------------------
 
 .save i(vrep_s) i(vrep_ref_s)
 

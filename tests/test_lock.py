@@ -276,3 +276,25 @@ def test_model_run_refuses_a_run_without_settling():
     del figures["release_phase_deg"]
     with pytest.raises(KeyError):
         lock.model_run(model_parameters(), BANDS_HZ, figures)
+
+
+def test_restart_shift_is_a_quarter_period_at_90_degrees():
+    assert lock.restart_shift_lines(0.0) == []
+    lines = lock.restart_shift_lines(90.0)
+    model = [line for line in lines if line.startswith(".model")][0]
+    assert f"rise_delay={lock.TREF / 4:.4e}" in model
+    assert f"fall_delay={lock.TREF / 4:.4e}" in model
+
+
+def test_restart_shift_moves_only_div_rst():
+    shifted = lock.lock_deck("header.spice", "cells.spice", 3, "lock.txt", 90.0)
+    plain = lock.lock_deck("header.spice", "cells.spice", 3, "lock.txt")
+    assert "d_rst_late" in shifted and "d_rst_late" not in plain
+    assert "abuf_rst d_rst d_rst_late" in shifted
+
+
+def test_restart_shift_rejects_a_full_turn():
+    with pytest.raises(ValueError):
+        lock.restart_shift_lines(360.0)
+    with pytest.raises(ValueError):
+        lock.restart_shift_lines(-90.0)
