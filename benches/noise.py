@@ -11,8 +11,13 @@ import sys
 
 import numpy as np
 
+import loop_ac
 import measure
 import pd_common as pd
+
+sys.path.insert(0, str(pd.ROOT / "model"))
+
+import el_model  # noqa: E402
 
 OFFSET_HZ   = 1e6
 BOLTZMANN   = 1.380649e-23
@@ -65,19 +70,19 @@ def noise_tail(out_name):
         ".control",
         f"noise v(noise_out) inoise_in dec 10 {OFFSET_HZ} {10 * OFFSET_HZ}",
         "setplot noise1",
-        f"wrdata {out_name} onoise_spectrum",
+        f"wrdata {out_name} onoise_spectrum inoise_spectrum",
         ".endc",
     ]
 
 
-def state_deck(bench, state, hold_v, out_name):
+def state_deck(bench, state, vctrl_v, out_name):
     lines = bench.preamble(f"detector and OTA noise in state {state}", ["el_qxor", "el_ota"])
     lines.append(f".include {pd.STDCELLS}")
     lines += pd.static_input_lines(bench, state)
     lines += pd.detector_static_lines(bench)
     lines += [
         "xota pd_p pd_n ota_out vdd vdd vdd_hv 0 el_ota",
-        f"vammeter ota_out 0 {hold_v}",
+        f"vammeter ota_out 0 {vctrl_v:.4f}",
         # noiseless current-to-voltage sense, 1 V per A
         "hsense noise_out 0 vammeter 1",
         "inoise_in 0 pd_p dc 0 ac 1",
@@ -121,36 +126,74 @@ def resistor_noise_ratio(bench):
     return ratio
 
 
-def state_noise(bench):
-    """Output noise current at the offset over the locked states, in A/sqrt(Hz)."""
-    hold_v = bench.vdd / 2
-    densities = []
+def state_noise(bench, vctrl_v):
+    """Output noise current at the offset over the locked states, in A/sqrt(Hz),
+    and the current gain from the detector output to the OTA output."""
+    densities, gains = [], []
     for index, state in enumerate(pd.LOCKED_STATES):
-        name = f"noise_state{index}"
-        bench.run(name, state_deck(bench, state, hold_v, f"{name}.txt"))
-        table = bench.table(f"{name}.txt", ["noise"])
+        name = f"noise_state{index}_{1e3 * vctrl_v:.0f}mv"
+        bench.run(name, state_deck(bench, state, vctrl_v, f"{name}.txt"))
+        table = bench.table(f"{name}.txt", ["noise", "input"])
         if abs(table["x"][0] - OFFSET_HZ) > 1e-3 * OFFSET_HZ:
             raise measure.MeasureError(f"{name} does not start at {OFFSET_HZ} Hz")
         densities.append(table["noise"][0])
+        gains.append(current_gain(table["noise"][0], table["input"][0]))
     shares = [1 / len(pd.LOCKED_STATES)] * len(pd.LOCKED_STATES)
-    return weighted_noise(densities, shares)
+    return weighted_noise(densities, shares), float(np.mean(gains))
+
+
+def current_gain(output_noise, input_noise):
+    if not output_noise > 0 or not input_noise > 0:
+        raise measure.MeasureError("noise spectra must be positive")
+    return output_noise / input_noise
+
+
+def worst_point(points, k_pd, reference_gain):
+    """The (Vctrl, i_n, gain) point of highest in-band noise, K_PD scaled by the OTA gain there."""
+    if not points or reference_gain <= 0:
+        raise measure.MeasureError("no noise points or no reference gain")
+    levels = [(inband_dbc_hz(noise, k_pd * gain / reference_gain), vctrl, noise, gain)
+              for vctrl, noise, gain in points]
+    return max(levels)
+
+
+def settle_range(bench):
+    """Lowest and highest Vctrl at which the loop can settle, over every accepted band and target."""
+    curves = pd.band_curves(bench)
+    points, _ = loop_ac.operating_points(curves, el_model.HOLD_FRACTION * bench.vdd)
+    vctrl = [point["vctrl"] for point in points]
+    return min(vctrl), max(vctrl)
 
 
 def detector_noise(bench):
     resistor_noise_ratio(bench)
-    return state_noise(bench)
+    return state_noise(bench, bench.vdd / 2)[0]
 
 
 def main():
     bench = pd.Bench()
     ratio = resistor_noise_ratio(bench)
     k_pd, _ = pd.detector_gain(bench)
-    noise = state_noise(bench)
+
+    # K_PD is benched with the OTA output at vdd/2; the noise and the OTA's
+    # current gain are taken there and at both ends of the settling range,
+    # because the output devices' noise and gain move with Vctrl
+    low, high = settle_range(bench)
+    centre = bench.vdd / 2
+    found = {vctrl: state_noise(bench, vctrl) for vctrl in (low, centre, high)}
+    points = [(vctrl, noise, gain) for vctrl, (noise, gain) in found.items()]
+    level, vctrl, noise, gain = worst_point(points, k_pd, found[centre][1])
 
     print(f"rppd_noise_ratio = {ratio:.3f}")
     print(f"k_pd_ua_rad = {k_pd * 1e6:.1f}")
+    print(f"settle_low_v = {low:.3f}")
+    print(f"settle_high_v = {high:.3f}")
+    for name, at in (("low", low), ("centre", centre), ("high", high)):
+        print(f"i_n_{name}_pa_rthz = {found[at][0] * 1e12:.2f}")
+        print(f"ota_gain_{name} = {found[at][1]:.4f}")
+    print(f"worst_vctrl_v = {vctrl:.3f}")
     print(f"i_n_pa_rthz = {noise * 1e12:.2f}")
-    print(f"inband_dbc_hz = {inband_dbc_hz(noise, k_pd):.2f}")
+    print(f"inband_dbc_hz = {level:.2f}")
 
 
 if __name__ == "__main__":

@@ -57,3 +57,35 @@ def test_thermal_ratio_of_ideal_resistor():
     assert noise.thermal_ratio(density, 40e3, 27.0) == pytest.approx(0.5)
     with pytest.raises(measure.MeasureError):
         noise.thermal_ratio(density, 0.0, 27.0)
+
+
+def test_current_gain_known_value():
+    assert noise.current_gain(90e-12, 100e-12) == pytest.approx(0.9)
+    with pytest.raises(measure.MeasureError):
+        noise.current_gain(0.0, 100e-12)
+    with pytest.raises(measure.MeasureError):
+        noise.current_gain(90e-12, float("nan"))
+
+
+def test_worst_point_picks_the_noisier_vctrl_in_both_orders():
+    quiet, loud = (0.3, 200e-12, 1.0), (0.9, 400e-12, 1.0)
+    for points in ([quiet, loud], [loud, quiet]):
+        level, vctrl, _, _ = noise.worst_point(points, 450e-6, 1.0)
+        assert vctrl == 0.9
+        assert level == pytest.approx(noise.inband_dbc_hz(400e-12, 450e-6))
+
+
+def test_worst_point_counts_a_lower_gain_against_k_pd():
+    # equal noise, but half the OTA gain halves K_PD there: 6 dB worse
+    full, half = (0.3, 200e-12, 1.0), (0.9, 200e-12, 0.5)
+    for points in ([full, half], [half, full]):
+        level, vctrl, _, _ = noise.worst_point(points, 450e-6, 1.0)
+        assert vctrl == 0.9
+        assert level - noise.inband_dbc_hz(200e-12, 450e-6) == pytest.approx(20 * math.log10(2))
+
+
+def test_worst_point_rejects_empty_input():
+    with pytest.raises(measure.MeasureError):
+        noise.worst_point([], 450e-6, 1.0)
+    with pytest.raises(measure.MeasureError):
+        noise.worst_point([(0.6, 200e-12, 1.0)], 450e-6, 0.0)
