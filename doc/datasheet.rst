@@ -216,7 +216,9 @@ spur is the largest of 20log(Kvco A_k / (2 k fref)) for k = 1 to 3, with the
 detector and converters driven at the locked phase into the OTA and filter,
 untrimmed. inband_noise is 20log(8 i_n / (sqrt(2) K_PD)) at 1 MHz offset, an
 estimate from .noise on the detector and OTA linearised at their locked
-states. phase_margin and crossover are the worst of the lowest- and the
+states. It is taken with the OTA output at vdd/2 and at the lowest and highest
+Vctrl at which the loop can settle, K_PD scaled by the OTA's current gain at
+each, and the worst of the three is judged. phase_margin and crossover are the worst of the lowest- and the
 highest-Kvco points at which the loop can settle over 2.32 to 2.48 GHz.
 model_agreement compares the model's settling time from the start-band
 condition with the transistor lock run at the same corner.
