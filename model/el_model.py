@@ -37,6 +37,10 @@ class Parameters:
     gate_follow: float = 0.0       # share of a fast vctrl step that the varactor gates follow
     gate_tau: float = 150e-9       # relaxation of the varactor gate bias, s
     band_curves: list = None       # per band, (effective Vctrl, Hz) points; linear Kvco when None
+    # beat path, BEATF then BEATQ, thresholds as XOR duties (beat path run at tt)
+    beat_tau: tuple = (5.61e-9, 6.24e-9)
+    beat_high: tuple = (0.767, 0.763)
+    beat_low: tuple = (0.243, 0.245)
 
     @property
     def v_hold(self):
@@ -256,9 +260,74 @@ def detector_current(lag_cycles, p):
 
 
 def beats(lag_cycles):
-    """BEATF and BEATQ levels; a slow VCO has BEATQ high at a rising BEATF edge."""
+    """BEATF and BEATQ of comparators at the midline with no delay; a slow VCO has BEATQ high at a rising BEATF edge."""
     lag = np.mod(lag_cycles, 1.0)
-    return lag < 0.5, np.mod(lag + 0.25, 1.0) < 0.5
+    return (lag > 0.25) & (lag < 0.75), lag < 0.5
+
+
+# ---------------------------------------------------------------------------
+# Beat path
+# ---------------------------------------------------------------------------
+
+def xor_duty(lag_cycles):
+    """Share of time that ref I XOR div I is high, div I lagging by lag_cycles."""
+    lag = np.mod(lag_cycles, 1.0)
+    return 2 * np.minimum(lag, 1 - lag)
+
+
+def xor_high_time(lag_cycles, time_cycles):
+    """Time in cycles for which ref I XOR div I is high from 0 to time_cycles.
+
+    The XOR repeats every half cycle. Within each half it is high for its
+    duty d, from the start of the half when div I lags by under half a
+    cycle, else from 2 lag - 1 halves on.
+    """
+    lag = np.mod(lag_cycles, 1.0)
+    duty = xor_duty(lag)
+    start = np.where(lag <= 0.5, 0.0, 2 * lag - 1)
+    halves = 2 * np.asarray(time_cycles, float) - start
+    whole = np.floor(halves)
+    return 0.5 * (whole * duty + np.minimum(halves - whole, duty))
+
+
+def pair_share(lag_cycles, begin, width):
+    """Mean over a step of the two XORs that feed one average, the second a quarter cycle later."""
+    end = begin + width
+    total = (xor_high_time(lag_cycles, end) - xor_high_time(lag_cycles, begin)
+             + xor_high_time(lag_cycles, end - 0.25) - xor_high_time(lag_cycles, begin - 0.25))
+    return total / (2 * width)
+
+
+class BeatPath:
+    """XOR averages and latches of BEATF and BEATQ, one entry a case.
+
+    The F average takes ref I XOR div I with ref Q XOR div Q, the Q average
+    ref I XOR div Q with ref Q XOR div I inverted, each through one pole. A
+    beat rises when its average passes its upper threshold and falls below
+    its lower one.
+    """
+
+    def __init__(self, p, lag_cycles):
+        lag = np.atleast_1d(np.asarray(lag_cycles, float))
+        self.tau = np.asarray(p.beat_tau, float).reshape(2, 1)
+        self.high = np.asarray(p.beat_high, float).reshape(2, 1)
+        self.low = np.asarray(p.beat_low, float).reshape(2, 1)
+        if not (np.all(self.tau > 0) and np.all(self.low < self.high)):
+            raise ValueError("beat path needs a positive time constant and its low threshold under its high one")
+        self.tref = 1 / p.fref
+        self.average = np.vstack([xor_duty(lag), xor_duty(lag + 0.25)])
+        self.level = self.average > 0.5
+
+    def advance(self, lag_cycles, begin, width):
+        """Move the averages and latches on by width cycles from reference time begin, in cycles."""
+        lag = np.asarray(lag_cycles, float)
+        share = np.vstack([pair_share(lag, begin, width), pair_share(lag + 0.25, begin, width)])
+        self.average += (share - self.average) * -np.expm1(-width * self.tref / self.tau)
+        self.level = np.where(self.average > self.high, True, np.where(self.average < self.low, False, self.level))
+
+    @property
+    def beats(self):
+        return self.level[0], self.level[1]
 
 
 def filter_step_matrix(p, dt):
@@ -295,10 +364,21 @@ def simulate(p, target_hz, start_bands, release_deg, duration=2.5e-6, start_lag=
     vctrl_min = np.full(count, np.inf)
     vctrl_max = np.full(count, -np.inf)
     final_band = np.zeros(count, int)
+    beat_path = BeatPath(p, lag)
+    width = 1.0 / STEPS_PER_CYCLE
+    last_levels = np.vstack(beat_path.beats)
+    last_edge = np.full(count, np.nan)
+    gap_closed = np.full(count, np.nan)
 
     for cycle in range(cycles):
         # logic on the reference edge
-        beatf, beatq = beats(lag)
+        beatf, beatq = beat_path.beats
+        levels = np.vstack([beatf, beatq])
+        edge = np.any(levels != last_levels, axis=0) & enabled
+        gap = cycle - last_edge
+        gap_closed = np.where(edge & ~np.isnan(last_edge), np.fmax(gap_closed, gap), gap_closed)
+        last_edge = np.where(edge, cycle, last_edge)
+        last_levels = levels
         for index, search in enumerate(searches):
             was_closed = search.ota_en
             search.clock(bool(beatf[index]), bool(beatq[index]))
@@ -312,13 +392,14 @@ def simulate(p, target_hz, start_bands, release_deg, duration=2.5e-6, start_lag=
         final_band[:] = bands
 
         total = np.zeros(count)
-        for _ in range(STEPS_PER_CYCLE):
+        for step in range(STEPS_PER_CYCLE):
             vctrl = state[2]
             # the varactor sees vctrl less the part its AC-coupled gates follow
             tuning = vctrl - p.gate_follow * (vctrl - slow)
             frequency = p.frequency(bands, tuning)
             slow += relax * (vctrl - slow)
             lag += (fref - frequency / p.divide) * dt
+            beat_path.advance(lag, step * width, width)
             target = np.where(enabled, detector_current(lag, p), 0.0)
             current += pole * (target - current)
             source = np.vstack([current, np.zeros(count), np.zeros(count)])
@@ -342,6 +423,8 @@ def simulate(p, target_hz, start_bands, release_deg, duration=2.5e-6, start_lag=
         "final_band": final_band,
         "final_lag": np.mod(lag, 1.0),
         "final_hz": p.frequency(final_band, cycle_means[-1]),
+        "beat_gap_closed": gap_closed,
+        "last_edge_closed": last_edge - np.round(closed_at / tref),
     }
 
 
