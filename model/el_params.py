@@ -133,7 +133,7 @@ def beat_segments():
 
 def lag_at(cycle, segments):
     """div I lag after ref I, in cycles, at a time in reference cycles."""
-    begin, lag, rate = [segment for segment in segments if segment[0] <= cycle][-1]
+    begin, lag, rate = ([segment for segment in segments if segment[0] <= cycle] or segments[:1])[-1]
     return lag + rate * (cycle - begin)
 
 
