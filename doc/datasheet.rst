@@ -189,7 +189,10 @@ the slow corners, bcs at ff_cold).
      - bcs
 
 The phase-domain model sweeps the search and the lock over targets of 2.32,
-2.40 and 2.48 GHz, and loop_ac judges the loop over 2.32 to 2.48 GHz.
+2.40 and 2.48 GHz, and loop_ac judges the loop over 2.32 to 2.48 GHz. The
+model's beats are the two XOR averages, each through one pole, latched at two
+thresholds, with the time constants and thresholds of a short run of the
+drawn beat path at the same corner (escort-lock design notes, section 4.24).
 Transistor lock runs at 2.32 and 2.48 GHz are kept as a record at tt
 (escort-lock design notes, section 4.14).
 
@@ -548,8 +551,8 @@ and OTA, untrimmed).
 Every sample meets the -60 dBc of spur_mismatch. The worst sample at
 ss_cold lies above the -70 dBc stretch target, which the specification
 states for the nominal spur only. No locked ripple run counted a beat edge,
-so BEATQ, which sits at a threshold in lock, does not chatter in these
-samples.
+so BEATF, whose average rests at the midline between its two thresholds in
+lock, does not chatter in these samples, and BEATQ rests high.
 
 The quadrature of the signals into the detector is characterised as given
 in the following table.

@@ -1109,6 +1109,66 @@ affected. A shorter averaging time in the beat path, or a start band held
 within four bands of the target, is the fix, and the case stays in the
 pending list.
 
+4.24 Model beats a quarter cycle off the circuit
+------------------------------------------------
+
+The model's beats switched at ideal phases, with BEATF high for a div I lag
+of 0 to 0.5 cycles and BEATQ for -0.25 to 0.25. In el_qxor the F average is
+ref I XOR div I with ref Q XOR div Q, high for a lag of 0.25 to 0.75, and
+the Q average ref I XOR div Q with ref Q XOR div I inverted, high for 0 to
+0.5. The model was therefore a quarter cycle early. The search's sense rule
+held, but in lock BEATQ rested on an edge in the model (4.19), while in the
+circuit BEATQ rests high and the F average sits at the midline between its
+two thresholds, as the spur bench's ripple runs show.
+
+The model now filters the two XOR waveforms of each beat through one pole and
+latches each beat at two thresholds. A short run of the drawn converters and
+detector, in the model's parameter extraction, holds div I a quarter cycle
+behind ref I, steps it to half a cycle and then lets it drift one cycle at the
+47 MHz error of the beats bench. The time constant comes from the relaxation
+after the step, and each threshold is the XOR duty at the lag one time
+constant before its beat edge in the drift. The figures at tt are given in
+the following table (beat path run at tt, extracted el_c2c and el_qxor, 37
+CPU seconds).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Beat
+     - Time constant
+     - Rising at duty
+     - Falling at duty
+   * - BEATF
+     - 5.61 ns
+     - 0.767
+     - 0.243
+   * - BEATQ
+     - 6.24 ns
+     - 0.763
+     - 0.245
+
+A first attempt took the thresholds from the averages' voltages at four
+static phases, which gave 0.85 and 0.17 of the swing. That model came 1.5 to
+2.2 cycles late against the beats bench at tt, because the converters and
+pass gates shorten the narrow XOR pulses near a duty of 0 or 1 and the XNOR
+average is not the exact complement of the XOR average there. The duty
+thresholds from the drift fold that in. With them the model's edges lie
+within 0.4 cycles of the beats bench at 47 MHz, slow and fast, and its gaps
+at 100 and 200 MHz are 5.8 to 6.2 and 2.8 to 3.3 cycles against 5.7 to 6.3
+and 2.6 to 3.4 on the transistors (beats, tt, CI run). The model falls
+silent between 250 and 300 MHz, a little below the transistors at tt (4.23).
+
+With the beat path the model's sweep at tt loses every start from band 0 at
+2.48 GHz, which the search accepts on silent beats, and search_time_us
+becomes 2.6 us, the length of the run (model at tt on the parameters of the
+CI run's model bench with the beat figures above). Restricted to the band
+nearest the target in the typical band table and its two neighbours, the
+sweep settles by 0.607 us with no unlocked case. The largest gap between
+consecutive beat edges after the loop closes is 7 cycles over every case
+and 4 cycles over the restricted starts, well under the quiet count of 48
+cycles. The replay of the recorded tt search still misses by 4 to 10 cycles
+and stays a listed miss.
+
 5. Detector layout
 ==================
 
