@@ -1160,12 +1160,16 @@ silent between 250 and 300 MHz, a little below the transistors at tt (4.23).
 
 With the beat path the model's sweep at tt loses every start from band 0 at
 2.48 GHz, which the search accepts on silent beats, and search_time_us
-becomes 2.6 us, the length of the run (model at tt on the parameters of the
-CI run's model bench with the beat figures above). Restricted to the band
-nearest the target in the typical band table and its two neighbours, the
-sweep settles by 0.607 us with no unlocked case. The largest gap between
-consecutive beat edges after the loop closes is 7 cycles over every case
-and 4 cycles over the restricted starts, well under the quiet count of 48
+becomes 2.6 us, the length of the run, with Vctrl up to 1.28 V (model
+bench at tt with the beat path). At ss_hot (time constants 7.05 and 7.81 ns,
+thresholds 0.78 and 0.23) every start from bands 0 to 3 that lies four or
+more bands from the target fails, and Vctrl reaches 1.60 V (model bench at
+ss_hot). Restricted to the band nearest the target in the typical band table
+and its two neighbours, the sweep settles by 0.607 us at tt and 0.803 us at
+ss_hot with no unlocked case. The largest gap between
+consecutive beat edges after the loop closes is 4 cycles at tt over the
+restricted starts, and the last edge comes at most 6 cycles (tt) and 7
+cycles (ss_hot) after the loop closes, well under the quiet count of 48
 cycles. The replay of the recorded tt search still misses by 4 to 10 cycles
 and stays a listed miss.
 
