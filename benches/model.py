@@ -26,10 +26,12 @@ ANY_RELEASE  = tuple(float(angle) for angle in range(0, 360, 45))
 DURATION_S   = 2.6e-6
 LOCKED_PPM   = 1.0
 
-# Start bands the sweep judges. With the rule on, only the band nearest the
-# target at the hold voltage in TYPICAL_HOLD_HZ and its two neighbours count
-# for search_time_us, at every corner; every start band is run either way.
-START_BAND_RULE = False
+# Start band rule of the datasheet: start_band is the band nearest the target
+# at the hold voltage in TYPICAL_HOLD_HZ or one of its two neighbours. Farther
+# start bands give beats too fast for the beat averages, which then read as
+# quiet, so only allowed starts are judged at every corner. Every start band is
+# still run, and the figures without the rule are printed beside.
+START_BAND_RULE = True
 # band frequencies at the hold voltage, model run at tt (parameters.json)
 TYPICAL_HOLD_HZ = (2189.5e6, 2233.3e6, 2280.3e6, 2329.4e6, 2383.5e6, 2439.4e6, 2500.5e6, 2565.2e6)
 

@@ -79,7 +79,9 @@ clk_ref).
    * - start_band[2:0]
      - input
      - CMOS
-     - band loaded by the search at reset
+     - band loaded by the search at reset, which must be the band nearest
+       the target at the hold voltage in the typical band table (section 5.1)
+       or one of its two neighbours
    * - lock
      - output
      - CMOS
@@ -292,6 +294,39 @@ BEATF and BEATQ, in reference cycles, gives the band's error at the VCO as
    * - 24 quiet cycles
      - under 25 MHz
      - accept the band
+
+The beat averages cannot follow a beat much faster than about 250 MHz at
+the VCO, and a band that far from the target reads as quiet and would be
+accepted. start_band must therefore be the band nearest the target at the
+hold voltage in the following table, or one of its two neighbours. The
+slow corners' bands lie up to 90 MHz below the typical ones, so the largest
+error at the first decision is then about 165 MHz, and the beats bench at a
+200 MHz error gave edges 2.4 to 3.6 cycles apart with the right sense at
+every corner (make beats-far, drawn detector and converters). The band
+frequencies are taken at 0.4 vdd from the band curves of the model bench at
+tt (schematic VCO and dividers).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - GHz at 0.4 vdd, tt
+     - 2.190
+     - 2.233
+     - 2.280
+     - 2.329
+     - 2.384
+     - 2.439
+     - 2.501
+     - 2.565
 
 A window that reaches 60 cycles accepts its band. Every step that ends the
 search restarts the divider on the same edge, so the search ends on the band

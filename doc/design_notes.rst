@@ -1173,6 +1173,17 @@ cycles (ss_hot) after the loop closes, well under the quiet count of 48
 cycles. The replay of the recorded tt search still misses by 4 to 10 cycles
 and stays a listed miss.
 
+The restriction is now the datasheet's start band rule, and the model bench
+judges only the allowed starts. With it the sweep settles by 0.607, 0.753,
+0.803 and 0.583 us at tt, ss_cold, ss_hot and ff_cold with no unlocked case,
+Vctrl stays within -0.003 to 1.046 V, and the last beat edge comes at most 9
+cycles after the loop closes (model bench at every corner, run model4 of the
+model with the beat path, schematic VCO and dividers, drawn detector,
+converters and OTA). Without the rule 7 to 56 cases per corner stay
+unlocked. The beats bench at a 200 MHz error, the largest error the rule
+leaves at the first decision with some margin, gave edges 2.4 to 3.6 cycles
+apart with the right sense at every corner (make beats-far).
+
 5. Detector layout
 ==================
 
