@@ -14,7 +14,8 @@ module el_search (
     output logic       div_rst,
     output logic       ota_en,
     output logic       lock,
-    output logic       at_limit
+    output logic       at_limit,
+    output logic       fail
 );
 
     // -----------------------------------------------------------------------
@@ -29,13 +30,14 @@ module el_search (
     localparam int unsigned NEAR_CYCLES    = 24;
     localparam int unsigned RESTART_CYCLES = 2;
 
-    // LOCK waits for LOCK_CYCLES without a beat edge after ota_en. Searches
-    // from one band away close the loop by cycle 75 in the lock runs, and the
-    // model puts the last beat edge at most 56 cycles later over every start
-    // band, target, release phase and corner, so 48 gives LOCK by cycle 179
-    // (0.6 us) even there. 48 is twice the accept gap, so a beat the search
-    // would still reject cannot pass for quiet.
+    // LOCK waits for LOCK_CYCLES with BEATQ high and no beat edge after
+    // ota_en. Searches from one band away close the loop by cycle 75 in the
+    // lock runs, and the model puts the last beat edge at most 56 cycles
+    // later, so 48 gives LOCK by cycle 179 (0.6 us) even there.
     localparam int unsigned LOCK_CYCLES    = 48;
+
+    // fail is set when LOCK has not risen this long after the search ends
+    localparam int unsigned FAIL_CYCLES    = 256;
 
     typedef enum logic [2:0] {
         WAIT,
@@ -117,7 +119,11 @@ module el_search (
     logic       last_step;
     logic       quiet_end;
     logic       accept;
+    logic       held_high;
+    logic       lock_rise;
     logic       slip;
+    logic       timeout;
+    logic [7:0] wait_count;
 
     // A pair of edges closer than QUIET_CYCLES is far off the target and
     // steps the band. A pair under HALF_CYCLES apart is more than half the
@@ -145,10 +151,19 @@ module el_search (
     assign accept    = active && (quiet_end && !any_edge || count == SETTLE_CYCLES + WINDOW_CYCLES - 1)
                        || pair && !do_step || last_step;
 
-    // A slip is the same close pair that steps the band in the search. The
-    // quiet count saturates at LOCK_CYCLES, so the first edge after lock
-    // only starts the gap and never counts as a pair on its own.
-    assign slip      = state == CLOSED && lock && any_edge && count < QUIET_CYCLES;
+    // Locked, BEATF sits at its threshold and BEATQ rests high a quarter
+    // cycle from either threshold. A BEATF edge only restarts the quiet
+    // count, because BEATF can ring about its threshold, while any BEATQ
+    // edge is a slip. A hang-up near 180 degrees leaves BEATQ low.
+    assign held_high = !any_edge && beatq_sync[1];
+    assign lock_rise = state == CLOSED && ota_en && !lock && held_high && count == LOCK_CYCLES - 1;
+    assign slip      = state == CLOSED && lock && edge_q;
+
+    // The wait for LOCK starts when the search ends, at a limit too, and
+    // stops while LOCK is high. A loss sets fail itself, so the count may
+    // run on after one.
+    assign timeout   = (state == RESTART || state == CLOSED) && !lock && !fail
+                       && wait_count == 8'(FAIL_CYCLES - 1) && !lock_rise;
 
     // The band loads start_band on clock edges during reset, because an
     // asynchronous load of a pin value has no standard cell.
@@ -171,7 +186,14 @@ module el_search (
             ota_en     <= 1'b0;
             lock       <= 1'b0;
             at_limit   <= 1'b0;
+            fail       <= 1'b0;
+            wait_count <= '0;
         end else begin
+            if ((state == RESTART || state == CLOSED) && !lock && !fail)
+                wait_count <= wait_count + 1'b1;
+            if (timeout || slip)
+                fail <= 1'b1;
+
             case (state)
                 // first window starts when the settle count of WINDOW ends
                 WAIT: begin
@@ -189,10 +211,11 @@ module el_search (
                         if (any_edge) seen_edge <= 1'b1;
                     end
 
+                    // a search that ends at a limit leaves the loop open
                     if (accept) begin
                         state    <= RESTART;
                         count    <= '0;
-                        div_rst  <= 1'b1;
+                        div_rst  <= !blocked;
                         at_limit <= blocked;
                     end else if (do_step) begin
                         last_up    <= step_up;
@@ -211,20 +234,17 @@ module el_search (
                         state   <= CLOSED;
                         count   <= '0;
                         div_rst <= 1'b0;
-                        ota_en  <= 1'b1;
+                        ota_en  <= !at_limit;
                     end
                 end
 
                 // lock detection on the beats
                 CLOSED: begin
-                    if (any_edge)                  count <= '0;
+                    if (!held_high)                count <= '0;
                     else if (count != LOCK_CYCLES) count <= count + 1'b1;
 
-                    // a band at an end that still shows an error never locks
-                    if (slip)
-                        lock <= 1'b0;
-                    else if (count == LOCK_CYCLES - 1 && !any_edge && !at_limit)
-                        lock <= 1'b1;
+                    if (slip)           lock <= 1'b0;
+                    else if (lock_rise) lock <= 1'b1;
                 end
 
                 default: begin

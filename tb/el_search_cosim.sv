@@ -7,7 +7,7 @@
 // d_cosim gives the first pin of each list the most significant bit
 module el_search_cosim (
     input  logic [6:0] inputs,
-    output logic [6:0] outputs
+    output logic [7:0] outputs
 );
 
     el_search search (
@@ -20,7 +20,8 @@ module el_search_cosim (
         .div_rst    (outputs[3]),
         .ota_en     (outputs[4]),
         .lock       (outputs[5]),
-        .at_limit   (outputs[6])
+        .at_limit   (outputs[6]),
+        .fail       (outputs[7])
     );
 
 endmodule

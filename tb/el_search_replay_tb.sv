@@ -19,6 +19,7 @@ module el_search_replay_tb;
     logic       ota_en;
     logic       lock;
     logic       at_limit;
+    logic       fail;
 
     logic [1:0] beats [CYCLES];
     int         cycles;
@@ -30,8 +31,8 @@ module el_search_replay_tb;
     always #(PERIOD_NS / 2) clk = ~clk;
 
     // Each line of the stimulus holds BEATF and BEATQ for one clock edge, and
-    // each output line the band, div_rst, ota_en, lock and at_limit just
-    // after that edge.
+    // each output line the band, div_rst, ota_en, lock, at_limit and fail
+    // just after that edge.
     initial begin
         if (!$value$plusargs("stimulus=%s", stimulus)) $fatal(1, "no +stimulus given");
         if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "no +cycles given");
@@ -45,7 +46,7 @@ module el_search_replay_tb;
             {beatf, beatq} = beats[k];
             @(posedge clk);
             #1;
-            $display("%0d %0d %0d %0d %0d", band, div_rst, ota_en, lock, at_limit);
+            $display("%0d %0d %0d %0d %0d %0d", band, div_rst, ota_en, lock, at_limit, fail);
         end
         $finish;
     end
