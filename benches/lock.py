@@ -43,8 +43,8 @@ FIRST_DECISION_CYCLES = 18
 COSIM_FAILURE = re.compile(r"Unable to open input file|mismatched XSPICE/co-simulator"
                            r"|\.vvp:\d+: syntax error")
 
-SIGNALS = ["vctrl", "clk_ref", "div_i", "lock", "ota_en", "at_limit", "en", "band0", "band1",
-           "band2", "div_rst_ret", "tank", "i_vdd", "i_vdd_hv"]
+SIGNALS = ["vctrl", "clk_ref", "div_i", "lock", "ota_en", "at_limit", "fail", "en", "band0",
+           "band1", "band2", "div_rst_ret", "beatf", "beatq", "tank", "i_vdd", "i_vdd_hv"]
 
 
 # ---------------------------------------------------------------------------
@@ -76,6 +76,34 @@ def phase_after(t, ref, div, level, when, edge=1):
     if not len(before):
         raise measure.MeasureError("no reference edge before the divider edge")
     return 360.0 * (div_edge - before[-1]) / TREF
+
+
+def beat_edges(t, beatf, beatq, level, after):
+    """Times of every BEATF and BEATQ edge, either way, after a given time."""
+    t = np.asarray(t, float)
+    times = []
+    for name, wave in (("beatf", beatf), ("beatq", beatq)):
+        wave = np.asarray(wave, float)
+        if wave.shape != t.shape or not len(t) or not np.all(np.isfinite(wave)):
+            raise measure.MeasureError(f"{name} is missing or garbled")
+        for edge in ("rise", "fall"):
+            times.extend(measure.crossings(t, wave, level, edge))
+    times = np.sort(np.asarray(times, float))
+    return times[times > after]
+
+
+def closed_loop_beats(t, beatf, beatq, level, closed):
+    """Edge count, largest gap between consecutive edges and last edge after ota_en, in cycles."""
+    if not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
+        raise measure.MeasureError("time scale is garbled")
+    edges = beat_edges(t, beatf, beatq, level, closed)
+    # with fewer than two edges there is no gap, and the count says so
+    gaps = np.diff(edges) / TREF
+    return {
+        "beat_edges_closed": len(edges),
+        "beat_gap_closed_max_cycles": float(np.max(gaps)) if len(gaps) else 0.0,
+        "last_beat_edge_cycles": float((edges[-1] - closed) / TREF) if len(edges) else 0.0,
+    }
 
 
 def analyse(table, vdd, vdd_hv):
@@ -114,6 +142,8 @@ def analyse(table, vdd, vdd_hv):
     figures["search_time_us"] = (closed - enable) * 1e6
     figures["lock_after_settled_us"] = (locked - settled) * 1e6
     figures["at_limit"] = int(table["at_limit"][-1] > level)
+    figures["fail"] = int(table["fail"][-1] > level)
+    figures.update(closed_loop_beats(t, table["beatf"], table["beatq"], level, closed))
 
     # supplies draw negative source current
     power = vdd * -window_mean(t, table["i_vdd"], final_start, end) \
@@ -270,10 +300,11 @@ def lock_deck(header, netlist, start_band, out, restart_shift_deg=0.0):
         ".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
         cosim_model(),
         "ain [clk_l en start2 start1 start0 beatf_l beatq_l] [d_clk d_en d_s2 d_s1 d_s0 d_bf d_bq] to_logic",
-        "asearch [d_clk d_en d_s2 d_s1 d_s0 d_bf d_bq] [d_lim d_lock d_ota d_rst d_b2 d_b1 d_b0] search",
+        "asearch [d_clk d_en d_s2 d_s1 d_s0 d_bf d_bq] [d_fail d_lim d_lock d_ota d_rst d_b2 d_b1 d_b0] search",
         *restart_shift_lines(restart_shift_deg),
-        f"aout [d_lim d_lock d_ota {'d_rst_late' if restart_shift_deg else 'd_rst'} d_b2 d_b1 d_b0] "
-        "[lim_l lock_l ota_l rst_l b2_l b1_l b0_l] to_analog",
+        f"aout [d_fail d_lim d_lock d_ota {'d_rst_late' if restart_shift_deg else 'd_rst'} d_b2 d_b1 d_b0] "
+        "[fail_l lim_l lock_l ota_l rst_l b2_l b1_l b0_l] to_analog",
+        "xfail_buf fail fail_l vdd 0 sg13g2_buf_2",
         "xlim_buf  at_limit lim_l vdd 0 sg13g2_buf_2",
         "xlock_buf lock lock_l vdd 0 sg13g2_buf_2",
         "xota_buf  ota_en ota_l vdd 0 sg13g2_buf_2",
@@ -283,18 +314,21 @@ def lock_deck(header, netlist, start_band, out, restart_shift_deg=0.0):
         "xb0_buf   band0 b0_l vdd 0 sg13g2_buf_2",
         "clock lock 0 10f",
         "clim at_limit 0 10f",
+        "cfail fail 0 10f",
         "",
         f".include {ROOT}/benches/kick.inc",
         "",
         ".control",
-        "save vctrl clk_ref xtop.div_i lock ota_en at_limit en band0 band1 band2 xtop.div_rst_ret tank_p tank_n i(vdd) i(vdd_hv)",
+        "save vctrl clk_ref xtop.div_i lock ota_en at_limit fail en band0 band1 band2 xtop.div_rst_ret"
+        " beatf beatq tank_p tank_n i(vdd) i(vdd_hv)",
         *varactor_temperature("xtop."),
         "* ngspice cuts trtol from 7 to 1 for a circuit with XSPICE devices; the",
         "* logic samples its inputs only at clock edges, so the default stands",
         "set xtrtol=7",
         f"tran 5p {RUN_S:.3e} 0 10p",
         "let tank = v(tank_p) - v(tank_n)",
-        f"wrdata {out} vctrl clk_ref xtop.div_i lock ota_en at_limit en band0 band1 band2 xtop.div_rst_ret tank i(vdd) i(vdd_hv)",
+        f"wrdata {out} vctrl clk_ref xtop.div_i lock ota_en at_limit fail en band0 band1 band2 xtop.div_rst_ret"
+        " beatf beatq tank i(vdd) i(vdd_hv)",
         ".endc",
         ".end",
     ]) + "\n"

@@ -21,6 +21,14 @@ def step(t, when, high=True):
     return np.where(rising if high else ~rising, VDD, 0.0)
 
 
+def beat_wave(t, edges, start=0.0):
+    """A beat level that starts at start and toggles at each of edges."""
+    toggles = np.zeros_like(t)
+    for edge in edges:
+        toggles += t >= edge
+    return np.where((toggles + start / VDD) % 2 >= 1, VDD, 0.0)
+
+
 def synthetic(lock_at=0.4e-6, ppm=0.0, settle_mv=0.0, release_lag_deg=90.0, end=0.9e-6,
               closed_at=None, at_limit=False):
     """A lock run whose loop closes at closed_at and whose LOCK rises at lock_at."""
@@ -40,6 +48,10 @@ def synthetic(lock_at=0.4e-6, ppm=0.0, settle_mv=0.0, release_lag_deg=90.0, end=
         "lock": step(t, lock_at),
         "ota_en": step(t, closed_at),
         "at_limit": step(t, closed_at - 3 * lock.TREF) if at_limit else np.zeros_like(t),
+        "fail": np.zeros_like(t),
+        # one BEATF edge 10.5 cycles after the loop closes
+        "beatf": beat_wave(t, [closed_at + 10.5 * lock.TREF]),
+        "beatq": np.full_like(t, VDD),
         "en": step(t, lock.ENABLE_S),
         "band0": step(t, 0.2e-6),  # start band 2, final band 3
         "band1": np.full_like(t, VDD),
@@ -182,13 +194,97 @@ def test_loop_never_closed_fails():
         lock.search_record(table, VDD)
 
 
-def test_deck_buffers_at_limit_and_saves_ota_en():
+def test_deck_buffers_at_limit_and_fail_and_saves_the_beats():
     deck = lock.lock_deck("header.spice", "netlist.spice", 3, "out.txt")
-    assert "[d_lim d_lock d_ota d_rst d_b2 d_b1 d_b0]" in deck
+    assert "[d_fail d_lim d_lock d_ota d_rst d_b2 d_b1 d_b0]" in deck
+    assert "[fail_l lim_l lock_l ota_l rst_l b2_l b1_l b0_l]" in deck
     assert "xlim_buf  at_limit lim_l vdd 0 sg13g2_buf_2" in deck
-    assert "xtop.div_i lock ota_en at_limit en" in deck
-    # at_limit drives nothing of the core
-    assert "at_limit" not in deck.split("xtop ")[1].split("\n")[0]
+    assert "xfail_buf fail fail_l vdd 0 sg13g2_buf_2" in deck
+    assert "cfail fail 0 10f" in deck
+    saved = [line for line in deck.splitlines() if line.startswith(("save ", "wrdata "))]
+    assert len(saved) == 2
+    for line in saved:
+        assert "xtop.div_i lock ota_en at_limit fail en" in line
+        assert " beatf beatq " in line
+    # at_limit and fail drive nothing of the core
+    core = deck.split("xtop ")[1].split("\n")[0]
+    assert "at_limit" not in core and "fail" not in core
+
+
+def test_deck_with_a_restart_shift_delays_only_div_rst():
+    deck = lock.lock_deck("header.spice", "netlist.spice", 3, "out.txt", restart_shift_deg=90)
+    assert "abuf_rst d_rst d_rst_late restart_path" in deck
+    assert "aout [d_fail d_lim d_lock d_ota d_rst_late d_b2 d_b1 d_b0]" in deck
+    assert f"rise_delay={lock.TREF / 4:.4e}" in deck
+    with pytest.raises(ValueError):
+        lock.lock_deck("header.spice", "netlist.spice", 3, "out.txt", restart_shift_deg=400)
+
+
+# ---------------------------------------------------------------------------
+# Beat edges after the loop closes
+# ---------------------------------------------------------------------------
+
+def beat_table(f_edges, q_edges, closed=0.2e-6, end=0.6e-6):
+    t = np.arange(0, end, STEP)
+    return t, beat_wave(t, [closed + cycles * lock.TREF for cycles in f_edges]), \
+        beat_wave(t, [closed + cycles * lock.TREF for cycles in q_edges], VDD), closed
+
+
+def test_beat_gap_and_last_edge_have_known_answers():
+    # edges at 5, 20 and 50 cycles after ota_en: gaps of 15 and 30
+    t, beatf, beatq, closed = beat_table([5, 50], [20])
+    figures = lock.closed_loop_beats(t, beatf, beatq, VDD / 2, closed)
+    assert figures["beat_edges_closed"] == 3
+    assert figures["beat_gap_closed_max_cycles"] == pytest.approx(30, abs=0.05)
+    assert figures["last_beat_edge_cycles"] == pytest.approx(50, abs=0.05)
+
+
+def test_beat_gap_takes_the_largest_in_either_order():
+    # gaps of 30 then 15, and of 7 then 41, on rising and falling edges of both beats
+    t, beatf, beatq, closed = beat_table([5], [35, 50])
+    assert lock.closed_loop_beats(t, beatf, beatq, VDD / 2, closed)["beat_gap_closed_max_cycles"] \
+        == pytest.approx(30, abs=0.05)
+    t, beatf, beatq, closed = beat_table([3, 10], [51])
+    figures = lock.closed_loop_beats(t, beatf, beatq, VDD / 2, closed)
+    assert figures["beat_gap_closed_max_cycles"] == pytest.approx(41, abs=0.05)
+    assert figures["last_beat_edge_cycles"] == pytest.approx(51, abs=0.05)
+
+
+def test_beat_edges_before_the_loop_closes_are_left_out():
+    t, beatf, beatq, closed = beat_table([-30, 12], [-10, 40])
+    figures = lock.closed_loop_beats(t, beatf, beatq, VDD / 2, closed)
+    assert figures["beat_edges_closed"] == 2
+    assert figures["beat_gap_closed_max_cycles"] == pytest.approx(28, abs=0.05)
+
+
+def test_quiet_closed_loop_reports_no_edge():
+    t, beatf, beatq, closed = beat_table([-30], [])
+    figures = lock.closed_loop_beats(t, beatf, beatq, VDD / 2, closed)
+    assert figures == {"beat_edges_closed": 0, "beat_gap_closed_max_cycles": 0.0,
+                       "last_beat_edge_cycles": 0.0}
+
+
+def test_beat_gap_refuses_missing_and_garbled_beats():
+    t, beatf, beatq, closed = beat_table([5, 50], [20])
+    for bad in (beatf[:-3], np.where(t > 0.3e-6, np.nan, beatf), np.array([])):
+        with pytest.raises(measure.MeasureError):
+            lock.closed_loop_beats(t, bad, beatq, VDD / 2, closed)
+    with pytest.raises(measure.MeasureError):
+        lock.closed_loop_beats(t[::-1], beatf, beatq, VDD / 2, closed)
+    table = synthetic()
+    del table["beatq"]
+    with pytest.raises(measure.MeasureError):
+        lock.analyse(table, VDD, 3.3)
+
+
+def test_run_figures_hold_fail_and_the_beat_gap():
+    figures = lock.analyse(synthetic(lock_at=0.55e-6, closed_at=0.3e-6), VDD, 3.3)
+    assert figures["fail"] == 0
+    assert figures["beat_edges_closed"] == 1
+    assert figures["last_beat_edge_cycles"] == pytest.approx(10.5, abs=0.05)
+    table = synthetic()
+    table["fail"] = step(table["x"], 0.7e-6)
+    assert lock.analyse(table, VDD, 3.3)["fail"] == 1
 
 
 # ---------------------------------------------------------------------------
