@@ -123,8 +123,9 @@ def hold_frequencies(band_curves, hold_v):
 # ---------------------------------------------------------------------------
 
 STARTUP, SETTLE, WINDOW, QUIET, HALF_STEP, NEAR, RESTART = 16, 8, 60, 15, 19, 24, 2
-# quiet reference cycles before LOCK, as in the logic
+# quiet reference cycles with BEATQ high before LOCK, and the wait for LOCK before fail
 LOCK = 48
+FAIL = 256
 
 
 def accepted_bands(band_hz, target_hz, divide=8):
@@ -176,6 +177,8 @@ class Search:
         self.ota_en = False
         self.lock = False
         self.at_limit = False
+        self.fail = False
+        self.wait_count = 0
 
     def clock(self, beatf, beatq):
         if self.reset_sync < 2:
@@ -185,11 +188,24 @@ class Search:
         edge_q = self.q_sync[2] != self.q_sync[1]
         xor = self.f_sync[1] ^ self.q_sync[1]
         slow = (not xor) if edge_f else bool(xor)
+        held_high = not (edge_f or edge_q) and self.q_sync[1] == 1
         self.f_sync = [int(beatf), self.f_sync[0], self.f_sync[1]]
         self.q_sync = [int(beatq), self.q_sync[0], self.q_sync[1]]
-        self._advance(edge_f or edge_q, slow)
+        self._status(edge_q, held_high)
+        self._advance(edge_f or edge_q, slow, edge_q, held_high)
 
-    def _advance(self, any_edge, slow):
+    def _status(self, edge_q, held_high):
+        """fail from the wait after the search ends, or from a loss of LOCK."""
+        waiting = self.state in ("restart", "closed") and not self.lock and not self.fail
+        rise = self.state == "closed" and self.ota_en and not self.lock and held_high \
+            and self.count == LOCK - 1
+        slip = self.state == "closed" and self.lock and edge_q
+        if waiting and self.wait_count == FAIL - 1 and not rise or slip:
+            self.fail = True
+        if waiting:
+            self.wait_count += 1
+
+    def _advance(self, any_edge, slow, edge_q, held_high):
         if self.state == "wait":
             self.count += 1
             if self.count == STARTUP - SETTLE:
@@ -219,7 +235,8 @@ class Search:
             if step:
                 self.band += 1 if up else -1
             if accept:
-                self.state, self.count, self.div_rst = "restart", 0, True
+                # a search that ends at a limit leaves the loop open
+                self.state, self.count, self.div_rst = "restart", 0, not blocked
                 self.at_limit = blocked
             elif step:
                 self.last_up, self.stepped, self.probing = up, True, go_probe
@@ -227,17 +244,18 @@ class Search:
         elif self.state == "restart":
             self.count += 1
             if self.count == RESTART:
-                self.state, self.count, self.div_rst, self.ota_en = "closed", 0, False, True
+                self.state, self.count, self.div_rst = "closed", 0, False
+                self.ota_en = not self.at_limit
         elif self.state == "closed":
-            # lock after LOCK quiet cycles; a close pair while locked is a slip
+            # LOCK after LOCK cycles quiet with BEATQ high; a BEATQ edge while locked is a slip
             quiet = self.count
-            if any_edge:
+            if not held_high:
                 self.count = 0
             elif self.count != LOCK:
                 self.count += 1
-            if self.lock and any_edge and quiet < QUIET:
+            if self.lock and edge_q:
                 self.lock = False
-            elif quiet == LOCK - 1 and not any_edge and not self.at_limit:
+            elif self.ota_en and not self.lock and held_high and quiet == LOCK - 1:
                 self.lock = True
 
 

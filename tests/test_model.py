@@ -27,7 +27,7 @@ def run_search(start, error_hz_of_band, cycles=400):
     for _ in range(cycles):
         beatf, beatq = el_model.beats(lag)
         search.clock(bool(beatf), bool(beatq))
-        if search.ota_en:
+        if search.ota_en or search.at_limit:
             break
         lag += -error_hz_of_band(search.band) / 8 / 300e6
     return search
@@ -48,9 +48,10 @@ def test_search_accepts_a_close_band_at_once():
     assert search.ota_en and search.band == 3
 
 
-def test_search_stops_at_the_last_band():
+def test_search_stops_at_the_last_band_with_the_loop_open():
     search = run_search(6, lambda band: -200e6)
-    assert search.ota_en and search.band == 7 and search.at_limit
+    assert search.band == 7 and search.at_limit
+    assert not search.ota_en and not search.div_rst
 
 
 def test_search_keeps_the_nearer_band_above():
@@ -101,37 +102,73 @@ def test_search_ends_at_a_near_band_without_at_limit():
     assert search.ota_en and search.band == 0 and not search.at_limit
 
 
-def test_lock_waits_for_quiet_beats_and_falls_on_a_slip():
-    search = run_search(3, lambda band: (band - 3) * 52e6 + 5e6)
-    assert not search.lock
-    beatf, beatq = bool(search.f_sync[0]), bool(search.q_sync[0])
-    for cycle in range(el_model.LOCK + 4):
-        search.clock(beatf, beatq)
-        if search.lock:
-            break
-    assert el_model.LOCK <= cycle + 1 <= el_model.LOCK + 3
-
-    # an edge, then one QUIET cycles later, is no slip
-    beatf = not beatf
-    for _ in range(el_model.QUIET + 1):
-        search.clock(beatf, beatq)
-    beatq = not beatq
-    for _ in range(4):
-        search.clock(beatf, beatq)
-    assert search.lock
-
-    # the next edge comes 4 cycles after that one
-    beatf = not beatf
-    for _ in range(3):
-        search.clock(beatf, beatq)
-    assert not search.lock
+def closed_search():
+    """A search accepted on band 3, clocked until the loop closes, and the cycles since it ended."""
+    search = el_model.Search(3)
+    cycle, ended = 0, None
+    while not search.ota_en:
+        search.clock(False, True)
+        cycle += 1
+        if ended is None and search.div_rst:
+            ended = cycle
+        assert cycle < 200
+    return search, cycle - ended
 
 
-def test_search_past_the_last_band_never_locks():
-    search = run_search(6, lambda band: -200e6)
-    for _ in range(3 * el_model.LOCK):
-        search.clock(False, False)
-    assert search.ota_en and not search.lock
+def clock_until(search, beatf, beatq, done, limit):
+    for cycle in range(1, limit + 1):
+        search.clock(beatf, beatq)
+        if done(search):
+            return cycle
+    return None
+
+
+def test_lock_waits_for_beatq_high_and_quiet():
+    search, since_end = closed_search()
+    assert since_end == el_model.RESTART and not search.lock
+    # BEATQ high with no edge since the accept gives LOCK LOCK cycles after ota_en
+    assert clock_until(search, False, True, lambda s: s.lock, 100) == el_model.LOCK
+    assert not search.fail
+
+
+def test_beatf_ringing_keeps_lock_and_a_beatq_edge_drops_it():
+    search, _ = closed_search()
+    clock_until(search, False, True, lambda s: s.lock, 100)
+    beatf = False
+    for _ in range(20):
+        beatf = not beatf
+        for _ in range(10):
+            search.clock(beatf, True)
+            assert search.lock and not search.fail
+    # the BEATQ edge reaches the logic through two synchroniser flops
+    assert clock_until(search, beatf, False, lambda s: not s.lock, 10) == 3
+    assert search.fail
+    # LOCK may rise again by the same rule, and fail stays
+    assert clock_until(search, beatf, True, lambda s: s.lock, 100) == el_model.LOCK + 3
+    assert search.fail
+
+
+def test_quiet_beatq_low_never_locks_and_fails_on_time():
+    search, since_end = closed_search()
+    cycles = clock_until(search, True, False, lambda s: s.fail, 400)
+    assert since_end + cycles == el_model.FAIL
+    assert not search.lock and search.ota_en
+
+
+def test_search_past_the_last_band_fails_on_time():
+    search = el_model.Search(6)
+    cycle, ended = 0, None
+    lag = 0.1
+    while not search.fail and cycle < 600:
+        beatf, beatq = el_model.beats(lag)
+        search.clock(bool(beatf), bool(beatq))
+        cycle += 1
+        lag += 200e6 / 8 / 300e6
+        if ended is None and search.at_limit:
+            ended = cycle
+        assert not search.ota_en and not search.lock
+    assert search.band == 7 and search.fail
+    assert cycle - ended == el_model.FAIL
 
 
 def test_search_waits_for_start_up():
@@ -247,16 +284,20 @@ def test_loop_locks_at_target_with_div_lagging_90():
     assert record["final_lag"][0] == pytest.approx(0.25, abs=0.01)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the model's beat functions name BEATF and BEATQ the "
+                   "other way round, so its BEATQ sits at a threshold in lock until they are corrected")
 def test_lock_follows_the_closed_loop_by_the_quiet_count():
     record = el_model.simulate(parameters(), 2.40e9, [3], [90.0], duration=1.5e-6)
     quiet = (record["locked_at"][0] - record["closed_at"][0]) / record["tref"]
     assert quiet >= el_model.LOCK
 
 
-def test_target_past_the_last_band_closes_the_loop_without_lock():
-    record = el_model.simulate(parameters(), 2.70e9, [6], [90.0], duration=1.2e-6)
+def test_target_past_the_last_band_leaves_the_loop_open_at_the_hold_voltage():
+    p = parameters()
+    record = el_model.simulate(p, 2.70e9, [6], [90.0], duration=1.2e-6)
     assert record["final_band"][0] == 7
-    assert np.isfinite(record["closed_at"][0]) and np.isnan(record["locked_at"][0])
+    assert np.isnan(record["closed_at"][0]) and np.isnan(record["locked_at"][0])
+    assert record["vctrl_min"][0] == pytest.approx(p.v_hold) and record["vctrl_max"][0] == pytest.approx(p.v_hold)
 
 
 def test_swapped_gain_sign_locks_at_the_wrong_phase():

@@ -23,20 +23,29 @@ def band_errors(target_hz, band0_hz=2.20e9):
 
 def outputs(search):
     return (search.band, int(search.div_rst), int(search.ota_en), int(search.lock),
-            int(search.at_limit))
+            int(search.at_limit), int(search.fail))
+
+
+def circuit_beats(lag):
+    """BEATF and BEATQ of the detector for div I lagging ref I by lag cycles.
+
+    Locked at a quarter cycle, BEATF sits at its threshold and BEATQ is high.
+    """
+    lag = lag % 1.0
+    return 0.25 < lag < 0.75, 0.0 < lag < 0.5
 
 
 def closed_loop_beats(start, errors, lag=0.1, cycles=CYCLES, pull_hz=PULL_HZ, slip_at=None):
     """Beat levels that a VCO with the given band errors feeds the model search.
 
     Once ota_en rises the loop pulls the VCO by up to pull_hz and its phase
-    settles on 0.3 cycles, just off the BEATQ edge at 0.25. A slip forces a
-    40 MHz error for 40 cycles from cycle slip_at.
+    settles on 0.3 cycles, BEATF just past its threshold and BEATQ high. A
+    slip forces a 40 MHz error for 40 cycles from cycle slip_at.
     """
     search = el_model.Search(start)
     levels, trace = [], []
     for cycle in range(cycles):
-        beatf, beatq = el_model.beats(lag)
+        beatf, beatq = circuit_beats(lag)
         levels.append((int(beatf), int(beatq)))
         search.clock(bool(beatf), bool(beatq))
         trace.append(outputs(search))
@@ -95,7 +104,7 @@ OUTSIDE = [(0, 2.10e9), (6, 2.70e9), (2, 2.17e9), (5, 2.60e9)]
 @pytest.mark.parametrize("start, target", CASES)
 def test_model_search_matches_rtl(replay, start, target):
     levels, trace = closed_loop_beats(start, band_errors(target))
-    assert trace[-1][2:] == (1, 1, 0)
+    assert trace[-1][2:] == (1, 1, 0, 0)
     assert replay(start, levels, f"case_{start}_{int(target / 1e6)}") == trace
 
 
@@ -103,17 +112,22 @@ def test_model_search_matches_rtl(replay, start, target):
 def test_target_outside_the_bands_never_locks(replay, start, target):
     levels, trace = closed_loop_beats(start, band_errors(target), pull_hz=0.0)
     assert trace[-1][0] in (0, 7)
-    assert trace[-1][2:] == (1, 0, 1)
-    assert not any(row[3] for row in trace)
+    assert trace[-1][2:] == (0, 0, 1, 1)
+    assert not any(row[2] or row[3] for row in trace)
+    # fail exactly FAIL cycles after at_limit
+    ended = [row[4] for row in trace].index(1)
+    assert [row[5] for row in trace].index(1) == ended + el_model.FAIL
     assert replay(start, levels, f"outside_{start}_{int(target / 1e6)}") == trace
 
 
 def test_slip_drops_lock_and_quiet_beats_restore_it(replay):
     levels, trace = closed_loop_beats(0, band_errors(2.40e9), cycles=900, slip_at=500)
     locks = [row[3] for row in trace]
-    assert locks[499] == 1
+    fails = [row[5] for row in trace]
+    assert locks[499] == 1 and fails[499] == 0
     assert 0 in locks[500:560]
-    assert locks[-1] == 1
+    assert fails[locks.index(0, 500)] == 1
+    assert locks[-1] == 1 and fails[-1] == 1
     assert replay(0, levels, "slip") == trace
 
 
@@ -124,6 +138,22 @@ def test_model_search_matches_rtl_on_random_beats(replay):
         levels = [tuple(int(bit) for bit in row) for row in np.cumsum(flips, axis=0) % 2]
         start = int(generator.integers(0, 8))
         assert replay(start, levels, f"random_{index}") == model_trace(start, levels)
+
+
+def test_model_status_matches_rtl_on_slow_random_beats(replay):
+    generator = np.random.default_rng(11)
+    statuses = set()
+    for index in range(8):
+        # fast flips for the search, then slow ones so that LOCK can rise and fall
+        rates = np.where(np.arange(1000)[:, None] < 150, [0.08, 0.1], [0.004 * index, 0.006])
+        flips = generator.random((1000, 2)) < rates
+        levels = [tuple(int(bit) for bit in row) for row in np.cumsum(flips, axis=0) % 2]
+        start = int(generator.integers(0, 8))
+        trace = model_trace(start, levels)
+        statuses |= {(row[3], row[5]) for row in trace}
+        assert replay(start, levels, f"slow_random_{index}") == trace
+    # locked, lost and timed out all occur
+    assert statuses >= {(1, 0), (0, 1), (1, 1)}
 
 
 def test_replay_sees_a_changed_search(replay):
