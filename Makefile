@@ -16,7 +16,7 @@ LAYOUTS  := $(patsubst layout/%.py,$(BUILD)/gds/%.gds,$(wildcard layout/el_*.py)
 
 .PHONY: all rtl layout test unit signoff pending ripple plots lock-range layout-plots vco-stress beats-far \
         crossed clean characteristics datasheet-plots lock-plot loop-plot noise-plot \
-        lock-record model-record lock-restart-record
+        lock-record model-record lock-restart-record hold-return
 
 all: rtl layout
 
@@ -105,6 +105,11 @@ beats-far: all
 	    -j 4 --out $(BUILD)/records/beats_far
 	$(SIGNOFF) sim benches/records.toml beats_rule --corner tt,ss_cold,ss_hot,ff_cold \
 	    -j 4 --out $(BUILD)/records/beats_rule
+
+# Vctrl's return to the hold voltage after en falls, from both ends of its range
+hold-return: all
+	$(SIGNOFF) sim benches/records.toml hold_return --corner tt,ss_cold,ff_cold \
+	    -j 2 --out $(BUILD)/records/hold_return
 
 # each block's shortest bench at the crossed corners
 CROSSED_CORNERS := ss_cold_high,ff_hot_low,tt_wcs,tt_bcs,ss_cold_bcs,ff_cold_wcs
