@@ -108,7 +108,7 @@ beats-far: all
 
 # Vctrl's return to the hold voltage after en falls, from both ends of its range
 hold-return: all
-	$(SIGNOFF) sim benches/records.toml hold_return --corner tt,ss_cold,ff_cold \
+	$(SIGNOFF) sim benches/records.toml hold_return --corner tt,ss_cold,ss_hot,ff_cold \
 	    -j 2 --out $(BUILD)/records/hold_return
 
 # each block's shortest bench at the crossed corners

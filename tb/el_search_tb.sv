@@ -428,12 +428,18 @@ module el_search_tb;
         // and the BEATQ edge that ends it must drop LOCK and set fail.
         if (mode == SLOW) begin
             slip_mhz = residual_mhz;
-            clocks(1500);
+            settle = 0;
+            cycles = 0;
+            repeat (1500) begin
+                clocks(1);
+                settle = lock ? settle + 1 : 0;
+                if (settle > cycles) cycles = settle;
+            end
             if (!fail) miss($sformatf("no fail with a residual beat of %0.0f MHz", residual_mhz));
             if (lock_rises > lock_falls + 1 || lock_falls > lock_rises)
                 miss("lock rises and falls do not pair");
-            $display("note: residual %0.0f MHz gave %0d lock pulses, fail %0d cycles after the search",
-                     residual_mhz, lock_rises, fail_tick - end_tick);
+            $display("note: residual %0.0f MHz gave %0d lock pulses of up to %0d cycles, fail %0d cycles after the search",
+                     residual_mhz, lock_rises, cycles, fail_tick - end_tick);
             return;
         end
 
