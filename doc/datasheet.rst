@@ -83,13 +83,20 @@ clk_ref).
    * - lock
      - output
      - CMOS
-     - asserted after 48 quiet reference cycles of the beats once the loop
-       is closed, deasserted on a cycle slip (section 5)
+     - asserted once BEATQ has been high with both beats quiet for 48
+       reference cycles after the loop closes, deasserted on a BEATQ edge
+       (section 5.2)
    * - at_limit
      - output
      - CMOS
      - asserted when the search ended at band 0 or band 7 with the beats
-       still showing an error
+       still showing an error, the loop then left open
+   * - fail
+     - output
+     - CMOS
+     - asserted when LOCK has not risen 256 reference cycles after the
+       search ended, or when LOCK falls after it had risen, held until en
+       falls
    * - vctrl
      - analog
      - 0 to 1.2 V
@@ -296,45 +303,112 @@ the divider releases it on the ref I converter edge, so div I restarts near
 its locked phase of 90 degrees behind ref I. ota_en rises on the same edge
 and closes the loop.
 
-5.2 LOCK and at_limit
----------------------
+5.2 LOCK, fail and at_limit
+---------------------------
 
-Once the loop is closed, every beat edge restarts a count of quiet
-reference cycles. LOCK rises when the count reaches 48. The outputs behave
-as given in the following table.
+Once the loop is closed, LOCK is taken from the beats. Locked, div I lags
+ref I by 90 degrees, so BEATF sits at its threshold and holds whichever
+level it had, while BEATQ rests high a quarter cycle from either of its
+thresholds. LOCK rises once BEATQ has been high, with no edge of either
+beat, for 48 consecutive reference cycles. Any BEATQ edge while locked means
+that the phase error passed about 90 degrees (a cycle slip) and deasserts
+LOCK. A BEATF edge while locked only restarts the quiet count, because BEATF
+can ring about its threshold. After a loss LOCK can rise again by the same
+rule. A hang-up near 180 degrees leaves BEATQ low, so LOCK never rises
+there.
+
+fail comes from a flop. It is set when LOCK has not risen 256 reference
+cycles after the search ended, by acceptance or at a limit, and when LOCK
+falls after it had risen. It holds until en falls. The logic never restarts
+the search by itself, so en must be taken low to search again.
+
+A search that ends at band 0 or band 7 on a gap under 24 cycles, with the
+target past that band by over 25 MHz, sets at_limit on the edge that ends
+the search. The divider is not restarted and ota_en stays low, so the hold
+switch keeps Vctrl at 0.4 vdd and the loop stays open. LOCK stays low and
+fail rises 256 cycles after the search ended. A target just past an end
+band that the loop could still pull in is treated the same way, because
+the search accepts no band beyond its accept window.
+
+The status outputs are given in the following table. Every row but the
+first has en high.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 28 22
+   :widths: 40 10 10 10 10 20
 
-   * - Condition after ota_en rises
+   * - Status
+     - ota_en
      - lock
      - at_limit
-   * - beats quiet for 48 reference cycles
-     - asserted
+     - fail
+     - Band
+   * - reset (en low)
      - low
-   * - two beat edges under 15 cycles apart while locked (a cycle slip)
-     - deasserted, and asserted again after 48 quiet cycles
      - low
-   * - search ended at band 0 or band 7 on a gap under 24 cycles, the target
-       past that band by over 25 MHz
-     - held low
-     - asserted
-   * - en low
-     - low, with the search in reset until en rises, when it starts again
-       from start_band
      - low
+     - low
+     - start_band
+   * - searching
+     - low
+     - low
+     - low
+     - low
+     - stepping
+   * - acquiring, up to 256 cycles after the search ended
+     - high
+     - low
+     - low
+     - low
+     - held
+   * - locked
+     - high
+     - high
+     - low
+     - low
+     - held
+   * - failed (no LOCK within 256 cycles) or lost (LOCK fell)
+     - high
+     - low
+     - low
+     - high
+     - held
+   * - locked again after a loss
+     - high
+     - high
+     - low
+     - high
+     - held
+   * - at a limit, for 256 cycles after the search ended
+     - low
+     - low
+     - high
+     - low
+     - band 0 or band 7
+   * - at a limit, later
+     - low
+     - low
+     - high
+     - high
+     - band 0 or band 7
 
-at_limit is set on the edge that ends the search, with div_rst, two
-reference cycles before ota_en rises, and holds until en falls. The logic
-runs on the reference clock (clk_ref). en is synchronised by two flops
-before it releases the search, and the beats are synchronised before their
-edges are counted. The slip rule uses the gap under which the search steps
-the band, an error of over 40 MHz at the VCO. LOCK low with at_limit low does not tell
-acquisition from a failed or lost lock, and nothing restarts the search
-after a loss (section 10). A target just past an end band that the loop
-could still pull in also leaves LOCK low, because the search accepts no band
-beyond its accept window.
+at_limit, like div_rst, is set on the edge that ends the search and holds
+until en falls. The logic runs on the reference clock (clk_ref), and the
+beats are synchronised by two flops before their edges are counted. The
+Icarus testbench checks every row of the table, with fail exactly 256
+cycles after the search ended where it comes from the time-out.
+
+A residual beat slower than 12.5 MHz at the VCO after the loop closes is not
+told from lock. Its quiet stretches with BEATQ high last 600 / e reference
+cycles for an error of e MHz, with one BEATF edge between two of them, so
+LOCK can rise for part of a beat period and fall at the next BEATQ edge,
+which sets fail. In the Icarus testbench LOCK was high for up to 72 cycles
+at 10 MHz and up to 553 cycles (1.84 us) at 2 MHz. No count of 48 cycles can
+tell such a beat from lock, so LOCK must be read together with fail. The
+testbench runs residual beats of 10 MHz and 2 MHz (quiet stretches of 60 and
+300 cycles) and checks that fail rises whenever LOCK falls. A dead divider,
+or a VCO that never starts, leaves both beat latches still, so LOCK can rise
+without a lock (section 10).
 
 5.3 Timing
 ----------
@@ -403,6 +477,61 @@ to band 5, the loop closes with ota_en at 0.239 us and LOCK rises at
    :alt: Vctrl, band code, ota_en and LOCK against time at tt
 
    Lock at 2.40 GHz, tt (CI run, extracted detector, converters and OTA).
+
+5.4 Enable and hold return
+--------------------------
+
+en is synchronised by two flops before it releases the search, and its
+falling edge resets every flop at once. A low pulse of any length, even
+under one reference cycle, therefore returns the outputs to reset, and the
+search starts again from start_band. A high pulse under one cycle leaves the
+search in reset. The Icarus testbench checks both pulses during the search
+and in lock, and en released 1 ps before and after a clock edge.
+
+While en is low the hold switch returns Vctrl to 0.4 vdd through the hold
+divider, about 9.6 kohm Thevenin into C1 of 35 pF. The return from both ends
+of the control range is given in the following table (hold-return record,
+make hold-return, run once at each corner for the lock status change,
+extracted el_ota and el_qxor, schematic loop filter and VCO tuning port). The
+offset is Vctrl less 0.4 vdd at 53 ns (the first decision, 16 reference
+cycles after en rises), and the return time is the time after which Vctrl
+stays within 10 mV of 0.4 vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset from 0 V
+     - Offset from 1.2 V
+     - Return from 0 V
+     - Return from 1.2 V
+   * - tt
+     - -374 mV
+     - +557 mV
+     - 1.60 us
+     - 1.76 us
+   * - ss_cold
+     - -342 mV
+     - +605 mV
+     - 1.84 us
+     - 2.11 us
+   * - ss_hot
+     - -344 mV
+     - +610 mV
+     - 1.90 us
+     - 2.20 us
+   * - ff_cold
+     - -400 mV
+     - +503 mV
+     - 1.33 us
+     - 1.40 us
+
+For the first decision to see Vctrl within 10 mV of 0.4 vdd, en must stay
+low for at least 2.2 us before it rises again, and for at least 2.2 us after
+the supplies are up, because C1 may start anywhere from 0 V to 1.2 V. The
+longest return, 2.20 us from 1.2 V at ss_hot, less the 53 ns to the first
+decision, sets this time. A shorter low time leaves the search judging the
+first band on a Vctrl that is still moving.
 
 6. Loop gain, spur and noise
 ============================
@@ -631,9 +760,11 @@ does not bound.
 el_qxor, el_c2c and el_ota are drawn in KLayout with the kit's PCells, and
 each ends its own sign-off run with DRC, LVS and extraction. The VCO, the
 dividers and the loop filter have no layout yet. The search logic goes
-through the stock OpenROAD flow, whose rows are in section 4 (CI run: 0.243 ns of
-setup slack, 0.091 ns of hold slack and no routing violation). The areas
-are given in the following table.
+through the stock OpenROAD flow, whose rows are in section 4. The flow run
+of the lock status change, with the fail output, gave 0.209 ns of setup
+slack and 0.081 ns of hold slack at the slow and fast corners under the 5%
+derate, no routing violation and 5,030 um2 of design area (search_flow,
+routed logic). The areas are given in the following table.
 
 .. list-table::
    :header-rows: 1

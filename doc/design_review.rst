@@ -432,24 +432,28 @@ sign-off configuration.
        apart, so LOCK can rise with a slow residual beat, and a slow slip
        never gives two edges under 15 cycles apart.
      - high
-     - Open. Dropping LOCK on any BEATF edge while locked, if BEATF leaves
-       its level only past the detector's linear range, is to be checked on
-       the beat path's transistor levels.
-     - Pending: lock_review_slow_beat.
+     - Fixed in part. LOCK needs BEATQ high as well as quiet, and any BEATQ
+       edge while locked drops it and sets fail, so a slow slip no longer
+       passes. A residual beat under 12.5 MHz can still raise LOCK for one
+       quiet stretch, and the BEATQ edge that ends it sets fail. This is
+       stated in the datasheet (R6 in section 8).
+     - Icarus slip cases and the slow-beat cases at 10 and 2 MHz.
    * - K4
      - A hang-up near 180 degrees, or a dead divider with both averages
        inside the hysteresis, gives no beat edge and LOCK rises.
      - medium
-     - Open. LOCK gated on the locked level of BEATF, and a divider activity
-       check, are the candidates.
-     - Pending: lock_review_false_lock.
+     - Fixed for the hang-up, because LOCK needs BEATQ high and BEATQ rests
+       low near 180 degrees. The dead divider stays open as R1 (section 8).
+     - Icarus hang-up cases (LOCK never rises, fail at 256 cycles); pending:
+       lock_review_false_lock for the dead divider.
    * - K5
      - The count bounds the last edge, not the largest quiet gap before it,
        so LOCK can rise between two late pull-in edges.
      - medium
-     - Open. The model and the lock runs are to report the largest gap
-       between beat edges after ota_en.
-     - Pending: lock_review_gap.
+     - Fixed. The lock bench saves both beats and prints the largest gap
+       between beat edges after ota_en and the cycle of the last one.
+     - lock at tt (beat_gap_closed_max_cycles, last_beat_edge_cycles), with
+       known-answer tests of the measurement.
    * - K6
      - BEATQ sits at a threshold in lock, and ripple or offset could make it
        chatter and hold LOCK low.
@@ -470,22 +474,31 @@ sign-off configuration.
        and the hold switch's time to return Vctrl to 0.4 vdd before the
        first decision, are not covered.
      - medium
-     - Open. en is synchronised by two flops before it releases the search;
-       short pulses and the hold time constant are not yet run.
-     - Icarus cases with en toggled during the search and in lock; pending:
-       lock_review_enable.
+     - Fixed. en falling resets every flop at once and its rise passes two
+       flops. The datasheet states the time en must stay low, 2.2 us, from
+       the hold return at four corners.
+     - Icarus cases with en pulses under one cycle (high and low), en
+       released 1 ps either side of a clock edge, and en toggled during the
+       search and in lock; the hold-return record (make hold-return).
    * - K9
      - With at_limit set the loop still closes, and a target far past band 7
        can drive Vctrl above 1.2 V.
      - medium
-     - Open.
-     - Pending: lock_review_at_limit.
+     - Fixed. At a limit the divider is not restarted and ota_en stays low,
+       so the hold switch keeps Vctrl at 0.4 vdd and the loop stays open.
+       fail rises 256 cycles after the search ended.
+     - Icarus cases past band 0 and band 7 (ota_en low, fail exactly 256
+       cycles after the search ended), and the model's tests.
    * - K10
      - LOCK low with at_limit low can mean acquiring, failed or lost, and
        nothing restarts the search after a loss.
      - medium
-     - Open. A time-out status and the truth table belong in the datasheet.
-     - Pending: lock_review_status.
+     - Fixed. The fail output is set when LOCK has not risen 256 cycles after
+       the search ended, or when LOCK falls, and holds until en falls. The
+       logic does not restart the search itself. The datasheet gives the
+       status truth table.
+     - Icarus cases for every status, with the testbench's monitor checking
+       each rise of fail against the time-out or a loss.
    * - K11
      - The model's agreement would depend on the beat path if it were judged
        from LOCK.
@@ -503,8 +516,9 @@ sign-off configuration.
      - Ringing of about 25 degrees near a fast-corner crossover could give
        BEATQ edges 10 cycles apart and drop LOCK.
      - low
-     - Open, with K3.
-     - Pending: lock_review_slow_beat.
+     - Fixed. A BEATF edge while locked only restarts the quiet count, and
+       only a BEATQ edge drops LOCK.
+     - Icarus ringing cases, BEATF edges 10 cycles apart for 200 cycles.
    * - K14
      - The lock row needs a run past 0.6 us for its final value.
      - low
@@ -541,3 +555,90 @@ table.
        lines and trailing ``;`` and ``$`` comments were removed. All eight
        netlists agree line for line, and the check reports a difference
        when one value is changed.
+
+8. Review of the lock status change
+===================================
+
+The change that takes LOCK from BEATQ held high, adds the fail output and
+leaves the loop open at a limit was reviewed as a change of the
+architecture, by hand and with short scripts on the band table, the beat
+spacing and the search rules. No circuit was simulated for the review. The
+findings are listed in the following table. A finding marked open stands in
+the pending list of the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - A dead or stopped divider, or a VCO that never starts, leaves ref I
+       XOR div I averaging near vdd/2, where both beat latches hold. If the
+       divider stops while locked, BEATQ never falls and LOCK stays high. If
+       it is dead from en, LOCK rises 48 cycles after ota_en whenever the
+       BEATQ latch was left high.
+     - high
+     - Open. Both beat latches stay still, and a divider activity check
+       needs the divided clock in the logic, which it does not receive.
+     - Pending: lock_review_false_lock.
+   * - R2
+     - At ss_hot, 2.40 GHz, start band 5, pairs 19 to 24 cycles apart
+       neither step nor reach 24 quiet cycles, so the band waits for the end
+       of its 60-cycle window and LOCK could pass 0.6 us.
+     - high
+     - None needed. A pair 15 to 19 cycles apart steps the band and accepts
+       the next at once in the logic (jump), and the lock run at ss_hot gave
+       LOCK at 0.443 us from one band below.
+     - lock at ss_hot (CI run); the Icarus jump targets.
+   * - R3
+     - The step direction was stated only at a rising BEATF edge, and a pair
+       can end on any of the four edge types.
+     - medium
+     - None needed in the logic, which takes the direction from the edge
+       type and the level of the other beat.
+     - Icarus direction cases, a slow and a fast VCO ending on each of the
+       four edge types.
+   * - R4
+     - After en is taken low from a Vctrl at either end of its range, or
+       after power-up with C1 at 0 V, the hold divider leaves Vctrl far from
+       0.4 vdd at the first decision.
+     - medium
+     - el_ota is drawn and keeps its divider. The datasheet states that en
+       must stay low for at least 2.2 us, from the hold return at four
+       corners.
+     - Hold-return record (make hold-return), tt, ss_cold, ss_hot and
+       ff_cold.
+   * - R5
+     - A fail time-out counted from ota_en never sets fail after a search
+       that ends at a limit, because ota_en stays low there.
+     - low
+     - Fixed. The 256-cycle count starts when the search ends, by
+       acceptance or at a limit.
+     - Icarus cases past band 0 and band 7, fail exactly 256 cycles after
+       the search ended.
+   * - R6
+     - A slow residual beat after the loop closes gives quiet stretches with
+       BEATQ high of 600 / e cycles (e in MHz), so LOCK rises falsely under
+       12.5 MHz and falls with fail at the next BEATQ edge.
+     - low
+     - None in the logic, because no 48-cycle window can tell a slower beat
+       from lock. Stated in the datasheet as a limitation.
+     - Icarus slow-beat cases at 10 and 2 MHz (quiet stretches of 60 and
+       300 cycles).
+   * - R7
+     - The loop behind the timing figures misses the stability rows
+       (crossover 5.3 MHz, phase margin 47 degrees).
+     - medium
+     - Already pending after three recorded attempts.
+     - loop_ac at every corner; pending: phase_margin, crossover.
+   * - R8
+     - The beat average was taken as 40 kohm with 150 fF, 6 ns, against the
+       3 ns stated.
+     - low
+     - None needed. The two 40 kohm resistors of a beat average are in
+       parallel, so 150 fF gives 3 ns.
+     - None.

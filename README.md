@@ -22,8 +22,9 @@ The core pins are listed in the following table. The search logic connects to th
 | tank_p, tank_n | analog | | coil terminals and LO output, 50 fF load each |
 | en | input | CMOS | enables the VCO, low holds the search in reset |
 | start_band[2:0] | input | CMOS | band loaded by the search at reset |
-| lock | output | CMOS | asserted once the beats have been quiet for 48 reference cycles after the loop closes, deasserted on a cycle slip |
-| at_limit | output | CMOS | asserted when the search ended at band 0 or band 7 with the beats still showing an error |
+| lock | output | CMOS | asserted once BEATQ has been high with both beats quiet for 48 reference cycles after the loop closes, deasserted on a BEATQ edge |
+| at_limit | output | CMOS | asserted when the search ended at band 0 or band 7 with the beats still showing an error, the loop then left open |
+| fail | output | CMOS | asserted when LOCK has not risen 256 reference cycles after the search ended, or when LOCK falls, held until en falls |
 | vctrl | analog | 0 to 1.2 V | control voltage, observable |
 
 ## 2. Operation
@@ -39,16 +40,17 @@ While `en` is low the search is in reset, the band follows start_band and the ho
 
 A window that reaches 60 cycles accepts its band, and every step that ends the search restarts the divider on the same edge, so the search always ends on the band nearest the target or on a neighbour within one cycle of its gap. On acceptance the logic asserts div_rst for two cycles. A kit flip-flop beside the divider releases it on the ref I converter edge, so div I restarts near its locked phase of 90 degrees behind ref I, and ota_en rises on the same edge and closes the loop.
 
-Once the loop is closed the beats give lock detection, independent of the loop filter. The pull-in can still cross a beat threshold, and every beat edge restarts a count of quiet reference cycles. The lock and status outputs behave as given in the following table.
+Once the loop is closed the beats give lock detection, independent of the loop filter. Locked, BEATF sits at its threshold and BEATQ rests high, so LOCK rises once BEATQ has been high with no edge of either beat for 48 reference cycles. A BEATQ edge while locked is a cycle slip and deasserts LOCK, while a BEATF edge only restarts the count. The status outputs behave as given in the following table (section 5.2 of the datasheet has every state).
 
-| Condition after ota_en rises | lock | at_limit |
-|---|---|---|
-| beats quiet for 48 reference cycles | asserted | low |
-| two beat edges under 15 cycles apart while locked (a cycle slip) | deasserted, and asserted again after 48 quiet cycles | low |
-| search ended at band 0 or band 7 on a gap under 24 cycles, the target past that band by over 25 MHz | held low | asserted |
-| `en` low | low, the search is in reset and starts again from start_band when `en` rises | low |
+| Condition | ota_en | lock | at_limit | fail |
+|---|---|---|---|---|
+| searching | low | low | low | low |
+| loop closed, BEATQ high and quiet for 48 cycles | high | asserted | low | low |
+| no LOCK 256 cycles after the search ended, or LOCK lost | high | low | low | asserted |
+| search ended at band 0 or band 7 on a gap under 24 cycles | low, the loop held open at 0.4 vdd | low | asserted | asserted 256 cycles later |
+| `en` low | low | low | low | low, the search starts again from start_band when `en` rises |
 
-Searches from one band away close the loop by cycle 75 in the lock runs, and the phase-domain model puts the last beat edge at most 56 cycles after the loop closes over every start band, target, release phase and corner. The quiet count of 48 cycles therefore gives LOCK by 0.6 us even in the model's worst case, and it is twice the gap at which a band is accepted. The slip rule is the gap under which the search steps the band, an error of over 40 MHz at the VCO. A target just past an end band that the loop could still pull in also leaves LOCK low, because the search accepts no band beyond its accept window.
+The logic never restarts the search by itself, so `en` must be taken low to search again, and it must stay low for at least 2.2 us so that the hold switch brings Vctrl back within 10 mV of 0.4 vdd before the first decision (hold-return record, datasheet section 5.4). A residual beat under 12.5 MHz can raise LOCK for a quiet stretch, and the BEATQ edge that ends it sets fail, so LOCK must be read together with fail.
 
 The hold point at 0.4 vdd was chosen from the model's sweep of start band, target and release phase at every corner. With the earlier single varactor group vdd/2 took Vctrl to 1.41 V at ff_cold, and with the present VCO 4/9 vdd took it to -0.026 V at ss_hot (model). The VCO's five varactor cells are split into two groups whose gates are biased at vss and at 0.45 vdd, which flattens Kvco over the control range.
 
