@@ -1109,6 +1109,22 @@ affected. A shorter averaging time in the beat path, or a start band held
 within four bands of the target, is the fix, and the case stays in the
 pending list.
 
+4.24 Model LOCK under the BEATQ rule
+-----------------------------------
+
+With LOCK taken from BEATQ held high, the model's sweep from every start
+band left 94 of its 168 cases at tt without LOCK, and search_from_reset read
+2.6 us, the length of the run (model, tt, run model_tt of the lock status
+change). The model's beat functions name the two beats the other way round,
+so the beat that the model passes as BEATQ is the one that sits at its
+threshold in lock, and LOCK rose only for the release phases whose pull-in
+left that level high. The same sweep with the beats named as in the
+detector, from a scratch script on the parameters of that run, gave no
+unlocked case and 0.757 us, the figure of the CI run. The fix is the
+correction of the model's beat names and beat path, which is a separate
+change. Until it lands, the model test that times LOCK after the loop closes
+is a listed miss and search_from_reset misses in the model.
+
 5. Detector layout
 ==================
 

@@ -450,8 +450,9 @@ sign-off configuration.
      - The count bounds the last edge, not the largest quiet gap before it,
        so LOCK can rise between two late pull-in edges.
      - medium
-     - Fixed. The lock bench saves both beats and prints the largest gap
-       between beat edges after ota_en and the cycle of the last one.
+     - Measured. The lock bench saves both beats and prints the largest gap
+       between beat edges after ota_en and the cycle of the last one, so a
+       gap over 48 cycles before the last edge would show.
      - lock at tt (beat_gap_closed_max_cycles, last_beat_edge_cycles), with
        known-answer tests of the measurement.
    * - K6
