@@ -849,30 +849,25 @@ the following table, in its own words.
    * - lock_restart_record
      - the make target that records one lock run with the restart edge moved
        by 90 degrees is not built yet
-   * - lock_review_slow_beat
-     - a residual beat under 12.5 MHz at the VCO gives edges more than 48
-       cycles apart, so LOCK can rise with it, and a slow slip or ringing
-       never gives two edges under 15 cycles apart (escort-lock design
-       review, K3 and K13)
    * - lock_review_false_lock
-     - a hang-up near 180 degrees or a dead divider gives no beat edge and
-       LOCK rises (escort-lock design review, K4)
+     - a dead or stopped divider, or a VCO that never starts, leaves both
+       beat latches still, so LOCK can rise or stay high without a lock; a
+       divider activity check needs the divided clock in the logic
+       (escort-lock design review, K4 and R1)
    * - lock_review_gap
-     - the largest quiet gap between beat edges after the loop closes is not
-       yet reported by the model or the lock runs (escort-lock design
-       review, K5)
-   * - lock_review_enable
-     - en pulses shorter than a cycle and the hold switch's return of Vctrl
-       to 0.4 vdd before the first decision are not yet run (escort-lock
-       design review, K8)
-   * - lock_review_at_limit
-     - with at_limit set the loop still closes, and a target far past band 7
-       can drive Vctrl above 1.2 V; not yet run (escort-lock design review,
-       K9)
-   * - lock_review_status
-     - LOCK low with at_limit low does not tell acquiring from failed or
-       lost; no time-out status and no restart after a loss (escort-lock
-       design review, K10)
+     - the model does not yet report the largest quiet gap between beat
+       edges after the loop closes; the lock bench prints it (escort-lock
+       design review, K5)
+   * - model_beat_names
+     - listed miss: the model's beat functions name BEATF and BEATQ the
+       other way round, so under the BEATQ rule the model's LOCK rises only
+       for some release phases, search_from_reset misses in the model
+       (2.6 us at tt) and tests/test_model.py holds an xfail until the
+       corrected beat path lands (escort-lock design notes, section 4.24)
    * - model_record_tt
      - listed miss: tests/test_model_record.py replays a recorded tt lock
        run's search in the model, which does not yet match it (xfail)
+
+Besides the pending list, the lock detection cannot tell a residual beat
+under 12.5 MHz at the VCO from lock, so LOCK can pulse and fail then rises
+(section 5.2).
