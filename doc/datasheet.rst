@@ -468,6 +468,45 @@ model's sweep from every start band to 2.32, 2.40 and 2.48 GHz settles by
 0.757, 0.893, 0.990 and 0.728 us at tt, ss_cold, ss_hot and ff_cold
 (search_from_reset, CI run, model).
 
+The lock run at tt was repeated with the LOCK rule of section 5.2 and the
+fail output (lock, tt, run lock_tt of the lock status change, extracted
+detector, converters and OTA). The search and the restart took the same
+path, and the figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - loop closed (enable to ota_en)
+     - 0.239 us
+   * - LOCK (enable to LOCK)
+     - 0.423 us
+   * - settled (enable to the last cycle over 2 mV)
+     - 0.558 us
+   * - LOCK less settled
+     - -0.135 us
+   * - beat edges after ota_en
+     - one, BEATQ rising 3.9 cycles after ota_en
+   * - largest gap between beat edges after ota_en
+     - none, under two edges
+   * - fail, at_limit at the end of the run
+     - low, low
+   * - Vctrl settling after 0.6 us
+     - 1.16 mV
+   * - Vctrl range
+     - 0.196 to 0.646 V
+   * - frequency error
+     - 2.25 ppm
+   * - model error
+     - 4.4%
+
+LOCK rose 55 cycles after the loop closed, that is 48 quiet cycles after
+the one BEATQ edge and the synchroniser delay. The beats held still while
+the mean of Vctrl was still settling, so LOCK came 0.135 us before Vctrl's
+mean was within 2 mV of its final value (escort-lock design notes, section
+4.25).
+
 The lock transient at tt is shown below (make lock-plot on the CI run's lock bench
 at tt, extracted detector, converters and OTA). The search steps from band 3
 to band 5, the loop closes with ota_en at 0.239 us and LOCK rises at

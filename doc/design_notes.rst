@@ -1125,6 +1125,25 @@ correction of the model's beat names and beat path, which is a separate
 change. Until it lands, the model test that times LOCK after the loop closes
 is a listed miss and search_from_reset misses in the model.
 
+4.25 LOCK before the 2 mV settling
+----------------------------------
+
+With LOCK taken from BEATQ held high, the lock run at tt gave LOCK at
+0.423 us and the 2 mV settling of Vctrl's reference-cycle mean at 0.558 us,
+so LOCK came 0.135 us before the loop had settled (lock, tt, run lock_tt of
+the lock status change). The divider restart put div I 91 degrees behind
+ref I, within a few degrees of its locked phase, and the only beat edge
+after the loop closed was BEATQ rising 3.9 cycles later. The rest of the
+settling is a tail of Vctrl of a few mV, which moves the phase by far less
+than the quarter cycle between BEATQ and its thresholds, so the beats cannot
+see it. The count of 48 cycles then expires 55 cycles after ota_en. A count
+long enough to cover the settling (about 96 cycles at tt) would pass 0.6 us
+at the slow corners (4.22). Telling the tail from lock needs a phase window
+much narrower than the beats give, for example a comparator on the BEATF
+average near its threshold, which is a change of the detector. The lock row
+asks for the settling by 0.6 us and is met, and the case stays in the
+pending list.
+
 5. Detector layout
 ==================
 

@@ -453,8 +453,8 @@ sign-off configuration.
      - Measured. The lock bench saves both beats and prints the largest gap
        between beat edges after ota_en and the cycle of the last one, so a
        gap over 48 cycles before the last edge would show.
-     - lock at tt (beat_gap_closed_max_cycles, last_beat_edge_cycles), with
-       known-answer tests of the measurement.
+     - lock at tt (one beat edge after ota_en, 3.9 cycles after it, so no
+       gap), with known-answer tests of the measurement.
    * - K6
      - BEATQ sits at a threshold in lock, and ripple or offset could make it
        chatter and hold LOCK low.
