@@ -1133,10 +1133,11 @@ With LOCK taken from BEATQ held high, the lock run at tt gave LOCK at
 so LOCK came 0.135 us before the loop had settled (lock, tt, run lock_tt of
 the lock status change). The divider restart put div I 91 degrees behind
 ref I, within a few degrees of its locked phase, and the only beat edge
-after the loop closed was BEATQ rising 3.9 cycles later. The rest of the
-settling is a tail of Vctrl of a few mV, which moves the phase by far less
-than the quarter cycle between BEATQ and its thresholds, so the beats cannot
-see it. The count of 48 cycles then expires 55 cycles after ota_en. A count
+after the loop closed was BEATQ rising 3.9 cycles later. At LOCK the mean
+of Vctrl was still 8.9 mV below its final value. The OTA current that
+charges C1 along that tail needs a phase error of well under one degree,
+against the quarter cycle between BEATQ and its thresholds, so the beats
+cannot see it. The count of 48 cycles then expires 55 cycles after ota_en. A count
 long enough to cover the settling (about 96 cycles at tt) would pass 0.6 us
 at the slow corners (4.22). Telling the tail from lock needs a phase window
 much narrower than the beats give, for example a comparator on the BEATF
