@@ -1184,6 +1184,42 @@ unlocked. The beats bench at a 200 MHz error, the largest error the rule
 leaves at the first decision with some margin, gave edges 2.4 to 3.6 cycles
 apart with the right sense at every corner (make beats-far).
 
+4.25 Model LOCK under the BEATQ rule
+------------------------------------
+
+With LOCK taken from BEATQ held high, the model's sweep from every start
+band left 94 of its 168 cases at tt without LOCK, and search_from_reset read
+2.6 us, the length of the run (model, tt, run model_tt of the lock status
+change). The model's beat functions name the two beats the other way round,
+so the beat that the model passes as BEATQ is the one that sits at its
+threshold in lock, and LOCK rose only for the release phases whose pull-in
+left that level high. The same sweep with the beats named as in the
+detector, from a scratch script on the parameters of that run, gave no
+unlocked case and 0.757 us, the figure of the CI run. The fix is the
+correction of the model's beat names and beat path (4.24). With both
+changes the model bench settles by 0.607 to 0.803 us over the corners under
+the start band rule (run model4, 4.24).
+
+4.26 LOCK before the 2 mV settling
+----------------------------------
+
+With LOCK taken from BEATQ held high, the lock run at tt gave LOCK at
+0.423 us and the 2 mV settling of Vctrl's reference-cycle mean at 0.558 us,
+so LOCK came 0.135 us before the loop had settled (lock, tt, run lock_tt of
+the lock status change). The divider restart put div I 91 degrees behind
+ref I, within a few degrees of its locked phase, and the only beat edge
+after the loop closed was BEATQ rising 3.9 cycles later. At LOCK the mean
+of Vctrl was still 8.9 mV below its final value. The OTA current that
+charges C1 along that tail needs a phase error of well under one degree,
+against the quarter cycle between BEATQ and its thresholds, so the beats
+cannot see it. The count of 48 cycles then expires 55 cycles after ota_en.
+A count long enough to cover the settling (about 96 cycles at tt) would
+take LOCK past 0.6 us at the slow corners (4.22). Telling the tail from lock needs a phase window
+much narrower than the beats give, for example a comparator on the BEATF
+average near its threshold, which is a change of the detector. The lock row
+asks for the settling by 0.6 us and is met, and the case stays in the
+pending list.
+
 5. Detector layout
 ==================
 
