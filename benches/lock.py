@@ -19,6 +19,7 @@ import pd_common
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LOGIC = ROOT / "build" / "rtl" / "el_search.vvp"
+TOP   = ROOT / "spice" / "el_top.spice"
 sys.path.insert(0, str(ROOT / "model"))
 
 import el_model  # noqa: E402
@@ -248,7 +249,7 @@ def cosim_model():
     return f'.model search d_cosim simulation="ivlng" sim_args=["{LOGIC.name}"]'
 
 
-def lock_deck(header, netlist, start_band, out, restart_shift_deg=0.0):
+def lock_deck(header, netlist, start_band, out, top=TOP):
     half = TREF / 2 - 100e-12
     quarter = TREF / 4
     reference = []
@@ -267,7 +268,7 @@ def lock_deck(header, netlist, start_band, out, restart_shift_deg=0.0):
         "* KLU found the operating point singular at ss_cold where Sparse pivoted",
         "* round it, and a 1 Tohm shunt at every node lets the gmin steps converge",
         ".option reltol=1e-3 rshunt=1e12",
-        f".include {ROOT}/spice/el_top.spice",
+        f".include {top}",
         "vdd_hv vdd_hv 0 {vdd_hv}",
         "",
         "* core, coil and LO load",
@@ -301,8 +302,7 @@ def lock_deck(header, netlist, start_band, out, restart_shift_deg=0.0):
         cosim_model(),
         "ain [clk_l en start2 start1 start0 beatf_l beatq_l] [d_clk d_en d_s2 d_s1 d_s0 d_bf d_bq] to_logic",
         "asearch [d_clk d_en d_s2 d_s1 d_s0 d_bf d_bq] [d_fail d_lim d_lock d_ota d_rst d_b2 d_b1 d_b0] search",
-        *restart_shift_lines(restart_shift_deg),
-        f"aout [d_fail d_lim d_lock d_ota {'d_rst_late' if restart_shift_deg else 'd_rst'} d_b2 d_b1 d_b0] "
+        "aout [d_fail d_lim d_lock d_ota d_rst d_b2 d_b1 d_b0] "
         "[fail_l lim_l lock_l ota_l rst_l b2_l b1_l b0_l] to_analog",
         "xfail_buf fail fail_l vdd 0 sg13g2_buf_2",
         "xlim_buf  at_limit lim_l vdd 0 sg13g2_buf_2",
@@ -334,18 +334,15 @@ def lock_deck(header, netlist, start_band, out, restart_shift_deg=0.0):
     ]) + "\n"
 
 
-def restart_shift_lines(shift_deg):
-    """Nothing, or a delay of shift_deg of the reference on div_rst for a record."""
-    if shift_deg == 0:
-        return []
-    if not 0 < shift_deg < 360:
-        raise ValueError(f"restart shift {shift_deg} degrees is outside 0 to 360")
-    delay = shift_deg / 360 * TREF
-    return [
-        "* record only: the release edge is moved late by a digital delay",
-        "abuf_rst d_rst d_rst_late restart_path",
-        f".model restart_path d_buffer(rise_delay={delay:.4e} fall_delay={delay:.4e})",
-    ]
+RETIME_FLOP = re.compile(r"^(xret\s+\S+\s+\S+\s+)clk_ref(\s)", re.MULTILINE)
+
+
+def quadrature_restart_top(text):
+    """el_top with the restart flop on the ref Q converter, releasing the divider 90 degrees late."""
+    moved, count = RETIME_FLOP.subn(r"\1ref_q\2", text)
+    if count != 1:
+        raise measure.MeasureError("el_top has no single restart flop clocked by clk_ref")
+    return moved
 
 
 # ---------------------------------------------------------------------------
@@ -451,6 +448,8 @@ def main():
 
     set_target(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("LOCK_TARGET_HZ", "2.4e9"))
     restart_shift_deg = float(sys.argv[2]) if len(sys.argv) > 2 else 0.0
+    if restart_shift_deg not in (0.0, 90.0):
+        raise ValueError("the restart edge moves by 0 or 90 degrees only")
     bench = pd_common.Bench()
     folder = bench.folder
     header, netlist = str(bench.header), str(bench.netlist)
@@ -466,7 +465,12 @@ def main():
 
     out = "lock.txt"
     install_logic(folder)
-    ngspice(folder, "lock", lock_deck(header, netlist, start, out, restart_shift_deg))
+    top = TOP
+    if restart_shift_deg:
+        # record only: the restart flop takes the ref Q edge instead of ref I
+        top = folder / "el_top_ref_q.spice"
+        top.write_text(quadrature_restart_top(TOP.read_text()))
+    ngspice(folder, "lock", lock_deck(header, netlist, start, out, top))
     table = measure.load_table(folder / out, SIGNALS)
     figures = analyse(table, bench.vdd, bench.vdd_hv)
     record = search_record(table, bench.vdd)

@@ -211,13 +211,10 @@ def test_deck_buffers_at_limit_and_fail_and_saves_the_beats():
     assert "at_limit" not in core and "fail" not in core
 
 
-def test_deck_with_a_restart_shift_delays_only_div_rst():
-    deck = lock.lock_deck("header.spice", "netlist.spice", 3, "out.txt", restart_shift_deg=90)
-    assert "abuf_rst d_rst d_rst_late restart_path" in deck
-    assert "aout [d_fail d_lim d_lock d_ota d_rst_late d_b2 d_b1 d_b0]" in deck
-    assert f"rise_delay={lock.TREF / 4:.4e}" in deck
-    with pytest.raises(ValueError):
-        lock.lock_deck("header.spice", "netlist.spice", 3, "out.txt", restart_shift_deg=400)
+def test_deck_includes_the_given_top_level():
+    deck = lock.lock_deck("header.spice", "netlist.spice", 3, "out.txt", top="/runs/el_top_ref_q.spice")
+    assert ".include /runs/el_top_ref_q.spice" in deck
+    assert f".include {lock.TOP}" in lock.lock_deck("header.spice", "netlist.spice", 3, "out.txt")
 
 
 # ---------------------------------------------------------------------------
@@ -374,23 +371,20 @@ def test_model_run_refuses_a_run_without_settling():
         lock.model_run(model_parameters(), BANDS_HZ, figures)
 
 
-def test_restart_shift_is_a_quarter_period_at_90_degrees():
-    assert lock.restart_shift_lines(0.0) == []
-    lines = lock.restart_shift_lines(90.0)
-    model = [line for line in lines if line.startswith(".model")][0]
-    assert f"rise_delay={lock.TREF / 4:.4e}" in model
-    assert f"fall_delay={lock.TREF / 4:.4e}" in model
+def test_quadrature_restart_moves_only_the_restart_flop_clock():
+    text = lock.TOP.read_text()
+    moved = lock.quadrature_restart_top(text)
+    flop = [line for line in moved.splitlines() if line.startswith("xret ")]
+    assert len(flop) == 1 and flop[0].split()[3] == "ref_q"
+    assert moved.count("clk_ref") == text.count("clk_ref") - 1
+    assert [line for line in text.splitlines() if not line.startswith("xret ")] == \
+        [line for line in moved.splitlines() if not line.startswith("xret ")]
 
 
-def test_restart_shift_moves_only_div_rst():
-    shifted = lock.lock_deck("header.spice", "cells.spice", 3, "lock.txt", 90.0)
-    plain = lock.lock_deck("header.spice", "cells.spice", 3, "lock.txt")
-    assert "d_rst_late" in shifted and "d_rst_late" not in plain
-    assert "abuf_rst d_rst d_rst_late" in shifted
-
-
-def test_restart_shift_rejects_a_full_turn():
-    with pytest.raises(ValueError):
-        lock.restart_shift_lines(360.0)
-    with pytest.raises(ValueError):
-        lock.restart_shift_lines(-90.0)
+def test_quadrature_restart_refuses_a_top_without_the_flop():
+    with pytest.raises(measure.MeasureError):
+        lock.quadrature_restart_top("xqxor clk_ref ref_ib el_qxor\n")
+    text = lock.TOP.read_text()
+    flop = [line for line in text.splitlines() if line.startswith("xret ")][0]
+    with pytest.raises(measure.MeasureError):
+        lock.quadrature_restart_top(text + flop + "\n")
