@@ -453,9 +453,13 @@ without a lock (section 10).
 5.3 Timing
 ----------
 
-The count of 48 cycles comes from the model, which puts the last beat edge
-at most 56 cycles after the loop closes over every start band, target,
-release phase and corner (escort-lock design notes, section 4.22). The lock
+The lock runs close the loop by cycle 75 and give their last beat edge at
+most 33 cycles later (ss_cold), and the model puts it at most 9 cycles after
+the loop closes over every allowed start band, target, release phase and
+corner (model bench, run model4, escort-lock design notes, section 4.24). A
+count of 48 cycles therefore gives LOCK by cycle 156 of the 180 in 0.6 us,
+and it is twice the accept gap, so a beat that the search would still reject
+cannot pass for quiet. The lock
 runs at 2.40 GHz from one band below the nearest band gave the timing in the
 following table (lock bench of the CI run at every corner, extracted
 detector, converters and OTA). Loop closed is enable to ota_en, and settled is enable to the last

@@ -32,8 +32,10 @@ module el_search (
 
     // LOCK waits for LOCK_CYCLES with BEATQ high and no beat edge after
     // ota_en. Searches from one band away close the loop by cycle 75 in the
-    // lock runs, and the model puts the last beat edge at most 56 cycles
-    // later, so 48 gives LOCK by cycle 179 (0.6 us) even there.
+    // lock runs and give their last beat edge at most 33 cycles later (the
+    // model, at most 9 over every allowed start), so 48 gives LOCK by cycle
+    // 156 of the 180 in 0.6 us. 48 is twice the accept gap, so a beat the
+    // search would still reject cannot pass for quiet.
     localparam int unsigned LOCK_CYCLES    = 48;
 
     // fail is set when LOCK has not risen this long after the search ends
