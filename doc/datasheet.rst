@@ -202,8 +202,10 @@ The phase-domain model sweeps the search and the lock over targets of 2.32,
 model's beats are the two XOR averages, each through one pole, latched at two
 thresholds, with the time constants and thresholds of a short run of the
 drawn beat path at the same corner (escort-lock design notes, section 4.24).
-Transistor lock runs at 2.32 and 2.48 GHz are kept as a record at tt
-(escort-lock design notes, section 4.14).
+Transistor lock runs at 2.32 and 2.48 GHz and one with the divider released
+90 degrees late are kept as records at tt, and the model started from each
+run's own conditions settles within 11.2%, 9.2% and 13.0% of them
+(escort-lock design notes, section 4.27).
 
 4. Electrical characteristics
 =============================

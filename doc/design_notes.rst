@@ -1220,6 +1220,62 @@ average near its threshold, which is a change of the detector. The lock row
 asks for the settling by 0.6 us and is met, and the case stays in the
 pending list.
 
+4.27 Lock records at the ends of the range and with a late restart
+------------------------------------------------------------------
+
+``make lock-range`` was run again with the drawn detector, converters and
+OTA and with the model's beat path, and ``make lock-restart-record`` records
+the lock at 2.40 GHz with the divider released a quarter period late. Both
+used the logic before the fail output, whose LOCK rule is the one of
+section 4.22, so their LOCK times are given only for reference. The model is
+started from each run's own start band, start phase and release phase. The
+results are given in the following table (lock bench, tt, records lock_232,
+lock_248 and lock_restart, extracted detector, converters and OTA, and
+model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Bands
+     - Release
+     - Vctrl range
+     - Settled, transistors
+     - Settled, model
+     - Model error
+   * - 2.32 GHz
+     - 2, 3
+     - 113 deg
+     - 0.455 to 0.890 V
+     - 0.412 us
+     - 0.366 us
+     - 11.2%
+   * - 2.48 GHz
+     - 5, 6
+     - 119 deg
+     - 0.384 to 0.886 V
+     - 0.466 us
+     - 0.423 us
+     - 9.2%
+   * - 2.40 GHz, late restart
+     - 3 to 5
+     - 181 deg
+     - 0.106 to 0.977 V
+     - 0.504 us
+     - 0.570 us
+     - 13.0%
+
+The model agrees within the 20% of model_agreement at both ends of the
+range and with the late restart. The late restart left the longest pull-in
+of these runs, with two beat edges after the loop closed, the last 25
+cycles after it, and LOCK at 0.493 us. Vctrl stayed within 0.1 to 1.0 V.
+
+The first restart record delayed div_rst by a quarter period in the bench.
+The release phase stayed at 91 degrees, because the kit flop beside the
+divider re-times div_rst to the next ref I converter edge, which the delay
+did not cross. The record now clocks that flop from the ref Q converter
+output in a copy of the top level, which moves the release by 90 degrees.
+
 5. Detector layout
 ==================
 

@@ -21,7 +21,7 @@ The core pins are listed in the following table. The search logic connects to th
 | ref_i_p, ref_i_n, ref_q_p, ref_q_n | input | differential, 0.6 V common mode | 300 MHz reference, Q lagging I by 90 degrees, 50 ohm source |
 | tank_p, tank_n | analog | | coil terminals and LO output, 50 fF load each |
 | en | input | CMOS | enables the VCO, low holds the search in reset |
-| start_band[2:0] | input | CMOS | band loaded by the search at reset |
+| start_band[2:0] | input | CMOS | band loaded by the search at reset: the band nearest the target at 0.4 vdd in the datasheet's typical band table, or one of its two neighbours |
 | lock | output | CMOS | asserted once BEATQ has been high with both beats quiet for 48 reference cycles after the loop closes, deasserted on a BEATQ edge |
 | at_limit | output | CMOS | asserted when the search ended at band 0 or band 7 with the beats still showing an error, the loop then left open |
 | fail | output | CMOS | asserted when LOCK has not risen 256 reference cycles after the search ended, or when LOCK falls, held until en falls |
@@ -51,6 +51,8 @@ Once the loop is closed the beats give lock detection, independent of the loop f
 | `en` low | low | low | low | low, the search starts again from start_band when `en` rises |
 
 The logic never restarts the search by itself, so `en` must be taken low to search again, and it must stay low for at least 2.2 us so that the hold switch brings Vctrl back within 10 mV of 0.4 vdd before the first decision (hold-return record, datasheet section 5.4). A residual beat under 12.5 MHz can raise LOCK for a quiet stretch, and the BEATQ edge that ends it sets fail, so LOCK must be read together with fail.
+
+The beat averages cannot follow a beat much faster than about 250 MHz at the VCO, and a band that far off reads as quiet and would be accepted. start_band must therefore lie within one band of the band nearest the target in the typical band table (datasheet section 5.1), which leaves at most about 165 MHz of error at the first decision at every corner, where the beats still give edges 2.4 to 3.6 cycles apart (make beats-far).
 
 The hold point at 0.4 vdd was chosen from the model's sweep of start band, target and release phase at every corner. With the earlier single varactor group vdd/2 took Vctrl to 1.41 V at ff_cold, and with the present VCO 4/9 vdd took it to -0.026 V at ss_hot (model). The VCO's five varactor cells are split into two groups whose gates are biased at vss and at 0.45 vdd, which flattens Kvco over the control range.
 
@@ -170,8 +172,10 @@ The figures below come from make targets that CI does not run. Each writes its r
 | `make layout-plots` | the layout plotter on build/gds | doc/el_qxor_layout.png, doc/el_c2c_layout.png, doc/el_ota_layout.png |
 | `make vco-stress` | peak device voltages of the running VCO at tt and ff_cold | escort-lock design review, section 4.1 |
 | `make crossed` | each block's shortest bench at six crossed corners | escort-lock crossed-corner record |
-| `make lock-range` | transistor lock runs at 2.32 and 2.48 GHz at tt | escort-lock design notes, section 4.14 |
-| `make beats-far` | the beats bench at a 400 MHz VCO error at every corner | escort-lock design notes, section 4.23 |
+| `make lock-range` | transistor lock runs at 2.32 and 2.48 GHz at tt | escort-lock design notes, sections 4.14 and 4.27 |
+| `make lock-restart-record` | the lock run at 2.40 GHz at tt with the restart flop on the ref Q edge | escort-lock design notes, section 4.27 |
+| `make beats-far` | the beats bench at 400 MHz and at 200 MHz of VCO error at every corner | escort-lock design notes, sections 4.23 and 4.24 |
+| `make hold-return` | Vctrl's return to 0.4 vdd after en falls, from 0 V and 1.2 V, at every corner | datasheet, section 5.4 |
 | `make lock-record`, `make model-record` | the lock bench, and the model with loop_ac, at tt into build/records/ | inputs of the datasheet plots |
 | `make datasheet-plots` | the plotter on a lock run and a model run (LOCK_RUN, MODEL_RUN, LOOP_AC_RUN) | doc/lock_tt.png, doc/loop_gain_tt.png, doc/phase_noise_tt.png, made from the CI run |
 | `make characteristics` | doc/results_table.py on a sign-off run's values (VALUES, RUN_NAME) | doc/characteristics.rst, made from the CI run |
