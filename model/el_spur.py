@@ -1,0 +1,213 @@
+# ---------------------------------------------------------------------------
+# el_spur.py   reference spur from detector edge and path errors
+# ---------------------------------------------------------------------------
+
+import cmath
+import dataclasses
+import math
+
+import numpy as np
+
+import el_model
+
+HARMONICS = (1, 2, 3)
+SIGNALS   = ("ref_i", "ref_q", "div_i", "div_q")
+
+
+@dataclasses.dataclass
+class Errors:
+    duty_ref_i_pct: float = 0.0    # high time over the period, less 50%
+    duty_ref_q_pct: float = 0.0
+    duty_div_i_pct: float = 0.0
+    duty_div_q_pct: float = 0.0
+    quad_ref_deg: float = 0.0      # ref Q behind ref I, less 90 degrees
+    quad_div_deg: float = 0.0      # div Q behind div I, less 90 degrees
+    path_gain_pct: float = 0.0     # auxiliary path current over the main path's, less 1
+    path_skew_ps: float = 0.0      # auxiliary path switching after the main path
+
+    def duty(self, signal):
+        return getattr(self, f"duty_{signal}_pct") / 100.0
+
+
+FIELDS = tuple(field.name for field in dataclasses.fields(Errors))
+
+
+# ---------------------------------------------------------------------------
+# Detector current over one reference period
+# ---------------------------------------------------------------------------
+
+def centres(errors, lag_deg, tref):
+    """Centre of the high phase of each input; ref I is centred at a quarter period."""
+    quarter = tref / 4
+    lag = lag_deg / 360 * tref
+    return {
+        "ref_i": quarter,
+        "ref_q": 2 * quarter + errors.quad_ref_deg / 360 * tref,
+        "div_i": quarter + lag,
+        "div_q": 2 * quarter + lag + errors.quad_div_deg / 360 * tref,
+    }
+
+
+def level(t, centre, duty, tref):
+    """1 while t lies within the high phase of a square of the given centre and duty."""
+    offset = np.mod(np.asarray(t, float) - centre + tref / 2, tref) - tref / 2
+    return (np.abs(offset) < (0.5 + duty) * tref / 2).astype(float)
+
+
+def path_currents(k_pd, errors):
+    """Main and auxiliary path currents; each steers +-I, so K_PD is 4I/pi for equal paths."""
+    current = math.pi * k_pd / 4
+    share = errors.path_gain_pct / 100.0
+    return current * (1 - share / 2), current * (1 + share / 2)
+
+
+def segments(errors, lag_deg, tref):
+    """Edges of both paths' XOR outputs over one period, as sorted times from 0 to tref."""
+    middle = centres(errors, lag_deg, tref)
+    skew = errors.path_skew_ps * 1e-12
+    times = [0.0, tref]
+    for signal in SIGNALS:
+        high = (0.5 + errors.duty(signal)) * tref
+        shift = skew if signal.endswith("_q") else 0.0
+        for edge in (middle[signal] - high / 2, middle[signal] + high / 2):
+            times.append((edge + shift) % tref)
+    return np.unique(np.clip(times, 0.0, tref))
+
+
+def detector_current(t, errors, lag_deg, k_pd, tref):
+    """Summed path current at times t, positive into the filter when div lags by over 90 degrees."""
+    middle = centres(errors, lag_deg, tref)
+    main, aux = path_currents(k_pd, errors)
+    skew = errors.path_skew_ps * 1e-12
+    t = np.asarray(t, float)
+
+    def xor(first, second, delay):
+        a = level(t - delay, middle[first], errors.duty(first), tref)
+        b = level(t - delay, middle[second], errors.duty(second), tref)
+        return 2 * np.abs(a - b) - 1
+
+    return main * xor("ref_i", "div_i", 0.0) + aux * xor("ref_q", "div_q", skew)
+
+
+def harmonics(errors, lag_deg, k_pd, tref, orders=HARMONICS):
+    """Mean and complex peak phasors of the detector current, exact for its steps."""
+    edges = segments(errors, lag_deg, tref)
+    start, stop = edges[:-1], edges[1:]
+    keep = stop - start > 0
+    start, stop = start[keep], stop[keep]
+    values = detector_current(0.5 * (start + stop), errors, lag_deg, k_pd, tref)
+    mean = float(np.sum(values * (stop - start)) / tref)
+    phasors = {}
+    for k in orders:
+        omega = 2 * math.pi * k / tref
+        # 2/T times the integral of i(t) exp(-j omega t) over each flat step
+        steps = (np.exp(-1j * omega * start) - np.exp(-1j * omega * stop)) / (1j * omega)
+        phasors[k] = complex(2 * np.sum(values * steps) / tref)
+    return mean, phasors
+
+
+def locked_lag(errors, k_pd, tref, low=45.0, high=135.0):
+    """Lag of div I behind ref I at which the mean current is zero, degrees."""
+    def mean(lag):
+        return harmonics(errors, lag, k_pd, tref, orders=())[0]
+
+    if not mean(low) < 0 < mean(high):
+        raise ValueError("the mean detector current does not change sign between "
+                         f"{low} and {high} degrees")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if mean(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+# ---------------------------------------------------------------------------
+# Ripple on Vctrl and the spur
+# ---------------------------------------------------------------------------
+
+def detector_pole(p, f):
+    return 1 / (1 + 1j * np.asarray(f, float) / p.pd_pole_hz)
+
+
+def ripple(errors, p, lag_deg=None):
+    """Peak Vctrl amplitude at k*fref, V, with the loop settled at zero mean current."""
+    tref = 1 / p.fref
+    if lag_deg is None:
+        lag_deg = locked_lag(errors, p.k_pd, tref)
+    _, phasors = harmonics(errors, lag_deg, p.k_pd, tref)
+    amplitudes = {}
+    for k, phasor in phasors.items():
+        f = k * p.fref
+        amplitudes[k] = float(abs(phasor * detector_pole(p, f) * el_model.filter_impedance(p, f)))
+    return amplitudes
+
+
+def spur_dbc(amplitudes, kvco_hz_v, fref):
+    """Largest 20log10(Kvco*A_k/(2*k*fref)) over the harmonics k."""
+    if not amplitudes or not kvco_hz_v > 0:
+        raise ValueError("no ripple amplitudes or no Kvco")
+    floor = 1e-15
+    return max(20 * math.log10(kvco_hz_v * max(amplitude, floor) / (2 * k * fref))
+               for k, amplitude in amplitudes.items())
+
+
+def model_spur_dbc(errors, p, kvco_hz_v):
+    return spur_dbc(ripple(errors, p), kvco_hz_v, p.fref)
+
+
+# ---------------------------------------------------------------------------
+# Path mismatch from the measured current at 2fref
+# ---------------------------------------------------------------------------
+
+def fit_path_mismatch(errors, measured, p, lag_deg):
+    """Path gain and skew that give the measured OTA current phasor at 2fref.
+
+    measured is the complex peak phasor of the OTA output current, with the
+    time origin at the ref I rising edge of the model. The other errors
+    are held, and two Newton steps on the real and imaginary parts suffice.
+    """
+    tref = 1 / p.fref
+    pole = complex(detector_pole(p, 2 * p.fref))
+    if not cmath.isfinite(measured):
+        raise ValueError("measured current phasor is not finite")
+
+    def model(gain, skew):
+        trial = dataclasses.replace(errors, path_gain_pct=gain, path_skew_ps=skew)
+        return harmonics(trial, lag_deg, p.k_pd, tref, orders=(2,))[1][2] * pole
+
+    gain, skew = 0.0, 0.0
+    for _ in range(3):
+        base = model(gain, skew)
+        by_gain = (model(gain + 0.1, skew) - base) / 0.1
+        by_skew = (model(gain, skew + 0.1) - base) / 0.1
+        matrix = np.array([[by_gain.real, by_skew.real], [by_gain.imag, by_skew.imag]])
+        miss = measured - base
+        step = np.linalg.solve(matrix, [miss.real, miss.imag])
+        gain, skew = gain + step[0], skew + step[1]
+    return dataclasses.replace(errors, path_gain_pct=float(gain), path_skew_ps=float(skew))
+
+
+# ---------------------------------------------------------------------------
+# Monte-Carlo over the error spreads
+# ---------------------------------------------------------------------------
+
+def monte_carlo(centre, spreads, p, kvco_hz_v, samples, seed):
+    """Spur of each of samples draws, each error normal about centre with its own sigma."""
+    generator = np.random.default_rng(seed)
+    draws = {name: getattr(centre, name) + spreads.get(name, 0.0) * generator.standard_normal(samples)
+             for name in FIELDS}
+    spurs = np.empty(samples)
+    for index in range(samples):
+        errors = Errors(**{name: float(draws[name][index]) for name in FIELDS})
+        spurs[index] = model_spur_dbc(errors, p, kvco_hz_v)
+    return spurs
+
+
+def percentiles(spurs):
+    spurs = np.asarray(spurs, float)
+    if spurs.ndim != 1 or len(spurs) < 2 or not np.all(np.isfinite(spurs)):
+        raise ValueError("spur samples are empty or garbled")
+    return {"median": float(np.median(spurs)), "p95": float(np.percentile(spurs, 95)),
+            "p99_7": float(np.percentile(spurs, 99.7)), "worst": float(np.max(spurs))}
