@@ -2,6 +2,7 @@
 # pd_common.py   shared runs of the detector and loop benches
 # ---------------------------------------------------------------------------
 
+import copy
 import fcntl
 import hashlib
 import math
@@ -106,6 +107,37 @@ class Bench:
 
     def table(self, name, columns):
         return measure.load_table(self.folder / name, columns)
+
+
+MISMATCH_LIB = re.compile(r"(?m)^(\.lib\s+\S+\s+\w+?)_mismatch\s*$")
+SEED_OPTION  = re.compile(r"(?m)^(\.option\s+seed=)\d+")
+
+
+def nominal_header(text):
+    """A mismatch sample's header with the corner's nominal model sections and seed 1."""
+    nominal, count = MISMATCH_LIB.subn(r"\1", text)
+    if not count:
+        raise BenchError("the sample's header names no mismatch model section")
+    nominal, count = SEED_OPTION.subn(r"\g<1>1", nominal)
+    if count != 1:
+        raise BenchError("the sample's header has no single seed option")
+    return nominal
+
+
+def nominal_bench(bench):
+    """The bench at its corner's nominal models, in the same folder.
+
+    In a mismatch sample the nominal block runs (band curves, detector gain,
+    loop AC, filter) are the ones the nominal benches of the same sign-off
+    run make, so they are shared with those rather than run again. The run
+    names of a sample's own decks must differ from theirs.
+    """
+    if not os.environ.get("SIGNOFF_SEED", ""):
+        return bench
+    nominal = copy.copy(bench)
+    nominal.header = bench.folder / "header_nominal.spice"
+    nominal.header.write_text(nominal_header(bench.header.read_text()))
+    return nominal
 
 
 # ---------------------------------------------------------------------------
@@ -245,12 +277,16 @@ def differential_source(name, node_p, node_n, delay, stop, swing=SOURCE_SWING):
     ]
 
 
-def drive_lines(phase_deg, stop):
-    """Ref I/Q and div I/Q sources; div I lags ref I by phase_deg, each Q a quarter later."""
+def drive_lines(phase_deg, stop, ref_q_skew_deg=0.0):
+    """Ref I/Q and div I/Q sources; div I lags ref I by phase_deg, each Q a quarter later.
+
+    ref_q_skew_deg delays the ref Q source further, a quadrature error of the reference.
+    """
     lag = phase_deg / 360.0 * TREF
+    ref_q = (90.0 + ref_q_skew_deg) / 360.0 * TREF
     lines = []
     lines += differential_source("ref_i", "in_ref_i_p", "in_ref_i_n", 0.0, stop)
-    lines += differential_source("ref_q", "in_ref_q_p", "in_ref_q_n", TREF / 4, stop)
+    lines += differential_source("ref_q", "in_ref_q_p", "in_ref_q_n", ref_q, stop)
     lines += differential_source("div_i", "in_div_i_p", "in_div_i_n", lag, stop)
     lines += differential_source("div_q", "in_div_q_p", "in_div_q_n", lag + TREF / 4, stop)
     return lines

@@ -127,3 +127,31 @@ def test_bench_requires_cells_from_the_netlist(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST")
     with pytest.raises(pd.BenchError):
         pd.Bench()
+
+
+# ---------------------------------------------------------------------------
+# Nominal header of a mismatch sample
+# ---------------------------------------------------------------------------
+
+SAMPLE_HEADER = """* tt sample 3
+.lib /kit/cornerMOSlv.lib mos_tt_mismatch
+.lib /kit/cornerRES.lib res_typ_mismatch
+.lib /kit/cornerDIO.lib dio_tt
+.option seed=3 method=gear reltol=1e-4 klu
+.temp 27
+"""
+
+
+def test_nominal_header_drops_mismatch_and_seed():
+    text = pd.nominal_header(SAMPLE_HEADER)
+    assert ".lib /kit/cornerMOSlv.lib mos_tt\n" in text
+    assert ".lib /kit/cornerRES.lib res_typ\n" in text
+    assert ".lib /kit/cornerDIO.lib dio_tt\n" in text
+    assert ".option seed=1 method=gear" in text and "mismatch" not in text
+
+
+def test_nominal_header_rejects_a_nominal_or_garbled_header():
+    with pytest.raises(pd.BenchError):
+        pd.nominal_header(SAMPLE_HEADER.replace("_mismatch", ""))
+    with pytest.raises(pd.BenchError):
+        pd.nominal_header(SAMPLE_HEADER.replace(".option seed=3", ".option"))
