@@ -69,10 +69,11 @@ def main(folder):
     folder.mkdir(parents=True, exist_ok=True)
 
     band, kvco, _ = pd.vco_gain(bench, hold_v)
+    k_pd, zero = pd.detector_gain(bench)
 
     figures, records = {}, []
     for case, static_aux in CASES:
-        phase, current = spur.lock_phase(bench, hold_v, f"search_{case}", static_aux)
+        phase, current, _ = spur.lock_phase(bench, hold_v, zero, k_pd, f"search_{case}", static_aux)
         name = f"ripple_{case}"
         lines, stop = spur.ripple_deck(bench, phase, band, hold_v, f"{name}.txt", static_aux)
         bench.run(name, lines)

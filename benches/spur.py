@@ -2,21 +2,34 @@
 # spur.py   reference spur from the locked Vctrl ripple
 # ---------------------------------------------------------------------------
 
+import dataclasses
+import json
 import math
+import os
+import pathlib
 import sys
 
 import numpy as np
 
+import loop_ac
 import measure
 import pd_common as pd
 
-SEARCH_RUNS        = 6
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
+
+import el_model  # noqa: E402
+import el_params  # noqa: E402
+import el_spur  # noqa: E402
+
+SEARCH_RUNS        = 4
 SEARCH_TOLERANCE_A = 0.3e-6
-# the phases of the detector gain runs, whose runs the search shares
-FIRST_PHASES       = (pd.LOCK_DEG - 10.0, pd.LOCK_DEG + 10.0)
+TARGETS_HZ         = (2.32e9, 2.40e9, 2.48e9)
 RIPPLE_SETTLE      = 5
 RIPPLE_PERIODS     = 6
 HARMONICS          = (1, 2, 3)
+CONVERTERS         = ("ref_i", "ref_q", "div_i", "div_q")
+# set by signoff sim --at, or in the environment, for the quadrature sensitivity run
+REF_Q_SKEW         = "SIGNOFF_REF_Q_SKEW_DEG"
 
 
 # ---------------------------------------------------------------------------
@@ -68,16 +81,83 @@ def edge_count(t, v, level):
     return len(measure.crossings(t, v, level, "rise")) + len(measure.crossings(t, v, level, "fall"))
 
 
+def operating_candidates(curves, hold_v, targets=TARGETS_HZ):
+    """Every operating point at which the loop can settle for the targets."""
+    return loop_ac.operating_points(curves, hold_v, targets)[0]
+
+
+def worst_point(points, impedances):
+    """Point of largest Kvco times filter impedance at fref, the ripple's gain from current to spur."""
+    if not points or len(points) != len(impedances):
+        raise measure.MeasureError("operating points and impedances do not pair up")
+    weights = [point["kvco"] * abs(impedance) for point, impedance in zip(points, impedances)]
+    if not all(math.isfinite(weight) and weight > 0 for weight in weights):
+        raise measure.MeasureError("an operating point has no positive Kvco or impedance")
+    return points[int(np.argmax(weights))]
+
+
+def square_timing(t, v, start, stop, period):
+    """Centre of the high phase, modulo period, and duty of a square between start and stop."""
+    rises = measure.crossings(t, v, 0.0, "rise")
+    falls = measure.crossings(t, v, 0.0, "fall")
+    rises = rises[(rises >= start) & (rises < stop)]
+    highs, middles = [], []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later) and later[0] <= stop:
+            highs.append(later[0] - rise)
+            middles.append(rise + 0.5 * highs[-1])
+    if len(highs) < 2:
+        raise measure.MeasureError("too few whole high phases to time")
+    if max(highs) >= period:
+        raise measure.MeasureError("a high phase lasts a whole period")
+    angles = 2 * np.pi * np.asarray(middles) / period
+    centre = math.atan2(np.mean(np.sin(angles)), np.mean(np.cos(angles))) % (2 * math.pi)
+    return centre / (2 * math.pi) * period, float(np.mean(highs)) / period
+
+
+def wrapped_deg(angle):
+    return (angle + 180.0) % 360.0 - 180.0
+
+
+def edge_errors(t, signals, start, stop, period=pd.TREF):
+    """Converter duty and quadrature errors, div I lag and the model's time origin.
+
+    signals holds the differential output of each converter. The model puts
+    the centre of the ref I high phase at a quarter period.
+    """
+    timing = {name: square_timing(t, signals[name], start, stop, period) for name in CONVERTERS}
+
+    def behind(lead, lag):
+        return wrapped_deg((timing[lag][0] - timing[lead][0]) / period * 360.0)
+
+    errors = el_spur.Errors(
+        **{f"duty_{name}_pct": 100.0 * (timing[name][1] - 0.5) for name in CONVERTERS},
+        quad_ref_deg=behind("ref_i", "ref_q") - 90.0,
+        quad_div_deg=behind("div_i", "div_q") - 90.0)
+    lag = behind("ref_i", "div_i") % 360.0
+    origin = timing["ref_i"][0] - period / 4
+    return errors, lag, origin
+
+
+def current_phasor(t, i, k, origin, start, periods, fref=pd.FREF):
+    """Complex peak phasor of i at k*fref, time measured from origin."""
+    stop = start + periods / fref
+    grid, samples = measure.resample(t, i, start, stop, periods * 400)
+    return complex(2.0 * np.mean(samples * np.exp(-2j * np.pi * k * fref * (grid - origin))))
+
+
 # ---------------------------------------------------------------------------
 # Locked ripple deck
 # ---------------------------------------------------------------------------
 
-def ripple_deck(bench, phase_deg, band, hold_v, out_name="spur_ripple.txt", static_aux=False):
+def ripple_deck(bench, phase_deg, band, hold_v, out_name="spur_ripple.txt", static_aux=False,
+                ref_q_skew_deg=0.0):
     stop = (RIPPLE_SETTLE + RIPPLE_PERIODS) * pd.TREF + pd.START_S
     lines = bench.preamble(f"locked ripple at {phase_deg:.3f} degrees",
                            pd.FRONT_CELLS + ["el_loop_filter"])
     lines.append(f".include {pd.STDCELLS}")
-    lines += pd.drive_lines(phase_deg, stop)
+    lines += pd.drive_lines(phase_deg, stop, ref_q_skew_deg)
     lines += pd.front_end_lines(bench, static_aux)
     lines += ["vammeter ota_out vf 0", "xfilter vf vctrl 0 el_loop_filter", pd.filter_route()]
     lines += pd.vctrl_load_lines(bench, band)
@@ -85,49 +165,147 @@ def ripple_deck(bench, phase_deg, band, hold_v, out_name="spur_ripple.txt", stat
     # searched phase keeps its mean current at zero.
     lines += [
         f".ic v(vf)={hold_v} v(xfilter.zero)={hold_v} v(vctrl)={hold_v}",
-        ".save v(vctrl) i(vammeter) v(beatf) v(beatq)",
+        ".save v(vctrl) i(vammeter) v(beatf) v(beatq) "
+        + " ".join(f"v({net})" for net in pd.CONVERTER_OUTPUTS),
         ".control",
         *pd.vctrl_load_control(),
         f"tran 2p {stop:.6e} 0 10p",
         f"wrdata {out_name} v(vctrl) i(vammeter) v(beatf) v(beatq)",
+        f"wrdata {edges_name(out_name)} "
+        + " ".join(f"v({name})-v({name}b)" for name in CONVERTERS),
         ".endc",
     ]
     return lines, stop
+
+
+def edges_name(out_name):
+    return out_name.replace(".txt", "_edges.txt")
+
+
+def load_deck(bench, band, vctrl, out_name):
+    """VCO tuning port at vctrl, for its admittance at fref, 2fref and 3fref."""
+    lines = bench.preamble("VCO tuning port at the reference harmonics", ["el_vco"])
+    lines += pd.vctrl_load_lines(bench, band)
+    lines += [
+        f"vprobe vctrl 0 dc {vctrl} ac 1",
+        ".control",
+        *pd.vctrl_load_control(),
+        f"ac lin {len(HARMONICS)} {pd.FREF:g} {HARMONICS[-1] * pd.FREF:g}",
+        f"wrdata {out_name} real(i(vprobe)) imag(i(vprobe))",
+        ".endc",
+    ]
+    return lines
+
+
+def admittances(table):
+    """Load admittance of the tuning port at each frequency of a probe table."""
+    # the probe's current flows into its positive node, so the load draws its negative
+    loads = {float(f): -complex(re, im) for f, re, im in zip(table["x"], table["re"], table["im"])}
+    if len(loads) != len(HARMONICS) or not all(load.imag > 0 for load in loads.values()):
+        raise measure.MeasureError("the tuning port is not a capacitive load at every harmonic")
+    return loads
+
+
+def tuning_loads(bench, point):
+    name = f"spur_load_b{point['band']}_{point['target'] / 1e6:.0f}"
+    bench.run(name, load_deck(bench, point["band"], point["vctrl"], f"{name}.txt"))
+    return admittances(bench.table(f"{name}.txt", ["re", "im"]))
 
 
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
 
-def lock_phase(bench, hold_v, tag="kpd", static_aux=False):
-    """Phase where the OTA current averages zero, with the current left there."""
-    def current_at(phase):
-        return pd.ota_current(bench, phase, hold_v, tag, static_aux)
+def next_guess(points, slope_a_deg):
+    """Next phase: the bracketing secant once the current has changed sign, else a slope step.
 
-    points = [(phase, current_at(phase)) for phase in FIRST_PHASES]
-    phase = next_phase(points)
-    for _ in range(SEARCH_RUNS - len(FIRST_PHASES)):
-        current = current_at(phase)
+    Without a sign change, two points give their own secant and one point
+    steps by the given slope in A/deg.
+    """
+    if any(p[1] < 0 for p in points) and any(p[1] > 0 for p in points):
+        return next_phase(points)
+    if len(points) >= 2:
+        first, second = sorted(points, key=lambda p: abs(p[1]))[:2]
+        slope_rad, zero = pd.slope_and_zero(first[0], first[1], second[0], second[1])
+        if slope_rad > 0:
+            return zero
+    phase, current = min(points, key=lambda p: abs(p[1]))
+    if not slope_a_deg > 0:
+        raise measure.MeasureError("the detector slope is not positive")
+    return phase - current / slope_a_deg
+
+
+def lock_phase(bench, vctrl, guess_deg, slope_a_rad, tag="locked", static_aux=False):
+    """Phase where the OTA current, held at vctrl, averages zero.
+
+    The first guess and slope come from the nominal detector gain runs,
+    which the lock and loop_ac benches share, so a run at the operating
+    point usually lands within the tolerance on its second try.
+    """
+    slope = slope_a_rad * math.pi / 180.0
+    points = []
+    phase = guess_deg
+    for _ in range(SEARCH_RUNS):
+        current = pd.ota_current(bench, phase, vctrl, tag, static_aux)
         points.append((phase, current))
         if abs(current) < SEARCH_TOLERANCE_A:
             break
-        phase = next_phase(points)
+        phase = next_guess(points, slope)
     phase, current = min(points, key=lambda p: abs(p[1]))
     if abs(current) > 10 * SEARCH_TOLERANCE_A:
         raise pd.BenchError(f"phase search ended {current * 1e6:.2f} uA from zero")
-    return phase, current
+    return phase, current, len(points)
+
+
+def model_parameters(nominal):
+    """Detector gain, pole and filter from the model's nominal block runs."""
+    loop = loop_ac.loop_parameters(nominal, extremes=False)
+    r1, c1, c2, r3 = el_params.loop_filter(nominal)
+    return el_model.Parameters(
+        band_hz=loop["band_hz"], kvco_hz_v=loop["kvco"], k_pd=loop["k_pd"], i_max=1.0,
+        r1=r1, c1=c1, c2=c2, r3=r3, c_vctrl=loop["vctrl_cap"], vdd=nominal.vdd,
+        pd_pole_hz=loop["pd_pole"]), loop
 
 
 def main():
+    # The spur is the largest Kvco A_k / (2 k fref). A_k is the detector
+    # current at k fref through the filter into the varactor load, and that
+    # current hardly moves with Vctrl while the load does (A_1 at tt fell
+    # from 0.139 to 0.117 mV between 0.6 and 0.33 V, mostly in the filter
+    # impedance). The worst point is therefore the one of largest Kvco times
+    # the loaded filter impedance at fref, taken over every band that the
+    # search can accept at 2.32, 2.40 and 2.48 GHz at the Vctrl where the
+    # loop settles. The search and the ripple run at that point.
     bench = pd.Bench()
-    hold_v = bench.vdd / 2
+    nominal = pd.nominal_bench(bench)
+    hold_v = el_model.HOLD_FRACTION * bench.vdd
+    skew_deg = float(os.environ.get(REF_Q_SKEW, "0") or 0)
 
-    band, kvco, _ = pd.vco_gain(bench, hold_v)
-    phase, current = lock_phase(bench, hold_v)
+    parameters, loop = model_parameters(nominal)
+    points = operating_candidates(pd.band_curves(nominal), hold_v)
+    loads = [tuning_loads(nominal, point) for point in points]
+    impedances = [el_spur.filter_impedance(parameters, pd.FREF, load) for load in loads]
+    point = worst_point(points, impedances)
+    steepest = loop_ac.kvco_extremes(points)[1]
+    load = loads[points.index(point)]
+    parameters.kvco_hz_v = point["kvco"]
+    at_fref = min(load, key=lambda f: abs(f - pd.FREF))
+    parameters.c_vctrl = load[at_fref].imag / (2 * math.pi * at_fref)
 
-    lines, stop = ripple_deck(bench, phase, band, hold_v)
+    band, vctrl = point["band"], point["vctrl"]
+    step = pd.VCO_STEP_V
+    low, high = pd.vco_frequencies(bench, [(band, vctrl - step), (band, vctrl + step)], "vco_kvco")
+    kvco = (high - low) / (2 * step)
+    if kvco <= 0:
+        raise pd.BenchError(f"Kvco {kvco:.3e} Hz/V is not positive")
+
+    guess = loop["lock_deg"] + skew_deg / 2
+    phase, current, runs = lock_phase(bench, vctrl, guess, loop["k_pd"])
+
+    lines, stop = ripple_deck(bench, phase, band, vctrl, ref_q_skew_deg=skew_deg)
     bench.run("spur_ripple", lines)
     table = bench.table("spur_ripple.txt", ["vctrl", "i", "beatf", "beatq"])
+    edges = bench.table(edges_name("spur_ripple.txt"), list(CONVERTERS))
     t = table["x"]
     start = min(stop, t[-1]) * (1 - 1e-9) - RIPPLE_PERIODS * pd.TREF
     amplitudes = ripple(t, table["vctrl"], start, RIPPLE_PERIODS)
@@ -135,19 +313,51 @@ def main():
     beat_edges = edge_count(t[window], table["beatf"][window], bench.vdd / 2) + \
         edge_count(t[window], table["beatq"][window], bench.vdd / 2)
 
+    # converter errors from this run, path mismatch from the OTA current at 2fref
+    errors, lag, origin = edge_errors(edges["x"], edges, start, start + RIPPLE_PERIODS * pd.TREF)
+    measured = current_phasor(t, table["i"], 2, origin, start, RIPPLE_PERIODS)
+    errors = el_spur.fit_path_mismatch(errors, measured, parameters, lag)
+    modelled = el_spur.ripple(errors, parameters, loads=load)
+    model_spur = el_spur.spur_dbc(modelled, kvco, pd.FREF)
+    measured_spur = spur_dbc(amplitudes, kvco)
+
+    record = {"parameters": dataclasses.asdict(parameters), "kvco_hz_v": kvco,
+              "loads": {f"{f:.6g}": [y.real, y.imag] for f, y in load.items()},
+              "errors": dataclasses.asdict(errors), "spur_dbc": measured_spur,
+              "spur_model_dbc": model_spur}
+    (bench.folder / "spur_model.json").write_text(json.dumps(record, indent=1) + "\n")
+
+    print(f"spur_band = {band}")
+    print(f"spur_target_ghz = {point['target'] / 1e9:.3f}")
+    print(f"spur_vctrl_v = {vctrl:.3f}")
+    print(f"filter_z_fref_ohm = {abs(impedances[points.index(point)]):.1f}")
+    print(f"kvco_max_band = {steepest['band']}")
+    print(f"kvco_max_target_ghz = {steepest['target'] / 1e9:.3f}")
+    print(f"kvco_max_curve_mhz_v = {steepest['kvco'] / 1e6:.1f}")
+    print(f"kvco_max_filter_z_fref_ohm = {abs(impedances[points.index(steepest)]):.1f}")
+    if skew_deg:
+        print(f"ref_q_skew_deg = {skew_deg:.2f}")
     print(f"lock_phase_deg = {phase:.3f}")
     print(f"search_residual_ua = {current * 1e6:.3f}")
+    print(f"search_runs = {runs}")
     print(f"a1_mv = {amplitudes[1] * 1e3:.4f}")
     print(f"a2_mv = {amplitudes[2] * 1e3:.4f}")
     print(f"a3_mv = {amplitudes[3] * 1e3:.4f}")
+    print(f"kvco_curve_mhz_v = {point['kvco'] / 1e6:.1f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
     print(f"beat_edges_locked = {beat_edges}")
-    print(f"spur_dbc = {spur_dbc(amplitudes, kvco):.2f}")
+    for name in el_spur.FIELDS:
+        print(f"{name} = {getattr(errors, name):.4f}")
+    print(f"div_lag_deg = {lag:.3f}")
+    for k in HARMONICS:
+        print(f"a{k}_model_mv = {modelled[k] * 1e3:.4f}")
+    print(f"spur_model_dbc = {model_spur:.2f}")
+    print(f"spur_dbc = {measured_spur:.2f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (pd.BenchError, measure.MeasureError) as error:
+    except (pd.BenchError, measure.MeasureError, ValueError, np.linalg.LinAlgError) as error:
         print(f"spur failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -91,3 +91,110 @@ def test_next_phase_falls_back_inside_bracket():
     points = [(80.0, -10e-6), (100.0, 60e-6), (81.0, -9.9e-6)]
     phase = spur.next_phase(points)
     assert 81.0 < phase < 100.0
+
+
+def test_next_guess_steps_by_slope_then_secant():
+    assert spur.next_guess([(90.0, 2e-6)], 1e-6) == pytest.approx(88.0)
+    assert spur.next_guess([(90.0, 2e-6), (88.0, 1e-6)], 1e-6) == pytest.approx(86.0)
+    assert spur.next_guess([(90.0, 2e-6), (88.0, -2e-6)], 1e-6) == pytest.approx(89.0)
+    with pytest.raises(measure.MeasureError):
+        spur.next_guess([(90.0, 2e-6)], 0.0)
+
+
+# ---------------------------------------------------------------------------
+# Operating point
+# ---------------------------------------------------------------------------
+
+def band_curve(base_hz, slope_hz_v):
+    return [(v, base_hz + slope_hz_v * v + 20e6 * v * v) for v in (0.1, 0.2, 0.6, 1.0, 1.1)]
+
+
+def test_candidates_cover_the_three_targets():
+    curves = [band_curve(2.18e9 + 50e6 * band, 100e6 + 10e6 * band) for band in range(8)]
+    points = spur.operating_candidates(curves, 0.48)
+    assert {point["target"] for point in points} == set(spur.TARGETS_HZ)
+    with pytest.raises(measure.MeasureError):
+        spur.operating_candidates([[(0.1, 2.3e9)]], 0.48)
+
+
+def test_worst_point_weighs_kvco_by_impedance_in_any_order():
+    steep = {"band": 6, "kvco": 130e6}
+    loaded = {"band": 4, "kvco": 125e6}
+    # the steeper band sits on a heavier load, so the other point is worse
+    assert spur.worst_point([steep, loaded], [166.0, 190.0]) is loaded
+    assert spur.worst_point([loaded, steep], [190.0, 166.0]) is loaded
+    assert spur.worst_point([loaded, steep], [150.0, 166.0]) is steep
+
+
+def test_worst_point_rejects_unpaired_or_bad_input():
+    with pytest.raises(measure.MeasureError):
+        spur.worst_point([{"kvco": 1e8}], [])
+    with pytest.raises(measure.MeasureError):
+        spur.worst_point([{"kvco": 1e8}], [math.nan])
+
+
+def test_admittances_need_a_capacitive_load():
+    table = {"x": np.array([3e8, 6e8, 9e8]), "re": np.zeros(3), "im": -np.array([1e-3, 2e-3, 3e-3])}
+    loads = spur.admittances(table)
+    assert loads[6e8] == pytest.approx(2e-3j)
+    with pytest.raises(measure.MeasureError):
+        spur.admittances(dict(table, im=-table["im"]))
+    with pytest.raises(measure.MeasureError):
+        spur.admittances({"x": table["x"][:2], "re": table["re"][:2], "im": table["im"][:2]})
+
+
+# ---------------------------------------------------------------------------
+# Converter edges
+# ---------------------------------------------------------------------------
+
+PERIOD = 1 / FREF
+
+
+def square(t, centre, duty):
+    offset = np.mod(t - centre + PERIOD / 2, PERIOD) - PERIOD / 2
+    return np.where(np.abs(offset) < duty * PERIOD / 2, 0.3, -0.3)
+
+
+def test_square_timing_finds_centre_and_duty():
+    t = np.linspace(0, 8 * PERIOD, 80001)
+    centre, duty = spur.square_timing(t, square(t, 0.7e-9, 0.503), PERIOD, 7 * PERIOD, PERIOD)
+    assert centre == pytest.approx(0.7e-9, abs=0.2e-12)
+    assert duty == pytest.approx(0.503, abs=1e-4)
+
+
+def test_square_timing_rejects_a_flat_signal():
+    t = np.linspace(0, 8 * PERIOD, 8001)
+    with pytest.raises(measure.MeasureError):
+        spur.square_timing(t, np.ones_like(t), PERIOD, 7 * PERIOD, PERIOD)
+
+
+def test_edge_errors_give_quadrature_and_duty_with_sign():
+    t = np.linspace(0, 8 * PERIOD, 160001)
+    origin = 0.13e-9
+    quarter = PERIOD / 4
+    degree = PERIOD / 360
+    signals = {
+        "ref_i": square(t, origin + quarter, 0.5),
+        "ref_q": square(t, origin + 2 * quarter + 1.5 * degree, 0.5),
+        "div_i": square(t, origin + quarter + 92 * degree, 0.498),
+        "div_q": square(t, origin + 2 * quarter + 92 * degree - 0.5 * degree, 0.504),
+    }
+    errors, lag, found = spur.edge_errors(t, signals, PERIOD, 7 * PERIOD, PERIOD)
+    assert errors.quad_ref_deg == pytest.approx(1.5, abs=0.01)
+    assert errors.quad_div_deg == pytest.approx(-0.5, abs=0.01)
+    assert errors.duty_div_i_pct == pytest.approx(-0.2, abs=0.01)
+    assert errors.duty_div_q_pct == pytest.approx(0.4, abs=0.01)
+    assert errors.duty_ref_i_pct == pytest.approx(0.0, abs=0.01)
+    assert lag == pytest.approx(92.0, abs=0.03)
+    assert found == pytest.approx(origin, abs=0.1e-12)
+
+    swapped = dict(signals, ref_i=signals["ref_q"], ref_q=signals["ref_i"])
+    errors, _, _ = spur.edge_errors(t, swapped, PERIOD, 7 * PERIOD, PERIOD)
+    assert errors.quad_ref_deg == pytest.approx(-181.5, abs=0.01)
+
+
+def test_current_phasor_phase_follows_origin():
+    t = np.linspace(0, 10 * PERIOD, 40001)
+    i = 2e-6 * np.cos(4 * np.pi * FREF * (t - 0.5e-9))
+    assert spur.current_phasor(t, i, 2, 0.5e-9, PERIOD, 6, FREF) == pytest.approx(2e-6, abs=1e-9)
+    assert abs(spur.current_phasor(t, i, 1, 0.5e-9, PERIOD, 6, FREF)) < 1e-9
