@@ -16,7 +16,7 @@ LAYOUTS  := $(patsubst layout/%.py,$(BUILD)/gds/%.gds,$(wildcard layout/el_*.py)
 
 .PHONY: all rtl layout test unit signoff pending ripple plots lock-range layout-plots vco-stress beats-far \
         crossed clean characteristics datasheet-plots lock-plot loop-plot noise-plot \
-        lock-record model-record
+        lock-record model-record spur-mc spur-quad
 
 all: rtl layout
 
@@ -148,6 +148,25 @@ lock-record: all
 
 model-record: all
 	$(SIGNOFF) sim signoff/escort_lock.toml model loop_ac --corner tt -j 2 --out $(BUILD)/records/model
+
+# Model spur over the error spreads of a spur run with mismatch samples at
+# tt. Without a finished SPUR_RUN the run is made first, about 25 CPU
+# minutes for 12 samples.
+SPUR_RUN     ?= $(BUILD)/records/spur_mc
+SPUR_SAMPLES ?= 12
+SPUR_QUAD    ?= $(BUILD)/records/spur_quad
+
+spur-mc: all
+	test -f $(SPUR_RUN)/spec/spur/tt/spur_model.json || \
+	    $(SIGNOFF) sim $(CORE) spur --corner tt --samples $(SPUR_SAMPLES) -j 3 --out $(SPUR_RUN)
+	$(PYTHON) benches/spur_mc.py $(SPUR_RUN) --text doc/spur_mc.txt --plot doc/spur_mc_tt.png
+
+# spur against reference quadrature error, model slope and one bench run
+# with the ref Q source 2 degrees late
+spur-quad: all
+	$(PYTHON) benches/spur_mc.py $(SPUR_RUN) --sensitivity
+	SIGNOFF_REF_Q_SKEW_DEG=2 $(SIGNOFF) sim $(CORE) spur --corner tt --samples 0 --out $(SPUR_QUAD)
+	grep -h "spur_dbc\|spur_model_dbc\|ref_q_skew" $(SPUR_QUAD)/spec/spur/tt/command.log
 
 clean:
 	rm -rf $(BUILD) spec

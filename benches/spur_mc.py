@@ -1,0 +1,166 @@
+# ---------------------------------------------------------------------------
+# spur_mc.py   model spur over the measured mismatch spreads
+# ---------------------------------------------------------------------------
+
+import argparse
+import dataclasses
+import json
+import math
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
+
+import el_model  # noqa: E402
+import el_spur  # noqa: E402
+
+SAMPLES    = 2000
+SEED       = 20260
+QUAD_STEP  = 2.0
+MIN_RUNS   = 3
+
+
+class RecordError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Run folders
+# ---------------------------------------------------------------------------
+
+def read_record(path):
+    """Model parameters, Kvco and errors written by the spur bench."""
+    try:
+        data = json.loads(pathlib.Path(path).read_text())
+        parameters = el_model.Parameters(**data["parameters"])
+        errors = el_spur.Errors(**data["errors"])
+        kvco = float(data["kvco_hz_v"])
+        spur = float(data["spur_dbc"])
+        loads = {float(f): complex(*pair) for f, pair in data["loads"].items()}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise RecordError(f"cannot read {path}: {error}") from error
+    if not kvco > 0 or not all(math.isfinite(getattr(errors, name)) for name in el_spur.FIELDS):
+        raise RecordError(f"{path} holds no usable Kvco or errors")
+    if len(loads) != len(el_spur.HARMONICS):
+        raise RecordError(f"{path} holds no tuning load at every harmonic")
+    return {"parameters": parameters, "errors": errors, "kvco": kvco, "spur_dbc": spur, "loads": loads,
+            "spur_model_dbc": float(data.get("spur_model_dbc", math.nan))}
+
+
+def read_run(folder, corner="tt"):
+    """The nominal record and every mismatch sample's record of a spur run at one corner."""
+    bench = pathlib.Path(folder) / "spec" / "spur"
+    nominal = read_record(bench / corner / "spur_model.json")
+    samples = [read_record(path) for path in
+               sorted(bench.glob(f"{corner}_sample_*/spur_model.json"),
+                      key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))]
+    if len(samples) < MIN_RUNS:
+        raise RecordError(f"{bench} holds {len(samples)} mismatch samples, at least {MIN_RUNS} needed")
+    return nominal, samples
+
+
+def spreads(samples):
+    """Sample standard deviation of each error over the mismatch samples."""
+    if len(samples) < 2:
+        raise RecordError("a spread needs at least two samples")
+    return {name: float(np.std([getattr(s["errors"], name) for s in samples], ddof=1))
+            for name in el_spur.FIELDS}
+
+
+def quadrature_sensitivity(nominal, step=QUAD_STEP):
+    """Change of the model spur per degree of reference quadrature error, dB/deg."""
+    moved = dataclasses.replace(nominal["errors"],
+                                quad_ref_deg=nominal["errors"].quad_ref_deg + step)
+    base = el_spur.model_spur_dbc(nominal["errors"], nominal["parameters"], nominal["kvco"],
+                                  nominal["loads"])
+    shifted = el_spur.model_spur_dbc(moved, nominal["parameters"], nominal["kvco"], nominal["loads"])
+    return base, shifted, (shifted - base) / step
+
+
+# ---------------------------------------------------------------------------
+# Record and plot
+# ---------------------------------------------------------------------------
+
+def write_text(path, folder, nominal, samples, sigma, spurs, levels):
+    rows = [
+        "# spur_mc.txt   model spur over the mismatch spreads",
+        f"# Written by benches/spur_mc.py from the spur run in {folder}, tt corner.",
+        f"# {len(spurs)} draws with seed {SEED}, each error normal about the nominal run's",
+        f"# own value with the standard deviation over {len(samples)} mismatch samples.",
+        "",
+        f"{'error':<16}{'nominal':>10}{'sigma':>10}",
+    ]
+    for name in el_spur.FIELDS:
+        rows.append(f"{name:<16}{getattr(nominal['errors'], name):>10.4f}{sigma[name]:>10.4f}")
+    rows += ["", f"{'sample':<8}{'spur_dbc':>10}{'model_dbc':>11}"]
+    for index, sample in enumerate(samples, start=1):
+        rows.append(f"{index:<8}{sample['spur_dbc']:>10.2f}{sample['spur_model_dbc']:>11.2f}")
+    rows += ["", f"{'statistic':<16}{'dBc':>10}"]
+    for name, value in levels.items():
+        rows.append(f"{name:<16}{value:>10.2f}")
+    rows.append(f"{'kvco_mhz_v':<16}{nominal['kvco'] / 1e6:>10.1f}")
+    pathlib.Path(path).write_text("\n".join(rows) + "\n")
+
+
+def write_plot(path, spurs, samples, levels):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    axes.hist(spurs, bins=50, color="0.6", label=f"model, {len(spurs)} draws")
+    for sample in samples:
+        axes.axvline(sample["spur_dbc"], color="C0", lw=0.8)
+    axes.axvline(levels["p99_7"], color="C3", ls="--", label="model 99.7th percentile")
+    axes.plot([], [], color="C0", lw=0.8, label="transistor samples")
+    axes.set_xlabel("spur (dBc)")
+    axes.set_ylabel("draws")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+# ---------------------------------------------------------------------------
+# Entry
+# ---------------------------------------------------------------------------
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="model spur over the measured mismatch spreads")
+    parser.add_argument("run", help="folder of a signoff sim of the spur bench with samples")
+    parser.add_argument("--text", help="record to write")
+    parser.add_argument("--plot", help="histogram to write")
+    parser.add_argument("--samples", type=int, default=SAMPLES)
+    parser.add_argument("--sensitivity", action="store_true",
+                        help="print the quadrature sensitivity only")
+    options = parser.parse_args(argv)
+
+    nominal, samples = read_run(options.run)
+    base, shifted, slope = quadrature_sensitivity(nominal)
+    print(f"spur_model_dbc = {base:.2f}")
+    print(f"spur_model_quad_{QUAD_STEP:g}deg_dbc = {shifted:.2f}")
+    print(f"quad_sensitivity_db_deg = {slope:.3f}")
+    if options.sensitivity:
+        return
+
+    if options.samples < 1000:
+        raise RecordError("the Monte-Carlo needs at least 1000 draws")
+    sigma = spreads(samples)
+    spurs = el_spur.monte_carlo(nominal["errors"], sigma, nominal["parameters"], nominal["kvco"],
+                                options.samples, SEED, nominal["loads"])
+    levels = el_spur.percentiles(spurs)
+    for name, value in levels.items():
+        print(f"spur_mc_{name}_dbc = {value:.2f}")
+    if options.text:
+        write_text(options.text, options.run, nominal, samples, sigma, spurs, levels)
+    if options.plot:
+        write_plot(options.plot, spurs, samples, levels)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (RecordError, ValueError) as error:
+        print(f"spur_mc failed: {error}", file=sys.stderr)
+        sys.exit(1)
