@@ -313,18 +313,27 @@ def main():
     beat_edges = edge_count(t[window], table["beatf"][window], bench.vdd / 2) + \
         edge_count(t[window], table["beatq"][window], bench.vdd / 2)
 
-    # converter errors from this run, path mismatch from the OTA current at 2fref
+    # Converter errors come from this run's edges and path mismatch from the
+    # OTA current at 2fref, which the model then predicts from. The full
+    # model also takes the detector's own offsets from the current at fref.
     errors, lag, origin = edge_errors(edges["x"], edges, start, start + RIPPLE_PERIODS * pd.TREF)
-    measured = current_phasor(t, table["i"], 2, origin, start, RIPPLE_PERIODS)
-    errors = el_spur.fit_path_mismatch(errors, measured, parameters, lag)
-    modelled = el_spur.ripple(errors, parameters, loads=load)
+    at_fref, at_2fref = (current_phasor(t, table["i"], k, origin, start, RIPPLE_PERIODS)
+                         for k in (1, 2))
+    predicted = el_spur.fit_path_mismatch(errors, at_2fref, parameters, lag)
+    full = predicted
+    for _ in range(2):
+        full = el_spur.fit_detector_duty(full, at_fref, parameters, lag)
+        full = el_spur.fit_path_mismatch(full, at_2fref, parameters, lag)
+    modelled = el_spur.ripple(predicted, parameters, loads=load)
     model_spur = el_spur.spur_dbc(modelled, kvco, pd.FREF)
+    full_ripple = el_spur.ripple(full, parameters, loads=load)
+    full_spur = el_spur.spur_dbc(full_ripple, kvco, pd.FREF)
     measured_spur = spur_dbc(amplitudes, kvco)
 
     record = {"parameters": dataclasses.asdict(parameters), "kvco_hz_v": kvco,
               "loads": {f"{f:.6g}": [y.real, y.imag] for f, y in load.items()},
-              "errors": dataclasses.asdict(errors), "spur_dbc": measured_spur,
-              "spur_model_dbc": model_spur}
+              "errors": dataclasses.asdict(full), "spur_dbc": measured_spur,
+              "spur_model_dbc": model_spur, "spur_model_full_dbc": full_spur}
     (bench.folder / "spur_model.json").write_text(json.dumps(record, indent=1) + "\n")
 
     print(f"spur_band = {band}")
@@ -347,11 +356,14 @@ def main():
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
     print(f"beat_edges_locked = {beat_edges}")
     for name in el_spur.FIELDS:
-        print(f"{name} = {getattr(errors, name):.4f}")
+        print(f"{name} = {getattr(full, name):.4f}")
     print(f"div_lag_deg = {lag:.3f}")
     for k in HARMONICS:
         print(f"a{k}_model_mv = {modelled[k] * 1e3:.4f}")
+    for k in HARMONICS:
+        print(f"a{k}_model_full_mv = {full_ripple[k] * 1e3:.4f}")
     print(f"spur_model_dbc = {model_spur:.2f}")
+    print(f"spur_model_full_dbc = {full_spur:.2f}")
     print(f"spur_dbc = {measured_spur:.2f}")
 
 

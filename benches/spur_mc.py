@@ -46,7 +46,8 @@ def read_record(path):
     if len(loads) != len(el_spur.HARMONICS):
         raise RecordError(f"{path} holds no tuning load at every harmonic")
     return {"parameters": parameters, "errors": errors, "kvco": kvco, "spur_dbc": spur, "loads": loads,
-            "spur_model_dbc": float(data.get("spur_model_dbc", math.nan))}
+            "spur_model_dbc": float(data["spur_model_dbc"]),
+            "spur_model_full_dbc": float(data["spur_model_full_dbc"])}
 
 
 def read_run(folder, corner="tt"):
@@ -94,9 +95,10 @@ def write_text(path, folder, nominal, samples, sigma, spurs, levels):
     ]
     for name in el_spur.FIELDS:
         rows.append(f"{name:<16}{getattr(nominal['errors'], name):>10.4f}{sigma[name]:>10.4f}")
-    rows += ["", f"{'sample':<8}{'spur_dbc':>10}{'model_dbc':>11}"]
+    rows += ["", f"{'sample':<8}{'spur_dbc':>10}{'model_dbc':>11}{'full_dbc':>10}"]
     for index, sample in enumerate(samples, start=1):
-        rows.append(f"{index:<8}{sample['spur_dbc']:>10.2f}{sample['spur_model_dbc']:>11.2f}")
+        rows.append(f"{index:<8}{sample['spur_dbc']:>10.2f}{sample['spur_model_dbc']:>11.2f}"
+                    f"{sample['spur_model_full_dbc']:>10.2f}")
     rows += ["", f"{'statistic':<16}{'dBc':>10}"]
     for name, value in levels.items():
         rows.append(f"{name:<16}{value:>10.2f}")

@@ -24,12 +24,17 @@ class Errors:
     quad_div_deg: float = 0.0      # div Q behind div I, less 90 degrees
     path_gain_pct: float = 0.0     # auxiliary path current over the main path's, less 1
     path_skew_ps: float = 0.0      # auxiliary path switching after the main path
+    lag_offset_deg: float = 0.0    # detector and OTA offset, as extra div I lag at lock
+    detector_div_i_pct: float = 0.0   # extra div I duty as the main cell's upper quad sees it
+    detector_div_q_pct: float = 0.0   # extra div Q duty as the auxiliary cell's sees it
 
     def duty(self, signal):
-        return getattr(self, f"duty_{signal}_pct") / 100.0
+        extra = getattr(self, f"detector_{signal}_pct", 0.0)
+        return (getattr(self, f"duty_{signal}_pct") + extra) / 100.0
 
 
 FIELDS = tuple(field.name for field in dataclasses.fields(Errors))
+DETECTOR_FIELDS = ("detector_div_i_pct", "detector_div_q_pct")
 
 
 # ---------------------------------------------------------------------------
@@ -106,8 +111,8 @@ def harmonics(errors, lag_deg, k_pd, tref, orders=HARMONICS):
     return mean, phasors
 
 
-def locked_lag(errors, k_pd, tref, low=45.0, high=135.0):
-    """Lag of div I behind ref I at which the mean current is zero, degrees."""
+def balanced_lag(errors, k_pd, tref, low=45.0, high=135.0):
+    """Lag of div I behind ref I at which the mean detector current is zero, degrees."""
     def mean(lag):
         return harmonics(errors, lag, k_pd, tref, orders=())[0]
 
@@ -123,6 +128,11 @@ def locked_lag(errors, k_pd, tref, low=45.0, high=135.0):
     return 0.5 * (low + high)
 
 
+def locked_lag(errors, k_pd, tref):
+    """Lag at lock, the balanced lag moved by the offset."""
+    return balanced_lag(errors, k_pd, tref) + errors.lag_offset_deg
+
+
 # ---------------------------------------------------------------------------
 # Ripple on Vctrl and the spur
 # ---------------------------------------------------------------------------
@@ -131,8 +141,31 @@ def detector_pole(p, f):
     return 1 / (1 + 1j * np.asarray(f, float) / p.pd_pole_hz)
 
 
-def ripple(errors, p, lag_deg=None):
-    """Peak Vctrl amplitude at k*fref, V, with the loop settled at zero mean current."""
+def loaded_impedance(p, f, load):
+    """Vctrl per unit of OTA output current with a complex load admittance on vctrl."""
+    s = 2j * math.pi * f
+    zero_branch = p.r1 + 1 / (s * p.c1)
+    tuning_branch = p.r3 + 1 / load
+    z_in = 1 / (s * p.c2 + 1 / zero_branch + 1 / tuning_branch)
+    return z_in / (1 + p.r3 * load)
+
+
+def filter_impedance(p, f, loads=None):
+    """Filter impedance at f, with the measured tuning load at f where given."""
+    if loads is None:
+        return complex(el_model.filter_impedance(p, f))
+    for frequency, load in loads.items():
+        if math.isclose(frequency, f, rel_tol=1e-6):
+            return loaded_impedance(p, f, load)
+    raise ValueError(f"no tuning load at {f / 1e6:.1f} MHz")
+
+
+def ripple(errors, p, lag_deg=None, loads=None):
+    """Peak Vctrl amplitude at k*fref, V, with the loop settled at lock.
+
+    loads maps frequency to the admittance of the VCO tuning port; without
+    it the port is the capacitance c_vctrl.
+    """
     tref = 1 / p.fref
     if lag_deg is None:
         lag_deg = locked_lag(errors, p.k_pd, tref)
@@ -140,7 +173,7 @@ def ripple(errors, p, lag_deg=None):
     amplitudes = {}
     for k, phasor in phasors.items():
         f = k * p.fref
-        amplitudes[k] = float(abs(phasor * detector_pole(p, f) * el_model.filter_impedance(p, f)))
+        amplitudes[k] = float(abs(phasor * detector_pole(p, f) * filter_impedance(p, f, loads)))
     return amplitudes
 
 
@@ -153,8 +186,8 @@ def spur_dbc(amplitudes, kvco_hz_v, fref):
                for k, amplitude in amplitudes.items())
 
 
-def model_spur_dbc(errors, p, kvco_hz_v):
-    return spur_dbc(ripple(errors, p), kvco_hz_v, p.fref)
+def model_spur_dbc(errors, p, kvco_hz_v, loads=None):
+    return spur_dbc(ripple(errors, p, loads=loads), kvco_hz_v, p.fref)
 
 
 # ---------------------------------------------------------------------------
@@ -186,14 +219,50 @@ def fit_path_mismatch(errors, measured, p, lag_deg):
         miss = measured - base
         step = np.linalg.solve(matrix, [miss.real, miss.imag])
         gain, skew = gain + step[0], skew + step[1]
-    return dataclasses.replace(errors, path_gain_pct=float(gain), path_skew_ps=float(skew))
+    fitted = dataclasses.replace(errors, path_gain_pct=float(gain), path_skew_ps=float(skew),
+                                 lag_offset_deg=0.0)
+    offset = lag_deg - balanced_lag(fitted, p.k_pd, tref)
+    return dataclasses.replace(fitted, lag_offset_deg=float(offset))
+
+
+def fit_detector_duty(errors, measured, p, lag_deg):
+    """Detector-referred div I and div Q duty that give the measured OTA current at fref.
+
+    Each cell's upper quad switches div on one pair while ref is high and
+    on the other while it is low, so their offsets move the two div edges
+    apart. The offsets of the lower pairs give fref current in the same
+    two phases (ref I with div Q, ref Q with div I), so they are taken in.
+    """
+    tref = 1 / p.fref
+    pole = complex(detector_pole(p, p.fref))
+    if not cmath.isfinite(measured):
+        raise ValueError("measured current phasor is not finite")
+
+    def model(main, aux):
+        trial = dataclasses.replace(errors, detector_div_i_pct=main, detector_div_q_pct=aux)
+        return harmonics(trial, lag_deg, p.k_pd, tref, orders=(1,))[1][1] * pole
+
+    main, aux = 0.0, 0.0
+    for _ in range(3):
+        base = model(main, aux)
+        by_main = (model(main + 0.01, aux) - base) / 0.01
+        by_aux = (model(main, aux + 0.01) - base) / 0.01
+        matrix = np.array([[by_main.real, by_aux.real], [by_main.imag, by_aux.imag]])
+        miss = measured - base
+        step = np.linalg.solve(matrix, [miss.real, miss.imag])
+        main, aux = main + step[0], aux + step[1]
+    return dataclasses.replace(errors, detector_div_i_pct=float(main), detector_div_q_pct=float(aux))
+
+
+def without_detector(errors):
+    return dataclasses.replace(errors, **{name: 0.0 for name in DETECTOR_FIELDS})
 
 
 # ---------------------------------------------------------------------------
 # Monte-Carlo over the error spreads
 # ---------------------------------------------------------------------------
 
-def monte_carlo(centre, spreads, p, kvco_hz_v, samples, seed):
+def monte_carlo(centre, spreads, p, kvco_hz_v, samples, seed, loads=None):
     """Spur of each of samples draws, each error normal about centre with its own sigma."""
     generator = np.random.default_rng(seed)
     draws = {name: getattr(centre, name) + spreads.get(name, 0.0) * generator.standard_normal(samples)
@@ -201,7 +270,7 @@ def monte_carlo(centre, spreads, p, kvco_hz_v, samples, seed):
     spurs = np.empty(samples)
     for index in range(samples):
         errors = Errors(**{name: float(draws[name][index]) for name in FIELDS})
-        spurs[index] = model_spur_dbc(errors, p, kvco_hz_v)
+        spurs[index] = model_spur_dbc(errors, p, kvco_hz_v, loads)
     return spurs
 
 

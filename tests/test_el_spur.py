@@ -90,9 +90,15 @@ def test_swapped_duty_signs_change_phase_not_size():
     assert plus == pytest.approx(-minus, rel=1e-9)
 
 
-def test_locked_lag_needs_a_sign_change():
+def test_balanced_lag_needs_a_sign_change():
     with pytest.raises(ValueError):
-        el_spur.locked_lag(el_spur.Errors(), K_PD, TREF, low=95.0, high=135.0)
+        el_spur.balanced_lag(el_spur.Errors(), K_PD, TREF, low=95.0, high=135.0)
+
+
+def test_offset_moves_the_lock_only():
+    errors = el_spur.Errors(duty_ref_i_pct=0.2, lag_offset_deg=1.5)
+    balanced = el_spur.balanced_lag(errors, K_PD, TREF)
+    assert el_spur.locked_lag(errors, K_PD, TREF) == pytest.approx(balanced + 1.5)
 
 
 # ---------------------------------------------------------------------------
@@ -107,6 +113,19 @@ def test_ripple_is_current_through_pole_and_filter():
     pole = abs(1 / (1 + 1j * FREF / p.pd_pole_hz))
     assert ripple[1] == pytest.approx(current * pole * abs(el_model.filter_impedance(p, FREF)),
                                       rel=1e-3)
+
+
+def test_capacitive_load_gives_the_model_filter():
+    p = parameters()
+    loads = {k * FREF: 2j * math.pi * k * FREF * p.c_vctrl for k in el_spur.HARMONICS}
+    for k in el_spur.HARMONICS:
+        assert el_spur.filter_impedance(p, k * FREF, loads) == \
+            pytest.approx(complex(el_model.filter_impedance(p, k * FREF)), rel=1e-12)
+    # a larger load capacitance lowers the ripple
+    heavier = {f: 2 * y for f, y in loads.items()}
+    assert abs(el_spur.filter_impedance(p, FREF, heavier)) < abs(el_spur.filter_impedance(p, FREF, loads))
+    with pytest.raises(ValueError):
+        el_spur.filter_impedance(p, 4 * FREF, loads)
 
 
 def test_spur_dbc_takes_the_largest_harmonic_in_either_order():
@@ -130,6 +149,30 @@ def test_fit_recovers_path_mismatch():
     found = el_spur.fit_path_mismatch(start, measured, p, lag)
     assert found.path_gain_pct == pytest.approx(1.5, abs=1e-3)
     assert found.path_skew_ps == pytest.approx(-2.0, abs=1e-3)
+    assert found.lag_offset_deg == pytest.approx(0.0, abs=1e-6)
+    moved = el_spur.fit_path_mismatch(start, measured, p, lag + 0.8)
+    assert moved.lag_offset_deg == pytest.approx(0.8, abs=0.05)
+
+
+def test_fit_recovers_detector_duty():
+    p = parameters()
+    truth = el_spur.Errors(duty_ref_i_pct=0.05, quad_ref_deg=0.3, path_gain_pct=0.5,
+                           detector_div_i_pct=0.08, detector_div_q_pct=-0.03)
+    lag = el_spur.locked_lag(truth, K_PD, TREF)
+    measured = el_spur.harmonics(truth, lag, K_PD, TREF, orders=(1,))[1][1] \
+        * complex(el_spur.detector_pole(p, FREF))
+    found = el_spur.fit_detector_duty(el_spur.without_detector(truth), measured, p, lag)
+    assert found.detector_div_i_pct == pytest.approx(0.08, abs=1e-4)
+    assert found.detector_div_q_pct == pytest.approx(-0.03, abs=1e-4)
+    with pytest.raises(ValueError):
+        el_spur.fit_detector_duty(truth, complex(0, math.inf), p, lag)
+
+
+def test_detector_duty_adds_to_the_converter_duty():
+    both = el_spur.Errors(duty_div_i_pct=0.1, detector_div_i_pct=0.2)
+    alone = el_spur.Errors(duty_div_i_pct=0.3)
+    assert both.duty("div_i") == pytest.approx(alone.duty("div_i"))
+    assert both.duty("ref_i") == 0.0
 
 
 def test_fit_rejects_a_garbled_phasor():

@@ -19,7 +19,8 @@ def write(folder, name, errors, spur=-80.0):
     path.mkdir(parents=True)
     loads = {f"{k * 3e8:g}": [0.0, 2 * 3.14159 * k * 3e8 * 2.5e-12] for k in (1, 2, 3)}
     record = {"parameters": dataclasses.asdict(parameters), "kvco_hz_v": 130e6, "loads": loads,
-              "errors": dataclasses.asdict(errors), "spur_dbc": spur, "spur_model_dbc": spur + 1}
+              "errors": dataclasses.asdict(errors), "spur_dbc": spur, "spur_model_dbc": spur + 1,
+              "spur_model_full_dbc": spur}
     (path / "spur_model.json").write_text(json.dumps(record))
     return path / "spur_model.json"
 
