@@ -491,6 +491,35 @@ The bench servo that holds vf at its target is now limited to 100 uA with a
 tanh, which gives vf within 0.2 mV of the target and the detector near
 0.88 V (scratch operating point of the same deck).
 
+3.16 Highest Kvco was not the worst spur
+----------------------------------------
+
+The spur bench was first moved to the operating point of highest Kvco, band
+6 at 2.48 GHz and 0.332 V at tt, and gave -91.84 dBc against -90.24 dBc at
+the earlier point, band 4 at 0.6 V (scratch run of the spur bench, and the
+CI run). A_1 fell from 0.139 to 0.117 mV. The detector current at fref moved
+by 6%, but the varactor load at fref is 2.60 pF at the first point against
+2.32 pF at the second, and the filter impedance fell by 11%. The bench now
+takes the point of largest Kvco times the filter impedance at fref with the
+tuning load measured at each candidate, which is band 4 at 2.40 GHz at tt
+(spur, tt). The three AC runs of the tuning port take about a second.
+
+3.17 Mismatch spur set by the detector's own offsets
+----------------------------------------------------
+
+The model's spur from the converters' measured duty and quadrature errors,
+with the path gain and skew taken from the OTA current at 2fref, was 12.7 dB
+low to 7.2 dB high against the transistor spur over the 12 mismatch samples
+at tt (spur, tt, 12 samples). The converters' duty errors reached 0.25%,
+while the current at fref called for -0.17 to 0.46% of duty at the detector.
+Each Gilbert cell switches div on one upper pair while ref is high and on
+the other while ref is low, so the offset between those pairs moves the two
+div edges apart as the detector sees them. The lower pairs' offsets give
+fref current in the same two phases. The model now carries a
+detector-referred duty of div I and div Q, taken per sample from the OTA
+current at fref, and its Monte-Carlo draws them with their measured spread.
+The spur still meets -60 dBc in every sample, so the detector is unchanged.
+
 4. Whole loop
 =============
 
