@@ -346,12 +346,12 @@ SETTLE_PERIODS  = 4
 AVERAGE_PERIODS = 3
 
 
-def phase_current_deck(bench, phase_deg, out_name, hold_v, static_aux=False):
+def phase_current_deck(bench, phase_deg, out_name, hold_v, static_aux=False, ref_q_skew_deg=0.0):
     """Front end with the OTA output held at hold_v; saves the OTA current."""
     stop = (SETTLE_PERIODS + AVERAGE_PERIODS) * TREF + START_S
     lines = bench.preamble(f"OTA current at {phase_deg:.3f} degrees", FRONT_CELLS)
     lines.append(f".include {STDCELLS}")
-    lines += drive_lines(phase_deg, stop)
+    lines += drive_lines(phase_deg, stop, ref_q_skew_deg)
     lines += front_end_lines(bench, static_aux)
     lines += [
         f"vhold ota_out 0 {hold_v}",
@@ -365,10 +365,11 @@ def phase_current_deck(bench, phase_deg, out_name, hold_v, static_aux=False):
     return lines, stop
 
 
-def ota_current(bench, phase_deg, hold_v, tag, static_aux=False):
+def ota_current(bench, phase_deg, hold_v, tag, static_aux=False, ref_q_skew_deg=0.0):
     """Mean current the OTA sources into vf over the last whole periods, in A."""
     name = f"{tag}_{phase_deg:.3f}".replace(".", "p").replace("-", "m")
-    lines, stop = phase_current_deck(bench, phase_deg, f"{name}.txt", hold_v, static_aux)
+    lines, stop = phase_current_deck(bench, phase_deg, f"{name}.txt", hold_v, static_aux,
+                                     ref_q_skew_deg)
     bench.run(name, lines)
     table = bench.table(f"{name}.txt", ["i"])
     end = min(stop, table["x"][-1]) * (1 - 1e-9)

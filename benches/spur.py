@@ -235,7 +235,8 @@ def next_guess(points, slope_a_deg):
     return phase - current / slope_a_deg
 
 
-def lock_phase(bench, vctrl, guess_deg, slope_a_rad, tag="locked", static_aux=False):
+def lock_phase(bench, vctrl, guess_deg, slope_a_rad, tag="locked", static_aux=False,
+               ref_q_skew_deg=0.0):
     """Phase where the OTA current, held at vctrl, averages zero.
 
     The first guess and slope come from the nominal detector gain runs,
@@ -246,7 +247,7 @@ def lock_phase(bench, vctrl, guess_deg, slope_a_rad, tag="locked", static_aux=Fa
     points = []
     phase = guess_deg
     for _ in range(SEARCH_RUNS):
-        current = pd.ota_current(bench, phase, vctrl, tag, static_aux)
+        current = pd.ota_current(bench, phase, vctrl, tag, static_aux, ref_q_skew_deg)
         points.append((phase, current))
         if abs(current) < SEARCH_TOLERANCE_A:
             break
@@ -300,7 +301,7 @@ def main():
         raise pd.BenchError(f"Kvco {kvco:.3e} Hz/V is not positive")
 
     guess = loop["lock_deg"] + skew_deg / 2
-    phase, current, runs = lock_phase(bench, vctrl, guess, loop["k_pd"])
+    phase, current, runs = lock_phase(bench, vctrl, guess, loop["k_pd"], ref_q_skew_deg=skew_deg)
 
     lines, stop = ripple_deck(bench, phase, band, vctrl, ref_q_skew_deg=skew_deg)
     bench.run("spur_ripple", lines)

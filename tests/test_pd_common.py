@@ -155,3 +155,13 @@ def test_nominal_header_rejects_a_nominal_or_garbled_header():
         pd.nominal_header(SAMPLE_HEADER.replace("_mismatch", ""))
     with pytest.raises(pd.BenchError):
         pd.nominal_header(SAMPLE_HEADER.replace(".option seed=3", ".option"))
+
+
+def test_ref_q_skew_moves_only_ref_q():
+    plain = pd.drive_lines(90.0, 5e-9)
+    skewed = pd.drive_lines(90.0, 5e-9, ref_q_skew_deg=2.0)
+    changed = [line.split()[0] for line, other in zip(plain, skewed) if line != other]
+    assert changed == ["vref_q_p", "vref_q_n"]
+    high, low = pd.SOURCE_CM + pd.SOURCE_SWING / 4, pd.SOURCE_CM - pd.SOURCE_SWING / 4
+    late = pd.square_points(pd.TREF * 92 / 360, 5e-9, high, low)
+    assert skewed[4] == pd.pwl("vref_q_p", "sref_q_p", late)
