@@ -206,6 +206,25 @@ def admittances(table):
     return loads
 
 
+def detector_transfer(table, frequencies):
+    """OTA output current per unit of its low-frequency value at each frequency.
+
+    table is the short-circuit AC of the detector and OTA (loop_ac). The
+    magnitude is taken log-linear and the phase linear in log frequency.
+    """
+    f = np.asarray(table["x"], float)
+    response = np.asarray(table["re"], float) + 1j * np.asarray(table["im"], float)
+    if len(f) < 2 or np.any(np.diff(f) <= 0) or not np.all(np.isfinite(response)) \
+            or np.any(response == 0):
+        raise measure.MeasureError("detector and OTA response is empty or garbled")
+    if f[0] > 0.01 * min(frequencies) or f[-1] < max(frequencies):
+        raise measure.MeasureError("detector and OTA response does not span the harmonics")
+    response = response / response[0]
+    magnitude = np.interp(np.log(frequencies), np.log(f), np.log(np.abs(response)))
+    phase = np.interp(np.log(frequencies), np.log(f), np.unwrap(np.angle(response)))
+    return {float(k): complex(np.exp(m + 1j * a)) for k, m, a in zip(frequencies, magnitude, phase)}
+
+
 def tuning_loads(bench, point):
     name = f"spur_load_b{point['band']}_{point['target'] / 1e6:.0f}"
     bench.run(name, load_deck(bench, point["band"], point["vctrl"], f"{name}.txt"))
@@ -300,6 +319,9 @@ def main():
     if kvco <= 0:
         raise pd.BenchError(f"Kvco {kvco:.3e} Hz/V is not positive")
 
+    harmonics = [k * pd.FREF for k in HARMONICS]
+    response = detector_transfer(nominal.table("loop_ac_short.txt", ["re", "im"]), harmonics)
+
     guess = loop["lock_deg"] + skew_deg / 2
     phase, current, runs = lock_phase(bench, vctrl, guess, loop["k_pd"], ref_q_skew_deg=skew_deg)
 
@@ -317,22 +339,25 @@ def main():
     # Converter errors come from this run's edges and path mismatch from the
     # OTA current at 2fref, which the model then predicts from. The full
     # model also takes the detector's own offsets from the current at fref.
+    # The OTA rolls off well below the detector pole, so the measured
+    # detector and OTA response stands in for the pole.
     errors, lag, origin = edge_errors(edges["x"], edges, start, start + RIPPLE_PERIODS * pd.TREF)
     at_fref, at_2fref = (current_phasor(t, table["i"], k, origin, start, RIPPLE_PERIODS)
                          for k in (1, 2))
-    predicted = el_spur.fit_path_mismatch(errors, at_2fref, parameters, lag)
+    predicted = el_spur.fit_path_mismatch(errors, at_2fref, parameters, lag, response)
     full = predicted
     for _ in range(2):
-        full = el_spur.fit_detector_duty(full, at_fref, parameters, lag)
-        full = el_spur.fit_path_mismatch(full, at_2fref, parameters, lag)
-    modelled = el_spur.ripple(predicted, parameters, loads=load)
+        full = el_spur.fit_detector_duty(full, at_fref, parameters, lag, response)
+        full = el_spur.fit_path_mismatch(full, at_2fref, parameters, lag, response)
+    modelled = el_spur.ripple(predicted, parameters, loads=load, response=response)
     model_spur = el_spur.spur_dbc(modelled, kvco, pd.FREF)
-    full_ripple = el_spur.ripple(full, parameters, loads=load)
+    full_ripple = el_spur.ripple(full, parameters, loads=load, response=response)
     full_spur = el_spur.spur_dbc(full_ripple, kvco, pd.FREF)
     measured_spur = spur_dbc(amplitudes, kvco)
 
     record = {"parameters": dataclasses.asdict(parameters), "kvco_hz_v": kvco,
               "loads": {f"{f:.6g}": [y.real, y.imag] for f, y in load.items()},
+              "response": {f"{f:.6g}": [r.real, r.imag] for f, r in response.items()},
               "errors": dataclasses.asdict(full), "spur_dbc": measured_spur,
               "spur_model_dbc": model_spur, "spur_model_full_dbc": full_spur}
     (bench.folder / "spur_model.json").write_text(json.dumps(record, indent=1) + "\n")

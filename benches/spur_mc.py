@@ -39,13 +39,15 @@ def read_record(path):
         kvco = float(data["kvco_hz_v"])
         spur = float(data["spur_dbc"])
         loads = {float(f): complex(*pair) for f, pair in data["loads"].items()}
+        response = {float(f): complex(*pair) for f, pair in data["response"].items()}
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise RecordError(f"cannot read {path}: {error}") from error
     if not kvco > 0 or not all(math.isfinite(getattr(errors, name)) for name in el_spur.FIELDS):
         raise RecordError(f"{path} holds no usable Kvco or errors")
-    if len(loads) != len(el_spur.HARMONICS):
-        raise RecordError(f"{path} holds no tuning load at every harmonic")
+    if len(loads) != len(el_spur.HARMONICS) or len(response) != len(el_spur.HARMONICS):
+        raise RecordError(f"{path} holds no tuning load or response at every harmonic")
     return {"parameters": parameters, "errors": errors, "kvco": kvco, "spur_dbc": spur, "loads": loads,
+            "response": response,
             "spur_model_dbc": float(data["spur_model_dbc"]),
             "spur_model_full_dbc": float(data["spur_model_full_dbc"])}
 
@@ -70,14 +72,39 @@ def spreads(samples):
             for name in el_spur.FIELDS}
 
 
+def with_quadrature(nominal, extra_deg):
+    """Model ripple and spur with the reference quadrature error moved by extra_deg."""
+    errors = dataclasses.replace(nominal["errors"],
+                                 quad_ref_deg=nominal["errors"].quad_ref_deg + extra_deg)
+    ripple = el_spur.ripple(errors, nominal["parameters"], loads=nominal["loads"],
+                            response=nominal["response"])
+    return ripple, el_spur.spur_dbc(ripple, nominal["kvco"], nominal["parameters"].fref)
+
+
 def quadrature_sensitivity(nominal, step=QUAD_STEP):
-    """Change of the model spur per degree of reference quadrature error, dB/deg."""
-    moved = dataclasses.replace(nominal["errors"],
-                                quad_ref_deg=nominal["errors"].quad_ref_deg + step)
-    base = el_spur.model_spur_dbc(nominal["errors"], nominal["parameters"], nominal["kvco"],
-                                  nominal["loads"])
-    shifted = el_spur.model_spur_dbc(moved, nominal["parameters"], nominal["kvco"], nominal["loads"])
-    return base, shifted, (shifted - base) / step
+    """Spur and A_2 at the nominal errors and with step more reference quadrature error.
+
+    Returns both spurs in dBc, the spur's slope in dB/deg and A_2's in V/deg.
+    """
+    ripple, base = with_quadrature(nominal, 0.0)
+    moved, shifted = with_quadrature(nominal, step)
+    return base, shifted, (shifted - base) / step, (moved[2] - ripple[2]) / step
+
+
+def quadrature_for(nominal, level_dbc, limit_deg=45.0):
+    """Smallest added reference quadrature error at which the model spur reaches level_dbc."""
+    if with_quadrature(nominal, 0.0)[1] >= level_dbc:
+        return 0.0
+    if with_quadrature(nominal, limit_deg)[1] < level_dbc:
+        raise RecordError(f"the model spur stays under {level_dbc} dBc up to {limit_deg} degrees")
+    low, high = 0.0, limit_deg
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        if with_quadrature(nominal, middle)[1] < level_dbc:
+            low = middle
+        else:
+            high = middle
+    return high
 
 
 # ---------------------------------------------------------------------------
@@ -139,10 +166,13 @@ def main(argv):
     options = parser.parse_args(argv)
 
     nominal, samples = read_run(options.run)
-    base, shifted, slope = quadrature_sensitivity(nominal)
+    base, shifted, slope, a2_slope = quadrature_sensitivity(nominal)
     print(f"spur_model_dbc = {base:.2f}")
     print(f"spur_model_quad_{QUAD_STEP:g}deg_dbc = {shifted:.2f}")
     print(f"quad_sensitivity_db_deg = {slope:.3f}")
+    print(f"a2_quad_sensitivity_mv_deg = {a2_slope * 1e3:.4f}")
+    for level in (-70.0, -60.0):
+        print(f"quad_for_{-level:g}dbc_deg = {quadrature_for(nominal, level):.1f}")
     if options.sensitivity:
         return
 
@@ -150,7 +180,7 @@ def main(argv):
         raise RecordError("the Monte-Carlo needs at least 1000 draws")
     sigma = spreads(samples)
     spurs = el_spur.monte_carlo(nominal["errors"], sigma, nominal["parameters"], nominal["kvco"],
-                                options.samples, SEED, nominal["loads"])
+                                options.samples, SEED, nominal["loads"], nominal["response"])
     levels = el_spur.percentiles(spurs)
     for name, value in levels.items():
         print(f"spur_mc_{name}_dbc = {value:.2f}")

@@ -137,8 +137,22 @@ def locked_lag(errors, k_pd, tref):
 # Ripple on Vctrl and the spur
 # ---------------------------------------------------------------------------
 
+def at_frequency(table, f, what):
+    for frequency, value in table.items():
+        if math.isclose(frequency, f, rel_tol=1e-6):
+            return value
+    raise ValueError(f"no {what} at {f / 1e6:.1f} MHz")
+
+
 def detector_pole(p, f):
     return 1 / (1 + 1j * np.asarray(f, float) / p.pd_pole_hz)
+
+
+def detector_response(p, f, response=None):
+    """OTA output current at f per unit of detector current, the detector pole where none is measured."""
+    if response is None:
+        return complex(detector_pole(p, f))
+    return complex(at_frequency(response, f, "detector and OTA response"))
 
 
 def loaded_impedance(p, f, load):
@@ -154,17 +168,15 @@ def filter_impedance(p, f, loads=None):
     """Filter impedance at f, with the measured tuning load at f where given."""
     if loads is None:
         return complex(el_model.filter_impedance(p, f))
-    for frequency, load in loads.items():
-        if math.isclose(frequency, f, rel_tol=1e-6):
-            return loaded_impedance(p, f, load)
-    raise ValueError(f"no tuning load at {f / 1e6:.1f} MHz")
+    return loaded_impedance(p, f, at_frequency(loads, f, "tuning load"))
 
 
-def ripple(errors, p, lag_deg=None, loads=None):
+def ripple(errors, p, lag_deg=None, loads=None, response=None):
     """Peak Vctrl amplitude at k*fref, V, with the loop settled at lock.
 
     loads maps frequency to the admittance of the VCO tuning port; without
-    it the port is the capacitance c_vctrl.
+    it the port is the capacitance c_vctrl. response maps frequency to the
+    measured detector and OTA response; without it the detector pole alone.
     """
     tref = 1 / p.fref
     if lag_deg is None:
@@ -173,7 +185,8 @@ def ripple(errors, p, lag_deg=None, loads=None):
     amplitudes = {}
     for k, phasor in phasors.items():
         f = k * p.fref
-        amplitudes[k] = float(abs(phasor * detector_pole(p, f) * filter_impedance(p, f, loads)))
+        amplitudes[k] = float(abs(phasor * detector_response(p, f, response)
+                                  * filter_impedance(p, f, loads)))
     return amplitudes
 
 
@@ -186,15 +199,15 @@ def spur_dbc(amplitudes, kvco_hz_v, fref):
                for k, amplitude in amplitudes.items())
 
 
-def model_spur_dbc(errors, p, kvco_hz_v, loads=None):
-    return spur_dbc(ripple(errors, p, loads=loads), kvco_hz_v, p.fref)
+def model_spur_dbc(errors, p, kvco_hz_v, loads=None, response=None):
+    return spur_dbc(ripple(errors, p, loads=loads, response=response), kvco_hz_v, p.fref)
 
 
 # ---------------------------------------------------------------------------
 # Path mismatch from the measured current at 2fref
 # ---------------------------------------------------------------------------
 
-def fit_path_mismatch(errors, measured, p, lag_deg):
+def fit_path_mismatch(errors, measured, p, lag_deg, response=None):
     """Path gain and skew that give the measured OTA current phasor at 2fref.
 
     measured is the complex peak phasor of the OTA output current, with the
@@ -202,7 +215,7 @@ def fit_path_mismatch(errors, measured, p, lag_deg):
     are held, and two Newton steps on the real and imaginary parts suffice.
     """
     tref = 1 / p.fref
-    pole = complex(detector_pole(p, 2 * p.fref))
+    pole = detector_response(p, 2 * p.fref, response)
     if not cmath.isfinite(measured):
         raise ValueError("measured current phasor is not finite")
 
@@ -225,7 +238,7 @@ def fit_path_mismatch(errors, measured, p, lag_deg):
     return dataclasses.replace(fitted, lag_offset_deg=float(offset))
 
 
-def fit_detector_duty(errors, measured, p, lag_deg):
+def fit_detector_duty(errors, measured, p, lag_deg, response=None):
     """Detector-referred div I and div Q duty that give the measured OTA current at fref.
 
     Each cell's upper quad switches div on one pair while ref is high and
@@ -234,7 +247,7 @@ def fit_detector_duty(errors, measured, p, lag_deg):
     two phases (ref I with div Q, ref Q with div I), so they are taken in.
     """
     tref = 1 / p.fref
-    pole = complex(detector_pole(p, p.fref))
+    pole = detector_response(p, p.fref, response)
     if not cmath.isfinite(measured):
         raise ValueError("measured current phasor is not finite")
 
@@ -262,7 +275,7 @@ def without_detector(errors):
 # Monte-Carlo over the error spreads
 # ---------------------------------------------------------------------------
 
-def monte_carlo(centre, spreads, p, kvco_hz_v, samples, seed, loads=None):
+def monte_carlo(centre, spreads, p, kvco_hz_v, samples, seed, loads=None, response=None):
     """Spur of each of samples draws, each error normal about centre with its own sigma."""
     generator = np.random.default_rng(seed)
     draws = {name: getattr(centre, name) + spreads.get(name, 0.0) * generator.standard_normal(samples)
@@ -270,7 +283,7 @@ def monte_carlo(centre, spreads, p, kvco_hz_v, samples, seed, loads=None):
     spurs = np.empty(samples)
     for index in range(samples):
         errors = Errors(**{name: float(draws[name][index]) for name in FIELDS})
-        spurs[index] = model_spur_dbc(errors, p, kvco_hz_v, loads)
+        spurs[index] = model_spur_dbc(errors, p, kvco_hz_v, loads, response)
     return spurs
 
 

@@ -198,3 +198,27 @@ def test_current_phasor_phase_follows_origin():
     i = 2e-6 * np.cos(4 * np.pi * FREF * (t - 0.5e-9))
     assert spur.current_phasor(t, i, 2, 0.5e-9, PERIOD, 6, FREF) == pytest.approx(2e-6, abs=1e-9)
     assert abs(spur.current_phasor(t, i, 1, 0.5e-9, PERIOD, 6, FREF)) < 1e-9
+
+
+# ---------------------------------------------------------------------------
+# Detector and OTA response
+# ---------------------------------------------------------------------------
+
+def test_detector_transfer_reads_a_known_pole():
+    f = np.logspace(4, 9.5, 221)
+    pole = 2e7 / (1 + 1j * f / 274.5e6)
+    table = {"x": f, "re": pole.real, "im": pole.imag}
+    response = spur.detector_transfer(table, [3e8, 6e8, 9e8])
+    for frequency, value in response.items():
+        assert value == pytest.approx(1 / (1 + 1j * frequency / 274.5e6), rel=2e-3)
+
+
+def test_detector_transfer_rejects_short_or_garbled_tables():
+    f = np.logspace(4, 8, 50)
+    table = {"x": f, "re": np.ones_like(f), "im": np.zeros_like(f)}
+    with pytest.raises(measure.MeasureError):
+        spur.detector_transfer(table, [3e8, 6e8, 9e8])
+    f = np.logspace(4, 9.5, 50)
+    garbled = {"x": f, "re": np.full_like(f, math.nan), "im": np.zeros_like(f)}
+    with pytest.raises(measure.MeasureError):
+        spur.detector_transfer(garbled, [3e8, 6e8, 9e8])

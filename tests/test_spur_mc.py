@@ -18,7 +18,9 @@ def write(folder, name, errors, spur=-80.0):
     path = folder / "spec" / "spur" / name
     path.mkdir(parents=True)
     loads = {f"{k * 3e8:g}": [0.0, 2 * 3.14159 * k * 3e8 * 2.5e-12] for k in (1, 2, 3)}
+    response = {f"{k * 3e8:g}": [0.5 / k, -0.5] for k in (1, 2, 3)}
     record = {"parameters": dataclasses.asdict(parameters), "kvco_hz_v": 130e6, "loads": loads,
+              "response": response,
               "errors": dataclasses.asdict(errors), "spur_dbc": spur, "spur_model_dbc": spur + 1,
               "spur_model_full_dbc": spur}
     (path / "spur_model.json").write_text(json.dumps(record))
@@ -55,5 +57,16 @@ def test_garbled_or_missing_record_fails(tmp_path):
 
 def test_quadrature_sensitivity_is_positive_from_a_clean_start(tmp_path):
     path = write(tmp_path, "tt", el_spur.Errors(duty_div_i_pct=0.01))
-    base, shifted, slope = spur_mc.quadrature_sensitivity(spur_mc.read_record(path))
+    base, shifted, slope, a2_slope = spur_mc.quadrature_sensitivity(spur_mc.read_record(path))
     assert shifted > base and slope == pytest.approx((shifted - base) / 2.0)
+    assert a2_slope > 0
+
+
+def test_quadrature_for_a_level_brackets_it(tmp_path):
+    nominal = spur_mc.read_record(write(tmp_path, "tt", el_spur.Errors(duty_div_i_pct=0.01)))
+    angle = spur_mc.quadrature_for(nominal, -70.0)
+    assert spur_mc.with_quadrature(nominal, angle)[1] == pytest.approx(-70.0, abs=0.01)
+    assert spur_mc.with_quadrature(nominal, 0.9 * angle)[1] < -70.0
+    assert spur_mc.quadrature_for(nominal, -200.0) == 0.0
+    with pytest.raises(spur_mc.RecordError):
+        spur_mc.quadrature_for(nominal, 0.0)
