@@ -19,6 +19,8 @@ import el_spur  # noqa: E402
 SAMPLES    = 2000
 SEED       = 20260
 QUAD_STEP  = 2.0
+# the locked lag moves by half of it, and stays inside the detector's range
+QUAD_LIMIT = 80.0
 MIN_RUNS   = 3
 
 
@@ -91,12 +93,15 @@ def quadrature_sensitivity(nominal, step=QUAD_STEP):
     return base, shifted, (shifted - base) / step, (moved[2] - ripple[2]) / step
 
 
-def quadrature_for(nominal, level_dbc, limit_deg=45.0):
-    """Smallest added reference quadrature error at which the model spur reaches level_dbc."""
+def quadrature_for(nominal, level_dbc, limit_deg=QUAD_LIMIT):
+    """Smallest added reference quadrature error at which the model spur reaches level_dbc.
+
+    Infinity when the spur stays under the level up to limit_deg.
+    """
     if with_quadrature(nominal, 0.0)[1] >= level_dbc:
         return 0.0
     if with_quadrature(nominal, limit_deg)[1] < level_dbc:
-        raise RecordError(f"the model spur stays under {level_dbc} dBc up to {limit_deg} degrees")
+        return math.inf
     low, high = 0.0, limit_deg
     for _ in range(40):
         middle = 0.5 * (low + high)
@@ -118,18 +123,18 @@ def write_text(path, folder, nominal, samples, sigma, spurs, levels):
         f"# {len(spurs)} draws with seed {SEED}, each error normal about the nominal run's",
         f"# own value with the standard deviation over {len(samples)} mismatch samples.",
         "",
-        f"{'error':<16}{'nominal':>10}{'sigma':>10}",
+        f"{'error':<20}{'nominal':>10}{'sigma':>10}",
     ]
     for name in el_spur.FIELDS:
-        rows.append(f"{name:<16}{getattr(nominal['errors'], name):>10.4f}{sigma[name]:>10.4f}")
+        rows.append(f"{name:<20}{getattr(nominal['errors'], name):>10.4f}{sigma[name]:>10.4f}")
     rows += ["", f"{'sample':<8}{'spur_dbc':>10}{'model_dbc':>11}{'full_dbc':>10}"]
     for index, sample in enumerate(samples, start=1):
         rows.append(f"{index:<8}{sample['spur_dbc']:>10.2f}{sample['spur_model_dbc']:>11.2f}"
                     f"{sample['spur_model_full_dbc']:>10.2f}")
-    rows += ["", f"{'statistic':<16}{'dBc':>10}"]
+    rows += ["", f"{'statistic':<20}{'dBc':>10}"]
     for name, value in levels.items():
-        rows.append(f"{name:<16}{value:>10.2f}")
-    rows.append(f"{'kvco_mhz_v':<16}{nominal['kvco'] / 1e6:>10.1f}")
+        rows.append(f"{name:<20}{value:>10.2f}")
+    rows.append(f"{'kvco_mhz_v':<20}{nominal['kvco'] / 1e6:>10.1f}")
     pathlib.Path(path).write_text("\n".join(rows) + "\n")
 
 
@@ -172,7 +177,11 @@ def main(argv):
     print(f"quad_sensitivity_db_deg = {slope:.3f}")
     print(f"a2_quad_sensitivity_mv_deg = {a2_slope * 1e3:.4f}")
     for level in (-70.0, -60.0):
-        print(f"quad_for_{-level:g}dbc_deg = {quadrature_for(nominal, level):.1f}")
+        angle = quadrature_for(nominal, level)
+        if math.isinf(angle):
+            print(f"the model spur stays under {level:g} dBc up to {QUAD_LIMIT:g} degrees")
+        else:
+            print(f"quad_for_{-level:g}dbc_deg = {angle:.1f}")
     if options.sensitivity:
         return
 

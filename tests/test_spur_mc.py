@@ -4,6 +4,7 @@
 
 import dataclasses
 import json
+import math
 
 import pytest
 
@@ -68,5 +69,4 @@ def test_quadrature_for_a_level_brackets_it(tmp_path):
     assert spur_mc.with_quadrature(nominal, angle)[1] == pytest.approx(-70.0, abs=0.01)
     assert spur_mc.with_quadrature(nominal, 0.9 * angle)[1] < -70.0
     assert spur_mc.quadrature_for(nominal, -200.0) == 0.0
-    with pytest.raises(spur_mc.RecordError):
-        spur_mc.quadrature_for(nominal, 0.0)
+    assert spur_mc.quadrature_for(nominal, 0.0) == math.inf
