@@ -214,7 +214,7 @@ list of the sign-off configuration (section 10).
 The rows are defined as follows where the name alone does not say it.
 spur is the largest of 20log(Kvco A_k / (2 k fref)) for k = 1 to 3, with the
 detector and converters driven at the locked phase into the OTA and filter,
-untrimmed. inband_noise is 20log(8 i_n / (sqrt(2) K_PD)) at 1 MHz offset, an
+untrimmed, at the operating point given in section 6.2. inband_noise is 20log(8 i_n / (sqrt(2) K_PD)) at 1 MHz offset, an
 estimate from .noise on the detector and OTA linearised at their locked
 states. phase_margin and crossover are the worst of the lowest- and the
 highest-Kvco points at which the loop can settle over 2.32 to 2.48 GHz.
@@ -428,9 +428,57 @@ transistor AC of the loop_ac bench.
 6.2 Reference spur
 ------------------
 
-The nominal spur of the CI run is given in the following table
-(extracted detector, converters and OTA). A_1 to A_3 are the peak Vctrl
-components at fref, 2fref and 3fref.
+A_1 to A_3 are the peak Vctrl components at fref, 2fref and 3fref. Each is
+the detector current at that harmonic, through the loop filter into the
+varactor load. The spur is judged at the operating point where this gives
+the largest spur. The detector current hardly moves with Vctrl, but the
+varactor load does, so that point is the one of largest Kvco times the
+filter impedance at fref with the measured tuning load. The candidates are
+the bands that the search can accept at 2.32, 2.40 and 2.48 GHz, each at
+the Vctrl where its curve meets the target. The spur bench then searches
+the locked phase and runs the ripple at that point. The candidates at tt
+are given in the following table (spur, tt, extracted detector, converters
+and OTA, Kvco from the shared band curves, schematic VCO and filter).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Target
+     - Vctrl
+     - Kvco
+     - Tuning load at fref
+     - Filter impedance at fref
+   * - 3
+     - 2.32 GHz
+     - 0.399 V
+     - 110.2 MHz/V
+     - 2.54 pF
+     - 189.7 ohm
+   * - 4
+     - 2.40 GHz
+     - 0.613 V
+     - 125.1 MHz/V
+     - 2.32 pF
+     - 207.1 ohm
+   * - 6
+     - 2.48 GHz
+     - 0.332 V
+     - 130.0 MHz/V
+     - 2.60 pF
+     - 185.0 ohm
+
+Band 4 at 2.40 GHz is judged at tt. Its spur is -90.17 dBc, with A_1 of
+0.139 mV and a Kvco of 133.6 MHz/V measured at the point (spur, tt). Band 6
+has the highest Kvco but the heaviest load, and a run there gave A_1 of
+0.117 mV and -91.84 dBc (a scratch run of the spur bench at that point,
+same circuit). The detector current at fref was 0.633 uA there against
+0.676 uA at 0.6 V in the CI run, so A_1 followed the load. The other corners
+have not run at the new point yet.
+
+The CI run judged the spur at the earlier point, the band nearest 2.40 GHz
+with Vctrl at vdd/2, and its figures are given in the following table
+(extracted detector, converters and OTA).
 
 .. list-table::
    :header-rows: 1
@@ -510,6 +558,9 @@ ss_cold, ss_hot and ff_cold (jitter_stretch, CI run, model).
 7. Mismatch and quadrature sensitivity
 ======================================
 
+7.1 Mismatch samples
+--------------------
+
 The spur bench is the only bench run with mismatch samples. A scratch run
 of the spur bench drew 12 fixed-seed samples at each corner and was stopped
 before it finished (the CI run draws them at tt alone).
@@ -582,12 +633,221 @@ in the following table.
      - 0.186 %
      - chain, CI run, extracted converters
 
-The following are not characterised yet. No run applies a phase or amplitude
-error between ref I and ref Q, so the spur and the locked phase against a
-reference quadrature error are unknown. The model has no spur from path
-mismatch (model_mismatch_spur). The lock, beats, restart and chain benches
-have no mismatch samples, and the spur samples at ff_cold and five of those
-at ss_hot have not run.
+The lock, beats, restart and chain benches have no mismatch samples, and
+the spur samples at ff_cold and five of those at ss_hot have not run at the
+earlier operating point. None has run at the operating point of section 6.2
+outside tt.
+
+7.2 Model of the mismatch spur
+------------------------------
+
+The phase-domain model builds the detector current over one reference
+period from the edges of ref I, ref Q, div I and div Q. Each input has its
+own duty error and timing, and each path its own current. The loop settles
+where the mean current is zero. The current's components at fref, 2fref and
+3fref pass through the detector and OTA response and then the loop filter
+with the measured tuning load. The response comes from the short-circuit AC
+of the detector and OTA that the lock and loop_ac benches share. The OTA
+passes 0.36, 0.11 and 0.05 of its low-frequency current at 300, 600 and
+900 MHz at tt, well below the detector pole alone (0.68, 0.44 and 0.32).
+The other nominal parameters come from the model's own block runs at the
+corner (K_PD of 635.9 uA/rad, R1 of 1.528 kohm, C1 of 35.02 pF, C2 of
+12.6 fF and R3 of 101.7 ohm at tt).
+
+The spur bench measures every error of each run from the same ripple run,
+with no extra simulation. The errors are defined in the following table,
+with the nominal value at tt and the spread over the 12 fixed-seed samples
+(spur, tt, 12 samples, extracted detector, converters and OTA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Error
+     - Taken from
+     - Nominal
+     - Sigma
+   * - Duty of ref I, ref Q, div I, div Q
+     - converter outputs, differential crossings
+     - -0.051, -0.011, -0.038, 0.041 %
+     - 0.118, 0.084, 0.109, 0.096 %
+   * - Reference quadrature (ref Q behind ref I, less 90 degrees)
+     - converter outputs
+     - 0.077 deg
+     - 0.216 deg
+   * - Divider quadrature (div Q behind div I, less 90 degrees)
+     - converter outputs
+     - -0.502 deg
+     - 0.180 deg
+   * - Path gain (auxiliary over main, less 1)
+     - OTA current at 2fref
+     - -0.426 %
+     - 0.827 %
+   * - Path skew (auxiliary after main)
+     - OTA current at 2fref
+     - 0.32 ps
+     - 1.67 ps
+   * - Detector-referred duty of div I and div Q
+     - OTA current at fref
+     - -0.023, -0.069 %
+     - 0.186, 0.185 %
+   * - Lag offset at lock
+     - div I behind ref I at the converter outputs
+     - 2.08 deg
+     - 0.49 deg
+
+The spur bench drives the converters from ideal quadrature sources, so its
+reference and divider quadrature errors are the converters' own skew. The
+dividers' own quadrature (div Q 90.4 degrees behind div I at tt in the chain
+bench) has no mismatch samples and is not among the spreads.
+
+Each detector cell switches div on one upper pair while ref is high and on
+the other while ref is low, so the offset between the pairs moves the two
+div edges apart as the detector sees them. The converter outputs do not show
+this, and it is carried as the detector-referred duty. The offsets of the
+lower pairs give fref current in the same two phases and are taken in with
+it.
+
+The bench prints the model's spur for each run beside its own. spur_model_dbc
+is predicted from the converter errors and the path gain and skew alone.
+spur_model_full_dbc adds the detector-referred duty, so it reproduces the
+current at fref and 2fref by construction and tests the filter and load. Both
+are given for each sample in the following table (spur, tt, 12 samples).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Transistor spur
+     - Model, converter errors
+     - Model, full
+   * - nominal
+     - -90.17 dBc
+     - -100.10 dBc
+     - -90.12 dBc
+   * - 1
+     - -72.97 dBc
+     - -84.10 dBc
+     - -72.93 dBc
+   * - 2
+     - -76.55 dBc
+     - -84.71 dBc
+     - -76.37 dBc
+   * - 3
+     - -79.32 dBc
+     - -97.33 dBc
+     - -79.59 dBc
+   * - 4
+     - -82.27 dBc
+     - -85.40 dBc
+     - -83.61 dBc
+   * - 5
+     - -82.08 dBc
+     - -87.33 dBc
+     - -81.88 dBc
+   * - 6
+     - -81.41 dBc
+     - -81.96 dBc
+     - -80.38 dBc
+   * - 7
+     - -80.74 dBc
+     - -89.06 dBc
+     - -80.36 dBc
+   * - 8
+     - -77.82 dBc
+     - -86.61 dBc
+     - -77.71 dBc
+   * - 9
+     - -77.04 dBc
+     - -78.82 dBc
+     - -76.18 dBc
+   * - 10
+     - -80.85 dBc
+     - -85.23 dBc
+     - -80.89 dBc
+   * - 11
+     - -85.40 dBc
+     - -83.70 dBc
+     - -85.23 dBc
+   * - 12
+     - -78.60 dBc
+     - -87.09 dBc
+     - -78.73 dBc
+
+The full model agrees within 1.4 dB in every sample. From the converter
+errors alone the model is 18.0 dB low to 1.7 dB high, because the detector's
+own offsets are larger than the converters' errors as the OTA current sees
+them. The spur is set by A_1 in every sample.
+
+The model's Monte-Carlo (make spur-mc) draws each error of the table above
+independently and normally about its nominal value with its sigma, 2000
+times with a fixed seed, and gives the spur distribution given in the
+following table (model, spreads of spur, tt, 12 samples).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Median
+     - 95th percentile
+     - 99.7th percentile
+     - Worst of 2000
+   * - -80.6 dBc
+     - -74.2 dBc
+     - -71.4 dBc
+     - -69.9 dBc
+
+Its median lies within 0.6 dB of the median of the 12 transistor samples
+(-80.0 dBc). Every draw meets the -60 dBc of spur_mismatch by 9.9 dB or
+more. The record is doc/spur_mc.txt and its histogram is shown below.
+
+.. figure:: spur_mc_tt.png
+   :alt: Histogram of the model spur over 2000 draws with the transistor samples
+
+   Spur over 2000 draws of the model, with the 12 transistor samples, tt
+   (make spur-mc, spreads of spur, tt, 12 samples).
+
+7.3 Reference quadrature
+------------------------
+
+A quadrature error of the reference leaves fref and 3fref alone and gives
+ripple at 2fref, which the two paths no longer cancel. The locked phase
+moves by half the error. The results are given in the following table
+(make spur-quad at tt, model with the nominal errors and parameters of
+spur, tt, 12 samples, and the transistor spur run with the ref Q source
+2 degrees late, extracted detector, converters and OTA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Transistor run
+   * - A_2 as built
+     - 0.056 mV
+     - 0.057 mV
+   * - A_2 with ref Q 2 degrees late
+     - 0.220 mV
+     - 0.216 mV
+   * - Locked phase moved by
+     - 1.00 deg
+     - 1.02 deg
+   * - Spur as built
+     - -90.12 dBc
+     - -90.17 dBc
+   * - Spur with ref Q 2 degrees late
+     - -90.09 dBc
+     - -89.79 dBc
+   * - Spur sensitivity over the first 2 degrees
+     - 0.013 dB/deg
+     - 0.19 dB/deg
+
+A_2 grows by 0.082 mV per degree in the model and 0.080 mV per degree on
+the transistors. The spur hardly moves over the first 2 degrees, because
+A_1 sets it and the 2fref term still lies 2.6 dB under it at 2 degrees (on
+the transistors). On the transistors A_1 also rose by 4.5% with the skew,
+which the model does not show. Past about 2.5 degrees the 2fref term sets
+the spur, which the model puts at -85.3 dBc at 4 degrees, -81.6 dBc at
+6 degrees and -76.9 dBc at 10 degrees. It reaches -70 dBc at 22.2 degrees
+of reference quadrature error and stays under -60 dBc up to 80 degrees.
 
 8. Power
 ========

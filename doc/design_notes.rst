@@ -508,10 +508,11 @@ tuning load measured at each candidate, which is band 4 at 2.40 GHz at tt
 ----------------------------------------------------
 
 The model's spur from the converters' measured duty and quadrature errors,
-with the path gain and skew taken from the OTA current at 2fref, was 12.7 dB
-low to 7.2 dB high against the transistor spur over the 12 mismatch samples
+with the path gain and skew taken from the OTA current at 2fref, was 18.0 dB
+low to 1.7 dB high against the transistor spur over the 12 mismatch samples
 at tt (spur, tt, 12 samples). The converters' duty errors reached 0.25%,
-while the current at fref called for -0.17 to 0.46% of duty at the detector.
+while the current at fref called for -0.36 to 0.36% more duty at the
+detector.
 Each Gilbert cell switches div on one upper pair while ref is high and on
 the other while ref is low, so the offset between those pairs moves the two
 div edges apart as the detector sees them. The lower pairs' offsets give
@@ -519,6 +520,20 @@ fref current in the same two phases. The model now carries a
 detector-referred duty of div I and div Q, taken per sample from the OTA
 current at fref, and its Monte-Carlo draws them with their measured spread.
 The spur still meets -60 dBc in every sample, so the detector is unchanged.
+
+3.18 OTA roll-off missing from the spur model
+---------------------------------------------
+
+With the detector pole alone between the detector current and the filter,
+the model put A_2 at 0.97 mV with the ref Q source 2 degrees late, against
+0.216 mV on the transistors (make spur-quad, spur, tt). The OTA passes
+0.36, 0.11 and 0.05 of its low-frequency current at 300, 600 and 900 MHz,
+against 0.68, 0.44 and 0.32 for the detector pole (short-circuit AC of the
+loop_ac bench, tt). The model now takes the detector and OTA response from
+that AC run, which the lock and loop_ac benches already share, and gives
+0.220 mV. The first transistor run with the skew also missed it in the phase
+search, which ran without the skew and left the ripple run 1 degree off
+lock. The search decks now carry the skew too.
 
 4. Whole loop
 =============

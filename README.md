@@ -98,7 +98,7 @@ Every locked row and every row of the project's own is given in the following ta
 | model_vctrl_high | at most 1.2 V | 0.9874 | 0.8656 | 0.923 | 1.046 | met | model, CI run |
 | proportional_step | at most 0.35 V | 0.3222 | 0.2386 | 0.3158 | 0.3114 | met | extracted el_c2c and el_ota and el_qxor, CI run |
 
-The mismatch row runs 12 fixed-seed samples at tt. The lock run finds its start band one below the band nearest 2.40 GHz at the hold voltage in 2 ps runs of the band curves. At tt it starts in band 3 and searches to band 5 (its coarser time step puts the VCO some MHz lower), the loop closes 0.239 us after enable and LOCK rises at 0.423 us. The settled div I edge after the restart comes at 91 degrees behind ref I at tt, 166 at ss_cold, 145 at ss_hot and 112 at ff_cold (90 at lock). Power is 15.5 mW at tt.
+The mismatch row runs 12 fixed-seed samples at tt. The spur rows are now judged at the operating point of largest Kvco times the loaded filter impedance at fref, over the bands the search can accept at 2.32, 2.40 and 2.48 GHz (escort-lock datasheet, section 6.2). The CI run's spur figures above come from the earlier point, the band nearest 2.40 GHz at vdd/2, which at tt is the same band 4 (-90.17 dBc at the new point). The lock run finds its start band one below the band nearest 2.40 GHz at the hold voltage in 2 ps runs of the band curves. At tt it starts in band 3 and searches to band 5 (its coarser time step puts the VCO some MHz lower), the loop closes 0.239 us after enable and LOCK rises at 0.423 us. The settled div I edge after the restart comes at 91 degrees behind ref I at tt, 166 at ss_cold, 145 at ss_hot and 112 at ff_cold (90 at lock). Power is 15.5 mW at tt.
 
 jitter_stretch is the model's rms jitter at 2.40 GHz, integrated from 10 kHz to 100 MHz offset. It contains the VCO's Leeson noise at the corner temperature and the detector and OTA noise current from .noise runs at the same corner, taken at 1 MHz and held flat. The reference's own noise, the dividers, the converters and the loop filter resistors are left out.
 
