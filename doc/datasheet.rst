@@ -776,7 +776,10 @@ are given for each sample in the following table (spur, tt, 12 samples).
 The full model agrees within 1.4 dB in every sample. From the converter
 errors alone the model is 18.0 dB low to 1.7 dB high, because the detector's
 own offsets are larger than the converters' errors as the OTA current sees
-them. The spur is set by A_1 in every sample.
+them. The spur is set by A_1 in every sample. A_3 is not fitted, and the
+full model puts it at 0.13 to 1.4 times the transistor figure. Its term lies
+at least 18 dB under the A_1 term in every sample, so the spur does not
+depend on it.
 
 The model's Monte-Carlo (make spur-mc) draws each error of the table above
 independently and normally about its nominal value with its sigma, 2000
