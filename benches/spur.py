@@ -28,7 +28,7 @@ RIPPLE_SETTLE      = 5
 RIPPLE_PERIODS     = 6
 HARMONICS          = (1, 2, 3)
 CONVERTERS         = ("ref_i", "ref_q", "div_i", "div_q")
-# set by signoff sim --at, or in the environment, for the quadrature sensitivity run
+# ref Q source delay in degrees, set in the environment by make spur-quad
 REF_Q_SKEW         = "SIGNOFF_REF_Q_SKEW_DEG"
 
 
