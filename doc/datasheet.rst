@@ -1179,36 +1179,28 @@ the following table, in its own words.
        less a threshold, against a window of about 1.4 times that the filter
        leaves
    * - crossover
-     - best 5.27 MHz at ss_hot (6.02 at ss_cold, 9.81 at tt, 11.6 at
-       ff_cold, limit 8 MHz) at the lowest-Kvco point the loop can settle
-       at; same three attempts and cause as phase_margin
+     - best 5.27 MHz at ss_hot (6.02 at ss_cold, 9.81 at tt, 11.6 at ff_cold,
+       limit 8 MHz) at the lowest-Kvco point the loop can settle at; same
+       three attempts and cause as phase_margin
    * - model_vctrl_low
-     - best -0.003 V at ss_hot (0.068 to 0.125 V at the other corners,
-       limit 0 V) in the model sweep of every start band, target and release
-       phase from 60 to 150 degrees; moving the hold to 4/9 vdd gave
-       -0.026 V at ss_hot in the model
-   * - model_mismatch_spur
-     - the model does not yet cover the spur from path mismatch
-   * - beat_large_offset
-     - at a 400 MHz VCO error the beat comparators give no edge at any
-       corner, and at 300 MHz none at ss_hot, so a start band more than four
-       bands from the target can be accepted on a silent beat (escort-lock
-       design notes, section 4.23)
-   * - lock_restart_record
-     - the make target that records one lock run with the restart edge moved
-       by 90 degrees is not built yet
-   * - lock_review_false_lock
+     - best -0.003 V at ss_hot (0.068 to 0.125 V at the other corners, limit
+       0 V) in the model sweep of every allowed start band, target and
+       release phase from 60 to 150 degrees, with and without the start band
+       rule; moving the hold to 4/9 vdd gave -0.026 V at ss_hot in the model
+   * - lock_review_dead_divider
      - a dead or stopped divider, or a VCO that never starts, leaves both
        beat latches still, so LOCK can rise or stay high without a lock; a
        divider activity check needs the divided clock in the logic
        (escort-lock design review, K4 and R1)
-   * - lock_review_gap
-     - the model does not yet report the largest quiet gap between beat
-       edges after the loop closes; the lock bench prints it (escort-lock
-       design review, K5)
+   * - lock_before_settling
+     - LOCK rose 0.135 us before Vctrl's cycle mean came within 2 mV of its
+       final value at tt (lock, tt); the beats cannot see the tail, and a
+       quiet count long enough for it (about 96 cycles) would take LOCK past
+       0.6 us at the slow corners (escort-lock design notes, section 4.26)
    * - model_record_tt
      - listed miss: tests/test_model_record.py replays a recorded tt lock
-       run's search in the model, which does not yet match it (xfail)
+       run's search in the model with its beat path, which steps at cycle 26
+       against 30.7 and accepts at 71 against 60.7 (xfail)
 
 Besides the pending list, the lock detection cannot tell a residual beat
 under 12.5 MHz at the VCO from lock, so LOCK can pulse and fail then rises
