@@ -274,7 +274,18 @@ def lock_phase(bench, vctrl, guess_deg, slope_a_rad, tag="locked", static_aux=Fa
     phase, current = min(points, key=lambda p: abs(p[1]))
     if abs(current) > 10 * SEARCH_TOLERANCE_A:
         raise pd.BenchError(f"phase search ended {current * 1e6:.2f} uA from zero")
-    return phase, current, len(points)
+    return phase, current, points
+
+
+def local_slope(points):
+    """Slope in A/rad of the line through the two points nearest zero current."""
+    if len(points) < 2:
+        raise measure.MeasureError("a local slope needs two search points")
+    first, second = sorted(points, key=lambda p: abs(p[1]))[:2]
+    slope, _ = pd.slope_and_zero(first[0], first[1], second[0], second[1])
+    if not slope > 0:
+        raise measure.MeasureError("the detector slope near lock is not positive")
+    return slope
 
 
 def model_parameters(nominal):
@@ -323,7 +334,16 @@ def main():
     response = detector_transfer(nominal.table("loop_ac_short.txt", ["re", "im"]), harmonics)
 
     guess = loop["lock_deg"] + skew_deg / 2
-    phase, current, runs = lock_phase(bench, vctrl, guess, loop["k_pd"], ref_q_skew_deg=skew_deg)
+    slope = loop["k_pd"]
+    if nominal is not bench:
+        # A mismatch sample starts from the nominal search at the same point,
+        # whose runs are shared, and steps with its slope near lock, so that
+        # it usually needs two runs of its own.
+        guess, _, nominal_points = lock_phase(nominal, vctrl, guess, slope, ref_q_skew_deg=skew_deg)
+        slope = local_slope(nominal_points)
+    tag = "locked" if nominal is bench else "sample_locked"
+    phase, current, searched = lock_phase(bench, vctrl, guess, slope, tag, ref_q_skew_deg=skew_deg)
+    runs = len(searched)
 
     lines, stop = ripple_deck(bench, phase, band, vctrl, ref_q_skew_deg=skew_deg)
     bench.run("spur_ripple", lines)

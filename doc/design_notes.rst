@@ -1320,6 +1320,23 @@ divider re-times div_rst to the next ref I converter edge, which the delay
 did not cross. The record now clocks that flop from the ref Q converter
 output in a copy of the top level, which moves the release by 90 degrees.
 
+4.28 CPU time over the budget after the lock status change
+----------------------------------------------------------
+
+The first CI run after the lock status change, the model's beat path and the
+spur's new operating point took 204 CPU minutes on a clean clone on eight
+cores, against 200. The lock runs had grown by 7.5 CPU minutes over the four
+corners (cpu_s), of which about 4 came from the block runs ahead of the
+transient, mostly the beat path run of the model's parameters, and about 4
+from the transients themselves. Every mismatch sample of the spur bench
+took three runs to find its locked phase, because it stepped from the
+nominal detector gain, a secant over 20 degrees that is about 10% off the
+slope near lock. A sample now replays the nominal search at the same point,
+whose runs are shared, and steps with the slope of its last two points. A
+run of the spur bench at tt with three samples gave the same spur figures
+to 0.01 dB with two runs a sample (spur, tt, 3 samples), which saves about
+35 CPU seconds a sample.
+
 5. Detector layout
 ==================
 
