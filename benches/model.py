@@ -19,9 +19,9 @@ import el_model  # noqa: E402
 import el_params  # noqa: E402
 
 TARGETS_HZ   = (2.32e9, 2.40e9, 2.48e9)
-# The restart puts div I 84 to 130 degrees behind ref I over the corners,
-# with a spread of 45 degrees over the VCO phase, so 60 to 150 covers it.
-RELEASE_DEG  = tuple(float(angle) for angle in range(60, 151, 15))
+# The lock runs release div I 91 to 166 degrees behind ref I over the corners,
+# and the late restart record 181, so 60 to 180 covers them.
+RELEASE_DEG  = tuple(float(angle) for angle in range(60, 181, 15))
 ANY_RELEASE  = tuple(float(angle) for angle in range(0, 360, 45))
 DURATION_S   = 2.6e-6
 LOCKED_PPM   = 1.0

@@ -1185,7 +1185,7 @@ the following table, in its own words.
    * - model_vctrl_low
      - best -0.003 V at ss_hot (0.068 to 0.125 V at the other corners, limit
        0 V) in the model sweep of every allowed start band, target and
-       release phase from 60 to 150 degrees, with and without the start band
+       release phase from 60 to 180 degrees, with and without the start band
        rule; moving the hold to 4/9 vdd gave -0.026 V at ss_hot in the model
    * - lock_review_dead_divider
      - a dead or stopped divider, or a VCO that never starts, leaves both

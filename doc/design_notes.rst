@@ -1337,6 +1337,19 @@ run of the spur bench at tt with three samples gave the same spur figures
 to 0.01 dB with two runs a sample (spur, tt, 3 samples), which saves about
 35 CPU seconds a sample.
 
+4.29 Release phases past the model's sweep
+------------------------------------------
+
+The model swept release phases from 60 to 150 degrees, from an earlier
+spread of 84 to 130 degrees, while the lock run at ss_cold released div I
+166 degrees behind ref I and the late restart record 181 degrees. The sweep
+now runs from 60 to 180 degrees. On the parameters of the first CI run after
+the lock status change, the wider sweep settled by 0.62, 0.77, 0.82 and
+0.63 us at tt, ss_cold, ss_hot and ff_cold, with Vctrl from -0.003 V (ss_hot)
+to 1.133 V (ff_cold) and the last beat edge at most 14 cycles after the loop
+closed (a scratch script on that run's model parameters). The lowest Vctrl
+did not move.
+
 5. Detector layout
 ==================
 
