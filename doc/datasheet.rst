@@ -456,7 +456,7 @@ without a lock (section 10).
 ----------
 
 The lock runs close the loop by cycle 75 and give their last beat edge at
-most 33 cycles later (ss_cold), and the model puts it at most 9 cycles after
+most 33 cycles later (ss_cold), and the model puts it at most 14 cycles after
 the loop closes over every allowed start band, target, release phase and
 corner (model bench, run model4, escort-lock design notes, section 4.24). A
 count of 48 cycles therefore gives LOCK by cycle 156 of the 180 in 0.6 us,

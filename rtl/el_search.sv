@@ -33,7 +33,7 @@ module el_search (
     // LOCK waits for LOCK_CYCLES with BEATQ high and no beat edge after
     // ota_en. Searches from one band away close the loop by cycle 75 in the
     // lock runs and give their last beat edge at most 33 cycles later (the
-    // model, at most 9 over every allowed start), so 48 gives LOCK by cycle
+    // model, at most 14 over every allowed start), so 48 gives LOCK by cycle
     // 156 of the 180 in 0.6 us. 48 is twice the accept gap, so a beat the
     // search would still reject cannot pass for quiet.
     localparam int unsigned LOCK_CYCLES    = 48;
