@@ -585,7 +585,7 @@ the pending list of the sign-off configuration.
      - high
      - Open. Both beat latches stay still, and a divider activity check
        needs the divided clock in the logic, which it does not receive.
-     - Pending: lock_review_false_lock.
+     - Pending: lock_review_dead_divider.
    * - R2
      - At ss_hot, 2.40 GHz, start band 5, pairs 19 to 24 cycles apart
        neither step nor reach 24 quiet cycles, so the band waits for the end
@@ -640,6 +640,9 @@ the pending list of the sign-off configuration.
      - The beat average was taken as 40 kohm with 150 fF, 6 ns, against the
        3 ns stated.
      - low
-     - None needed. The two 40 kohm resistors of a beat average are in
-       parallel, so 150 fF gives 3 ns.
-     - None.
+     - None needed in the design. The two 40 kohm resistors of a beat
+       average are in parallel, which gives 3 ns with 150 fF from the resistors alone. With
+       the gates and the latch load the beat path run measures 5.6 ns at tt
+       and 7.8 ns at ss_hot, and the model takes the measured figures.
+     - Beat path run of the model's parameters at every corner
+       (beatf_tau_ns and beatq_tau_ns of the model bench).

@@ -126,7 +126,8 @@ xb_q4xp xnor_q2 ref_qb div_ib vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.20
 * Averages
 * ---------------------------------------------------------------------------
 
-* 40 kohm from each gate, with 150 fF a 3 ns average. Each resistor is two
+* 40 kohm from each gate, two in parallel on 150 fF, 3 ns from the resistors
+* alone and about 6 ns as the beat path run measures it. Each resistor is two
 * series halves of 38.5 um, which adds 0.35% of contact resistance and halves
 * the height of the bank.
 xrb_f1a  xor_f1  mid_f1  vss  rppd w=0.5u l=38.5u
