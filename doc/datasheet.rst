@@ -455,17 +455,12 @@ without a lock (section 10).
 5.3 Timing
 ----------
 
-The lock runs close the loop by cycle 75 and give their last beat edge at
-most 33 cycles later (ss_cold), and the model puts it at most 14 cycles after
-the loop closes over every allowed start band, target, release phase and
-corner (model bench, run model4, escort-lock design notes, section 4.24). A
-count of 48 cycles therefore gives LOCK by cycle 156 of the 180 in 0.6 us,
-and it is twice the accept gap, so a beat that the search would still reject
-cannot pass for quiet. The lock
-runs at 2.40 GHz from one band below the nearest band gave the timing in the
-following table (lock bench of the CI run at every corner, extracted
-detector, converters and OTA). Loop closed is enable to ota_en, and settled is enable to the last
-reference cycle whose Vctrl mean lies over 2 mV from its final mean.
+The lock runs at 2.40 GHz from one band below the nearest band gave the
+timing in the following table (lock bench of the CI run at every corner,
+extracted detector, converters and OTA). Loop closed is enable to ota_en,
+beat edges are those after ota_en with the cycle of the last, and settled is
+enable to the last reference cycle whose Vctrl mean lies over 2 mV from its
+final mean.
 
 .. list-table::
    :header-rows: 1
@@ -474,88 +469,61 @@ reference cycle whose Vctrl mean lies over 2 mV from its final mean.
      - Bands
      - Loop closed
      - Release phase
+     - Beat edges
      - LOCK
      - Settled
-     - at_limit
+     - fail, at_limit
    * - tt
      - 3 to 5
      - 0.239 us
      - 91 deg
+     - 1, last at 4 cycles
      - 0.423 us
      - 0.558 us
-     - low
+     - low, low
    * - ss_cold
      - 5 to 6
      - 0.236 us
      - 166 deg
+     - 2, last at 30 cycles
      - 0.506 us
      - 0.564 us
-     - low
+     - low, low
    * - ss_hot
      - 5 to 6
      - 0.243 us
      - 145 deg
+     - 2, last at 9 cycles
      - 0.443 us
      - 0.558 us
-     - low
+     - low, low
    * - ff_cold
      - 2 to 3
      - 0.236 us
      - 112 deg
+     - 1, last at 3 cycles
      - 0.416 us
      - 0.395 us
-     - low
-
-LOCK comes before the 2 mV settling at three corners. The lock_time row asks
-for LOCK by 0.6 us and lock_settle for the settling by 0.6 us, and both are
-met. At ss_cold the release phase of 166 degrees leaves the longest pull-in,
-and the beats stayed active for about 33 cycles after the loop closed. The
-model's sweep from every start band to 2.32, 2.40 and 2.48 GHz settles by
-0.757, 0.893, 0.990 and 0.728 us at tt, ss_cold, ss_hot and ff_cold
-(search_from_reset, CI run, model).
-
-The lock run at tt was repeated with the LOCK rule of section 5.2 and the
-fail output (lock, tt, run lock_tt of the lock status change, extracted
-detector, converters and OTA). The search and the restart took the same
-path, and the figures are given in the following table.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Value
-   * - loop closed (enable to ota_en)
-     - 0.239 us
-   * - LOCK (enable to LOCK)
-     - 0.423 us
-   * - settled (enable to the last cycle over 2 mV)
-     - 0.558 us
-   * - LOCK less settled
-     - -0.135 us
-   * - beat edges after ota_en
-     - one, BEATQ rising 3.9 cycles after ota_en
-   * - largest gap between beat edges after ota_en
-     - none, under two edges
-   * - fail, at_limit at the end of the run
      - low, low
-   * - Vctrl settling after 0.6 us
-     - 1.16 mV
-   * - Vctrl range
-     - 0.196 to 0.646 V
-   * - frequency error
-     - 2.25 ppm
-   * - model error
-     - 4.4%
 
-LOCK rose 55 cycles after the loop closed, that is 48 quiet cycles after
-the one BEATQ edge and the synchroniser delay. The beats held still while
-the mean of Vctrl was still settling, so LOCK came 0.135 us before Vctrl's
-mean was within 2 mV of its final value (escort-lock design notes, section
-4.26).
+The lock runs close the loop by cycle 73 and give their last beat edge at
+most 30 cycles later (ss_cold, where the release phase of 166 degrees leaves
+the longest pull-in), and the model puts it at most 14 cycles after the loop
+closes over every allowed start band, target, release phase from 60 to 180
+degrees and corner (model bench of the CI run). A count of 48 cycles
+therefore gives LOCK by cycle 151 of the 180 in 0.6 us, and it is twice the
+accept gap, so a beat that the search would still reject cannot pass for
+quiet. The lock_time row asks for LOCK by 0.6 us and lock_settle for the
+settling by 0.6 us, and both are met. LOCK comes before the 2 mV settling
+at every corner but ff_cold, 0.135 us before it at tt, because the beats
+cannot see the last few millivolts of the tail (escort-lock design notes,
+section 4.26). The model's sweep from every allowed start band to 2.32, 2.40
+and 2.48 GHz settles by 0.621, 0.770, 0.820 and 0.628 us at tt, ss_cold,
+ss_hot and ff_cold (search_from_reset, CI run, model).
 
-The lock transient at tt is shown below (make lock-plot on the CI run's lock bench
-at tt, extracted detector, converters and OTA). The search steps from band 3
-to band 5, the loop closes with ota_en at 0.239 us and LOCK rises at
+The lock transient at tt is shown below (make lock-plot on the CI run's lock
+bench at tt, extracted detector, converters and OTA). The search steps from
+band 3 to band 5, the loop closes with ota_en at 0.239 us and LOCK rises at
 0.423 us.
 
 .. figure:: lock_tt.png
@@ -687,51 +655,61 @@ Band 4 at 2.40 GHz is judged at tt. Its spur is -90.17 dBc, with A_1 of
 has the highest Kvco but the heaviest load, and a run there gave A_1 of
 0.117 mV and -91.84 dBc (a scratch run of the spur bench at that point,
 same circuit). The detector current at fref was 0.633 uA there against
-0.676 uA at 0.6 V in the CI run, so A_1 followed the load. The other corners
-have not run at the new point yet.
+0.676 uA at 0.6 V in the CI run, so A_1 followed the load.
 
-The CI run judged the spur at the earlier point, the band nearest 2.40 GHz
-with Vctrl at vdd/2, and its figures are given in the following table
-(extracted detector, converters and OTA).
+The CI run judged the spur at each corner's own worst point, and its
+figures are given in the following table (spur, CI run, extracted detector,
+converters and OTA). The last column is the model's spur from the errors
+measured in the same ripple run (section 7.2).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Point
      - Locked phase
      - A_1
      - A_2
      - A_3
      - Kvco
      - Spur
+     - Model
    * - tt
+     - 4 at 2.40 GHz, 0.613 V
      - 91.7 deg
      - 0.139 mV
-     - 0.056 mV
+     - 0.057 mV
      - 0.034 mV
-     - 133.4 MHz/V
+     - 133.6 MHz/V
      - -90.2 dBc
+     - -90.1 dBc
    * - ss_cold
-     - 93.1 deg
-     - 0.076 mV
-     - 0.062 mV
-     - 0.028 mV
-     - 142.9 MHz/V
+     - 7 at 2.48 GHz, 0.376 V
+     - 92.9 deg
+     - 0.070 mV
+     - 0.058 mV
+     - 0.024 mV
+     - 150.1 MHz/V
+     - -95.1 dBc
      - -94.8 dBc
    * - ss_hot
-     - 92.5 deg
-     - 0.079 mV
-     - 0.056 mV
-     - 0.023 mV
-     - 130.4 MHz/V
-     - -95.3 dBc
+     - 4 at 2.32 GHz, 0.621 V
+     - 92.6 deg
+     - 0.082 mV
+     - 0.057 mV
+     - 0.026 mV
+     - 124.9 MHz/V
+     - -95.4 dBc
+     - -95.1 dBc
    * - ff_cold
+     - 4 at 2.48 GHz, 0.642 V
      - 91.2 deg
-     - 0.179 mV
-     - 0.053 mV
+     - 0.177 mV
+     - 0.052 mV
      - 0.042 mV
-     - 130.8 MHz/V
-     - -88.2 dBc
+     - 147.1 MHz/V
+     - -87.2 dBc
+     - -87.1 dBc
 
 The auxiliary path cancels the ripple at twice the reference for any duty
 cycle. The components at fref and 3fref come only from the converters' duty
@@ -753,8 +731,10 @@ below.
 6.3 Phase noise and jitter
 --------------------------
 
-The in-band noise estimate at 1 MHz offset is -134.1 dBc/Hz at tt (CI run,
-noise, extracted detector and OTA). The model's output phase noise at tt is
+The in-band noise estimate at 1 MHz offset is -133.95 dBc/Hz at tt, with
+the OTA output at 0.254 V, the lowest Vctrl at which the loop settles there,
+and -130.29 dBc/Hz at worst, at ss_hot (CI run, noise, extracted detector
+and OTA). The model's output phase noise at tt is
 shown below (make noise-plot, parameters of the CI run's model bench at tt,
 27 C).
 It contains the VCO's Leeson noise at the corner temperature and the
@@ -1201,6 +1181,12 @@ the following table, in its own words.
      - listed miss: tests/test_model_record.py replays a recorded tt lock
        run's search in the model with its beat path, which steps at cycle 26
        against 30.7 and accepts at 71 against 60.7 (xfail)
+   * - ci_cpu_time
+     - CI took 204 and 218 CPU minutes on eight cores in two clean-clone
+       runs, against the 200 it aims at, and 34 and 37 minutes
+       against 30; the lock runs alone took 105 and 117 CPU minutes, and
+       every bench of the later run was 5 to 20% slower (escort-lock design
+       notes, section 4.28)
 
 Besides the pending list, the lock detection cannot tell a residual beat
 under 12.5 MHz at the VCO from lock, so LOCK can pulse and fail then rises

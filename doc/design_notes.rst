@@ -1337,6 +1337,15 @@ run of the spur bench at tt with three samples gave the same spur figures
 to 0.01 dB with two runs a sample (spur, tt, 3 samples), which saves about
 35 CPU seconds a sample.
 
+The next CI run on a clean clone, with that change and the model's wider
+release sweep (4.29), took 218 CPU minutes. Its mismatch samples took 26.6
+minutes against 30 before, but the lock runs took 117 CPU minutes against
+105 with the same decks, and every other bench 5 to 20% longer than in the
+run before, so the machine itself ran slower. CI stays over its aim of 200
+CPU minutes and stands in the pending list. The lock transient is the
+largest share (about 23 minutes a corner), and its time step and the beat
+path run of the model's parameters are the places left to cut.
+
 4.29 Release phases past the model's sweep
 ------------------------------------------
 

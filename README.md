@@ -60,7 +60,7 @@ The auxiliary XOR path cancels the Vctrl ripple at twice the reference. The comp
 
 ## 3. Results
 
-Every locked row and every row of the project's own is given in the following table, with its worst figure at each corner where it runs. The table was written by doc/results_table.py from the figures of one whole `signoff run signoff/escort_lock.toml`, the CI run (`.ci/run` on a clean clone with an empty HOME, pinned to two cores). The detector, the converters and the OTA are drawn, and every bench that lists them simulates their extracted netlists, as the Source column says. The VCO, the dividers and the loop filter are simulated as schematics with junction areas and estimated wire loads. A row marked unmet stands in signoff/pending with its best figure. The full characteristics, with each figure's run, are in the escort-lock datasheet, section 4.
+Every locked row and every row of the project's own is given in the following table, with its worst figure at each corner where it runs. The table was written by doc/results_table.py from the figures of one whole `signoff run signoff/escort_lock.toml`, the CI run (`.ci/run` on a clean clone with an empty HOME, on eight cores). The detector, the converters and the OTA are drawn, and every bench that lists them simulates their extracted netlists, as the Source column says. The VCO, the dividers and the loop filter are simulated as schematics with junction areas and estimated wire loads. A row marked unmet stands in signoff/pending with its best figure. The full characteristics, with each figure's run, are in the escort-lock datasheet, section 4.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status | Source |
 |---|---|---|---|---|---|---|---|
@@ -73,23 +73,23 @@ Every locked row and every row of the project's own is given in the following ta
 | band_low_edge | at most 2.3 GHz | 2.165 | 2.084 | 2.088 | 2.24 | met | schematic, CI run |
 | band_high_edge | at least 2.5 GHz | 2.644 | 2.575 | 2.575 | 2.723 | met | schematic, CI run |
 | band_overlap | at least 20 % | 43.08 | 41.02 | 37.2 | 48.89 | met | schematic, CI run |
-| spur | at most -60 dBc | -90.24 | -94.83 | -95.34 | -88.2 | met | extracted el_c2c and el_ota and el_qxor, CI run |
-| spur_mismatch | at most -60 dBc | -73.03 |  |  |  | met | extracted el_c2c and el_ota and el_qxor, CI run |
-| spur_stretch | at most -70 dBc | -90.24 | -94.83 | -95.34 | -88.2 | stretch, met | extracted el_c2c and el_ota and el_qxor, CI run |
-| inband_noise | at most -105 dBc/Hz | -134.1 | -132.5 | -131 | -136.8 | met | extracted el_c2c and el_ota and el_qxor, CI run |
+| spur | at most -60 dBc | -90.17 | -95.13 | -95.39 | -87.23 | met | extracted el_c2c and el_ota and el_qxor, CI run |
+| spur_mismatch | at most -60 dBc | -72.97 |  |  |  | met | extracted el_c2c and el_ota and el_qxor, CI run |
+| spur_stretch | at most -70 dBc | -90.17 | -95.13 | -95.39 | -87.23 | stretch, met | extracted el_c2c and el_ota and el_qxor, CI run |
+| inband_noise | at most -105 dBc/Hz | -133.9 | -132.2 | -130.3 | -136.7 | met | extracted el_c2c and el_ota and el_qxor, CI run |
 | phase_margin | at least 50 deg | 51.02 | 51.52 | 51.01 | 47.18 | unmet | extracted el_c2c and el_ota and el_qxor, CI run |
 | crossover | at least 8 MHz | 9.81 | 6.02 | 5.27 | 11.61 | unmet | extracted el_c2c and el_ota and el_qxor, CI run |
 | vco_startup | at least 400 mV | 915.3 | 544.8 | 471 | 1235 | met | schematic, CI run |
 | bias_startup | at least 0.95 | 1 | 1 | 1 | 1 | met | extracted el_ota and el_qxor, CI run |
-| search_from_reset | at most 1.5 us | 0.7567 | 0.8933 | 0.99 | 0.7276 | met | model, CI run |
-| model_agreement | at most 20 % | 4.387 | 10.44 | 5.782 | 17.2 | met | model against extracted el_c2c and el_ota and el_qxor, CI run |
+| search_from_reset | at most 1.5 us | 0.6207 | 0.77 | 0.82 | 0.6276 | met | model, CI run |
+| model_agreement | at most 20 % | 6.179 | 4.53 | 4.587 | 11.28 | met | model against extracted el_c2c and el_ota and el_qxor, CI run |
 | jitter_stretch | at most 1 ps | 0.101 | 0.102 | 0.1165 | 0.0836 | stretch, met | model, CI run |
 | power | at most 21 mW | 15.49 |  |  |  | met | extracted el_c2c and el_ota and el_qxor, CI run |
 | logic_bench | at most 0 | 0 |  |  |  | met | RTL in Icarus, CI run |
-| logic_cases | at least 48 | 144 |  |  |  | met | RTL in Icarus, CI run |
+| logic_cases | at least 48 | 170 |  |  |  | met | RTL in Icarus, CI run |
 | logic_reset | at most 0 | 0 |  |  |  | met | RTL in Icarus, CI run |
-| flow_setup | at least 0 ns | 0.2432 |  |  |  | met | routed logic, CI run |
-| flow_hold | at least 0 ns | 0.0912 |  |  |  | met | routed logic, CI run |
+| flow_setup | at least 0 ns | 0.2086 |  |  |  | met | routed logic, CI run |
+| flow_hold | at least 0 ns | 0.0814 |  |  |  | met | routed logic, CI run |
 | flow_route | at most 0 | 0 |  |  |  | met | routed logic, CI run |
 | converter_duty | at most 1 % | 0.1999 | 0.3431 | 0.3338 | 0.186 | met | extracted el_c2c, CI run |
 | divider_headroom | at least 100 mV |  | 111.4 |  |  | met | extracted el_c2c, CI run |
@@ -99,10 +99,10 @@ Every locked row and every row of the project's own is given in the following ta
 | beat_gap | at most 15 cycles | 13.09 | 13.26 | 13.18 | 13.08 | met | extracted el_c2c and el_qxor, CI run |
 | beat_sense | at most 0 | 0 | 0 | 0 | 0 | met | extracted el_c2c and el_qxor, CI run |
 | model_vctrl_low | at least 0 V | 0.0721 | 0.0682 | -0.003 | 0.1251 | unmet | model, CI run |
-| model_vctrl_high | at most 1.2 V | 0.9874 | 0.8656 | 0.923 | 1.046 | met | model, CI run |
+| model_vctrl_high | at most 1.2 V | 1.073 | 0.9319 | 0.9989 | 1.133 | met | model, CI run |
 | proportional_step | at most 0.35 V | 0.3222 | 0.2386 | 0.3158 | 0.3114 | met | extracted el_c2c and el_ota and el_qxor, CI run |
 
-The mismatch row runs 12 fixed-seed samples at tt. The spur rows are now judged at the operating point of largest Kvco times the loaded filter impedance at fref, over the bands the search can accept at 2.32, 2.40 and 2.48 GHz (escort-lock datasheet, section 6.2). The CI run's spur figures above come from the earlier point, the band nearest 2.40 GHz at vdd/2, which at tt is the same band 4 (-90.17 dBc at the new point). The lock run finds its start band one below the band nearest 2.40 GHz at the hold voltage in 2 ps runs of the band curves. At tt it starts in band 3 and searches to band 5 (its coarser time step puts the VCO some MHz lower), the loop closes 0.239 us after enable and LOCK rises at 0.423 us. The settled div I edge after the restart comes at 91 degrees behind ref I at tt, 166 at ss_cold, 145 at ss_hot and 112 at ff_cold (90 at lock). Power is 15.5 mW at tt.
+The mismatch row runs 12 fixed-seed samples at tt. The spur rows are judged at the operating point of largest Kvco times the loaded filter impedance at fref, over the bands the search can accept at 2.32, 2.40 and 2.48 GHz (escort-lock datasheet, section 6.2), which was band 4 at 2.40 GHz at tt, band 7 at 2.48 GHz at ss_cold, band 4 at 2.32 GHz at ss_hot and band 4 at 2.48 GHz at ff_cold. The in-band noise is judged at the worst of vdd/2 and both ends of the Vctrl range the loop can settle in, which was the lowest end at every corner. The lock run finds its start band one below the band nearest 2.40 GHz at the hold voltage in 2 ps runs of the band curves. At tt it starts in band 3 and searches to band 5 (its coarser time step puts the VCO some MHz lower), the loop closes 0.239 us after enable, the one beat edge after it comes 4 cycles later, and LOCK rises at 0.423 us, 0.135 us before Vctrl's cycle mean has settled within 2 mV (pending: lock_before_settling). The settled div I edge after the restart comes at 91 degrees behind ref I at tt, 166 at ss_cold, 145 at ss_hot and 112 at ff_cold (90 at lock). Power is 15.5 mW at tt.
 
 jitter_stretch is the model's rms jitter at 2.40 GHz, integrated from 10 kHz to 100 MHz offset. It contains the VCO's Leeson noise at the corner temperature and the detector and OTA noise current from .noise runs at the same corner, taken at 1 MHz and held flat. The reference's own noise, the dividers, the converters and the loop filter resistors are left out.
 
@@ -142,24 +142,24 @@ make test
 
 `bash .ci/run` does both from a clean clone, with the system packages it needs.
 
-The CI run on a clean clone, pinned to two cores with `taskset` so that signoff runs two jobs, took 98 minutes and 195 CPU minutes (user and system time of `.ci/run` as a whole, package installation, build, unit tests and the four sign-off configurations with their planted faults included). The time of each bench in that run is given in the following table, from the times of the files in its run folders. Each run is one ngspice thread, so its time is close to its CPU time. A deck that several benches run at one corner (band curves, detector, small-signal loop, OTA limit and filter) is run once and shared within the sign-off run (escort-lock design notes, section 4.17), and the lock bench, which starts first, carries it.
+The CI run on a clean clone on eight cores took 37 minutes and 218 CPU minutes (user and system time of `.ci/run` as a whole, package installation, build, unit tests and the four sign-off configurations with their planted faults included), over the 200 CPU minutes that CI aims at. The run before it, of the same benches with one more phase search run in each spur mismatch sample, took 34 minutes and 204 CPU minutes, and every bench of the later run took 5 to 20% longer, so the machine's own speed moved between the two. Both stand in the pending list (ci_cpu_time). The time of each bench in the later run is given in the following table, from the times of the files in its run folders. Each run is one ngspice thread, so its time is close to its CPU time. A deck that several benches run at one corner (band curves, detector, small-signal loop, OTA limit, filter and the model's beat path) is run once and shared within the sign-off run (escort-lock design notes, section 4.17), and the lock bench, which starts first, carries it.
 
 | Bench | Time a run | Note |
 |---|---|---|
-| lock | 25 to 29 CPU min (cpu_s) | the shared block runs at its corner, then 0.84 us of the whole loop; minutes = 150 |
-| spur | 1.8 to 3.0 min, 2.2 to 3.8 min a mismatch sample | 12 samples at tt, 43 minutes in all |
-| beats | 1.4 to 2.1 min | extracted detector and converters |
-| powerup | 0.9 to 3.9 min | |
-| restart | 0.6 to 1.3 min | twice as long at ss_cold, which also runs bcs passives |
-| chain | 0.6 to 1.1 min | |
-| startup | 0.6 to 0.8 min | eight bands |
-| bands, loop_ac, model, noise, ota_limit | under 0.3 min | their decks come from the lock bench's runs; the model's sweep is Python |
-| search_rtl | 1 s | |
-| search_flow | 5.1 min | stock flow, once |
-| faults | 2.7 min | restart and ota_limit at every corner, the logic bench once |
+| lock | 28 to 32 CPU min (cpu_s) | the shared block runs at its corner, then 0.84 us of the whole loop; minutes = 150 |
+| spur | 2.2 to 3.8 min, 1.7 to 2.7 min a mismatch sample | 12 samples at tt, 38 minutes in all |
+| beats | 2.3 to 2.9 min | extracted detector and converters |
+| powerup | 1.0 to 5.3 min | |
+| restart | 0.8 to 1.7 min | twice as long at ss_cold, which also runs bcs passives |
+| chain | 1.0 to 1.2 min | |
+| startup | 1.2 to 1.3 min | eight bands |
+| bands, loop_ac, model, noise, ota_limit | under 1 min of their own | their decks come from the lock bench's runs, and bands waits for them; the model's sweep is Python |
+| search_rtl | 12 s | 170 cases |
+| search_flow | 4.9 min | stock flow, once |
+| faults | 2.4 min | restart and ota_limit at every corner, the logic bench once |
 | el_qxor, el_c2c, el_ota configurations | a few minutes each | run beside the core's |
 
-The lock run's limit of 150 minutes leaves more than five times its CPU time.
+The lock run's limit of 150 minutes leaves more than four times its CPU time.
 
 ## 6. Records kept out of CI
 
