@@ -102,16 +102,8 @@ def beat_deck(bench, sign, stop, out_name):
     lines += differential("ref_q", "in_ref_q_p", "in_ref_q_n", pd.TREF, pd.TREF / 4, stop)
     lines += differential("div_i", "in_div_i_p", "in_div_i_n", div_period, lag, stop)
     lines += differential("div_q", "in_div_q_p", "in_div_q_n", div_period, lag + div_period / 4, stop)
+    lines += pd.detector_lines(bench)
     lines += [
-        "xc_ref_i in_ref_i_p in_ref_i_n ref_i ref_ib vdd 0 el_c2c",
-        "xc_ref_q in_ref_q_p in_ref_q_n ref_q ref_qb vdd 0 el_c2c",
-        "xc_div_i in_div_i_p in_div_i_n div_i div_ib vdd 0 el_c2c",
-        "xc_div_q in_div_q_p in_div_q_n div_q div_qb vdd 0 el_c2c",
-        *pd.route_loads(pd.CONVERTER_OUTPUTS),
-        "xqxor ref_i ref_ib ref_q ref_qb div_i div_ib div_q div_qb pd_p pd_n beatf beatq vdd 0 el_qxor",
-        "xbeatf_load beatf_b beatf vdd 0 sg13g2_inv_1",
-        "xbeatq_load beatq_b beatq vdd 0 sg13g2_inv_1",
-        f".nodeset v(beatf)=0 v(beatq)={bench.vdd}",
         # Relax reltol from the signoff 1e-4 to keep both runs inside 2 CPU
         # minutes. At ss_hot that halved the time and moved no gap by 0.01 cycle.
         f".option reltol={RELTOL}",

@@ -300,8 +300,8 @@ def route_loads(nets):
     return [f"cw_{net} {net} 0 {ROUTE_F:g}" for net in nets]
 
 
-def front_end_lines(bench, static_aux=False):
-    """Four converters, the detector with its beat loads and the OTA; OTA output is ota_out.
+def detector_lines(bench, static_aux=False, load=()):
+    """Four converters and the detector with its beat loads, then the lines of load.
 
     static_aux ties the detector's four Q inputs high, so the auxiliary path
     splits its current evenly into both loads and only the main path steers.
@@ -318,7 +318,7 @@ def front_end_lines(bench, static_aux=False):
         f"xqxor ref_i ref_ib {quadrature} div_i div_ib {divided} pd_p pd_n beatf beatq vdd 0 el_qxor",
         "xbeatf_load beatf_b beatf vdd 0 sg13g2_inv_1",
         "xbeatq_load beatq_b beatq vdd 0 sg13g2_inv_1",
-        "xota pd_p pd_n ota_out vdd vdd vdd_hv 0 el_ota",
+        *load,
         # The sources start at their mean, where both beat comparators are
         # bistable, so the operating point is steered to the locked levels.
         f".nodeset v(beatf)=0 v(beatq)={bench.vdd}",
@@ -326,6 +326,11 @@ def front_end_lines(bench, static_aux=False):
     if static_aux:
         lines.append(f"vaux_high aux_high 0 {bench.vdd}")
     return lines
+
+
+def front_end_lines(bench, static_aux=False):
+    """detector_lines with the OTA; OTA output is ota_out."""
+    return detector_lines(bench, static_aux, ["xota pd_p pd_n ota_out vdd vdd vdd_hv 0 el_ota"])
 
 
 FRONT_CELLS = ["el_c2c", "el_qxor", "el_ota"]

@@ -184,16 +184,8 @@ def beat_deck(bench, out_name):
             f"r{name}_p s{name}_p in_{name}_p {pd.SOURCE_OHM}",
             f"r{name}_n s{name}_n in_{name}_n {pd.SOURCE_OHM}",
         ]
+    lines += pd.detector_lines(bench)
     lines += [
-        "xc_ref_i in_ref_i_p in_ref_i_n ref_i ref_ib vdd 0 el_c2c",
-        "xc_ref_q in_ref_q_p in_ref_q_n ref_q ref_qb vdd 0 el_c2c",
-        "xc_div_i in_div_i_p in_div_i_n div_i div_ib vdd 0 el_c2c",
-        "xc_div_q in_div_q_p in_div_q_n div_q div_qb vdd 0 el_c2c",
-        *pd.route_loads(pd.CONVERTER_OUTPUTS),
-        "xqxor ref_i ref_ib ref_q ref_qb div_i div_ib div_q div_qb pd_p pd_n beatf beatq vdd 0 el_qxor",
-        "xbeatf_load beatf_b beatf vdd 0 sg13g2_inv_1",
-        "xbeatq_load beatq_b beatq vdd 0 sg13g2_inv_1",
-        f".nodeset v(beatf)=0 v(beatq)={bench.vdd}",
         # the beats bench's reltol, which moved no beat edge by 0.01 cycle
         ".option reltol=1e-3",
         ".save v(beatf) v(beatq) v(xqxor.avg_f) v(xqxor.avg_q)",

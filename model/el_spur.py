@@ -207,6 +207,20 @@ def model_spur_dbc(errors, p, kvco_hz_v, loads=None, response=None):
 # Path mismatch from the measured current at 2fref
 # ---------------------------------------------------------------------------
 
+def complex_newton(model, measured, delta, rounds=3):
+    """Two real unknowns, from zero, that make the complex model(a, b) meet measured."""
+    first, second = 0.0, 0.0
+    for _ in range(rounds):
+        base = model(first, second)
+        by_first = (model(first + delta, second) - base) / delta
+        by_second = (model(first, second + delta) - base) / delta
+        matrix = np.array([[by_first.real, by_second.real], [by_first.imag, by_second.imag]])
+        miss = measured - base
+        step = np.linalg.solve(matrix, [miss.real, miss.imag])
+        first, second = first + step[0], second + step[1]
+    return first, second
+
+
 def fit_path_mismatch(errors, measured, p, lag_deg, response=None):
     """Path gain and skew that give the measured OTA current phasor at 2fref.
 
@@ -223,15 +237,7 @@ def fit_path_mismatch(errors, measured, p, lag_deg, response=None):
         trial = dataclasses.replace(errors, path_gain_pct=gain, path_skew_ps=skew)
         return harmonics(trial, lag_deg, p.k_pd, tref, orders=(2,))[1][2] * pole
 
-    gain, skew = 0.0, 0.0
-    for _ in range(3):
-        base = model(gain, skew)
-        by_gain = (model(gain + 0.1, skew) - base) / 0.1
-        by_skew = (model(gain, skew + 0.1) - base) / 0.1
-        matrix = np.array([[by_gain.real, by_skew.real], [by_gain.imag, by_skew.imag]])
-        miss = measured - base
-        step = np.linalg.solve(matrix, [miss.real, miss.imag])
-        gain, skew = gain + step[0], skew + step[1]
+    gain, skew = complex_newton(model, measured, 0.1)
     fitted = dataclasses.replace(errors, path_gain_pct=float(gain), path_skew_ps=float(skew),
                                  lag_offset_deg=0.0)
     offset = lag_deg - balanced_lag(fitted, p.k_pd, tref)
@@ -255,15 +261,7 @@ def fit_detector_duty(errors, measured, p, lag_deg, response=None):
         trial = dataclasses.replace(errors, detector_div_i_pct=main, detector_div_q_pct=aux)
         return harmonics(trial, lag_deg, p.k_pd, tref, orders=(1,))[1][1] * pole
 
-    main, aux = 0.0, 0.0
-    for _ in range(3):
-        base = model(main, aux)
-        by_main = (model(main + 0.01, aux) - base) / 0.01
-        by_aux = (model(main, aux + 0.01) - base) / 0.01
-        matrix = np.array([[by_main.real, by_aux.real], [by_main.imag, by_aux.imag]])
-        miss = measured - base
-        step = np.linalg.solve(matrix, [miss.real, miss.imag])
-        main, aux = main + step[0], aux + step[1]
+    main, aux = complex_newton(model, measured, 0.01)
     return dataclasses.replace(errors, detector_div_i_pct=float(main), detector_div_q_pct=float(aux))
 
 

@@ -203,3 +203,18 @@ def test_percentiles_order_and_bad_input():
         el_spur.percentiles([1.0])
     with pytest.raises(ValueError):
         el_spur.percentiles([1.0, math.nan, 2.0])
+
+
+def test_complex_newton_solves_a_linear_pair():
+    def model(first, second):
+        return (1 + 2j) * first + (3 - 1j) * second
+    first, second = el_spur.complex_newton(model, model(0.7, -0.2), 0.1)
+    assert first == pytest.approx(0.7) and second == pytest.approx(-0.2)
+    # swapped unknowns give the swapped answer
+    first, second = el_spur.complex_newton(model, model(-0.2, 0.7), 0.1)
+    assert first == pytest.approx(-0.2) and second == pytest.approx(0.7)
+
+
+def test_complex_newton_refuses_a_model_without_two_directions():
+    with pytest.raises(np.linalg.LinAlgError):
+        el_spur.complex_newton(lambda first, second: (1 + 1j) * (first + second), 1.0 + 1.0j, 0.1)
