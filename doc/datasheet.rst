@@ -1182,11 +1182,11 @@ the following table, in its own words.
        run's search in the model with its beat path, which steps at cycle 26
        against 30.7 and accepts at 71 against 60.7 (xfail)
    * - ci_cpu_time
-     - CI took 204 and 218 CPU minutes on eight cores in two clean-clone
-       runs, against the 200 it aims at, and 34 and 37 minutes
-       against 30; the lock runs alone took 105 and 117 CPU minutes, and
-       every bench of the later run was 5 to 20% slower (escort-lock design
-       notes, section 4.28)
+     - CI took 204, 218 and 210 CPU minutes on eight cores in three
+       clean-clone runs, against the 200 it aims at, and 34 to 37 minutes
+       against 30; the lock runs alone took 105 to 117 CPU minutes, and the
+       same benches were 5 to 20% slower in one run than in another
+       (escort-lock design notes, section 4.28)
 
 Besides the pending list, the lock detection cannot tell a residual beat
 under 12.5 MHz at the VCO from lock, so LOCK can pulse and fail then rises
