@@ -1182,8 +1182,8 @@ the following table, in its own words.
        run's search in the model with its beat path, which steps at cycle 26
        against 30.7 and accepts at 71 against 60.7 (xfail)
    * - ci_cpu_time
-     - CI took 204, 218 and 210 CPU minutes on eight cores in three
-       clean-clone runs, against the 200 it aims at, and 34 to 37 minutes
+     - CI took 204, 218, 210 and 199.8 CPU minutes on eight cores in four
+       clean-clone runs, against the 200 it aims at, and 33 to 37 minutes
        against 30; the lock runs alone took 105 to 117 CPU minutes, and the
        same benches were 5 to 20% slower in one run than in another
        (escort-lock design notes, section 4.28)

@@ -1343,9 +1343,10 @@ minutes against 30 before, but the lock runs took 117 CPU minutes against
 105 with the same decks, and every other bench 5 to 20% longer than in the
 run before, so the machine itself ran slower. CI stays over its aim of 200
 CPU minutes and stands in the pending list. A third run, of the same
-decks, took 210 CPU minutes with 110 in the lock runs. The lock transient
-is the largest share (about 23 minutes a corner), and its time step and the
-beat path run of the model's parameters are the places left to cut.
+decks, took 210 CPU minutes with 110 in the lock runs, and a fourth 199.8.
+The lock transient is the largest share (about 23 minutes a corner), and
+its time step and the beat path run of the model's parameters are the
+places left to cut.
 
 4.29 Release phases past the model's sweep
 ------------------------------------------

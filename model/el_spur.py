@@ -226,7 +226,7 @@ def fit_path_mismatch(errors, measured, p, lag_deg, response=None):
 
     measured is the complex peak phasor of the OTA output current, with the
     time origin at the ref I rising edge of the model. The other errors
-    are held, and two Newton steps on the real and imaginary parts suffice.
+    are held, and three Newton steps on the real and imaginary parts suffice.
     """
     tref = 1 / p.fref
     pole = detector_response(p, 2 * p.fref, response)

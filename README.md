@@ -142,7 +142,7 @@ make test
 
 `bash .ci/run` does both from a clean clone, with the system packages it needs.
 
-The last CI run on a clean clone on eight cores took 35 minutes and 210 CPU minutes (user and system time of `.ci/run` as a whole, package installation, build, unit tests and the four sign-off configurations with their planted faults included), over the 200 CPU minutes that CI aims at. Two runs before it of nearly the same benches took 204 and 218 CPU minutes, and the same benches took 5 to 20% longer in one run than in another, so the machine's own speed moves between runs. The figure stands in the pending list (ci_cpu_time). The time of each bench in the 218-minute run is given in the following table, from the times of the files in its run folders. Each run is one ngspice thread, so its time is close to its CPU time. A deck that several benches run at one corner (band curves, detector, small-signal loop, OTA limit, filter and the model's beat path) is run once and shared within the sign-off run (escort-lock design notes, section 4.17), and the lock bench, which starts first, carries it.
+Four CI runs on a clean clone on eight cores, the last three of the same decks, took 204, 218, 210 and 199.8 CPU minutes and 33 to 37 minutes (user and system time of `.ci/run` as a whole, package installation, build, unit tests and the four sign-off configurations with their planted faults included), so CI meets the 200 CPU minutes it aims at only in the last of them. The same benches took 5 to 20% longer in one run than in another, so the machine's own speed moves between runs. The figure stands in the pending list (ci_cpu_time). The time of each bench in the 218-minute run is given in the following table, from the times of the files in its run folders. Each run is one ngspice thread, so its time is close to its CPU time. A deck that several benches run at one corner (band curves, detector, small-signal loop, OTA limit, filter and the model's beat path) is run once and shared within the sign-off run (escort-lock design notes, section 4.17), and the lock bench, which starts first, carries it.
 
 | Bench | Time a run | Note |
 |---|---|---|
