@@ -1,10 +1,6 @@
 # ---------------------------------------------------------------------------
 # bands.py   VCO band table at one corner
 # ---------------------------------------------------------------------------
-#
-# Runs benches/bands.sp through the shared block runs, so that the lock, model
-# and loop_ac benches of the same sign-off run take its band curves as they
-# are, then reads them with bands_post.py.
 
 import sys
 

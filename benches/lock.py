@@ -355,6 +355,7 @@ def ngspice(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log_path = folder / f"{name}.log"
+    before = pd_common.child_cpu_s()
     with open(log_path, "w") as stream:
         # line-buffered, so the shim's messages reach the log while a run hangs
         process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-b", deck.name], cwd=folder,
@@ -369,6 +370,7 @@ def ngspice(folder, name, text):
                 process.kill()
                 process.wait()
                 raise RuntimeError(f"co-simulation failed on {deck}: {failed.group(0)}")
+    pd_common.record_cpu(folder, name, pd_common.child_cpu_s() - before)
     log = log_path.read_text(errors="replace")
     failed = COSIM_FAILURE.search(log)
     if failed:

@@ -1,15 +1,12 @@
 # ---------------------------------------------------------------------------
-# pd_common.py   shared runs of the detector and loop benches
+# pd_common.py   detector, VCO and loop block runs of the benches
 # ---------------------------------------------------------------------------
 
-import copy
-import fcntl
-import hashlib
 import math
 import os
 import pathlib
 import re
-import shutil
+import resource
 import subprocess
 
 import numpy as np
@@ -76,29 +73,19 @@ class Bench:
         return lines
 
     def run(self, name, lines):
-        """Run one deck in the signoff folder; raise when ngspice reports a failure.
-
-        A deck that another bench of the same sign-off run has already run,
-        with the same header, cells and included files, is not run again: its
-        log and output files are copied from that run (see run_cache).
-        """
+        """Run one deck in the bench's own folder; raise when ngspice reports a failure."""
         text = "\n".join(lines) + "\n.end\n"
         deck = self.folder / f"{name}.sp"
-        with run_cache(self, text) as cached:
-            deck.write_text(text)
-            if cached.restore(self.folder, name):
-                log_text = (self.folder / f"{name}.log").read_text(errors="replace")
-            else:
-                before = folder_state(self.folder)
-                log_text = self.simulate(deck)
-                cached.save(self.folder, before)
-        return log_text
+        deck.write_text(text)
+        return self.simulate(deck)
 
     def simulate(self, deck):
         log = deck.with_suffix(".log")
+        before = child_cpu_s()
         with open(log, "w") as stream:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
                                     stdout=stream, stderr=subprocess.STDOUT)
+        record_cpu(self.folder, deck.stem, child_cpu_s() - before)
         text = log.read_text(errors="replace")
         trouble = FAILURE.findall(text)
         if result.returncode != 0 or trouble:
@@ -109,131 +96,36 @@ class Bench:
         return measure.load_table(self.folder / name, columns)
 
 
-MISMATCH_LIB = re.compile(r"(?m)^(\.lib\s+\S+\s+\w+?)_mismatch\s*$")
-SEED_OPTION  = re.compile(r"(?m)^(\.option\s+seed=)\d+")
-
-
-def nominal_header(text):
-    """A mismatch sample's header with the corner's nominal model sections and seed 1."""
-    nominal, count = MISMATCH_LIB.subn(r"\1", text)
-    if not count:
-        raise BenchError("the sample's header names no mismatch model section")
-    nominal, count = SEED_OPTION.subn(r"\g<1>1", nominal)
-    if count != 1:
-        raise BenchError("the sample's header has no single seed option")
-    return nominal
-
-
-def nominal_bench(bench):
-    """The bench at its corner's nominal models, in the same folder.
-
-    In a mismatch sample the nominal block runs (band curves, detector gain,
-    loop AC, filter) are the ones the nominal benches of the same sign-off
-    run make, so they are shared with those rather than run again. The run
-    names of a sample's own decks must differ from theirs.
-    """
-    if not os.environ.get("SIGNOFF_SEED", ""):
-        return bench
-    nominal = copy.copy(bench)
-    nominal.header = bench.folder / "header_nominal.spice"
-    nominal.header.write_text(nominal_header(bench.header.read_text()))
-    return nominal
-
-
 # ---------------------------------------------------------------------------
-# Runs shared between the benches of one sign-off run
+# CPU time of each run
 # ---------------------------------------------------------------------------
 
-# The lock, model and loop_ac benches all start from the same block runs (band
-# curves, small-signal loop, OTA limit) at each corner. A run is keyed by its
-# deck with the header, the cells and every included file read in, so only a
-# deck that would give the same result byte for byte is shared. The store lives
-# in the sign-off run's own folder, which signoff empties before every run.
-
-INCLUDE = re.compile(r"(?im)^(\s*\.(?:include|lib)\s+)(\S+)")
+RUNS_FILE = "runs_cpu.txt"
 
 
-def run_root(folder):
-    """Folder of the sign-off run that holds folder (it carries .signoff), or None."""
-    for parent in [folder, *folder.parents]:
-        if (parent / ".signoff").exists():
-            return parent
-    return None
+def child_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
-def deck_key(text):
-    """Hash of a deck with each included file, one level down, read in for its path.
-
-    The header and cells of each bench lie in the bench's own folder, so the
-    paths differ between benches while the contents agree. Comment lines are
-    left out of the included files.
-    """
-    def content(match):
-        included = pathlib.Path(match.group(2))
-        if not included.is_file():
-            raise BenchError(f"deck includes a missing file {included}")
-        # comment lines differ between benches (the cells file names its bench)
-        body = "\n".join(line for line in included.read_text(errors="replace").splitlines()
-                         if not line.lstrip().startswith("*"))
-        return match.group(1) + hashlib.sha256(body.encode()).hexdigest()
-    return hashlib.sha256(INCLUDE.sub(content, text).encode()).hexdigest()
+def record_cpu(folder, name, seconds):
+    """Append one run's CPU seconds to the folder's list of runs."""
+    with open(pathlib.Path(folder) / RUNS_FILE, "a") as runs:
+        runs.write(f"{name:<32} {seconds:9.1f}\n")
 
 
-def folder_state(folder):
-    return {entry.name: (entry.stat().st_mtime_ns, entry.stat().st_size)
-            for entry in folder.iterdir() if entry.is_file()}
-
-
-class CachedRun:
-    """The stored files of one deck's run, in a folder named by its key."""
-
-    def __init__(self, store):
-        self.store = store
-
-    def restore(self, folder, name):
-        """Copy a finished run's files into folder; False when there is none."""
-        if self.store is None or not (self.store / "done").is_file():
-            return False
-        origin, *names = (self.store / "done").read_text().splitlines()
-        for stored in names:
-            shutil.copyfile(self.store / stored, folder / stored)
-        with open(folder / "shared_runs.txt", "a") as note:
-            note.write(f"{name}.sp was not run: its files come from the same deck run in {origin}\n")
-        return True
-
-    def save(self, folder, before):
-        if self.store is None:
-            return
-        written = sorted(entry for entry, state in folder_state(folder).items()
-                         if before.get(entry) != state and entry != "shared_runs.txt")
-        self.store.mkdir(parents=True, exist_ok=True)
-        for entry in written:
-            shutil.copyfile(folder / entry, self.store / entry)
-        (self.store / "done").write_text("\n".join([str(folder), *written]) + "\n")
-
-
-class run_cache:
-    """Context holding the run's lock on a deck's key, so that a second bench waits for the first."""
-
-    def __init__(self, bench, text):
-        self.root = run_root(bench.folder)
-        self.key = deck_key(text) if self.root else None
-        self.handle = None
-
-    def __enter__(self):
-        if self.root is None:
-            return CachedRun(None)
-        store = self.root / "shared_runs"
-        store.mkdir(exist_ok=True)
-        self.handle = open(store / f"{self.key}.lock", "w")
-        fcntl.flock(self.handle, fcntl.LOCK_EX)
-        return CachedRun(store / self.key)
-
-    def __exit__(self, *exc):
-        if self.handle is not None:
-            fcntl.flock(self.handle, fcntl.LOCK_UN)
-            self.handle.close()
-        return False
+def runs_cpu_s(folder):
+    """Total CPU seconds of the runs listed in folder, 0 when none ran."""
+    path = pathlib.Path(folder) / RUNS_FILE
+    if not path.is_file():
+        return 0.0
+    total = 0.0
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 2:
+            raise BenchError(f"garbled line in {path}: {line!r}")
+        total += float(fields[1])
+    return total
 
 
 # ---------------------------------------------------------------------------

@@ -258,9 +258,9 @@ def lock_phase(bench, vctrl, guess_deg, slope_a_rad, tag="locked", static_aux=Fa
                ref_q_skew_deg=0.0):
     """Phase where the OTA current, held at vctrl, averages zero.
 
-    The first guess and slope come from the nominal detector gain runs,
-    which the lock and loop_ac benches share, so a run at the operating
-    point usually lands within the tolerance on its second try.
+    The first guess and slope come from the bench's detector gain runs,
+    so a run at the operating point usually lands within the tolerance on
+    its second try.
     """
     slope = slope_a_rad * math.pi / 180.0
     points = []
@@ -277,24 +277,13 @@ def lock_phase(bench, vctrl, guess_deg, slope_a_rad, tag="locked", static_aux=Fa
     return phase, current, points
 
 
-def local_slope(points):
-    """Slope in A/rad of the line through the two points nearest zero current."""
-    if len(points) < 2:
-        raise measure.MeasureError("a local slope needs two search points")
-    first, second = sorted(points, key=lambda p: abs(p[1]))[:2]
-    slope, _ = pd.slope_and_zero(first[0], first[1], second[0], second[1])
-    if not slope > 0:
-        raise measure.MeasureError("the detector slope near lock is not positive")
-    return slope
-
-
-def model_parameters(nominal):
-    """Detector gain, pole and filter from the model's nominal block runs."""
-    loop = loop_ac.loop_parameters(nominal, extremes=False)
-    r1, c1, c2, r3 = el_params.loop_filter(nominal)
+def model_parameters(bench):
+    """Detector gain, pole and filter from the bench's own block runs."""
+    loop = loop_ac.loop_parameters(bench, extremes=False)
+    r1, c1, c2, r3 = el_params.loop_filter(bench)
     return el_model.Parameters(
         band_hz=loop["band_hz"], kvco_hz_v=loop["kvco"], k_pd=loop["k_pd"], i_max=1.0,
-        r1=r1, c1=c1, c2=c2, r3=r3, c_vctrl=loop["vctrl_cap"], vdd=nominal.vdd,
+        r1=r1, c1=c1, c2=c2, r3=r3, c_vctrl=loop["vctrl_cap"], vdd=bench.vdd,
         pd_pole_hz=loop["pd_pole"]), loop
 
 
@@ -308,13 +297,12 @@ def main():
     # search can accept at 2.32, 2.40 and 2.48 GHz at the Vctrl where the
     # loop settles. The search and the ripple run at that point.
     bench = pd.Bench()
-    nominal = pd.nominal_bench(bench)
     hold_v = el_model.HOLD_FRACTION * bench.vdd
     skew_deg = float(os.environ.get(REF_Q_SKEW, "0") or 0)
 
-    parameters, loop = model_parameters(nominal)
-    points = operating_candidates(pd.band_curves(nominal), hold_v)
-    loads = [tuning_loads(nominal, point) for point in points]
+    parameters, loop = model_parameters(bench)
+    points = operating_candidates(loop["curves"], hold_v)
+    loads = [tuning_loads(bench, point) for point in points]
     impedances = [el_spur.filter_impedance(parameters, pd.FREF, load) for load in loads]
     point = worst_point(points, impedances)
     steepest = loop_ac.kvco_extremes(points)[1]
@@ -331,18 +319,11 @@ def main():
         raise pd.BenchError(f"Kvco {kvco:.3e} Hz/V is not positive")
 
     harmonics = [k * pd.FREF for k in HARMONICS]
-    response = detector_transfer(nominal.table("loop_ac_short.txt", ["re", "im"]), harmonics)
+    response = detector_transfer(bench.table("loop_ac_short.txt", ["re", "im"]), harmonics)
 
     guess = loop["lock_deg"] + skew_deg / 2
-    slope = loop["k_pd"]
-    if nominal is not bench:
-        # A mismatch sample starts from the nominal search at the same point,
-        # whose runs are shared, and steps with its slope near lock, so that
-        # it usually needs two runs of its own.
-        guess, _, nominal_points = lock_phase(nominal, vctrl, guess, slope, ref_q_skew_deg=skew_deg)
-        slope = local_slope(nominal_points)
-    tag = "locked" if nominal is bench else "sample_locked"
-    phase, current, searched = lock_phase(bench, vctrl, guess, slope, tag, ref_q_skew_deg=skew_deg)
+    phase, current, searched = lock_phase(bench, vctrl, guess, loop["k_pd"],
+                                          ref_q_skew_deg=skew_deg)
     runs = len(searched)
 
     lines, stop = ripple_deck(bench, phase, band, vctrl, ref_q_skew_deg=skew_deg)

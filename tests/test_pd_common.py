@@ -129,34 +129,6 @@ def test_bench_requires_cells_from_the_netlist(tmp_path, monkeypatch):
         pd.Bench()
 
 
-# ---------------------------------------------------------------------------
-# Nominal header of a mismatch sample
-# ---------------------------------------------------------------------------
-
-SAMPLE_HEADER = """* tt sample 3
-.lib /kit/cornerMOSlv.lib mos_tt_mismatch
-.lib /kit/cornerRES.lib res_typ_mismatch
-.lib /kit/cornerDIO.lib dio_tt
-.option seed=3 method=gear reltol=1e-4 klu
-.temp 27
-"""
-
-
-def test_nominal_header_drops_mismatch_and_seed():
-    text = pd.nominal_header(SAMPLE_HEADER)
-    assert ".lib /kit/cornerMOSlv.lib mos_tt\n" in text
-    assert ".lib /kit/cornerRES.lib res_typ\n" in text
-    assert ".lib /kit/cornerDIO.lib dio_tt\n" in text
-    assert ".option seed=1 method=gear" in text and "mismatch" not in text
-
-
-def test_nominal_header_rejects_a_nominal_or_garbled_header():
-    with pytest.raises(pd.BenchError):
-        pd.nominal_header(SAMPLE_HEADER.replace("_mismatch", ""))
-    with pytest.raises(pd.BenchError):
-        pd.nominal_header(SAMPLE_HEADER.replace(".option seed=3", ".option"))
-
-
 def test_ref_q_skew_moves_only_ref_q():
     plain = pd.drive_lines(90.0, 5e-9)
     skewed = pd.drive_lines(90.0, 5e-9, ref_q_skew_deg=2.0)
@@ -165,3 +137,33 @@ def test_ref_q_skew_moves_only_ref_q():
     high, low = pd.SOURCE_CM + pd.SOURCE_SWING / 4, pd.SOURCE_CM - pd.SOURCE_SWING / 4
     late = pd.square_points(pd.TREF * 92 / 360, 5e-9, high, low)
     assert skewed[4] == pd.pwl("vref_q_p", "sref_q_p", late)
+
+
+def test_runs_cpu_adds_every_listed_run(tmp_path):
+    pd.record_cpu(tmp_path, "band_curves", 61.5)
+    pd.record_cpu(tmp_path, "kpd_80p000", 12.0)
+    assert pd.runs_cpu_s(tmp_path) == pytest.approx(73.5)
+    assert "band_curves" in (tmp_path / pd.RUNS_FILE).read_text()
+
+
+def test_runs_cpu_is_zero_without_runs_and_refuses_a_garbled_line(tmp_path):
+    assert pd.runs_cpu_s(tmp_path) == 0.0
+    (tmp_path / pd.RUNS_FILE).write_text("band_curves 61.5 extra\n")
+    with pytest.raises(pd.BenchError):
+        pd.runs_cpu_s(tmp_path)
+
+
+def test_bench_run_simulates_every_deck_it_is_given(tmp_path, monkeypatch):
+    calls = []
+
+    def simulate(self, deck_path):
+        calls.append(deck_path.name)
+        return "ran\n"
+
+    monkeypatch.setattr(pd.Bench, "simulate", simulate)
+    bench = pd.Bench.__new__(pd.Bench)
+    bench.folder = tmp_path
+    for _ in range(2):
+        assert bench.run("step", ["title", "r1 a 0 1k"]) == "ran\n"
+    assert calls == ["step.sp", "step.sp"]
+    assert (tmp_path / "step.sp").read_text().endswith(".end\n")

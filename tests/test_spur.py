@@ -222,19 +222,3 @@ def test_detector_transfer_rejects_short_or_garbled_tables():
     garbled = {"x": f, "re": np.full_like(f, math.nan), "im": np.zeros_like(f)}
     with pytest.raises(measure.MeasureError):
         spur.detector_transfer(garbled, [3e8, 6e8, 9e8])
-
-
-def test_local_slope_takes_the_two_points_nearest_zero_in_any_order():
-    # 10 uA/deg near zero, a flatter point far off
-    points = [(80.0, -50e-6), (91.0, -2e-6), (91.5, 3e-6)]
-    for ordered in (points, points[::-1]):
-        assert spur.local_slope(ordered) == pytest.approx(10e-6 * 180 / math.pi)
-
-
-def test_local_slope_refuses_too_few_or_falling_points():
-    with pytest.raises(measure.MeasureError):
-        spur.local_slope([(91.0, 1e-6)])
-    with pytest.raises(measure.MeasureError):
-        spur.local_slope([(91.0, 1e-6), (92.0, -1e-6)])
-    with pytest.raises(measure.MeasureError):
-        spur.local_slope([(91.0, 1e-6), (91.0, 2e-6)])
