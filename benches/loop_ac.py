@@ -203,6 +203,9 @@ def capacitance_deck(bench, band, vctrl_v):
 STEP_OHM    = 200
 STEP_EDGE_S = 30e-12
 
+# one settling period, then one period of edges (tests/cases/loop_delay.json)
+DELAY_PERIODS = 2
+
 
 def delay_deck(bench):
     """Locked front end for the converter delay, and a detector copy stepped by div alone.
@@ -211,7 +214,7 @@ def delay_deck(bench):
     so both paths steer at once and the output steps across its full swing. The
     step source has a CMOS output edge and about an inverter's resistance.
     """
-    stop = 4 * pd.TREF + pd.START_S
+    stop = DELAY_PERIODS * pd.TREF + pd.START_S
     lines = bench.preamble("converter and detector delay", pd.FRONT_CELLS)
     lines.append(f".include {pd.STDCELLS}")
     lines += pd.drive_lines(pd.LOCK_DEG, stop)
@@ -324,18 +327,22 @@ def small_signal(bench, band, vctrl, kvco):
     }
 
 
+def front_end_delays(table, vdd):
+    """Converter delay and detector step delay from a delay_deck run, s."""
+    window = table["x"] > pd.START_S + pd.TREF
+    t = table["x"][window]
+    converter = edge_delays(t, table["input"][window], table["div_i"][window], 0.0, vdd / 2)
+    step_diff = table["step_diff"][window]
+    middle = 0.5 * (step_diff.max() + step_diff.min())
+    return converter, edge_delays(t, table["step"][window], step_diff, vdd / 2, middle)
+
+
 def loop_delay(bench, pd_pole):
     """Divider, converter and detector switching delay, s."""
     lines, stop = delay_deck(bench)
     bench.run("loop_ac_delay", lines)
     table = bench.table("loop_ac_delay.txt", ["input", "div_i", "step", "step_diff"])
-    window = table["x"] > pd.START_S + pd.TREF
-    t = table["x"][window]
-    converter = edge_delays(t, table["input"][window], table["div_i"][window],
-                            0.0, bench.vdd / 2)
-    step_diff = table["step_diff"][window]
-    middle = 0.5 * (step_diff.max() + step_diff.min())
-    to_detector = edge_delays(t, table["step"][window], step_diff, bench.vdd / 2, middle)
+    converter, to_detector = front_end_delays(table, bench.vdd)
     # the pole is modelled on its own, so take its 50% step delay out
     switching = max(0.0, to_detector - math.log(2) / (2 * math.pi * pd_pole))
     divider = divider_delay(bench)
@@ -348,11 +355,14 @@ def margins(point, k_pd, delay):
     return measure.loop_margins(point["f"], gain)
 
 
-def loop_parameters(bench, extremes=True):
+def loop_parameters(bench, extremes=True, delays=True):
     """Benched loop quantities at the 2.40 GHz lock point and at both Kvco extremes, in SI units.
 
-    extremes=False leaves out the two extreme operating points.
+    extremes=False leaves out the two extreme operating points. delays=False
+    leaves out the delay runs, and with them every crossover and margin.
     """
+    if extremes and not delays:
+        raise ValueError("the margins at the Kvco extremes need the delay runs")
     hold_v = el_model.HOLD_FRACTION * bench.vdd
     k_pd, lock_deg = pd.detector_gain(bench)
 
@@ -364,9 +374,12 @@ def loop_parameters(bench, extremes=True):
     low, high = kvco_extremes(points)
 
     locked = small_signal(bench, centre["band"], centre["vctrl"], centre["kvco"])
-    divider, converter, switching = loop_delay(bench, locked["pd_pole"])
-    delay = divider + converter + switching
-    locked["crossover"], locked["margin"] = margins(locked, k_pd, delay)
+    divider = converter = switching = delay = None
+    locked["crossover"] = locked["margin"] = None
+    if delays:
+        divider, converter, switching = loop_delay(bench, locked["pd_pole"])
+        delay = divider + converter + switching
+        locked["crossover"], locked["margin"] = margins(locked, k_pd, delay)
 
     found = {}
     for name, point in (("low", low), ("high", high)) if extremes else ():
@@ -382,8 +395,8 @@ def loop_parameters(bench, extremes=True):
         "divider": divider, "converter": converter, "switching": switching, "delay": delay,
         "locked": locked, "extremes": found, "operating_points": len(points),
         "unreachable": unreachable,
-        "crossover": min(point["crossover"] for point in judged),
-        "margin": min(point["margin"] for point in judged),
+        "crossover": min(point["crossover"] for point in judged) if delays else None,
+        "margin": min(point["margin"] for point in judged) if delays else None,
     }
 
 

@@ -242,10 +242,17 @@ def filter_route(node="vf"):
 SETTLE_PERIODS  = 4
 AVERAGE_PERIODS = 3
 
+# Within 10 degrees of lock the OTA current settles in three periods even at
+# ss_cold (tests/cases/detector_gain.json), while the limited current 70
+# degrees off lock still creeps after six.
+GAIN_SETTLE_PERIODS  = 3
+GAIN_AVERAGE_PERIODS = 1
 
-def phase_current_deck(bench, phase_deg, out_name, hold_v, static_aux=False, ref_q_skew_deg=0.0):
+
+def phase_current_deck(bench, phase_deg, out_name, hold_v, static_aux=False, ref_q_skew_deg=0.0,
+                       periods=(SETTLE_PERIODS, AVERAGE_PERIODS)):
     """Front end with the OTA output held at hold_v; saves the OTA current."""
-    stop = (SETTLE_PERIODS + AVERAGE_PERIODS) * TREF + START_S
+    stop = sum(periods) * TREF + START_S
     lines = bench.preamble(f"OTA current at {phase_deg:.3f} degrees", FRONT_CELLS)
     lines.append(f".include {STDCELLS}")
     lines += drive_lines(phase_deg, stop, ref_q_skew_deg)
@@ -262,15 +269,28 @@ def phase_current_deck(bench, phase_deg, out_name, hold_v, static_aux=False, ref
     return lines, stop
 
 
-def ota_current(bench, phase_deg, hold_v, tag, static_aux=False, ref_q_skew_deg=0.0):
-    """Mean current the OTA sources into vf over the last whole periods, in A."""
+def ota_current(bench, phase_deg, hold_v, tag, static_aux=False, ref_q_skew_deg=0.0,
+                periods=(SETTLE_PERIODS, AVERAGE_PERIODS)):
+    """Mean current the OTA sources into vf over the last whole periods, in A.
+
+    periods gives the settling and averaging periods of the run.
+    """
+    settle, average = periods
+    if settle < 1 or average < 1:
+        raise BenchError(f"{settle} settling and {average} averaging periods are too few")
     name = f"{tag}_{phase_deg:.3f}".replace(".", "p").replace("-", "m")
     lines, stop = phase_current_deck(bench, phase_deg, f"{name}.txt", hold_v, static_aux,
-                                     ref_q_skew_deg)
+                                     ref_q_skew_deg, periods)
     bench.run(name, lines)
-    table = bench.table(f"{name}.txt", ["i"])
+    return last_periods_mean(bench.table(f"{name}.txt", ["i"]), stop, average)
+
+
+def last_periods_mean(table, stop, average):
+    """Mean OTA current over the last average whole periods before stop, A."""
     end = min(stop, table["x"][-1]) * (1 - 1e-9)
-    start = end - AVERAGE_PERIODS * TREF
+    if end < stop * (1 - 1e-6):
+        raise measure.MeasureError(f"OTA current run stopped at {table['x'][-1]:.4e} s, not {stop:.4e} s")
+    start = end - average * TREF
     # i(vhold) is positive when current enters vf from the OTA
     return float(np.mean(measure.cycle_means(table["x"], table["i"], TREF, start, end)))
 
@@ -289,8 +309,9 @@ def slope_and_zero(phase_low, current_low, phase_high, current_high):
 def detector_gain(bench, step_deg=10.0, centre_deg=LOCK_DEG):
     """K_PD from two phases around the locked phase, with the zero-current phase."""
     hold_v = bench.vdd / 2
-    low = ota_current(bench, centre_deg - step_deg, hold_v, "kpd")
-    high = ota_current(bench, centre_deg + step_deg, hold_v, "kpd")
+    periods = (GAIN_SETTLE_PERIODS, GAIN_AVERAGE_PERIODS)
+    low = ota_current(bench, centre_deg - step_deg, hold_v, "kpd", periods=periods)
+    high = ota_current(bench, centre_deg + step_deg, hold_v, "kpd", periods=periods)
     k_pd, zero = slope_and_zero(centre_deg - step_deg, low, centre_deg + step_deg, high)
     if k_pd <= 0:
         raise BenchError(f"K_PD {k_pd:.3e} A/rad has the wrong sign")
