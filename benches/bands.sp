@@ -27,11 +27,11 @@ v_band2 band2 0 {vdd*bit2}
 * bands_post.py takes the effective Vctrl from the gate mean, so the stretch
 * only needs to be close.
 v_ctrl ctrl_set 0 pwl(
-+ 0n     0.6     3.5n   0.6
-+ 3.6n   0.1     7.0n   0.1
-+ 7.1n   0.0     10.5n  0.0
-+ 10.6n  1.1     14.0n  1.1
-+ 14.1n  1.225   17.5n  1.225)
++ 0n     0.6     17.0n  0.6
++ 17.1n  0.1     20.5n  0.1
++ 20.6n  0.0     24.0n  0.0
++ 24.1n  1.1     27.5n  1.1
++ 27.6n  1.225   31.0n  1.225)
 * about 400 ohm source, as R3 of the loop filter
 xr_ctrl ctrl_set vctrl 0 rppd w=0.5u l=0.5u
 
@@ -49,10 +49,7 @@ xdiv1 tank_p tank_n 0 d1_i_p d1_i_n d1_q_p d1_q_n vdd 0 el_div2 itail=1.6
 xc_lo_p tank_p 0 cap_cmim w=5.77u l=5.77u
 xc_lo_n tank_n 0 cap_cmim w=5.77u l=5.77u
 
-* The tank is kicked to about 0.9 V differential at 0.1 ns, near its running
-* amplitude, because from the standard kick it took 15 ns at tt and more than
-* 31 ns at ss_hot to grow, and the frequency rises with the amplitude.
-i_kick tank_p tank_n pwl(0 0 0.10n 0 0.15n 46m 0.20n 0)
+.include $ROOT/benches/kick.inc
 
 * ---------------------------------------------------------------------------
 * One run per band
@@ -73,7 +70,7 @@ foreach code 0 1 2 3 4 5 6 7
   foreach cell 1 2 3 4 5
     alter @d.xvco.xvar{$cell}.dsubw[temp] = 27
   end
-  tran 2p 17.5n 0 2p
+  tran 2p 31n 0 2p
   let tank = v(tank_p) - v(tank_n)
   * gate movement from each group's bias, two fifths of the varactor in A
   let gate_a = (v(xvco.gate_a_p) + v(xvco.gate_a_n)) / 2

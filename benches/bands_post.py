@@ -19,11 +19,11 @@ TARGET = 2.4e9
 
 # (nominal Vctrl, window start, window stop) as driven by bands.sp
 PLATEAUS = [
-    (0.6,  1.5e-9,  3.5e-9),
-    (0.2,  5.0e-9,  7.0e-9),
-    (0.1,  8.5e-9, 10.5e-9),
-    (1.0, 12.0e-9, 14.0e-9),
-    (1.1, 15.5e-9, 17.5e-9),
+    (0.6, 15.0e-9, 17.0e-9),
+    (0.2, 18.5e-9, 20.5e-9),
+    (0.1, 22.0e-9, 24.0e-9),
+    (1.0, 25.5e-9, 27.5e-9),
+    (1.1, 29.0e-9, 31.0e-9),
 ]
 COLUMNS = ["tank", "vctrl", "gate", "ivco"]
 

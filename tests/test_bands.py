@@ -67,7 +67,7 @@ def test_points_take_frequency_from_crossings_and_vctrl_less_gate():
 
 def test_points_fail_on_a_record_that_stops_early():
     table = record(2.35e9, 0.6, 0.0)
-    short = {name: values[table["x"] < 12e-9] for name, values in table.items()}
+    short = {name: values[table["x"] < 20e-9] for name, values in table.items()}
     with pytest.raises(measure.MeasureError):
         bands_post.band_points(short)
 

@@ -4,12 +4,10 @@
 
 import json
 import pathlib
-import re
 
 import numpy as np
 import pytest
 
-import bands_post
 import loop_ac
 import measure
 import pd_common as pd
@@ -20,11 +18,6 @@ CASES = pathlib.Path(__file__).resolve().parent / "cases"
 K_PD_SHARE      = 2.5e-3
 LOCK_PHASE_DEG  = 0.05
 DELAY_PS        = 1.5
-POINT_VCTRL_V   = 4e-3
-POINT_HZ        = 2.5e6
-SETTLED_SHARE   = 0.98
-EDGE_GHZ        = 0.5e-3
-OVERLAP_PCT     = 0.5
 
 
 def load(name):
@@ -87,64 +80,6 @@ def test_delays_agree_with_the_present_deck():
     for corner, case in record["corners"].items():
         for name in ("converter_delay_ps", "detector_step_delay_ps"):
             assert case["shortened"][name] == pytest.approx(case["present"][name], abs=DELAY_PS), (corner, name)
-
-
-# ---------------------------------------------------------------------------
-# Band curves
-# ---------------------------------------------------------------------------
-
-def bands_deck_stop():
-    text = (pathlib.Path(pd.BANDS_DECK)).read_text()
-    found = re.findall(r"(?m)^\s*tran\s+2p\s+(\S+)n\s+0\s+2p\s*$", text)
-    assert len(found) == 1, "bands.sp must hold one tran at a 2 ps step"
-    return float(found[0]) * 1e-9
-
-
-def test_band_curves_use_the_shortened_deck():
-    for case in load("band_curves.json")["corners"].values():
-        after = case["shortened"]
-        assert after["stop_s"] == pytest.approx(bands_deck_stop())
-        assert [tuple(plateau) for plateau in after["plateaus"]] == \
-            [tuple(plateau) for plateau in bands_post.PLATEAUS]
-        assert after["stop_s"] == pytest.approx(bands_post.PLATEAUS[-1][2])
-
-
-def test_band_points_keep_their_control_voltage():
-    for corner, case in load("band_curves.json")["corners"].items():
-        for before, after in zip(case["present"]["points"], case["shortened"]["points"]):
-            assert len(before) == len(after) == len(bands_post.PLATEAUS)
-            for (v_before, _), (v_after, _) in zip(before, after):
-                assert v_after == pytest.approx(v_before, abs=POINT_VCTRL_V), corner
-
-
-def test_band_points_agree_where_the_present_tank_had_its_amplitude():
-    record = load("band_curves.json")
-    assert {"tt", "ss_hot"} <= set(record["corners"])
-    for corner, case in record["corners"].items():
-        before, after = case["present"], case["shortened"]
-        compared = 0
-        for band in range(bands_post.BANDS):
-            for point, (old, new) in enumerate(zip(before["points"][band], after["points"][band])):
-                if before["amplitude_v"][band][point] < SETTLED_SHARE * after["amplitude_v"][band][point]:
-                    continue
-                compared += 1
-                assert new[1] == pytest.approx(old[1], abs=POINT_HZ), (corner, band, point)
-        assert compared >= 10, corner
-
-
-def test_band_figures_agree_at_tt():
-    before, after = (load("band_curves.json")["corners"]["tt"][key]["figures"] for key in ("present", "shortened"))
-    for name in ("f_low_ghz", "f_high_ghz"):
-        assert after[name] == pytest.approx(before[name], abs=EDGE_GHZ)
-    assert after["overlap_min_pct"] == pytest.approx(before["overlap_min_pct"], abs=OVERLAP_PCT)
-    assert after["hold_band"] == before["hold_band"]
-
-
-def test_shortened_tank_reaches_its_amplitude_in_the_first_plateau():
-    # every band within 25% of its last plateau's amplitude from the first plateau on
-    for corner, case in load("band_curves.json")["corners"].items():
-        for amplitudes in case["shortened"]["amplitude_v"]:
-            assert amplitudes[0] == pytest.approx(amplitudes[-1], rel=0.25), corner
 
 
 # ---------------------------------------------------------------------------

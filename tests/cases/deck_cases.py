@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 #
 # python3 tests/cases/deck_cases.py KIND OUT CORNER:PRESENT:SHORTENED ...
-# KIND is detector_gain, loop_delay or band_curves. PRESENT and SHORTENED are
+# KIND is detector_gain or loop_delay. PRESENT and SHORTENED are
 # folders holding the runs of one corner. Each folder must hold the corner's
 # header.spice, or the run must name a folder that does (CORNER:A:B:HEADER).
 
@@ -12,14 +12,9 @@ import pathlib
 import re
 import sys
 
-import numpy as np
-
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "model"))
 
-import bands_post  # noqa: E402
-import el_model  # noqa: E402
 import loop_ac  # noqa: E402
 import measure  # noqa: E402
 import pd_common as pd  # noqa: E402
@@ -28,17 +23,8 @@ import pd_common as pd  # noqa: E402
 # Deck settings before and after
 # ---------------------------------------------------------------------------
 
-PRESENT_GAIN_PERIODS   = (4, 3)
-PRESENT_DELAY_PERIODS  = 4
-PRESENT_PLATEAUS = [
-    (0.6, 15.0e-9, 17.0e-9),
-    (0.2, 18.5e-9, 20.5e-9),
-    (0.1, 22.0e-9, 24.0e-9),
-    (1.0, 25.5e-9, 27.5e-9),
-    (1.1, 29.0e-9, 31.0e-9),
-]
-PRESENT_BANDS_STOP_S   = 31e-9
-SHORTENED_BANDS_STOP_S = 17.5e-9
+PRESENT_GAIN_PERIODS  = (4, 3)
+PRESENT_DELAY_PERIODS = 4
 
 
 class CaseError(RuntimeError):
@@ -95,26 +81,6 @@ def delay_figures(folder, periods, vdd):
             "detector_step_delay_ps": to_detector * 1e12, "cpu_s": cpu(folder, ["loop_ac_delay"])}
 
 
-def band_figures(folder, plateaus, stop, vdd):
-    bands_post.PLATEAUS = plateaus
-    curves, amplitudes, currents = [], [], []
-    for band in range(bands_post.BANDS):
-        table = measure.load_table(pathlib.Path(folder) / f"bands_b{band}.txt", bands_post.COLUMNS)
-        if table["x"][-1] < stop * (1 - 1e-6):
-            raise CaseError(f"{folder} band {band} stops at {table['x'][-1]:.4e} s")
-        curves.append(bands_post.band_points(table))
-        amplitudes.append([float(np.max(np.abs(table["tank"][(table["x"] >= start) & (table["x"] <= end)])))
-                           for _, start, end in plateaus])
-        _, start, end = plateaus[0]
-        currents.append(bands_post.window_mean(table["x"], table["ivco"], start, end))
-    figures = bands_post.figures_for(curves, el_model.HOLD_FRACTION * vdd)
-    figures["vco_ma"] = max(currents) * 1e3
-    return {"stop_s": stop, "plateaus": [list(plateau) for plateau in plateaus],
-            "points": [[[float(v), float(f)] for v, f in points] for points in curves],
-            "amplitude_v": amplitudes, "figures": {name: float(value) for name, value in figures.items()},
-            "cpu_s": cpu(folder, ["band_curves"])}
-
-
 # ---------------------------------------------------------------------------
 # Cases
 # ---------------------------------------------------------------------------
@@ -127,10 +93,6 @@ def case(kind, present, shortened, header):
     if kind == "loop_delay":
         return (delay_figures(present, PRESENT_DELAY_PERIODS, vdd),
                 delay_figures(shortened, loop_ac.DELAY_PERIODS, vdd))
-    if kind == "band_curves":
-        shortened_plateaus = [tuple(plateau) for plateau in bands_post.PLATEAUS]
-        return (band_figures(present, PRESENT_PLATEAUS, PRESENT_BANDS_STOP_S, vdd),
-                band_figures(shortened, shortened_plateaus, SHORTENED_BANDS_STOP_S, vdd))
     raise CaseError(f"unknown kind {kind!r}")
 
 
