@@ -293,6 +293,19 @@ def xor_duty(lag_cycles):
     return 2 * np.minimum(lag, 1 - lag)
 
 
+def xor_waveform(lag_cycles):
+    """Duty and first rising point, in halves, of ref I XOR div I."""
+    lag = np.mod(lag_cycles, 1.0)
+    return 2 * np.minimum(lag, 1 - lag), np.where(lag <= 0.5, 0.0, 2 * lag - 1)
+
+
+def high_time(waveform, time_cycles):
+    duty, start = waveform
+    halves = 2 * np.asarray(time_cycles, float) - start
+    whole = np.floor(halves)
+    return 0.5 * (whole * duty + np.minimum(halves - whole, duty))
+
+
 def xor_high_time(lag_cycles, time_cycles):
     """Time in cycles for which ref I XOR div I is high from 0 to time_cycles.
 
@@ -300,20 +313,15 @@ def xor_high_time(lag_cycles, time_cycles):
     duty d, from the start of the half when div I lags by under half a
     cycle, else from 2 lag - 1 halves on.
     """
-    lag = np.mod(lag_cycles, 1.0)
-    duty = xor_duty(lag)
-    start = np.where(lag <= 0.5, 0.0, 2 * lag - 1)
-    halves = 2 * np.asarray(time_cycles, float) - start
-    whole = np.floor(halves)
-    return 0.5 * (whole * duty + np.minimum(halves - whole, duty))
+    return high_time(xor_waveform(lag_cycles), time_cycles)
 
 
 def pair_share(lag_cycles, begin, width):
     """Mean over a step of the two XORs that feed one average, the second a quarter cycle later."""
-    end = begin + width
-    total = (xor_high_time(lag_cycles, end) - xor_high_time(lag_cycles, begin)
-             + xor_high_time(lag_cycles, end - 0.25) - xor_high_time(lag_cycles, begin - 0.25))
-    return total / (2 * width)
+    lag = np.asarray(lag_cycles, float)
+    times = np.array([begin + width, begin, begin + width - 0.25, begin - 0.25]).reshape((4,) + (1,) * lag.ndim)
+    high = high_time(xor_waveform(lag), times)
+    return (high[0] - high[1] + high[2] - high[3]) / (2 * width)
 
 
 class BeatPath:
@@ -339,7 +347,7 @@ class BeatPath:
     def advance(self, lag_cycles, begin, width):
         """Move the averages and latches on by width cycles from reference time begin, in cycles."""
         lag = np.asarray(lag_cycles, float)
-        share = np.vstack([pair_share(lag, begin, width), pair_share(lag + 0.25, begin, width)])
+        share = pair_share(np.vstack([lag, lag + 0.25]), begin, width)
         self.average += (share - self.average) * -np.expm1(-width * self.tref / self.tau)
         self.level = np.where(self.average > self.high, True, np.where(self.average < self.low, False, self.level))
 
