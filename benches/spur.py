@@ -3,14 +3,17 @@
 # ---------------------------------------------------------------------------
 
 import dataclasses
+import itertools
 import json
 import math
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
 
+import bands_post
 import loop_ac
 import measure
 import pd_common as pd
@@ -23,13 +26,20 @@ import el_spur  # noqa: E402
 
 SEARCH_RUNS        = 4
 SEARCH_TOLERANCE_A = 0.3e-6
+# first step only, near the slope at lock at tt (707 uA/rad, search of the spur bench)
+SEARCH_SLOPE_A_DEG = 12.3e-6
+SEARCH_STEP_DEG    = 0.5
 TARGETS_HZ         = (2.32e9, 2.40e9, 2.48e9)
 RIPPLE_SETTLE      = 5
-RIPPLE_PERIODS     = 6
+RIPPLE_PERIODS     = 5
 HARMONICS          = (1, 2, 3)
 CONVERTERS         = ("ref_i", "ref_q", "div_i", "div_q")
 # ref Q source delay in degrees, set in the environment by make spur-quad
 REF_Q_SKEW         = "SIGNOFF_REF_Q_SKEW_DEG"
+# Kvco is taken from 17 to 20 ns, within 0.1 MHz/V of its value from 20 to 25 ns
+KVCO_RUN_S         = 20e-9
+KVCO_WINDOW_S      = 3e-9
+KVCO_TRAN          = re.compile(r"^(tran\s+\S+\s+)(\S+)(.*)$")
 
 
 # ---------------------------------------------------------------------------
@@ -68,13 +78,21 @@ def spur_dbc(amplitudes, kvco, fref=pd.FREF):
 
 
 def ripple(t, v, start, periods, fref=pd.FREF):
-    """Peak amplitudes at k*fref over whole periods, after removing the linear drift."""
-    t = np.asarray(t, float)
+    """Peak amplitudes at k*fref over whole periods, fitted together with a linear drift.
+
+    A drift removed on its own first would take part of the fundamental
+    with it (about 0.6/periods**2 of it) and leave the rest in the higher
+    harmonics, so the drift and the harmonics are fitted at once.
+    """
     stop = start + periods / fref
     grid, samples = measure.resample(t, v, start, stop, periods * 400)
-    trend = np.polyfit(grid - start, samples, 1)
-    flat = np.asarray(v, float) - np.polyval(trend, t - start)
-    return {k: measure.fourier_amplitude(t, flat, k * fref, start, periods) for k in HARMONICS}
+    angle = 2 * np.pi * fref * (grid - start)
+    columns = [np.ones_like(grid), (grid - start) * fref]
+    for k in HARMONICS:
+        columns += [np.cos(k * angle), np.sin(k * angle)]
+    fitted = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)[0]
+    return {k: float(math.hypot(*fitted[2 * index + 2:2 * index + 4]))
+            for index, k in enumerate(HARMONICS)}
 
 
 def edge_count(t, v, level):
@@ -178,6 +196,33 @@ def ripple_deck(bench, phase_deg, band, hold_v, out_name="spur_ripple.txt", stat
     return lines, stop
 
 
+def locked_figures(table, edges, stop, parameters, kvco, load, response, periods=RIPPLE_PERIODS):
+    """Ripple, spur, converter errors and model fits over the last periods of a ripple run."""
+    t = table["x"]
+    start = min(stop, t[-1]) * (1 - 1e-9) - periods * pd.TREF
+    amplitudes = ripple(t, table["vctrl"], start, periods)
+
+    # Converter errors come from this run's edges and path mismatch from the
+    # OTA current at 2fref, which the model then predicts from. The full
+    # model also takes the detector's own offsets from the current at fref.
+    # The OTA rolls off well below the detector pole, so the measured
+    # detector and OTA response stands in for the pole.
+    errors, lag, origin = edge_errors(edges["x"], edges, start, start + periods * pd.TREF)
+    at_fref, at_2fref = (current_phasor(t, table["i"], k, origin, start, periods) for k in (1, 2))
+    predicted = el_spur.fit_path_mismatch(errors, at_2fref, parameters, lag, response)
+    full = predicted
+    for _ in range(2):
+        full = el_spur.fit_detector_duty(full, at_fref, parameters, lag, response)
+        full = el_spur.fit_path_mismatch(full, at_2fref, parameters, lag, response)
+    modelled = el_spur.ripple(predicted, parameters, loads=load, response=response)
+    full_ripple = el_spur.ripple(full, parameters, loads=load, response=response)
+    return {"start": start, "amplitudes": amplitudes, "errors": full, "lag": lag,
+            "modelled": modelled, "full_ripple": full_ripple,
+            "spur_dbc": spur_dbc(amplitudes, kvco),
+            "spur_model_dbc": el_spur.spur_dbc(modelled, kvco, pd.FREF),
+            "spur_model_full_dbc": el_spur.spur_dbc(full_ripple, kvco, pd.FREF)}
+
+
 def edges_name(out_name):
     return out_name.replace(".txt", "_edges.txt")
 
@@ -235,11 +280,11 @@ def tuning_loads(bench, point):
 # Bench
 # ---------------------------------------------------------------------------
 
-def next_guess(points, slope_a_deg):
+def next_guess(points, slope_a_deg, least_deg=0.0):
     """Next phase: the bracketing secant once the current has changed sign, else a slope step.
 
     Without a sign change, two points give their own secant and one point
-    steps by the given slope in A/deg.
+    steps by the given slope in A/deg, by at least least_deg.
     """
     if any(p[1] < 0 for p in points) and any(p[1] > 0 for p in points):
         return next_phase(points)
@@ -251,40 +296,89 @@ def next_guess(points, slope_a_deg):
     phase, current = min(points, key=lambda p: abs(p[1]))
     if not slope_a_deg > 0:
         raise measure.MeasureError("the detector slope is not positive")
-    return phase - current / slope_a_deg
+    return phase - math.copysign(max(abs(current) / slope_a_deg, least_deg), current)
 
 
-def lock_phase(bench, vctrl, guess_deg, slope_a_rad, tag="locked", static_aux=False,
-               ref_q_skew_deg=0.0):
-    """Phase where the OTA current, held at vctrl, averages zero.
+def local_gain(points, least_deg=SEARCH_STEP_DEG):
+    """K_PD in A/rad from the two search points nearest zero current at least least_deg apart.
 
-    The first guess and slope come from the bench's detector gain runs,
-    so a run at the operating point usually lands within the tolerance on
-    its second try.
+    Two points closer than that would divide the averaging noise of the
+    current by a small phase step.
     """
-    slope = slope_a_rad * math.pi / 180.0
+    pairs = [pair for pair in itertools.combinations(points, 2)
+             if abs(pair[0][0] - pair[1][0]) >= 0.999 * least_deg]
+    if not pairs:
+        raise measure.MeasureError("no two search points span a slope")
+    first, second = min(pairs, key=lambda pair: abs(pair[0][1]) + abs(pair[1][1]))
+    slope = pd.slope_and_zero(first[0], first[1], second[0], second[1])[0]
+    if not slope > 0:
+        raise measure.MeasureError(f"K_PD {slope:.3e} A/rad is not positive")
+    return slope
+
+
+def search(bench, vctrl, phase, slope_a_deg, least_deg, least_runs, tag, static_aux,
+           ref_q_skew_deg):
+    """Phases tried until the OTA current, held at vctrl, averages within the tolerance of zero."""
     points = []
-    phase = guess_deg
     for _ in range(SEARCH_RUNS):
         current = pd.ota_current(bench, phase, vctrl, tag, static_aux, ref_q_skew_deg)
         points.append((phase, current))
-        if abs(current) < SEARCH_TOLERANCE_A:
+        if len(points) >= least_runs and min(abs(p[1]) for p in points) < SEARCH_TOLERANCE_A:
             break
-        phase = next_guess(points, slope)
+        phase = next_guess(points, slope_a_deg, least_deg)
     phase, current = min(points, key=lambda p: abs(p[1]))
     if abs(current) > 10 * SEARCH_TOLERANCE_A:
         raise pd.BenchError(f"phase search ended {current * 1e6:.2f} uA from zero")
     return phase, current, points
 
 
-def model_parameters(bench):
-    """Detector gain, pole and filter from the bench's own block runs."""
-    loop = loop_ac.loop_parameters(bench, extremes=False)
+def lock_phase(bench, vctrl, guess_deg, slope_a_rad, tag="locked", static_aux=False,
+               ref_q_skew_deg=0.0):
+    """Locked phase from a guess and slope of detector gain runs, with the residual current."""
+    return search(bench, vctrl, guess_deg, slope_a_rad * math.pi / 180.0, 0.0, 1, tag,
+                  static_aux, ref_q_skew_deg)
+
+
+def lock_and_gain(bench, vctrl, start_deg, ref_q_skew_deg=0.0):
+    """Locked phase, residual current, K_PD at lock and the points, with no detector gain run.
+
+    The first step takes the nominal slope and at least SEARCH_STEP_DEG,
+    and the search runs at least twice, so its own points give K_PD.
+    """
+    phase, current, points = search(bench, vctrl, start_deg, SEARCH_SLOPE_A_DEG,
+                                    SEARCH_STEP_DEG, 2, "locked", False, ref_q_skew_deg)
+    return phase, current, local_gain(points), points
+
+
+def filter_parameters(bench, curves, hold_v):
+    """Model parameters with the drawn filter and the band frequencies at hold_v.
+
+    K_PD, Kvco, the tuning capacitance and the pole follow from the later runs.
+    """
     r1, c1, c2, r3 = el_params.loop_filter(bench)
-    return el_model.Parameters(
-        band_hz=loop["band_hz"], kvco_hz_v=loop["kvco"], k_pd=loop["k_pd"], i_max=1.0,
-        r1=r1, c1=c1, c2=c2, r3=r3, c_vctrl=loop["vctrl_cap"], vdd=bench.vdd,
-        pd_pole_hz=loop["pd_pole"]), loop
+    band_hz = [bands_post.local_fit(points, hold_v)[0] for points in curves]
+    return el_model.Parameters(band_hz=band_hz, kvco_hz_v=math.nan, k_pd=math.nan, i_max=1.0,
+                               r1=r1, c1=c1, c2=c2, r3=r3, vdd=bench.vdd)
+
+
+def kvco_at(bench, band, vctrl, step=pd.VCO_STEP_V):
+    """Kvco in Hz/V from two VCO points around vctrl, run for KVCO_RUN_S only."""
+    lines = pd.vco_deck(bench, [(band, vctrl - step), (band, vctrl + step)], "vco_kvco.txt")
+    runs = [index for index, line in enumerate(lines) if KVCO_TRAN.match(line)]
+    if len(runs) != 1:
+        raise pd.BenchError("the VCO deck has no single tran line to shorten")
+    lines[runs[0]] = KVCO_TRAN.sub(lambda match: f"{match[1]}{KVCO_RUN_S:.3e}{match[3]}",
+                                   lines[runs[0]])
+    bench.run("vco_kvco", lines)
+    table = bench.table("vco_kvco.txt", ["low", "high"])
+    start = table["x"][-1] - KVCO_WINDOW_S
+    if start < KVCO_RUN_S - 2 * KVCO_WINDOW_S:
+        raise measure.MeasureError("the VCO run ended early")
+    low, high = (measure.frequency(table["x"], table[name], 0.0, start) for name in ("low", "high"))
+    kvco = (high - low) / (2 * step)
+    if kvco <= 0:
+        raise pd.BenchError(f"Kvco {kvco:.3e} Hz/V is not positive")
+    return kvco
 
 
 def main():
@@ -296,12 +390,20 @@ def main():
     # the loaded filter impedance at fref, taken over every band that the
     # search can accept at 2.32, 2.40 and 2.48 GHz at the Vctrl where the
     # loop settles. The search and the ripple run at that point.
+    #
+    # A run, and so every mismatch sample at its own models, rests on these
+    # decks alone: the band curves, the filter AC, the tuning port at each
+    # candidate, the short-circuit AC of detector and OTA, Kvco, the phase
+    # search and the ripple run. K_PD is the search's own slope at lock, so
+    # the detector gain and loop delay decks of loop_ac are not run.
     bench = pd.Bench()
     hold_v = el_model.HOLD_FRACTION * bench.vdd
     skew_deg = float(os.environ.get(REF_Q_SKEW, "0") or 0)
 
-    parameters, loop = model_parameters(bench)
-    points = operating_candidates(loop["curves"], hold_v)
+    # operating point
+    curves = pd.band_curves(bench)
+    parameters = filter_parameters(bench, curves, hold_v)
+    points = operating_candidates(curves, hold_v)
     loads = [tuning_loads(bench, point) for point in points]
     impedances = [el_spur.filter_impedance(parameters, pd.FREF, load) for load in loads]
     point = worst_point(points, impedances)
@@ -312,49 +414,36 @@ def main():
     parameters.c_vctrl = load[at_fref].imag / (2 * math.pi * at_fref)
 
     band, vctrl = point["band"], point["vctrl"]
-    step = pd.VCO_STEP_V
-    low, high = pd.vco_frequencies(bench, [(band, vctrl - step), (band, vctrl + step)], "vco_kvco")
-    kvco = (high - low) / (2 * step)
-    if kvco <= 0:
-        raise pd.BenchError(f"Kvco {kvco:.3e} Hz/V is not positive")
+    kvco = kvco_at(bench, band, vctrl)
 
+    # detector and OTA response
+    # The model takes the response itself, so the pole in the record is the
+    # response's own -3 dB point rather than the detector's alone.
     harmonics = [k * pd.FREF for k in HARMONICS]
-    response = detector_transfer(bench.table("loop_ac_short.txt", ["re", "im"]), harmonics)
+    bench.run("loop_ac_short", loop_ac.ac_deck(bench, band, vctrl, shorted=True))
+    short = bench.table("loop_ac_short.txt", ["re", "im"])
+    response = detector_transfer(short, harmonics)
+    parameters.pd_pole_hz = loop_ac.pole_frequency(short["x"], short["re"] + 1j * short["im"])
 
-    guess = loop["lock_deg"] + skew_deg / 2
-    phase, current, searched = lock_phase(bench, vctrl, guess, loop["k_pd"],
-                                          ref_q_skew_deg=skew_deg)
+    # locked phase and K_PD
+    phase, current, k_pd, searched = lock_and_gain(bench, vctrl, pd.LOCK_DEG + skew_deg / 2,
+                                                   skew_deg)
+    parameters.k_pd = k_pd
     runs = len(searched)
 
+    # locked ripple
     lines, stop = ripple_deck(bench, phase, band, vctrl, ref_q_skew_deg=skew_deg)
     bench.run("spur_ripple", lines)
     table = bench.table("spur_ripple.txt", ["vctrl", "i", "beatf", "beatq"])
     edges = bench.table(edges_name("spur_ripple.txt"), list(CONVERTERS))
-    t = table["x"]
-    start = min(stop, t[-1]) * (1 - 1e-9) - RIPPLE_PERIODS * pd.TREF
-    amplitudes = ripple(t, table["vctrl"], start, RIPPLE_PERIODS)
-    window = t >= start
-    beat_edges = edge_count(t[window], table["beatf"][window], bench.vdd / 2) + \
-        edge_count(t[window], table["beatq"][window], bench.vdd / 2)
-
-    # Converter errors come from this run's edges and path mismatch from the
-    # OTA current at 2fref, which the model then predicts from. The full
-    # model also takes the detector's own offsets from the current at fref.
-    # The OTA rolls off well below the detector pole, so the measured
-    # detector and OTA response stands in for the pole.
-    errors, lag, origin = edge_errors(edges["x"], edges, start, start + RIPPLE_PERIODS * pd.TREF)
-    at_fref, at_2fref = (current_phasor(t, table["i"], k, origin, start, RIPPLE_PERIODS)
-                         for k in (1, 2))
-    predicted = el_spur.fit_path_mismatch(errors, at_2fref, parameters, lag, response)
-    full = predicted
-    for _ in range(2):
-        full = el_spur.fit_detector_duty(full, at_fref, parameters, lag, response)
-        full = el_spur.fit_path_mismatch(full, at_2fref, parameters, lag, response)
-    modelled = el_spur.ripple(predicted, parameters, loads=load, response=response)
-    model_spur = el_spur.spur_dbc(modelled, kvco, pd.FREF)
-    full_ripple = el_spur.ripple(full, parameters, loads=load, response=response)
-    full_spur = el_spur.spur_dbc(full_ripple, kvco, pd.FREF)
-    measured_spur = spur_dbc(amplitudes, kvco)
+    found = locked_figures(table, edges, stop, parameters, kvco, load, response)
+    amplitudes, full, lag = found["amplitudes"], found["errors"], found["lag"]
+    modelled, full_ripple = found["modelled"], found["full_ripple"]
+    model_spur, full_spur = found["spur_model_dbc"], found["spur_model_full_dbc"]
+    measured_spur = found["spur_dbc"]
+    window = table["x"] >= found["start"]
+    beat_edges = edge_count(table["x"][window], table["beatf"][window], bench.vdd / 2) + \
+        edge_count(table["x"][window], table["beatq"][window], bench.vdd / 2)
 
     record = {"parameters": dataclasses.asdict(parameters), "kvco_hz_v": kvco,
               "loads": {f"{f:.6g}": [y.real, y.imag] for f, y in load.items()},
@@ -376,6 +465,7 @@ def main():
     print(f"lock_phase_deg = {phase:.3f}")
     print(f"search_residual_ua = {current * 1e6:.3f}")
     print(f"search_runs = {runs}")
+    print(f"k_pd_ua_rad = {k_pd * 1e6:.1f}")
     print(f"a1_mv = {amplitudes[1] * 1e3:.4f}")
     print(f"a2_mv = {amplitudes[2] * 1e3:.4f}")
     print(f"a3_mv = {amplitudes[3] * 1e3:.4f}")

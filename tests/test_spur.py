@@ -49,6 +49,17 @@ def test_ripple_separates_harmonics_and_drift():
     assert amplitudes[3] < 0.05e-3
 
 
+def test_ripple_takes_every_harmonic_over_the_same_reference_periods():
+    # five periods: a third harmonic taken over five of its own periods would
+    # pick up a third of the fundamental
+    t = np.linspace(0, 40e-9, 40001)
+    v = 0.6 + 1e-3 * np.sin(2 * np.pi * FREF * t) + 0.05e-3 * np.sin(6 * np.pi * FREF * t + 0.3)
+    amplitudes = spur.ripple(t, v, 10e-9, 5, FREF)
+    assert amplitudes[1] == pytest.approx(1e-3, rel=0.01)
+    assert amplitudes[2] < 0.005e-3
+    assert amplitudes[3] == pytest.approx(0.05e-3, rel=0.02)
+
+
 def test_ripple_rejects_short_record():
     t = np.linspace(0, 10e-9, 1001)
     with pytest.raises(measure.MeasureError):
@@ -99,6 +110,76 @@ def test_next_guess_steps_by_slope_then_secant():
     assert spur.next_guess([(90.0, 2e-6), (88.0, -2e-6)], 1e-6) == pytest.approx(89.0)
     with pytest.raises(measure.MeasureError):
         spur.next_guess([(90.0, 2e-6)], 0.0)
+
+
+def test_next_guess_keeps_the_least_step_towards_zero():
+    assert spur.next_guess([(90.0, 0.1e-6)], 11e-6, 0.5) == pytest.approx(89.5)
+    assert spur.next_guess([(90.0, -0.1e-6)], 11e-6, 0.5) == pytest.approx(90.5)
+    assert spur.next_guess([(90.0, 22e-6)], 11e-6, 0.5) == pytest.approx(88.0)
+
+
+# ---------------------------------------------------------------------------
+# Phase search and K_PD
+# ---------------------------------------------------------------------------
+
+def line(zero_deg, slope_a_deg):
+    return lambda phase: slope_a_deg * (phase - zero_deg)
+
+
+def test_local_gain_skips_a_pair_too_close_to_divide():
+    current = line(91.3, 12e-6)
+    # the two nearest points lie 0.01 degrees apart with 50 nA of averaging noise
+    points = [(90.0, current(90.0)), (91.25, current(91.25)), (91.26, current(91.26) + 50e-9)]
+    # the close pair alone would give 17 uA/deg
+    slope = spur.local_gain(points, 0.5)
+    assert slope == pytest.approx(12e-6 * 180 / math.pi, rel=0.01)
+
+
+def test_local_gain_rejects_one_point_or_a_falling_slope():
+    with pytest.raises(measure.MeasureError):
+        spur.local_gain([(90.0, 1e-6)], 0.5)
+    with pytest.raises(measure.MeasureError):
+        spur.local_gain([(90.0, 1e-6), (91.0, -1e-6)], 0.5)
+
+
+class SearchBench:
+    def __init__(self, current):
+        self.current = current
+        self.phases = []
+
+
+def search(monkeypatch, current, start=90.0):
+    bench = SearchBench(current)
+
+    def ota_current(bench, phase, hold_v, tag, static_aux=False, ref_q_skew_deg=0.0):
+        bench.phases.append(phase)
+        return bench.current(phase)
+
+    monkeypatch.setattr(spur.pd, "ota_current", ota_current)
+    return spur.lock_and_gain(bench, 0.45, start), bench.phases
+
+
+@pytest.mark.parametrize("zero, slope", [(91.3, 12e-6), (88.2, 8e-6), (90.0, 11e-6)])
+def test_lock_phase_finds_zero_and_slope_of_a_line(monkeypatch, zero, slope):
+    (phase, current, k_pd, points), phases = search(monkeypatch, line(zero, slope))
+    assert abs(current) < spur.SEARCH_TOLERANCE_A
+    assert phase == pytest.approx(zero, abs=spur.SEARCH_TOLERANCE_A / slope)
+    assert k_pd == pytest.approx(slope * 180 / math.pi, rel=1e-6)
+    assert 2 <= len(points) == len(phases) <= 3
+    assert abs(phases[1] - phases[0]) >= spur.SEARCH_STEP_DEG * 0.999
+
+
+def test_lock_phase_from_detector_gain_runs_stops_at_tolerance(monkeypatch):
+    bench = SearchBench(line(91.3, 12e-6))
+    monkeypatch.setattr(spur.pd, "ota_current",
+                        lambda bench, phase, *args: bench.phases.append(phase) or bench.current(phase))
+    phase, current, points = spur.lock_phase(bench, 0.6, 91.3, 12e-6 * 180 / math.pi)
+    assert len(points) == 1 and phase == 91.3 and abs(current) < 1e-12
+
+
+def test_lock_phase_fails_on_a_reversed_detector(monkeypatch):
+    with pytest.raises((measure.MeasureError, spur.pd.BenchError)):
+        search(monkeypatch, line(91.0, -11e-6))
 
 
 # ---------------------------------------------------------------------------
@@ -222,3 +303,39 @@ def test_detector_transfer_rejects_short_or_garbled_tables():
     garbled = {"x": f, "re": np.full_like(f, math.nan), "im": np.zeros_like(f)}
     with pytest.raises(measure.MeasureError):
         spur.detector_transfer(garbled, [3e8, 6e8, 9e8])
+
+
+# ---------------------------------------------------------------------------
+# Kvco run
+# ---------------------------------------------------------------------------
+
+class VcoBench:
+    vdd = 1.2
+
+    def __init__(self, stop_s):
+        self.stop_s = stop_s
+        self.decks = {}
+
+    def preamble(self, title, cells):
+        return [title]
+
+    def run(self, name, lines):
+        self.decks[name] = lines
+
+    def table(self, name, columns):
+        t = np.arange(0.0, self.stop_s, 2e-12)
+        return {"x": t, columns[0]: np.sin(2 * np.pi * 2.39e9 * t),
+                columns[1]: np.sin(2 * np.pi * 2.42e9 * t)}
+
+
+def test_kvco_run_is_shortened_and_reads_both_points():
+    bench = VcoBench(spur.KVCO_RUN_S)
+    assert spur.kvco_at(bench, 4, 0.45) == pytest.approx(30e6 / 0.2, rel=1e-3)
+    runs = [line for line in bench.decks["vco_kvco"] if line.startswith("tran ")]
+    assert runs == [f"tran 1p {spur.KVCO_RUN_S:.3e} 0 2p"]
+    assert spur.KVCO_RUN_S < spur.pd.VCO_RUN_S
+
+
+def test_kvco_run_that_ends_early_fails():
+    with pytest.raises(measure.MeasureError):
+        spur.kvco_at(VcoBench(0.5 * spur.KVCO_RUN_S), 4, 0.45)
