@@ -36,7 +36,8 @@ HARMONICS          = (1, 2, 3)
 CONVERTERS         = ("ref_i", "ref_q", "div_i", "div_q")
 # ref Q source delay in degrees, set in the environment by make spur-quad
 REF_Q_SKEW         = "SIGNOFF_REF_Q_SKEW_DEG"
-# Kvco is taken from 17 to 20 ns, within 0.1 MHz/V of its value from 20 to 25 ns
+# Kvco from 17 to 20 ns came within 0.1 MHz/V of its value from 20 to 25 ns
+# (spur bench at tt, at ff_cold and in two mismatch samples)
 KVCO_RUN_S         = 20e-9
 KVCO_WINDOW_S      = 3e-9
 KVCO_TRAN          = re.compile(r"^(tran\s+\S+\s+)(\S+)(.*)$")
@@ -394,8 +395,9 @@ def main():
     # A run, and so every mismatch sample at its own models, rests on these
     # decks alone: the band curves, the filter AC, the tuning port at each
     # candidate, the short-circuit AC of detector and OTA, Kvco, the phase
-    # search and the ripple run. K_PD is the search's own slope at lock, so
-    # the detector gain and loop delay decks of loop_ac are not run.
+    # search and the ripple run. K_PD is the slope of the search's own points
+    # near lock, so the detector gain and loop delay decks of loop_ac are not
+    # run.
     bench = pd.Bench()
     hold_v = el_model.HOLD_FRACTION * bench.vdd
     skew_deg = float(os.environ.get(REF_Q_SKEW, "0") or 0)

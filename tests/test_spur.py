@@ -2,7 +2,9 @@
 # test_spur.py   tests of the spur measurements
 # ---------------------------------------------------------------------------
 
+import json
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -339,3 +341,79 @@ def test_kvco_run_is_shortened_and_reads_both_points():
 def test_kvco_run_that_ends_early_fails():
     with pytest.raises(measure.MeasureError):
         spur.kvco_at(VcoBench(0.5 * spur.KVCO_RUN_S), 4, 0.45)
+
+
+# ---------------------------------------------------------------------------
+# Shorter runs against the earlier setting
+# ---------------------------------------------------------------------------
+
+CHECK = pathlib.Path(__file__).resolve().parent / "cases" / "spur_check.json"
+
+# Each limit is two to three times the largest shift that dropping one
+# averaging period of the earlier ripple run gave at tt, at ff_cold and in the
+# first two mismatch samples. The edge errors keep a floor of 0.01 (0.1 to
+# 0.3 ps) and the path skew one of 0.05 ps. The phases are held to twice the
+# search tolerance over K_PD.
+RESOLUTION = {
+    "spur_dbc":            ("dB",  0.1),
+    "a1_mv":               ("rel", 0.01),
+    "a2_mv":               ("rel", 0.05),
+    "a3_mv":               ("rel", 0.04),
+    "spur_model_dbc":      ("dB",  0.3),
+    "spur_model_full_dbc": ("dB",  0.15),
+    "div_lag_deg":         ("deg", 0.05),
+    "duty_ref_i_pct":      ("%",   0.01),
+    "duty_ref_q_pct":      ("%",   0.01),
+    "duty_div_i_pct":      ("%",   0.01),
+    "duty_div_q_pct":      ("%",   0.01),
+    "quad_ref_deg":        ("deg", 0.01),
+    "quad_div_deg":        ("deg", 0.01),
+    "path_gain_pct":       ("%",   0.01),
+    "path_skew_ps":        ("ps",  0.05),
+    "lag_offset_deg":      ("deg", 0.05),
+    "detector_div_i_pct":  ("%",   0.01),
+    "detector_div_q_pct":  ("%",   0.01),
+}
+LOCK_PHASE_DEG = 0.05
+KVCO_MHZ_V     = 0.3
+DROPPED        = ("kpd_", "loop_ac_delay", "loop_ac_divider", "loop_ac_cap")
+
+
+def check_runs():
+    runs = json.loads(CHECK.read_text())["runs"]
+    assert {"tt", "tt_sample_1", "tt_sample_2"} <= set(runs) and len(runs) >= 4
+    return runs
+
+
+def test_check_covers_nominal_samples_and_a_corner():
+    runs = check_runs()
+    for run in runs.values():
+        assert run["before_run"] != run["after_run"]
+
+
+@pytest.mark.parametrize("name", sorted(RESOLUTION))
+def test_shorter_runs_keep_every_figure(name):
+    unit, limit = RESOLUTION[name]
+    for run, pair in check_runs().items():
+        before, after = pair["before_recomputed"][name], pair["after"][name]
+        miss = abs(after / before - 1) if unit == "rel" else abs(after - before)
+        assert miss <= limit, f"{name} at {run}: {before} before, {after} after"
+
+
+def test_shorter_runs_keep_lock_phase_and_kvco():
+    for run, pair in check_runs().items():
+        before, after = pair["before"], pair["after"]
+        assert abs(after["lock_phase_deg"] - before["lock_phase_deg"]) <= LOCK_PHASE_DEG, run
+        assert abs(after["kvco_mhz_v"] - before["kvco_mhz_v"]) <= KVCO_MHZ_V, run
+
+
+def test_bench_uses_the_shorter_setting():
+    ripple_stop = (spur.RIPPLE_SETTLE + spur.RIPPLE_PERIODS) * spur.pd.TREF + spur.pd.START_S
+    for run, pair in check_runs().items():
+        old, new = pair["before_setting"], pair["after_setting"]
+        assert new["ripple_stop_s"] == pytest.approx(ripple_stop, rel=1e-6), run
+        assert new["ripple_stop_s"] < old["ripple_stop_s"]
+        assert new["vco_kvco_stop_s"] == pytest.approx(spur.KVCO_RUN_S, rel=1e-6), run
+        assert new["vco_kvco_stop_s"] < old["vco_kvco_stop_s"]
+        assert not [deck for deck in new["cpu_s"] if deck.startswith(DROPPED)], run
+        assert new["cpu_total_s"] < 0.8 * old["cpu_total_s"]
