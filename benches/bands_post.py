@@ -43,14 +43,13 @@ def window_mean(t, v, start, stop):
     return float(np.mean(samples))
 
 
-def band_points(table):
+def band_points(table, plateaus=PLATEAUS):
     """Effective Vctrl and frequency at each plateau, in plateau order."""
-    t = table["x"]
     points = []
-    for _, start, stop in PLATEAUS:
+    for _, start, stop in plateaus:
         # the varactor sees vctrl less the gate mean, so that is the control
-        effective = window_mean(t, table["vctrl"] - table["gate"], start, stop)
-        points.append((effective, measure.frequency(t, table["tank"], 0.0, start, stop)))
+        effective = table["vctrl"] - table["gate"]
+        points.append(measure.swept_point(table["x"], table["tank"], effective, 0.0, start, stop))
     return points
 
 
@@ -124,18 +123,20 @@ def write_table(path, points_by_band):
                 table.write(f"{band},{vctrl:.4f},{frequency / 1e9:.5f}\n")
 
 
+def band_figures(tables, hold, plateaus=PLATEAUS):
+    """Points of each band and the band figures from one wrdata table per band."""
+    points_by_band = [band_points(table, plateaus) for table in tables]
+    figures = figures_for(points_by_band, hold)
+    _, start, stop = plateaus[0]
+    figures["vco_ma"] = max(window_mean(table["x"], table["ivco"], start, stop) for table in tables) * 1e3
+    return points_by_band, figures
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     hold = el_model.HOLD_FRACTION * float(os.environ["SIGNOFF_VDD"])
-    points_by_band = []
-    currents = []
-    for band in range(BANDS):
-        table = measure.load_table(folder / f"bands_b{band}.txt", COLUMNS)
-        points_by_band.append(band_points(table))
-        _, start, stop = PLATEAUS[0]
-        currents.append(window_mean(table["x"], table["ivco"], start, stop))
-    figures = figures_for(points_by_band, hold)
-    figures["vco_ma"] = max(currents) * 1e3
+    tables = [measure.load_table(folder / f"bands_b{band}.txt", COLUMNS) for band in range(BANDS)]
+    points_by_band, figures = band_figures(tables, hold)
     write_table(folder / "bands_table.csv", points_by_band)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

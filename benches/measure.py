@@ -64,6 +64,63 @@ def frequency(t, v, level, start=None, stop=None):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
+def span_mean(t, v, start, stop):
+    """Mean of the piecewise-linear record v over start..stop."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if stop <= start or start < t[0] or stop > t[-1]:
+        raise MeasureError(f"span {start}..{stop} is outside the record {t[0]}..{t[-1]}")
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[inside], [stop]))
+    samples = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    area = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid))
+    return float(area / (stop - start))
+
+
+def swept_point(t, v, control, level, start, stop, least_periods=2):
+    """Control mean and frequency of v over the same whole periods in start..stop.
+
+    The rising and the falling crossings each give a span of whole periods, and
+    the frequency and the control mean are taken over that span, so the pair
+    stays on a linear curve while the control drifts. The two pairs are
+    averaged. An offset of v moves each span but leaves it whole periods long.
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    control = np.asarray(control, float)
+    if t.ndim != 1 or t.shape != v.shape or t.shape != control.shape:
+        raise MeasureError("time, signal and control differ in shape")
+    if len(t) < 2 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v)) and np.all(np.isfinite(control))):
+        raise MeasureError("record is empty or not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time is not increasing")
+    if stop <= start or start < t[0] or stop > t[-1]:
+        raise MeasureError(f"window {start}..{stop} is outside the record {t[0]}..{t[-1]}")
+
+    edges = {}
+    for edge in ("rise", "fall"):
+        times = crossings(t, v, level, edge)
+        edges[edge] = times[(times >= start) & (times <= stop)]
+        if len(edges[edge]) < least_periods + 1:
+            raise MeasureError(f"only {len(edges[edge])} {edge} crossings in {start}..{stop}")
+
+    # rise and fall must alternate at an even pace, or the record is not one tone
+    merged = np.sort(np.concatenate((edges["rise"], edges["fall"])))
+    kinds = np.isin(merged, edges["rise"])
+    if np.any(kinds[1:] == kinds[:-1]):
+        raise MeasureError("rise and fall crossings do not alternate")
+    periods = np.concatenate((np.diff(edges["rise"]), np.diff(edges["fall"])))
+    if np.max(periods) > 1.25 * np.median(periods) or np.min(periods) < 0.8 * np.median(periods):
+        raise MeasureError("periods are uneven")
+
+    controls = []
+    frequencies = []
+    for times in edges.values():
+        controls.append(span_mean(t, control, times[0], times[-1]))
+        frequencies.append((len(times) - 1) / (times[-1] - times[0]))
+    return float(np.mean(controls)), float(np.mean(frequencies))
+
+
 def phase_lag_deg(t, lead, lag, level, period):
     """Mean delay of lag's rising edges after lead's, in degrees of period."""
     lead_edges = crossings(t, lead, level, "rise")

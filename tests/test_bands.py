@@ -20,7 +20,7 @@ def line(slope, offset):
 
 
 def record(frequency, vctrl, gate, step=1e-12):
-    t = np.arange(0.0, 32e-9, step)
+    t = np.arange(0.0, bands_post.PLATEAUS[-1][2] + 1e-9, step)
     return {
         "x": t,
         "tank": np.sin(2 * np.pi * frequency * t),
@@ -65,9 +65,34 @@ def test_points_take_frequency_from_crossings_and_vctrl_less_gate():
         assert frequency == pytest.approx(2.35e9, rel=1e-5)
 
 
+def test_points_stay_on_the_curve_while_vctrl_settles():
+    # vctrl settles towards each plateau while the gate mean creeps up
+    length = bands_post.PLATEAUS[-1][2] + 1e-9
+    t = np.arange(0.0, length, 2e-12)
+    fine = np.linspace(0.0, length, 20 * len(t))
+    vctrl = np.full_like(fine, 0.6)
+    for (level, start, _), (previous, _, _) in zip(bands_post.PLATEAUS[1:], bands_post.PLATEAUS):
+        step = start - 1.4e-9
+        vctrl += np.where(fine > step, (level - previous) * (1 - np.exp(-(fine - step) / 0.8e-9)), 0.0)
+    gate = 0.02 + 1e6 * fine
+    rate = 2.2e9 + 90e6 * (vctrl - gate) + 30e6 * (vctrl - gate) ** 2
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(fine))))
+    table = {
+        "x": t,
+        "tank": 0.9 * np.sin(np.interp(t, fine, phase)),
+        "vctrl": np.interp(t, fine, vctrl),
+        "gate": np.interp(t, fine, gate),
+        "ivco": np.full_like(t, 5e-3),
+    }
+    points = bands_post.band_points(table)
+    for (nominal, _, _), (effective, frequency) in zip(bands_post.PLATEAUS, points):
+        assert abs(effective - nominal) < 0.15
+        assert frequency == pytest.approx(2.2e9 + 90e6 * effective + 30e6 * effective**2, abs=50e3)
+
+
 def test_points_fail_on_a_record_that_stops_early():
     table = record(2.35e9, 0.6, 0.0)
-    short = {name: values[table["x"] < 20e-9] for name, values in table.items()}
+    short = {name: values[table["x"] < bands_post.PLATEAUS[-2][2]] for name, values in table.items()}
     with pytest.raises(measure.MeasureError):
         bands_post.band_points(short)
 

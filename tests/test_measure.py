@@ -46,6 +46,79 @@ def test_phase_lag_sign():
 
 
 # ---------------------------------------------------------------------------
+# Swept tank
+# ---------------------------------------------------------------------------
+
+CURVE_HZ   = 2.35e9
+CURVE_HZ_V = 180e6
+CURVE_V    = 0.6
+
+
+def curve(control):
+    return CURVE_HZ + CURVE_HZ_V * (control - CURVE_V)
+
+
+def swept(control, offset=0.0, length=4e-9, step=2e-12):
+    """A tank that follows curve() as its control moves; control is a function of time."""
+    t = np.arange(0.0, length, step)
+    fine = np.linspace(0.0, length, 40 * len(t))
+    rate = curve(control(fine))
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(fine))))
+    return t, offset + 0.9 * np.sin(np.interp(t, fine, phase)), control(t)
+
+
+@pytest.mark.parametrize("control", [
+    lambda t: 0.55 + 40e6 * t,
+    lambda t: 0.70 - 25e6 * t,
+    lambda t: 0.62 - 0.08 * np.exp(-t / 0.7e-9),
+])
+def test_swept_point_lies_on_the_curve(control):
+    t, v, c = swept(control)
+    vctrl, frequency = measure.swept_point(t, v, c, 0.0, 1e-9, 3e-9)
+    assert min(control(1e-9), control(3e-9)) < vctrl < max(control(1e-9), control(3e-9))
+    assert frequency == pytest.approx(curve(vctrl), abs=5e3)
+
+
+def test_swept_point_is_not_the_window_mean():
+    t, v, c = swept(lambda t: 0.55 + 40e6 * t)
+    _, frequency = measure.swept_point(t, v, c, 0.0, 1e-9, 3e-9)
+    window = measure.span_mean(t, c, 1e-9, 3e-9)
+    assert abs(frequency - curve(window)) > 50e3
+
+
+def test_swept_point_ignores_an_offset():
+    t, v, c = swept(lambda t: 0.55 + 40e6 * t, offset=0.3)
+    vctrl, frequency = measure.swept_point(t, v, c, 0.0, 1e-9, 3e-9)
+    assert frequency == pytest.approx(curve(vctrl), abs=5e3)
+
+
+def test_span_mean_of_a_ramp():
+    t = np.linspace(0.0, 1.0, 11)
+    assert measure.span_mean(t, 2 * t, 0.25, 0.65) == pytest.approx(0.9)
+
+
+def test_swept_point_refuses_a_short_window():
+    t, v, c = swept(lambda t: 0.6 + 0 * t)
+    with pytest.raises(measure.MeasureError):
+        measure.swept_point(t, v, c, 0.0, 1e-9, 1.6e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.swept_point(t, v, c, 0.0, 3e-9, 5e-9)
+
+
+def test_swept_point_refuses_garbled_records():
+    t, v, c = swept(lambda t: 0.6 + 0 * t)
+    noisy = v + np.where(np.abs(v) < 0.05, 0.1 * (-1.0) ** np.arange(len(v)), 0.0)
+    bad_time = t.copy()
+    bad_time[500] = bad_time[499]
+    not_finite = c.copy()
+    not_finite[700] = np.nan
+    for record in [(t, noisy, c), (bad_time, v, c), (t, v, not_finite), (t, v[:-1], c),
+                   (t, np.zeros_like(v), c)]:
+        with pytest.raises(measure.MeasureError):
+            measure.swept_point(*record[:2], record[2], 0.0, 1e-9, 3e-9)
+
+
+# ---------------------------------------------------------------------------
 # Fourier components and cycle means
 # ---------------------------------------------------------------------------
 
