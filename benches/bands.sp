@@ -24,14 +24,15 @@ v_band2 band2 0 {vdd*bit2}
 * Vctrl plateaus for 0.6, 0.2, 0.1, 1.0 and 1.1 V. The varactor gates follow
 * a fast step on vctrl by about 20% and relax only over some 150 ns, so each
 * step is stretched by 1.25 about 0.6 V (the 0.1 V plateau is clipped at 0).
-* bands_post.py takes the effective Vctrl from the gate mean, so the stretch
-* only needs to be close.
+* bands_post.py takes the effective Vctrl from the gate mean over the same
+* whole periods as the frequency, so the stretch only needs to be close and
+* vctrl may still move within a window.
 v_ctrl ctrl_set 0 pwl(
-+ 0n     0.6     17.0n  0.6
-+ 17.1n  0.1     20.5n  0.1
-+ 20.6n  0.0     24.0n  0.0
-+ 24.1n  1.1     27.5n  1.1
-+ 27.6n  1.225   31.0n  1.225)
++ 0n     0.6     5.0n   0.6
++ 5.1n   0.1     8.0n   0.1
++ 8.1n   0.0     11.0n  0.0
++ 11.1n  1.1     14.0n  1.1
++ 14.1n  1.225   17.0n  1.225)
 * about 400 ohm source, as R3 of the loop filter
 xr_ctrl ctrl_set vctrl 0 rppd w=0.5u l=0.5u
 
@@ -49,7 +50,12 @@ xdiv1 tank_p tank_n 0 d1_i_p d1_i_n d1_q_p d1_q_n vdd 0 el_div2 itail=1.6
 xc_lo_p tank_p 0 cap_cmim w=5.77u l=5.77u
 xc_lo_n tank_n 0 cap_cmim w=5.77u l=5.77u
 
-.include $ROOT/benches/kick.inc
+* The tank is kicked at 0.15 ns to about 0.55 V differential in band 0 and
+* 0.8 V in band 7 at ss_hot, near its running amplitude there. At the slow
+* corners the amplitude settles with a time constant of some 5 ns, against
+* about 1.3 ns at tt, and the frequency rises with the amplitude. From the
+* standard start-up kick the tank needs 15 ns at tt to reach its amplitude.
+i_kick tank_p tank_n pwl(0 0 0.10n 0 0.15n 30m 0.20n 0)
 
 * ---------------------------------------------------------------------------
 * One run per band
@@ -70,7 +76,7 @@ foreach code 0 1 2 3 4 5 6 7
   foreach cell 1 2 3 4 5
     alter @d.xvco.xvar{$cell}.dsubw[temp] = 27
   end
-  tran 2p 31n 0 2p
+  tran 2p 17n 0 2p
   let tank = v(tank_p) - v(tank_n)
   * gate movement from each group's bias, two fifths of the varactor in A
   let gate_a = (v(xvco.gate_a_p) + v(xvco.gate_a_n)) / 2

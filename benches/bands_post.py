@@ -17,13 +17,15 @@ import el_model  # noqa: E402
 BANDS  = 8
 TARGET = 2.4e9
 
-# (nominal Vctrl, window start, window stop) as driven by bands.sp
+# (nominal Vctrl, window start, window stop) as driven by bands.sp. Each window
+# after the first starts 1.4 ns after its Vctrl step, and each holds at least
+# two whole periods of each edge.
 PLATEAUS = [
-    (0.6, 15.0e-9, 17.0e-9),
-    (0.2, 18.5e-9, 20.5e-9),
-    (0.1, 22.0e-9, 24.0e-9),
-    (1.0, 25.5e-9, 27.5e-9),
-    (1.1, 29.0e-9, 31.0e-9),
+    (0.6,  3.5e-9,  5.0e-9),
+    (0.2,  6.5e-9,  8.0e-9),
+    (0.1,  9.5e-9, 11.0e-9),
+    (1.0, 12.5e-9, 14.0e-9),
+    (1.1, 15.5e-9, 17.0e-9),
 ]
 COLUMNS = ["tank", "vctrl", "gate", "ivco"]
 
