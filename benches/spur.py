@@ -29,6 +29,8 @@ SEARCH_TOLERANCE_A = 0.3e-6
 # first step only, near the slope at lock at tt (707 uA/rad, search of the spur bench)
 SEARCH_SLOPE_A_DEG = 12.3e-6
 SEARCH_STEP_DEG    = 0.5
+# near lock the OTA current settles as within 10 degrees of it
+SEARCH_PERIODS     = (pd.GAIN_SETTLE_PERIODS, pd.GAIN_AVERAGE_PERIODS)
 TARGETS_HZ         = (2.32e9, 2.40e9, 2.48e9)
 RIPPLE_SETTLE      = 5
 RIPPLE_PERIODS     = 5
@@ -322,7 +324,8 @@ def search(bench, vctrl, phase, slope_a_deg, least_deg, least_runs, tag, static_
     """Phases tried until the OTA current, held at vctrl, averages within the tolerance of zero."""
     points = []
     for _ in range(SEARCH_RUNS):
-        current = pd.ota_current(bench, phase, vctrl, tag, static_aux, ref_q_skew_deg)
+        current = pd.ota_current(bench, phase, vctrl, tag, static_aux, ref_q_skew_deg,
+                                 periods=SEARCH_PERIODS)
         points.append((phase, current))
         if len(points) >= least_runs and min(abs(p[1]) for p in points) < SEARCH_TOLERANCE_A:
             break

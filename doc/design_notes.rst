@@ -1505,3 +1505,106 @@ extracted OTA, a schematic patch no longer reaches the bench, and only LVS
 would see it. The fault now lengthens R1 in the loop filter, which stays a
 schematic, and doubles the proportional step (0.637 V at tt and 0.472 V at
 ss_cold against 0.35 V, ota_limit on a patched copy).
+
+7. Bench cost
+=============
+
+7.1 Runs copied between benches
+-------------------------------
+
+The run store of 4.17 let a bench copy another bench's run of the same deck,
+and a mismatch sample of the spur bench took its band curves, detector gain,
+loop AC, filter and part of its phase search from the nominal bench. In the
+last CI run with the store the tt lock bench carried 7 runs for the others
+and each spur sample copied 16. A figure then rested on a run that its own
+bench had not made, and a stale or failed run in one bench could reach
+another unseen. The store, its keys and the nominal-bench path of the spur
+bench were removed. Every bench now runs each deck its figures rest on in
+its own folder, and a mismatch sample runs its own decks at its own models.
+Each simulator run's CPU time is appended to runs_cpu.txt in the run folder,
+and benches/run_cost.py adds them up per bench for a sign-off run.
+
+Without the store the benches that need block runs cost, at tt, 3.4 CPU
+minutes (bands), 7.4 (loop_ac), 13.5 (model), 5.4 (noise), 2.1 (ota_limit)
+and 13.0 (spur, and about as much again for each mismatch sample), against
+about 1 minute each of their own with the store (scratch sign-off run of
+those six benches at tt after the removal). The band curves (190 s), the
+two detector gain runs (2 x 52 s), the two OTA limit runs (2 x 55 s), the
+loop delay run (90 s), the beat path run (95 s) and the spur's phase search
+and ripple runs (50 s each and 113 s) made up most of it.
+
+7.2 Block run lengths
+---------------------
+
+The detector gain is taken from two OTA current runs at 80 and 100 degrees.
+Within 10 degrees of lock the OTA current settles within three reference
+periods, so each run settles for three periods and averages the fourth.
+K_PD then agrees with the former seven-period runs within 0.1% at tt and
+0.14% at ss_cold, and the zero-current phase within 0.02 degrees
+(tests/cases/detector_gain.json). Settling for two periods read K_PD 0.74%
+low at ss_cold. The OTA limit runs, 70 degrees off lock, keep seven periods,
+because their current still rises by up to 1 uA a period at the end of the
+run.
+
+The converter and detector delay run lasts two reference periods and takes
+its edges from the second. The converter delay and the detector step delay
+agree with the former four-period run within 1.5 ps at tt and ss_cold
+(tests/cases/loop_delay.json), less than 0.01 degrees of phase margin.
+
+7.3 Spur bench decks
+--------------------
+
+Each spur run, and each mismatch sample at its own models, runs only the
+decks its figures rest on: the band curves, the filter AC, the tuning-port AC
+at each operating candidate, the short-circuit AC of the detector and OTA at
+the spur point, a Kvco run, the phase search and the locked ripple run. The
+detector gain runs and the loop delay and divider decks of loop_ac are not
+run. A tt run fell from 724 to 411 CPU seconds and a mismatch sample from
+702 to 415 (spur, tt, 2 samples), before the block decks were shortened.
+
+K_PD for the spur model is the slope of the phase search's own points near
+lock. The search starts at 90 degrees plus half the reference skew. Its first
+step takes a nominal 12.3 uA/deg and at least 0.5 degrees, so two of its
+points always span a usable slope. It ended in two runs at tt and in both
+samples, and in three at ff_cold. This slope is 10 to 11% above the secant
+over 80 to 100 degrees at vdd/2 that the detector gain runs give at tt (702
+against 636 uA/rad), and 26% above it at ff_cold (1140 against 908 uA/rad),
+because the OTA already compresses 10 degrees off lock. spur_model_dbc rises
+by about 0.9 dB at tt and 1.7 dB at ff_cold as a result. spur_model_full_dbc,
+which fits the measured current, does not move. The same difference means
+that loop_ac, which takes K_PD from the secant, reads the loop gain at lock
+low by 10 to 26%. It stands in the pending list (loop_gain_kpd_secant).
+
+The ripple amplitudes are fitted together with a linear drift, over the same
+whole reference periods for every harmonic. Removing the drift first took
+about 0.6/N^2 of the fundamental with it over N averaging periods and left
+the rest in the higher harmonics. This moved the first mismatch sample from
+-72.96 to -72.82 dBc at the earlier setting and left tt unchanged. The ripple
+run settles for 5 reference periods and averages 5. The converter duty and
+the OTA mean current still drift at the tenth period, so the settling is not
+shortened. Kvco is read from 17 to 20 ns of a 20 ns run, within 0.1 MHz/V of
+the earlier reading from 20 to 25 ns.
+
+The shorter setting was checked against the earlier one at tt, at ff_cold and
+in the first two mismatch samples (tests/cases/spur_check.json). The spur
+agrees within 0.06 dB, A_1 within 0.7%, A_2 and A_3 within 1.6%, the lock
+phase within 0.02 degrees, Kvco within 0.1 MHz/V and the converter errors
+within 0.004% and 0.003 degrees. A ripple deck with a 20 ps maximum step
+took as long as with 10 ps, so the time step is no lever there.
+
+The phase search runs then took the detector gain runs' length of three
+settling periods and one averaged (7.2), because the search stays within two
+degrees of lock. At tt and ff_cold the spur, A_1 to A_3 and Kvco did not
+move, the lock phase moved by 0.015 and 0.005 degrees and K_PD at lock by
+0.14 and 0.36%, and the search runs fell from 50 to 30 CPU seconds each
+(tests/cases/spur_search_check.json, spur at tt and ff_cold with both
+search lengths).
+
+7.4 Model run time
+------------------
+
+The model's beat path evaluated the XOR waveform of each average eight
+times a step. It now evaluates it once a step for all four time points and
+both averages, with the same arithmetic, and gives bit-identical records
+(scratch comparison of both versions on the parameters of the model bench at
+tt). A sweep of 72 cases at one target fell from 24.4 to 12.6 CPU seconds.

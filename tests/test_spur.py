@@ -153,7 +153,7 @@ class SearchBench:
 def search(monkeypatch, current, start=90.0):
     bench = SearchBench(current)
 
-    def ota_current(bench, phase, hold_v, tag, static_aux=False, ref_q_skew_deg=0.0):
+    def ota_current(bench, phase, hold_v, tag, static_aux=False, ref_q_skew_deg=0.0, periods=None):
         bench.phases.append(phase)
         return bench.current(phase)
 
@@ -174,7 +174,7 @@ def test_lock_phase_finds_zero_and_slope_of_a_line(monkeypatch, zero, slope):
 def test_lock_phase_from_detector_gain_runs_stops_at_tolerance(monkeypatch):
     bench = SearchBench(line(91.3, 12e-6))
     monkeypatch.setattr(spur.pd, "ota_current",
-                        lambda bench, phase, *args: bench.phases.append(phase) or bench.current(phase))
+                        lambda bench, phase, *args, **options: bench.phases.append(phase) or bench.current(phase))
     phase, current, points = spur.lock_phase(bench, 0.6, 91.3, 12e-6 * 180 / math.pi)
     assert len(points) == 1 and phase == 91.3 and abs(current) < 1e-12
 
@@ -417,3 +417,41 @@ def test_bench_uses_the_shorter_setting():
         assert new["vco_kvco_stop_s"] < old["vco_kvco_stop_s"]
         assert not [deck for deck in new["cpu_s"] if deck.startswith(DROPPED)], run
         assert new["cpu_total_s"] < 0.8 * old["cpu_total_s"]
+
+
+# ---------------------------------------------------------------------------
+# Four-period phase search runs
+# ---------------------------------------------------------------------------
+
+SEARCH_CHECK = pathlib.Path(__file__).resolve().parent / "cases" / "spur_search_check.json"
+
+
+def search_runs():
+    runs = json.loads(SEARCH_CHECK.read_text())["runs"]
+    assert {"tt", "ff_cold"} <= set(runs)
+    return runs
+
+
+@pytest.mark.parametrize("name", sorted(RESOLUTION))
+def test_shorter_search_keeps_every_figure(name):
+    unit, limit = RESOLUTION[name]
+    for run, pair in search_runs().items():
+        before, after = pair["before"][name], pair["after"][name]
+        miss = abs(after / before - 1) if unit == "rel" else abs(after - before)
+        assert miss <= limit, f"{name} at {run}: {before} before, {after} after"
+
+
+def test_shorter_search_keeps_lock_phase_and_gain():
+    for run, pair in search_runs().items():
+        before, after = pair["before"], pair["after"]
+        assert abs(after["lock_phase_deg"] - before["lock_phase_deg"]) <= LOCK_PHASE_DEG, run
+        assert abs(after["k_pd_ua_rad"] / before["k_pd_ua_rad"] - 1) <= 0.005, run
+
+
+def test_search_runs_are_the_detector_gain_length():
+    assert spur.SEARCH_PERIODS == (spur.pd.GAIN_SETTLE_PERIODS, spur.pd.GAIN_AVERAGE_PERIODS)
+    for run, pair in search_runs().items():
+        old = [s for name, s in pair["before_setting"]["cpu_s"].items() if name.startswith("locked_")]
+        new = [s for name, s in pair["after_setting"]["cpu_s"].items() if name.startswith("locked_")]
+        assert len(new) == len(old), run
+        assert sum(new) < 0.8 * sum(old), run
