@@ -120,6 +120,46 @@ varies by about 1.3 at tt and 1.6 at ss_hot (bands, every corner), against
 bands (38 to 64 MHz/V). A first stagger with group B at vdd/2 gave a
 similar shape (bands, tt, ss_hot and ff_cold).
 
+1.11 Band curves read before the tank reached its amplitude
+-----------------------------------------------------------
+
+The 31 ns band-curve deck started the tank from the standard start-up kick,
+which takes about 15 ns at tt to reach its amplitude. At ss_hot and ss_cold
+the tank was still growing in most windows (band 0 at 7 mV in the first
+window at ss_hot and 0.43 V in the last). The frequency rises with the
+amplitude, so those points read up to 12 MHz low. f_low read 2.0882 GHz at
+ss_hot instead of 2.0954 GHz, and 2.0836 GHz at ss_cold instead of
+2.0903 GHz (bands, tests/cases/band_curves.json).
+
+Each point also paired a frequency from the rising edges in a 2 ns window
+with the effective Vctrl averaged over the whole window. Vctrl settles
+through the 400 ohm source for about 3 ns after each step, so a point fell
+off the curve by up to 1.5 MHz and Kvco moved by up to 9.5%. Each point now
+takes the frequency from the first to the last rising crossing and from the
+first to the last falling crossing of the differential tank, and the
+effective Vctrl over exactly those spans, so the pair lies on the curve
+while Vctrl drifts.
+
+The deck kicks the tank at 0.15 ns with a 30 mA pulse of its own, to about
+0.55 V in band 0 and 0.8 V in band 7 at ss_hot. This is near the running
+amplitude at the slow corners, where the amplitude settles with a time
+constant of about 5 ns (1.3 ns at tt). A 46 mA pulse left the first point
+1.1 MHz high at ss_hot. The first window is 3.5 to 5.0 ns, each later window
+starts 1.4 ns after its Vctrl step and lasts 1.5 ns, and the run stops at
+17 ns. The standard kick remains the start-up condition of the startup
+bench. The band-curve run fell from 184 to 190 CPU seconds to 108 to 113 at
+the four corners (bands, every corner, both decks).
+
+Against the 31 ns deck started near its amplitude, every point of the short
+deck agrees within 0.13 MHz at the same effective Vctrl and every Kvco figure
+within 1.3%. Where the 31 ns deck with the standard kick had its amplitude,
+98 points agree within 0.12 MHz. The phase margin at tt moved from 51.02 to
+50.30 degrees through the new points, not the deck (50.27 degrees with the
+31 ns deck). At ss_hot it moved from 51.00 to 52.33 degrees and the
+crossover from 5.27 to 5.76 MHz, because the 31 ns deck had found a false
+Kvco of 168.7 MHz/V while the tank was still growing (loop_ac, tt and
+ss_hot, both decks).
+
 2. Dividers and converters
 ==========================
 
