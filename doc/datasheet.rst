@@ -620,7 +620,7 @@ the bands that the search can accept at 2.32, 2.40 and 2.48 GHz, each at
 the Vctrl where its curve meets the target. The spur bench then searches
 the locked phase and runs the ripple at that point. The candidates at tt
 are given in the following table (spur, tt, extracted detector, converters
-and OTA, Kvco from the shared band curves, schematic VCO and filter).
+and OTA, Kvco from the bench's own band curves, schematic VCO and filter).
 
 .. list-table::
    :header-rows: 1
@@ -841,12 +841,14 @@ own duty error and timing, and each path its own current. The loop settles
 where the mean current is zero. The current's components at fref, 2fref and
 3fref pass through the detector and OTA response and then the loop filter
 with the measured tuning load. The response comes from the short-circuit AC
-of the detector and OTA that the lock and loop_ac benches share. The OTA
+of the detector and OTA that the spur bench runs at its operating point. The OTA
 passes 0.36, 0.11 and 0.05 of its low-frequency current at 300, 600 and
 900 MHz at tt, well below the detector pole alone (0.68, 0.44 and 0.32).
-The other nominal parameters come from the model's own block runs at the
-corner (K_PD of 635.9 uA/rad, R1 of 1.528 kohm, C1 of 35.02 pF, C2 of
-12.6 fF and R3 of 101.7 ohm at tt).
+The other nominal parameters come from the spur bench's own block runs at
+the corner (R1 of 1.528 kohm, C1 of 35.02 pF, C2 of 12.6 fF and R3 of
+101.7 ohm at tt). K_PD is the slope of the bench's own phase search at lock,
+703.5 uA/rad at tt, 10% above the secant over 80 to 100 degrees that the
+loop_ac bench uses (spur, tt, escort-lock design notes, section 7.3).
 
 The spur bench measures every error of each run from the same ripple run,
 with no extra simulation. The errors are defined in the following table,
