@@ -248,6 +248,17 @@ AVERAGE_PERIODS = 3
 GAIN_SETTLE_PERIODS  = 3
 GAIN_AVERAGE_PERIODS = 1
 
+# Limited runs, this far off lock or more, start from an operating point with
+# the detector output already steered to their side. From a balanced start the
+# OTA's cut-off diode load (left above lock, right and mirror below) bleeds its
+# gate charge through its own subthreshold current, a 1/t tail that still
+# moved the current by up to 0.06 uA a period after 24 periods at tt, 0.4 uA
+# short of the steered run. Steered, the current is flat within 0.05 uA from
+# the third period.
+LIMITED_DEG             = 45.0
+LIMITED_SETTLE_PERIODS  = 3
+LIMITED_AVERAGE_PERIODS = 1
+
 
 def phase_current_deck(bench, phase_deg, out_name, hold_v, static_aux=False, ref_q_skew_deg=0.0,
                        periods=(SETTLE_PERIODS, AVERAGE_PERIODS)):
@@ -257,6 +268,7 @@ def phase_current_deck(bench, phase_deg, out_name, hold_v, static_aux=False, ref
     lines.append(f".include {STDCELLS}")
     lines += drive_lines(phase_deg, stop, ref_q_skew_deg)
     lines += front_end_lines(bench, static_aux)
+    lines += steered_start_lines(bench, phase_deg)
     lines += [
         f"vhold ota_out 0 {hold_v}",
         ".save i(vhold)",
@@ -267,6 +279,21 @@ def phase_current_deck(bench, phase_deg, out_name, hold_v, static_aux=False, ref
         ".endc",
     ]
     return lines, stop
+
+
+def steered_start_lines(bench, phase_deg):
+    """Operating point held with pd_p and pd_n steered to the side of a limited run, else nothing.
+
+    The hold is released at the start of the transient, and the detector
+    takes over within the first period.
+    """
+    offset = phase_deg - LOCK_DEG
+    if abs(offset) < LIMITED_DEG:
+        return []
+    high, low = bench.vdd, bench.vdd / 2
+    if offset < 0:
+        high, low = low, high
+    return [f".ic v(pd_p)={high:g} v(pd_n)={low:g}"]
 
 
 def ota_current(bench, phase_deg, hold_v, tag, static_aux=False, ref_q_skew_deg=0.0,

@@ -92,8 +92,9 @@ def shifted_curves(curves, hold_hz, hold_v):
 
 def ota_limit(bench, hold_v):
     """Mean of the OTA's limited output currents with the phase 70 degrees off lock, A."""
-    high = pd.ota_current(bench, pd.LOCK_DEG + SATURATION_DEG, hold_v, "imax")
-    low = pd.ota_current(bench, pd.LOCK_DEG - SATURATION_DEG, hold_v, "imax")
+    periods = (pd.LIMITED_SETTLE_PERIODS, pd.LIMITED_AVERAGE_PERIODS)
+    high = pd.ota_current(bench, pd.LOCK_DEG + SATURATION_DEG, hold_v, "imax", periods=periods)
+    low = pd.ota_current(bench, pd.LOCK_DEG - SATURATION_DEG, hold_v, "imax", periods=periods)
     return 0.5 * (abs(high) + abs(low))
 
 
