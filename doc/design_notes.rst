@@ -1582,9 +1582,29 @@ periods, so each run settles for three periods and averages the fourth.
 K_PD then agrees with the former seven-period runs within 0.1% at tt and
 0.14% at ss_cold, and the zero-current phase within 0.02 degrees
 (tests/cases/detector_gain.json). Settling for two periods read K_PD 0.74%
-low at ss_cold. The OTA limit runs, 70 degrees off lock, keep seven periods,
-because their current still rises by up to 1 uA a period at the end of the
-run.
+low at ss_cold.
+
+The OTA limit runs, 70 degrees off lock, start from an operating point in
+which pd_p and pd_n are held steered to the side of the run, and the hold is
+released when the transient starts. From a balanced start, the diode load on
+the cut-off side of the OTA (left above lock, right and mirror below) bleeds
+its gate charge only through its own subthreshold current, so the limited
+current approaches its end value as 1/t. After 24 periods it still rose by
+up to 0.06 uA a period and was 0.25 to 0.43 uA short of the steered value
+(scratch runs at tt). With the steered start the current is flat within
+0.05 uA from the third period, so each run settles for three periods and
+averages the fourth. I_max reads 1.0% higher at tt (213.1 against 210.9 uA)
+and 1.3% higher at ss_cold (145.2 against 143.4 uA) than the former
+seven-period runs, which had not settled, and the proportional step at tt
+is 0.3255 V against 0.3222 V. Each run fell from about 50 to 31 CPU seconds
+(tests/cases/ota_limit_check.json, ota_limit at tt and ss_cold). Runs within
+45 degrees of lock keep the balanced start.
+
+Each converter's AC-coupled input relaxes with its 17 ns bias time constant
+(50 kohm on about 345 fF), and its mean at tt still moved by 0.36 mV between
+the tenth and the 24th period of a scratch run. This is the likely cause of
+the drift that keeps the spur's ripple run at ten periods. It has not been
+shortened.
 
 The converter and detector delay run lasts two reference periods and takes
 its edges from the second. The converter delay and the detector step delay
