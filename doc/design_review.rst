@@ -243,10 +243,10 @@ the pending list of the sign-off configuration until they are built.
      - medium
      - The eight start-band runs are replaced by the band curves that the
        model needs anyway, and the run is shortened to the settling window.
-       KLU, trtol 7 in the lock deck and block runs shared between benches
-       (escort-lock design notes, section 4.17) bring the lock run to 25 to
-       29 CPU minutes a corner with the drawn detector, converters and OTA,
-       and the whole CI run to 195 CPU minutes.
+       KLU and trtol 7 in the lock deck (escort-lock design notes, section
+       4.17) and shorter block runs (section 7) cut the lock bench. Block
+       runs shared between benches were removed again (section 7.1), so
+       every bench runs its own decks.
      - The lock bench prints cpu_s. The CI run on a clean clone, pinned to
        two cores, took 98 minutes (README, section 5).
    * - L6
@@ -374,8 +374,10 @@ following table.
      - The bands deck now runs inside bands, loop_ac, model and lock at
        every corner.
      - medium
-     - The bands deck now runs once a corner and is shared with the other
-       benches of the sign-off run (escort-lock design notes, section 4.17).
+     - The bands deck runs in each bench that needs it, as a 17 ns deck
+       that starts the tank near its amplitude (escort-lock design notes,
+       sections 1.11 and 7.1). A store that shared it between benches was
+       removed, because a figure must rest on its own bench's runs.
      - README, CPU time table of the CI run.
    * - V7
      - From a start band far from the target the reference beat can reach
