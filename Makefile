@@ -16,7 +16,7 @@ LAYOUTS  := $(patsubst layout/%.py,$(BUILD)/gds/%.gds,$(wildcard layout/el_*.py)
 
 .PHONY: all rtl layout test unit signoff pending ripple plots lock-range layout-plots vco-stress beats-far \
         crossed clean characteristics datasheet-plots lock-plot loop-plot noise-plot \
-        lock-record model-record lock-restart-record hold-return spur-mc spur-quad
+        lock-record model-record lock-restart-record hold-return spur-mc spur-quad run-cost
 
 all: rtl layout
 
@@ -136,7 +136,7 @@ characteristics:
 	mv doc/characteristics.rst.new doc/characteristics.rst
 
 # The plots read finished runs only. Their record targets start the runs
-# (lock about 20 CPU minutes at tt, model and loop_ac about 4).
+# (lock about 30 CPU minutes at tt, model about 9 and loop_ac about 5).
 LOCK_RUN    ?= $(BUILD)/records/lock/spec/lock/tt
 MODEL_RUN   ?= $(BUILD)/records/model/spec/model/tt
 LOOP_AC_RUN ?= $(BUILD)/records/model/spec/loop_ac/tt
@@ -160,8 +160,8 @@ model-record: all
 	$(SIGNOFF) sim signoff/escort_lock.toml model loop_ac --corner tt -j 2 --out $(BUILD)/records/model
 
 # Model spur over the error spreads of a spur run with mismatch samples at
-# tt. Without a finished SPUR_RUN the run is made first, about 25 CPU
-# minutes for 12 samples.
+# tt. Without a finished SPUR_RUN the run is made first, about 5 CPU
+# minutes a sample.
 SPUR_RUN     ?= $(BUILD)/records/spur_mc
 SPUR_SAMPLES ?= 12
 SPUR_QUAD    ?= $(BUILD)/records/spur_quad
@@ -177,6 +177,12 @@ spur-quad: all
 	$(PYTHON) benches/spur_mc.py $(SPUR_RUN) --sensitivity
 	SIGNOFF_REF_Q_SKEW_DEG=2 $(SIGNOFF) sim $(CORE) spur --corner tt --samples 0 --out $(SPUR_QUAD)
 	grep -h "spur_dbc\|spur_model_dbc\|ref_q_skew" $(SPUR_QUAD)/spec/spur/tt/command.log
+
+# time of each bench run of a finished sign-off run
+COST_RUN ?= $(BUILD)/signoff/escort_lock/spec
+
+run-cost:
+	$(PYTHON) benches/run_cost.py $(COST_RUN)
 
 clean:
 	rm -rf $(BUILD) spec
