@@ -1600,16 +1600,28 @@ is 0.3255 V against 0.3222 V. Each run fell from about 50 to 31 CPU seconds
 (tests/cases/ota_limit_check.json, ota_limit at tt and ss_cold). Runs within
 45 degrees of lock keep the balanced start.
 
-Each converter's AC-coupled input relaxes with its 17 ns bias time constant
-(50 kohm on about 345 fF), and its mean at tt still moved by 0.36 mV between
-the tenth and the 24th period of a scratch run. This is the likely cause of
-the drift that keeps the spur's ripple run at ten periods. It has not been
-shortened.
+Each converter's AC-coupled inputs relax with their 17 ns bias time
+constant (50 kohm on about 345 fF). The reference and divider squares of
+drive_lines are held at their mean until 0.2 ns and then step by half their
+swing at whatever phase the source has reached. This leaves a differential
+offset on the coupled inputs of up to 2.75 mV, which decays with the
+coupling and still moved the converter duty by 0.02% between the fifth and
+ninth settling period (scratch 14-period ripple run at tt). A drive whose
+squares leave the mean at the centre of a half period, where the coupled
+input's droop crosses zero, brought the offset down to 0.18 mV, and the duty
+then agreed within 0.004% for any settling from one to nine periods.
 
-The converter and detector delay run lasts two reference periods and takes
-its edges from the second. The converter delay and the detector step delay
-agree with the former four-period run within 1.5 ps at tt and ss_cold
-(tests/cases/loop_delay.json), less than 0.01 degrees of phase margin.
+The spur's ripple run was not shortened with it, because its amplitudes are
+limited by a second start transient. The mean OTA current into the filter
+rises from about zero to 0.4 uA at tt and 0.86 uA at ss_cold over ten to
+twelve periods with either drive, and the curvature of vctrl it leaves is not
+removed by the linear drift of the fit. With the centred drive and four
+settling periods, A_1 at tt moved by 1.4%. At ss_cold neither drive had
+settled at ten periods. The present run reads -95.17 dBc, and the same run
+read over later windows approaches -94.6 dBc and is still rising (scratch
+runs at ss_cold). The ripple run keeps five settling and five averaged
+periods, and the unsettled figure stands in the pending list
+(spur_ripple_settling).
 
 7.3 Spur bench decks
 --------------------
