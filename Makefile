@@ -16,7 +16,7 @@ LAYOUTS  := $(patsubst layout/%.py,$(BUILD)/gds/%.gds,$(wildcard layout/el_*.py)
 
 .PHONY: all rtl layout test unit signoff pending ripple plots lock-range layout-plots vco-stress beats-far \
         crossed clean characteristics datasheet-plots lock-plot loop-plot noise-plot \
-        lock-record model-record lock-restart-record hold-return spur-mc spur-quad
+        lock-record model-record lock-restart-record hold-return spur-mc spur-quad lock-step-record
 
 all: rtl layout
 
@@ -155,6 +155,27 @@ noise-plot:
 
 lock-record: all
 	$(SIGNOFF) sim signoff/escort_lock.toml lock --corner tt --out $(BUILD)/records/lock
+
+# Lock figures and CPU time against the transient's method and maximum step.
+# A run named stepN uses gear and trapN the trapezoidal rule, at N ps. A
+# finished run is not made again, and each takes about 30 CPU minutes.
+LOCK_STEP_RUNS ?= $(BUILD)/runs
+LOCK_STEPS_TT  ?= step10 step15 step20 trap20
+LOCK_STEPS_FF  ?= step10 trap20
+LOCK_STEP_LIST := $(foreach run,$(LOCK_STEPS_TT),$(LOCK_STEP_RUNS)/$(run)_tt) \
+                  $(foreach run,$(LOCK_STEPS_FF),$(LOCK_STEP_RUNS)/$(run)_ff_cold)
+
+lock-step-record: all
+	for run in $(LOCK_STEP_LIST); do \
+	    name=$${run##*/}; corner=$${name#*_}; setting=$${name%%_*}; \
+	    step=$$(echo $$setting | tr -d a-z); method=gear; \
+	    case $$setting in trap*) method=trap;; esac; \
+	    test -f $$run/spec/lock/$$corner/search_record.json || \
+	        SIGNOFF_LOCK_METHOD=$$method SIGNOFF_LOCK_STEP_PS=$$step \
+	        $(SIGNOFF) sim $(CORE) lock --corner $$corner --out $$run || exit 1; \
+	done
+	$(PYTHON) tests/cases/lock_step_table.py $(LOCK_STEP_LIST) > tests/cases/lock_step.json.new
+	mv tests/cases/lock_step.json.new tests/cases/lock_step.json
 
 model-record: all
 	$(SIGNOFF) sim signoff/escort_lock.toml model loop_ac --corner tt -j 2 --out $(BUILD)/records/model

@@ -38,6 +38,12 @@ LOCK_BY_S   = 0.6e-6
 FINAL       = 64
 FIRST_DECISION_CYCLES = 18
 
+# transient method, step and tolerances, and a record run's overrides
+TRANSIENT   = {"method": "gear", "max_step_ps": 10.0, "reltol": 1e-3, "abstol": 1e-12}
+OVERRIDES   = {"method": "SIGNOFF_LOCK_METHOD", "max_step_ps": "SIGNOFF_LOCK_STEP_PS",
+               "reltol": "SIGNOFF_LOCK_RELTOL", "abstol": "SIGNOFF_LOCK_ABSTOL"}
+METHODS     = ("gear", "trap")
+
 # Messages of the co-simulation shim when Icarus cannot load the logic. The run
 # then hangs or goes on with the logic dead, so it is stopped at once. A file
 # that is no compiled design gives only the parser's message.
@@ -134,6 +140,7 @@ def analyse(table, vdd, vdd_hv):
     if not np.any(after):
         raise measure.MeasureError("the run ends before the settling window")
     figures["vctrl_settle_mv"] = float(np.max(np.abs(means[after] - final))) * 1e3
+    figures["vctrl_final_v"] = final
     figures["vctrl_min_v"] = float(np.min(table["vctrl"]))
     figures["vctrl_max_v"] = float(np.max(table["vctrl"]))
     outside = np.nonzero(np.abs(means - final) > 2e-3)[0]
@@ -249,7 +256,9 @@ def cosim_model():
     return f'.model search d_cosim simulation="ivlng" sim_args=["{LOGIC.name}"]'
 
 
-def lock_deck(header, netlist, start_band, out, top=TOP):
+def lock_deck(header, netlist, start_band, out, top=TOP, transient=None):
+    transient = dict(TRANSIENT, **(transient or {}))
+    max_step = transient["max_step_ps"] * 1e-12
     half = TREF / 2 - 100e-12
     quarter = TREF / 4
     reference = []
@@ -267,7 +276,9 @@ def lock_deck(header, netlist, start_band, out, top=TOP):
         "* ngspice's own reltol halves the run against the 1e-4 of the other benches",
         "* KLU found the operating point singular at ss_cold where Sparse pivoted",
         "* round it, and a 1 Tohm shunt at every node lets the gmin steps converge",
-        ".option reltol=1e-3 rshunt=1e12",
+        "* gear at 10 ps stays, because gear at 15 ps and trap at 20 ps moved the search",
+        f".option method={transient['method']} reltol={transient['reltol']:g} abstol={transient['abstol']:g}"
+        " rshunt=1e12",
         f".include {top}",
         "vdd_hv vdd_hv 0 {vdd_hv}",
         "",
@@ -325,7 +336,8 @@ def lock_deck(header, netlist, start_band, out, top=TOP):
         "* ngspice cuts trtol from 7 to 1 for a circuit with XSPICE devices; the",
         "* logic samples its inputs only at clock edges, so the default stands",
         "set xtrtol=7",
-        f"tran 5p {RUN_S:.3e} 0 10p",
+        f"tran {max_step / 2:.4g} {RUN_S:.3e} 0 {max_step:.4g}",
+        "rusage all",
         "let tank = v(tank_p) - v(tank_n)",
         f"wrdata {out} vctrl clk_ref xtop.div_i lock ota_en at_limit fail en band0 band1 band2 xtop.div_rst_ret"
         " beatf beatq tank i(vdd) i(vdd_hv)",
@@ -433,6 +445,27 @@ def model_run(parameters, frequencies, figures):
     }
 
 
+def transient_setting(environ):
+    """The lock deck's method, step and tolerances with a record run's overrides."""
+    setting = dict(TRANSIENT)
+    for name, variable in OVERRIDES.items():
+        text = environ.get(variable)
+        if not text:
+            continue
+        if name == "method":
+            if text not in METHODS:
+                raise ValueError(f"{variable}={text!r} is not one of {METHODS}")
+            setting[name] = text
+            continue
+        try:
+            setting[name] = float(text)
+        except ValueError:
+            raise ValueError(f"{variable}={text!r} is not a number") from None
+        if not setting[name] > 0:
+            raise ValueError(f"{variable} must be positive")
+    return setting
+
+
 def set_target(text):
     """Take the VCO target in Hz; the reference becomes target / DIVIDE."""
     global TARGET_HZ, FREF, TREF
@@ -472,7 +505,8 @@ def main():
         # record only: the restart flop takes the ref Q edge instead of ref I
         top = folder / "el_top_ref_q.spice"
         top.write_text(quadrature_restart_top(TOP.read_text()))
-    ngspice(folder, "lock", lock_deck(header, netlist, start, out, top))
+    transient = transient_setting(os.environ)
+    ngspice(folder, "lock", lock_deck(header, netlist, start, out, top, transient))
     table = measure.load_table(folder / out, SIGNALS)
     figures = analyse(table, bench.vdd, bench.vdd_hv)
     record = search_record(table, bench.vdd)

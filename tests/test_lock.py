@@ -2,6 +2,9 @@
 # test_lock.py   known-answer tests of the lock-run figures
 # ---------------------------------------------------------------------------
 
+import json
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -388,3 +391,111 @@ def test_quadrature_restart_refuses_a_top_without_the_flop():
     flop = [line for line in text.splitlines() if line.startswith("xret ")][0]
     with pytest.raises(measure.MeasureError):
         lock.quadrature_restart_top(text + flop + "\n")
+
+
+# ---------------------------------------------------------------------------
+# Transient method and step
+# ---------------------------------------------------------------------------
+
+STEP_RECORD = pathlib.Path(__file__).parent / "cases" / "lock_step.json"
+REFERENCE   = {"method": "gear", "max_step_ps": 10.0, "reltol": 1e-3, "abstol": 1e-12}
+CYCLE_US    = 1e6 / 300e6
+
+# The logic runs on the reference clock, so its times agree to one cycle. An
+# analog figure agrees to a tenth of its row's limit, and the final mean of
+# Vctrl to the 2 mV that lock_settle resolves.
+AGREEMENT = {
+    "lock_time_us":           CYCLE_US,
+    "search_time_us":         CYCLE_US,
+    "freq_error_ppm":         5.0,
+    "vctrl_settle_mv":        0.2,
+    "vctrl_final_v":          2e-3,
+    "vctrl_min_v":            0.12,
+    "vctrl_max_v":            0.12,
+    "power_mw":               0.1,
+    "model_error_pct":        2.0,
+}
+
+
+def setting(run):
+    return {name: run[name] for name in REFERENCE}
+
+
+def step_runs():
+    record = json.loads(STEP_RECORD.read_text())
+    assert record["generator"].startswith("tests/cases/lock_step_table.py")
+    runs = record["runs"]
+    assert runs, "the step record holds no run"
+    return runs
+
+
+def disagreements(run, reference):
+    found = [name for name, tolerance in AGREEMENT.items()
+             if abs(run["figures"][name] - reference["figures"][name]) > tolerance]
+    for name in ("start_band", "final_band"):
+        if run["figures"][name] != reference["figures"][name]:
+            found.append(name)
+    if run["bands"] != reference["bands"]:
+        found.append("bands")
+    steps = np.asarray(run["step_cycles"]) - np.asarray(reference["step_cycles"]) \
+        if len(run["step_cycles"]) == len(reference["step_cycles"]) else [np.inf]
+    if np.any(np.abs(steps) > 1) or abs(run["accept_cycle"] - reference["accept_cycle"]) > 1:
+        found.append("search steps")
+    return found
+
+
+def cost(run, reference):
+    """Newton iterations against the reference, or CPU time where ngspice gave no count."""
+    counts = run["transient"]["iterations"], reference["transient"]["iterations"]
+    if all(counts):
+        return counts[0] / counts[1]
+    return run["lock_cpu_s"] / reference["lock_cpu_s"]
+
+
+def test_deck_uses_the_transient_setting():
+    deck = lock.lock_deck("header.spice", "netlist.spice", 3, "out.txt").splitlines()
+    options = [line for line in deck if line.startswith(".option")]
+    assert options == [f".option method={lock.TRANSIENT['method']} reltol={lock.TRANSIENT['reltol']:g}"
+                       f" abstol={lock.TRANSIENT['abstol']:g} rshunt=1e12"]
+    tran = [line.split() for line in deck if line.startswith("tran ")]
+    assert len(tran) == 1
+    assert float(tran[0][4]) == pytest.approx(lock.TRANSIENT["max_step_ps"] * 1e-12)
+    assert float(tran[0][2]) == pytest.approx(lock.RUN_S)
+
+
+def test_record_run_overrides_and_refusals():
+    assert lock.transient_setting({}) == lock.TRANSIENT
+    moved = lock.transient_setting({"SIGNOFF_LOCK_METHOD": "gear", "SIGNOFF_LOCK_STEP_PS": "15",
+                                    "SIGNOFF_LOCK_RELTOL": "2e-3"})
+    assert moved == dict(lock.TRANSIENT, method="gear", max_step_ps=15.0, reltol=2e-3)
+    for variable, text in (("SIGNOFF_LOCK_METHOD", "euler"), ("SIGNOFF_LOCK_STEP_PS", "fast"),
+                           ("SIGNOFF_LOCK_ABSTOL", "-1e-9")):
+        with pytest.raises(ValueError):
+            lock.transient_setting({variable: text})
+
+
+def test_chosen_setting_agrees_with_the_reference_at_every_recorded_corner():
+    runs = step_runs()
+    corners = sorted({run["corner"] for run in runs})
+    assert "tt" in corners and len(corners) >= 2
+    for corner in corners:
+        here = [run for run in runs if run["corner"] == corner]
+        reference = [run for run in here if setting(run) == REFERENCE]
+        chosen = [run for run in here if setting(run) == lock.TRANSIENT]
+        assert len(reference) == 1 and len(chosen) == 1, corner
+        assert disagreements(chosen[0], reference[0]) == [], corner
+        if chosen[0] is not reference[0]:
+            assert cost(chosen[0], reference[0]) < 0.7, corner
+
+
+def test_every_cheaper_setting_recorded_leaves_the_reference_somewhere():
+    runs = step_runs()
+    references = {run["corner"]: run for run in runs if setting(run) == REFERENCE}
+    cheaper = {tuple(setting(run).items()) for run in runs if setting(run) != REFERENCE}
+    assert cheaper
+    for candidate in cheaper:
+        moved = [disagreements(run, references[run["corner"]]) for run in runs
+                 if tuple(setting(run).items()) == candidate]
+        assert any(moved), candidate
+        if dict(candidate) == lock.TRANSIENT:
+            pytest.fail(f"the deck uses {candidate}, which leaves the reference")
