@@ -1680,3 +1680,97 @@ times a step. It now evaluates it once a step for all four time points and
 both averages, with the same arithmetic, and gives bit-identical records
 (scratch comparison of both versions on the parameters of the model bench at
 tt). A sweep of 72 cases at one target fell from 24.4 to 12.6 CPU seconds.
+
+7.5 Lock run time step
+----------------------
+
+Over a 60 ns slice of the tt lock deck the time step sits at the 10 ps
+maximum, with no rejected point and about 3.5 Newton iterations a point, and
+device evaluation takes about 85% of the time. Loosening reltol to 2e-3 or
+abstol to 1e-9 saved only 3% and 7.5% of the iterations, so only fewer time
+points can save much. Gear's VCO frequency error grows quickly with the
+step. Against the 2 ps band runs the lock run's VCO ran 15, 35 and 56 MHz
+low at 10, 15 and 20 ps, and at 15 ps or more the search held band 5 for a
+decision window of its own. The trapezoidal rule at 20 ps has the frequency
+error of gear at 10 ps, and at tt it gave the same search path and LOCK
+cycle with 59% of the CPU time. At ff_cold the divider started one edge
+later and the search ran from another start phase, so LOCK came 11 cycles
+earlier and the model error moved by 2.1%. The lock run therefore keeps
+gear at 10 ps. The runs are given in the following table (lock bench,
+``make lock-step-record``, tests/cases/lock_step.json). Their CPU time moved
+with the load on the machine, and step10_tt took 45 minutes against about
+23 in a CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Method, step
+     - CPU
+     - VCO offset
+     - Bands
+     - LOCK
+     - Settle
+     - Release
+     - Model error
+   * - step10_tt
+     - gear, 10 ps
+     - 45.1 min
+     - -14.7 MHz
+     - 3, 4, 5
+     - 0.4225 us
+     - 1.16 mV
+     - 91.4 deg
+     - 6.2%
+   * - step15_tt
+     - gear, 15 ps
+     - 32.2 min
+     - -34.5 MHz
+     - 3, 4, 5
+     - 0.4792 us
+     - 0.72 mV
+     - 105.7 deg
+     - 0.9%
+   * - step20_tt
+     - gear, 20 ps
+     - 28.2 min
+     - -56.1 MHz
+     - 3, 4, 5
+     - 0.4292 us
+     - 0.44 mV
+     - 125.0 deg
+     - 9.7%
+   * - trap20_tt
+     - trap, 20 ps
+     - 26.8 min
+     - -14.7 MHz
+     - 3, 4, 5
+     - 0.4225 us
+     - 1.22 mV
+     - 91.4 deg
+     - 7.3%
+   * - step10_ff_cold
+     - gear, 10 ps
+     - 46.3 min
+     - -16.8 MHz
+     - 2, 3
+     - 0.4158 us
+     - 0.07 mV
+     - 112.3 deg
+     - 11.3%
+   * - trap20_ff_cold
+     - trap, 20 ps
+     - 28.8 min
+     - -15.6 MHz
+     - 2, 3
+     - 0.3792 us
+     - 0.06 mV
+     - 111.7 deg
+     - 9.2%
+
+The search timing and LOCK follow the divider's start phase, which any
+numerical change can shift (trtol moved them in 4.17 as well). A gear run
+at 5 ps at ff_cold would show whether the trapezoidal run at 20 ps misses by
+more than that spread. It has not been run. Note that gear at 10 ps is not
+exact either: its VCO runs 15 to 17 MHz below the 2 ps band runs, about
+0.1 V of Vctrl, where section 1.7 said some MHz.

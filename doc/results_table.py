@@ -12,8 +12,8 @@ import tomllib
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 SOURCES = {"model": "model", "search_rtl": "RTL in Icarus", "search_flow": "routed logic"}
 
-# The bands bench lists every cell so that it shares its band-curve runs with
-# the other benches, but its decks hold the VCO and the first divider alone.
+# The bands bench lists every cell, but its decks hold the VCO and the first
+# divider alone.
 NETLISTS = {"bands": "schematic"}
 
 
