@@ -391,13 +391,17 @@ def test_check_covers_nominal_samples_and_a_corner():
         assert run["before_run"] != run["after_run"]
 
 
-@pytest.mark.parametrize("name", sorted(RESOLUTION))
-def test_shorter_runs_keep_every_figure(name):
+def assert_within_resolution(runs, name, before_key):
     unit, limit = RESOLUTION[name]
-    for run, pair in check_runs().items():
-        before, after = pair["before_recomputed"][name], pair["after"][name]
+    for run, pair in runs.items():
+        before, after = pair[before_key][name], pair["after"][name]
         miss = abs(after / before - 1) if unit == "rel" else abs(after - before)
         assert miss <= limit, f"{name} at {run}: {before} before, {after} after"
+
+
+@pytest.mark.parametrize("name", sorted(RESOLUTION))
+def test_shorter_runs_keep_every_figure(name):
+    assert_within_resolution(check_runs(), name, "before_recomputed")
 
 
 def test_shorter_runs_keep_lock_phase_and_kvco():
@@ -434,11 +438,7 @@ def search_runs():
 
 @pytest.mark.parametrize("name", sorted(RESOLUTION))
 def test_shorter_search_keeps_every_figure(name):
-    unit, limit = RESOLUTION[name]
-    for run, pair in search_runs().items():
-        before, after = pair["before"][name], pair["after"][name]
-        miss = abs(after / before - 1) if unit == "rel" else abs(after - before)
-        assert miss <= limit, f"{name} at {run}: {before} before, {after} after"
+    assert_within_resolution(search_runs(), name, "before")
 
 
 def test_shorter_search_keeps_lock_phase_and_gain():
