@@ -210,11 +210,19 @@ run's own conditions settles within 11.2%, 9.2% and 13.0% of them
 4. Electrical characteristics
 =============================
 
-The figures below come from the CI run, one whole ``signoff run
+The figures below come from a CI run, one whole ``signoff run
 signoff/escort_lock.toml`` made by ``.ci/run`` on a clean clone, in which
 every bench that holds the detector, the converters or the OTA simulates
 their extracted netlists. A run named ``BENCH, CORNER`` elsewhere in this
 datasheet is ``signoff sim signoff/escort_lock.toml BENCH --corner CORNER``.
+
+The table of this section comes from the CI run of commit a777fc8. The
+figures that the text of sections 5 to 9 gives for the CI run come from the
+CI run of commit 14add2f, unless a section names another run. Between the
+two, the band-curve deck, the OTA limit runs and the spur bench's decks
+changed (escort-lock design notes, sections 1.11, 7.2 and 7.3). The lock
+runs gave the same figures in both, while the band, loop gain, spur, model
+and proportional-step figures moved by the amounts that the table shows.
 
 Every row of the specification and of the project's own configuration is
 given in the following table, with its worst figure at each corner where it
@@ -1153,27 +1161,29 @@ the following table, in its own words.
    * - Item
      - Pending list
    * - phase_margin
-     - best 47.2 deg at ff_cold (51.0, 51.5 and 51.0 deg at tt, ss_cold and
-       ss_hot, limit 50) at the highest-Kvco point the loop can settle at,
-       extracted detector, converters and OTA; three recorded attempts
-       (escort-lock design notes, section 3.14): K_PD times R1 spreads 1.9
-       times over the corners because the detector's rppd tail follows vdd
-       less a threshold, against a window of about 1.4 times that the filter
-       leaves
+     - best 47.44 deg at ff_cold (50.30, 51.52 and 52.33 deg at tt, ss_cold
+       and ss_hot, limit 50) at the highest-Kvco point the loop can settle
+       at, extracted detector, converters and OTA (CI run of a777fc8); three
+       recorded attempts (escort-lock design notes, section 3.14): K_PD times
+       R1 spreads 1.9 times over the corners because the detector's rppd tail
+       follows vdd less a threshold, against a window of about 1.4 times that
+       the filter leaves
    * - crossover
-     - best 5.27 MHz at ss_hot (6.02 at ss_cold, 9.81 at tt, 11.6 at ff_cold,
-       limit 8 MHz) at the lowest-Kvco point the loop can settle at; same
-       three attempts and cause as phase_margin
+     - best 5.76 MHz at ss_hot (7.22 at ss_cold, 9.29 at tt, 11.62 at
+       ff_cold, limit 8 MHz) at the lowest-Kvco point the loop can settle at
+       (CI run of a777fc8); same three attempts and cause as phase_margin
    * - model_vctrl_low
-     - best -0.003 V at ss_hot (0.068 to 0.125 V at the other corners, limit
-       0 V) in the model sweep of every allowed start band, target and
-       release phase from 60 to 180 degrees, with and without the start band
-       rule; moving the hold to 4/9 vdd gave -0.026 V at ss_hot in the model
+     - best -0.003 V at ss_hot before the band-curve deck of section 1.11 of
+       the design notes, -0.0079 V at ss_hot with it (0.064 to 0.122 V at the
+       other corners, limit 0 V, CI run of a777fc8) in the model sweep of
+       every allowed start band, target and release phase from 60 to 180
+       degrees, with and without the start band rule; moving the hold to 4/9
+       vdd gave -0.026 V at ss_hot in the model
    * - lock_review_dead_divider
      - a dead or stopped divider, or a VCO that never starts, leaves both
        beat latches still, so LOCK can rise or stay high without a lock; a
-       divider activity check needs the divided clock in the logic
-       (escort-lock design review, K4 and R1)
+       divider activity check needs the divided clock in the logic (escort-
+       lock design review, K4 and R1)
    * - lock_before_settling
      - LOCK rose 0.135 us before Vctrl's cycle mean came within 2 mV of its
        final value at tt (lock, tt); the beats cannot see the tail, and a
@@ -1183,12 +1193,33 @@ the following table, in its own words.
      - listed miss: tests/test_model_record.py replays a recorded tt lock
        run's search in the model with its beat path, which steps at cycle 26
        against 30.7 and accepts at 71 against 60.7 (xfail)
+   * - loop_gain_kpd_secant
+     - loop_ac and the model take K_PD as the secant over 80 to 100 degrees
+       at vdd/2, which the spur bench's phase search found 10 to 11% below
+       the slope at lock at tt and 26% below at ff_cold, so the crossover and
+       phase margin rest on a loop gain read low (escort-lock design notes,
+       section 7.3)
+   * - loop_ac_every_point
+     - loop_ac judges the margins at the centre point and at the two Kvco
+       extremes only; with the band curves of section 1.11 of the design
+       notes the worst margin at tt moved to a point with more capacitance on
+       vctrl, so the margin depends on which point is an extreme
+   * - spur_ripple_settling
+     - the spur's ripple run averages periods 6 to 10, while the mean OTA
+       current into the filter still rises for 10 to 12 periods after the
+       start; at ss_cold the spur read -95.17 dBc and the same run over later
+       windows approached -94.6 dBc, still rising, so the spur figures away
+       from tt read a few tenths of a dB low (escort-lock design notes,
+       section 7.2)
    * - ci_cpu_time
-     - CI took 204, 218, 210 and 199.8 CPU minutes on eight cores in four
-       clean-clone runs, against the 200 it aims at, and 33 to 37 minutes
-       against 30; the lock runs alone took 105 to 117 CPU minutes, and the
-       same benches were 5 to 20% slower in one run than in another
-       (escort-lock design notes, section 4.28)
+     - CI took 435.5 CPU minutes and 60.4 minutes on eight cores on a clean
+       clone (commit a777fc8) once every bench ran its own decks, against the
+       200 CPU minutes in which two cores finish within 120 minutes; the four
+       lock runs took 203 of them (48.5 to 53 minutes each with more jobs
+       than cores, against 28 to 32 in the CI runs with the run store) and
+       the spur bench with its 12 samples 78; the block runs were shortened
+       (escort-lock design notes, section 7), the lock transient's step could
+       not be (7.5), and no run pinned to two cores was made
 
 Besides the pending list, the lock detection cannot tell a residual beat
 under 12.5 MHz at the VCO from lock, so LOCK can pulse and fail then rises

@@ -1698,8 +1698,9 @@ later and the search ran from another start phase, so LOCK came 11 cycles
 earlier and the model error moved by 2.1%. The lock run therefore keeps
 gear at 10 ps. The runs are given in the following table (lock bench,
 ``make lock-step-record``, tests/cases/lock_step.json). Their CPU time moved
-with the load on the machine, and step10_tt took 45 minutes against about
-23 in a CI run.
+with the load on the machine. step10_tt, the deck of the CI run, took 45
+minutes beside the other runs, against 28 to 32 minutes with the block runs
+in the CI runs with the run store.
 
 .. list-table::
    :header-rows: 1

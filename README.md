@@ -60,49 +60,49 @@ The auxiliary XOR path cancels the Vctrl ripple at twice the reference. The comp
 
 ## 3. Results
 
-Every locked row and every row of the project's own is given in the following table, with its worst figure at each corner where it runs. The table was written by doc/results_table.py from the figures of one whole `signoff run signoff/escort_lock.toml`, the CI run (`.ci/run` on a clean clone with an empty HOME, on eight cores). The detector, the converters and the OTA are drawn, and every bench that lists them simulates their extracted netlists, as the Source column says. The VCO, the dividers and the loop filter are simulated as schematics with junction areas and estimated wire loads. A row marked unmet stands in signoff/pending with its best figure. The full characteristics, with each figure's run, are in the escort-lock datasheet, section 4.
+Every locked row and every row of the project's own is given in the following table, with its worst figure at each corner where it runs. The table was written by doc/results_table.py from the figures of one whole `signoff run signoff/escort_lock.toml`, the CI run of commit a777fc8 (`.ci/run` on a clean clone with an empty HOME, on eight cores). The detector, the converters and the OTA are drawn, and every bench that lists them simulates their extracted netlists, as the Source column says. The VCO, the dividers and the loop filter are simulated as schematics with junction areas and estimated wire loads. A row marked unmet stands in signoff/pending with its best figure. The full characteristics, with each figure's run, are in the escort-lock datasheet, section 4.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status | Source |
 |---|---|---|---|---|---|---|---|
-| lock_freq_tt | at most 50 ppm | 2.255 |  |  |  | met | extracted el_c2c and el_ota and el_qxor, CI run |
-| lock_freq | at most 50 ppm | 2.255 | 3.839 | 4.675 | 0.1872 | met | extracted el_c2c and el_ota and el_qxor, CI run |
-| lock_time | at most 0.6 us | 0.4225 | 0.506 | 0.4426 | 0.4158 | met | extracted el_c2c and el_ota and el_qxor, CI run |
-| lock_settle | at most 2 mV | 1.159 | 1.229 | 1.288 | 0.07301 | met | extracted el_c2c and el_ota and el_qxor, CI run |
-| lock_vctrl_low | at least 0 V | 0.1963 | 0.2611 | 0.2283 | 0.492 | met | extracted el_c2c and el_ota and el_qxor, CI run |
-| lock_vctrl_high | at most 1.2 V | 0.6457 | 0.8022 | 0.8159 | 0.9815 | met | extracted el_c2c and el_ota and el_qxor, CI run |
-| band_low_edge | at most 2.3 GHz | 2.165 | 2.084 | 2.088 | 2.24 | met | schematic, CI run |
-| band_high_edge | at least 2.5 GHz | 2.644 | 2.575 | 2.575 | 2.723 | met | schematic, CI run |
-| band_overlap | at least 20 % | 43.08 | 41.02 | 37.2 | 48.89 | met | schematic, CI run |
-| spur | at most -60 dBc | -90.17 | -95.13 | -95.39 | -87.23 | met | extracted el_c2c and el_ota and el_qxor, CI run |
-| spur_mismatch | at most -60 dBc | -72.97 |  |  |  | met | extracted el_c2c and el_ota and el_qxor, CI run |
-| spur_stretch | at most -70 dBc | -90.17 | -95.13 | -95.39 | -87.23 | stretch, met | extracted el_c2c and el_ota and el_qxor, CI run |
-| inband_noise | at most -105 dBc/Hz | -133.9 | -132.2 | -130.3 | -136.7 | met | extracted el_c2c and el_ota and el_qxor, CI run |
-| phase_margin | at least 50 deg | 51.02 | 51.52 | 51.01 | 47.18 | unmet | extracted el_c2c and el_ota and el_qxor, CI run |
-| crossover | at least 8 MHz | 9.81 | 6.02 | 5.27 | 11.61 | unmet | extracted el_c2c and el_ota and el_qxor, CI run |
-| vco_startup | at least 400 mV | 915.3 | 544.8 | 471 | 1235 | met | schematic, CI run |
-| bias_startup | at least 0.95 | 1 | 1 | 1 | 1 | met | extracted el_ota and el_qxor, CI run |
-| search_from_reset | at most 1.5 us | 0.6207 | 0.77 | 0.82 | 0.6276 | met | model, CI run |
-| model_agreement | at most 20 % | 6.179 | 4.53 | 4.587 | 11.28 | met | model against extracted el_c2c and el_ota and el_qxor, CI run |
-| jitter_stretch | at most 1 ps | 0.101 | 0.102 | 0.1165 | 0.0836 | stretch, met | model, CI run |
-| power | at most 21 mW | 15.49 |  |  |  | met | extracted el_c2c and el_ota and el_qxor, CI run |
-| logic_bench | at most 0 | 0 |  |  |  | met | RTL in Icarus, CI run |
-| logic_cases | at least 48 | 170 |  |  |  | met | RTL in Icarus, CI run |
-| logic_reset | at most 0 | 0 |  |  |  | met | RTL in Icarus, CI run |
-| flow_setup | at least 0 ns | 0.2086 |  |  |  | met | routed logic, CI run |
-| flow_hold | at least 0 ns | 0.0814 |  |  |  | met | routed logic, CI run |
-| flow_route | at most 0 | 0 |  |  |  | met | routed logic, CI run |
-| converter_duty | at most 1 % | 0.1999 | 0.3431 | 0.3338 | 0.186 | met | extracted el_c2c, CI run |
-| divider_headroom | at least 100 mV |  | 111.4 |  |  | met | extracted el_c2c, CI run |
-| divider_restart | at most 90 deg | 0.2651 | 0.655 | 0.3842 | 44.88 | met | schematic, CI run |
-| divider_restart_crossed | at most 90 deg |  | 45.54 |  |  | met | schematic, CI run |
-| bias_value | at most 30 % | 6.417e-05 | 0 | 0 | 6.571e-05 | met | extracted el_ota and el_qxor, CI run |
-| beat_gap | at most 15 cycles | 13.09 | 13.26 | 13.18 | 13.08 | met | extracted el_c2c and el_qxor, CI run |
-| beat_sense | at most 0 | 0 | 0 | 0 | 0 | met | extracted el_c2c and el_qxor, CI run |
-| model_vctrl_low | at least 0 V | 0.0721 | 0.0682 | -0.003 | 0.1251 | unmet | model, CI run |
-| model_vctrl_high | at most 1.2 V | 1.073 | 0.9319 | 0.9989 | 1.133 | met | model, CI run |
-| proportional_step | at most 0.35 V | 0.3222 | 0.2386 | 0.3158 | 0.3114 | met | extracted el_c2c and el_ota and el_qxor, CI run |
+| lock_freq_tt | at most 50 ppm | 2.255 |  |  |  | met | extracted el_c2c and el_ota and el_qxor, CI run of a777fc8 |
+| lock_freq | at most 50 ppm | 2.255 | 3.839 | 4.675 | 0.1872 | met | extracted el_c2c and el_ota and el_qxor, CI run of a777fc8 |
+| lock_time | at most 0.6 us | 0.4225 | 0.506 | 0.4426 | 0.4158 | met | extracted el_c2c and el_ota and el_qxor, CI run of a777fc8 |
+| lock_settle | at most 2 mV | 1.159 | 1.229 | 1.288 | 0.07301 | met | extracted el_c2c and el_ota and el_qxor, CI run of a777fc8 |
+| lock_vctrl_low | at least 0 V | 0.1963 | 0.2611 | 0.2283 | 0.492 | met | extracted el_c2c and el_ota and el_qxor, CI run of a777fc8 |
+| lock_vctrl_high | at most 1.2 V | 0.6457 | 0.8022 | 0.8159 | 0.9815 | met | extracted el_c2c and el_ota and el_qxor, CI run of a777fc8 |
+| band_low_edge | at most 2.3 GHz | 2.165 | 2.09 | 2.095 | 2.24 | met | schematic, CI run of a777fc8 |
+| band_high_edge | at least 2.5 GHz | 2.644 | 2.574 | 2.573 | 2.721 | met | schematic, CI run of a777fc8 |
+| band_overlap | at least 20 % | 42.44 | 40.98 | 35.58 | 48.91 | met | schematic, CI run of a777fc8 |
+| spur | at most -60 dBc | -90.2 | -95.17 | -96.11 | -87.27 | met | extracted el_c2c and el_ota and el_qxor, CI run of a777fc8 |
+| spur_mismatch | at most -60 dBc | -72.84 |  |  |  | met | extracted el_c2c and el_ota and el_qxor, CI run of a777fc8 |
+| spur_stretch | at most -70 dBc | -90.2 | -95.17 | -96.11 | -87.27 | stretch, met | extracted el_c2c and el_ota and el_qxor, CI run of a777fc8 |
+| inband_noise | at most -105 dBc/Hz | -134 | -132.4 | -130.3 | -136.7 | met | extracted el_c2c and el_ota and el_qxor, CI run of a777fc8 |
+| phase_margin | at least 50 deg | 50.3 | 51.52 | 52.33 | 47.44 | unmet | extracted el_c2c and el_ota and el_qxor, CI run of a777fc8 |
+| crossover | at least 8 MHz | 9.29 | 7.22 | 5.76 | 11.62 | unmet | extracted el_c2c and el_ota and el_qxor, CI run of a777fc8 |
+| vco_startup | at least 400 mV | 915.3 | 544.8 | 471 | 1235 | met | schematic, CI run of a777fc8 |
+| bias_startup | at least 0.95 | 1 | 1 | 1 | 1 | met | extracted el_ota and el_qxor, CI run of a777fc8 |
+| search_from_reset | at most 1.5 us | 0.6258 | 0.7767 | 0.7233 | 0.6241 | met | model, CI run of a777fc8 |
+| model_agreement | at most 20 % | 6.179 | 3.94 | 2.794 | 12.13 | met | model against extracted el_c2c and el_ota and el_qxor, CI run of a777fc8 |
+| jitter_stretch | at most 1 ps | 0.1004 | 0.1025 | 0.1176 | 0.0832 | stretch, met | model, CI run of a777fc8 |
+| power | at most 21 mW | 15.49 |  |  |  | met | extracted el_c2c and el_ota and el_qxor, CI run of a777fc8 |
+| logic_bench | at most 0 | 0 |  |  |  | met | RTL in Icarus, CI run of a777fc8 |
+| logic_cases | at least 48 | 170 |  |  |  | met | RTL in Icarus, CI run of a777fc8 |
+| logic_reset | at most 0 | 0 |  |  |  | met | RTL in Icarus, CI run of a777fc8 |
+| flow_setup | at least 0 ns | 0.2086 |  |  |  | met | routed logic, CI run of a777fc8 |
+| flow_hold | at least 0 ns | 0.0814 |  |  |  | met | routed logic, CI run of a777fc8 |
+| flow_route | at most 0 | 0 |  |  |  | met | routed logic, CI run of a777fc8 |
+| converter_duty | at most 1 % | 0.1999 | 0.3431 | 0.3338 | 0.186 | met | extracted el_c2c, CI run of a777fc8 |
+| divider_headroom | at least 100 mV |  | 111.4 |  |  | met | extracted el_c2c, CI run of a777fc8 |
+| divider_restart | at most 90 deg | 0.2651 | 0.655 | 0.3842 | 44.88 | met | schematic, CI run of a777fc8 |
+| divider_restart_crossed | at most 90 deg |  | 45.54 |  |  | met | schematic, CI run of a777fc8 |
+| bias_value | at most 30 % | 6.417e-05 | 0 | 0 | 6.571e-05 | met | extracted el_ota and el_qxor, CI run of a777fc8 |
+| beat_gap | at most 15 cycles | 13.09 | 13.26 | 13.18 | 13.08 | met | extracted el_c2c and el_qxor, CI run of a777fc8 |
+| beat_sense | at most 0 | 0 | 0 | 0 | 0 | met | extracted el_c2c and el_qxor, CI run of a777fc8 |
+| model_vctrl_low | at least 0 V | 0.0712 | 0.0643 | -0.0079 | 0.1222 | unmet | model, CI run of a777fc8 |
+| model_vctrl_high | at most 1.2 V | 1.083 | 0.9125 | 0.9624 | 1.148 | met | model, CI run of a777fc8 |
+| proportional_step | at most 0.35 V | 0.3255 | 0.2415 | 0.3205 | 0.3138 | met | extracted el_c2c and el_ota and el_qxor, CI run of a777fc8 |
 
-The mismatch row runs 12 fixed-seed samples at tt. The spur rows are judged at the operating point of largest Kvco times the loaded filter impedance at fref, over the bands the search can accept at 2.32, 2.40 and 2.48 GHz (escort-lock datasheet, section 6.2), which was band 4 at 2.40 GHz at tt, band 7 at 2.48 GHz at ss_cold, band 4 at 2.32 GHz at ss_hot and band 4 at 2.48 GHz at ff_cold. The in-band noise is judged at the worst of vdd/2 and both ends of the Vctrl range the loop can settle in, which was the lowest end at every corner. The lock run finds its start band one below the band nearest 2.40 GHz at the hold voltage in 2 ps runs of the band curves. At tt it starts in band 3 and searches to band 5 (its coarser time step puts the VCO some MHz lower), the loop closes 0.239 us after enable, the one beat edge after it comes 4 cycles later, and LOCK rises at 0.423 us, 0.135 us before Vctrl's cycle mean has settled within 2 mV (pending: lock_before_settling). The settled div I edge after the restart comes at 91 degrees behind ref I at tt, 166 at ss_cold, 145 at ss_hot and 112 at ff_cold (90 at lock). Power is 15.5 mW at tt.
+The mismatch row runs 12 fixed-seed samples at tt. The spur rows are judged at the operating point of largest Kvco times the loaded filter impedance at fref, over the bands the search can accept at 2.32, 2.40 and 2.48 GHz (escort-lock datasheet, section 6.2), which was band 4 at 2.40 GHz at tt, band 7 at 2.48 GHz at ss_cold and ss_hot, and band 4 at 2.48 GHz at ff_cold. The in-band noise is judged at the worst of vdd/2 and both ends of the Vctrl range the loop can settle in, which was the lowest end at every corner. The lock run finds its start band one below the band nearest 2.40 GHz at the hold voltage in 2 ps runs of the band curves. At tt it starts in band 3 and searches to band 5 (its coarser time step puts the VCO about 15 MHz lower, escort-lock design notes, section 7.5), the loop closes 0.239 us after enable, the one beat edge after it comes 4 cycles later, and LOCK rises at 0.423 us, 0.135 us before Vctrl's cycle mean has settled within 2 mV (pending: lock_before_settling). The settled div I edge after the restart comes at 91 degrees behind ref I at tt, 166 at ss_cold, 145 at ss_hot and 112 at ff_cold (90 at lock). Power is 15.5 mW at tt.
 
 jitter_stretch is the model's rms jitter at 2.40 GHz, integrated from 10 kHz to 100 MHz offset. It contains the VCO's Leeson noise at the corner temperature and the detector and OTA noise current from .noise runs at the same corner, taken at 1 MHz and held flat. The reference's own noise, the dividers, the converters and the loop filter resistors are left out.
 
@@ -142,24 +142,30 @@ make test
 
 `bash .ci/run` does both from a clean clone, with the system packages it needs.
 
-Four CI runs on a clean clone on eight cores, the last three of the same decks, took 204, 218, 210 and 199.8 CPU minutes and 33 to 37 minutes (user and system time of `.ci/run` as a whole, package installation, build, unit tests and the four sign-off configurations with their planted faults included), so CI meets the 200 CPU minutes it aims at only in the last of them. The same benches took 5 to 20% longer in one run than in another, so the machine's own speed moves between runs. The figure stands in the pending list (ci_cpu_time). The time of each bench in the 218-minute run is given in the following table, from the times of the files in its run folders. Each run is one ngspice thread, so its time is close to its CPU time. A deck that several benches run at one corner (band curves, detector, small-signal loop, OTA limit, filter and the model's beat path) is run once and shared within the sign-off run (escort-lock design notes, section 4.17), and the lock bench, which starts first, carries it.
+Every bench runs each deck its figures rest on in its own folder, and each mismatch sample of the spur bench runs its own decks at its own models. No run is copied from one bench to another (escort-lock design notes, section 7.1).
 
-| Bench | Time a run | Note |
-|---|---|---|
-| lock | 28 to 32 CPU min (cpu_s) | the shared block runs at its corner, then 0.84 us of the whole loop; minutes = 150 |
-| spur | 2.2 to 3.8 min, 1.7 to 2.7 min a mismatch sample | 12 samples at tt, 38 minutes in all |
-| beats | 2.3 to 2.9 min | extracted detector and converters |
-| powerup | 1.0 to 5.3 min | |
-| restart | 0.8 to 1.7 min | twice as long at ss_cold, which also runs bcs passives |
-| chain | 1.0 to 1.2 min | |
-| startup | 1.2 to 1.3 min | eight bands |
-| bands, loop_ac, model, noise, ota_limit | under 1 min of their own | their decks come from the lock bench's runs, and bands waits for them; the model's sweep is Python |
-| search_rtl | 12 s | 170 cases |
-| search_flow | 4.9 min | stock flow, once |
-| faults | 2.4 min | restart and ota_limit at every corner, the logic bench once |
-| el_qxor, el_c2c, el_ota configurations | a few minutes each | run beside the core's |
+The CI run of commit a777fc8 on a clean clone with an empty HOME, on eight cores, took 60.4 minutes and 435.5 CPU minutes (user and system time of `.ci/run` as a whole, package installation, build, unit tests and the four sign-off configurations with their planted faults included). That is more than twice the 200 CPU minutes in which a two-core machine must finish CI, so the figure stands in the pending list (ci_cpu_time). A run pinned to two cores was not made, because at this CPU time it cannot finish within the 120 minutes that CI allows. The time of each bench in that run is given in the following table (`make run-cost COST_RUN=build/signoff/escort_lock/spec` on the run's folder). A run's minutes are the span of the files in its folder, and the ngspice column adds the CPU time of each simulator run that a command bench lists in its runs_cpu.txt. The run kept more jobs than cores busy, so a run's minutes exceed its CPU time, and the CPU time itself grows with the load: the lock runs took 48.5 to 53 minutes each here, against 28 to 32 minutes for the same transient with shorter block runs in the CI runs before the run store was removed.
 
-The lock run's limit of 150 minutes leaves more than four times its CPU time.
+| Bench | Runs | Minutes in all | A run | ngspice CPU min | A run simulates |
+|---|---|---|---|---|---|
+| lock | 4 | 203.4 | 48.5 to 53.0 | 196.6 | the model's block runs, then 0.84 us of the whole loop; minutes = 150 |
+| spur | 4 and 12 samples | 78.1 | 3.9 to 6.0 | 77.3 | band curves, filter and tuning-port AC, Kvco, phase search, locked ripple |
+| model | 4 | 31.5 | 7.6 to 8.5 | 27.9 | the model's block runs and noise states, then its sweep in Python |
+| beats | 4 | 22.0 | 5.0 to 6.2 | 21.9 | two beat transients of the extracted detector and converters |
+| loop_ac | 4 | 15.5 | 3.4 to 4.5 | 15.3 | detector gain, band curves, AC at three operating points, loop delay |
+| powerup | 4 | 14.6 | 1.8 to 7.9 | | 3 us of supply ramp |
+| noise | 4 | 11.8 | 2.3 to 3.4 | 11.6 | detector gain, band curves, noise at three Vctrl points |
+| bands | 4 | 11.6 | 2.8 to 3.0 | 7.7 | band curves |
+| search_flow | 1 | 8.0 | | | stock flow |
+| startup | 4 | 7.1 | 1.7 to 2.0 | | eight bands |
+| chain | 4 | 6.7 | 1.6 to 1.7 | | |
+| restart | 4 | 6.7 | 1.3 to 2.6 | | twice as long at ss_cold, which also runs bcs passives |
+| ota_limit | 4 | 4.8 | 1.2 | 4.7 | two OTA limit runs and the filter |
+| search_rtl | 1 | 0.2 | | | 170 cases |
+| faults | 9 | 11.8 | | 4.4 | restart and ota_limit at every corner, the logic bench once |
+| el_qxor, el_c2c, el_ota configurations | 4 each | 14.4 | | 3.5 | DRC, LVS and extraction besides, about a minute each |
+
+The cost was cut by shorter block runs, each checked against the longer run it replaces in a test under tests/cases: the detector gain, delay and OTA limit runs (section 7.2 of the design notes), a 17 ns band-curve deck with a start near the tank's amplitude (1.11), a spur bench that runs only what its figures rest on (7.3) and a faster model beat path (7.4). The lock transient keeps gear at 10 ps, because every cheaper setting tried moved the search at tt or at ff_cold (7.5). The spur's ripple run keeps ten periods because of a start transient of the OTA's mean current (7.2).
 
 ## 6. Records kept out of CI
 
@@ -178,7 +184,9 @@ The figures below come from make targets that CI does not run. Each writes its r
 | `make hold-return` | Vctrl's return to 0.4 vdd after en falls, from 0 V and 1.2 V, at every corner | datasheet, section 5.4 |
 | `make lock-record`, `make model-record` | the lock bench, and the model with loop_ac, at tt into build/records/ | inputs of the datasheet plots |
 | `make datasheet-plots` | the plotter on a lock run and a model run (LOCK_RUN, MODEL_RUN, LOOP_AC_RUN) | doc/lock_tt.png, doc/loop_gain_tt.png, doc/phase_noise_tt.png, made from the CI run |
-| `make characteristics` | doc/results_table.py on a sign-off run's values (VALUES, RUN_NAME) | doc/characteristics.rst, made from the CI run |
+| `make characteristics` | doc/results_table.py on a sign-off run's values (VALUES, RUN_NAME) | doc/characteristics.rst, made from the CI run of a777fc8 |
+| `make lock-step-record` | the lock bench at tt and ff_cold with gear and trapezoidal integration at several maximum steps | tests/cases/lock_step.json, escort-lock design notes, section 7.5 |
+| `make run-cost` | benches/run_cost.py on a finished sign-off run's folder (COST_RUN) | the bench table of section 5 |
 
 The ripple components at tt are given in the following table (`make ripple`, tt, extracted el_c2c and el_qxor).
 
@@ -208,7 +216,7 @@ The drawn cells are shown below (`make layout-plots`).
 | spice/ | one subcircuit per cell, el_top.spice (connections only) and el_coil.spice (lumped coil) |
 | layout/ | one KLayout script per drawn cell (el_qxor, el_c2c, el_ota) and the layout plotter |
 | rtl/, tb/ | el_search.sv, its Icarus testbench and the d_cosim wrapper |
-| benches/ | bench decks and command benches, shared measurements, make-target records |
+| benches/ | bench decks and command benches, common measurements, make-target records |
 | model/ | the phase-domain model and the extraction of its parameters from block runs |
 | flow/ | the stock OpenROAD flow settings and slack script of the search |
 | signoff/ | the sign-off configurations of the core and of each drawn cell, the locked limits copy and the pending list |
