@@ -1775,3 +1775,20 @@ at 5 ps at ff_cold would show whether the trapezoidal run at 20 ps misses by
 more than that spread. It has not been run. Note that gear at 10 ps is not
 exact either: its VCO runs 15 to 17 MHz below the 2 ps band runs, about
 0.1 V of Vctrl, where section 1.7 said some MHz.
+
+7.6 CPU time without the run store
+----------------------------------
+
+The CI run of commit a777fc8 on a clean clone with an empty HOME, on eight
+cores, took 60.4 minutes and 435.5 CPU minutes, against 199.8 to 218 CPU
+minutes in the last four CI runs with the run store. Its bench runs added up
+to 203 minutes for the four lock runs, 78 for the spur bench with its 12
+samples, 31.5 for the model, 22 for the beats, 15.5 for loop_ac and under
+15 for each of the others (README, section 5). The lock transient is the
+one of 7.5, yet each lock run took 48.5 to 53 minutes against 28 to 32 with
+the store, because more simulations now ran beside it on the same cores
+and the CPU time of a run grows with the load. A run pinned to two cores was
+not made. Halving the work again needs the lock transient itself cheaper,
+for example a start near the locked state for the part after the search,
+or a trapezoidal run shown to stay within the spread that the divider's
+start phase gives (7.5).
