@@ -1786,8 +1786,9 @@ to 203 minutes for the four lock runs, 78 for the spur bench with its 12
 samples, 31.5 for the model, 22 for the beats, 15.5 for loop_ac and under
 15 for each of the others (README, section 5). The lock transient is the
 one of 7.5, yet each lock run took 48.5 to 53 minutes against 28 to 32 with
-the store, because more simulations now ran beside it on the same cores
-and the CPU time of a run grows with the load. A run pinned to two cores was
+the store. More simulations now ran beside it on the same cores, and the
+same deck took 45 minutes beside other runs in 7.5, so the load most likely
+accounts for it. A run pinned to two cores was
 not made. Halving the work again needs the lock transient itself cheaper,
 for example a start near the locked state for the part after the search,
 or a trapezoidal run shown to stay within the spread that the divider's
