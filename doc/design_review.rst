@@ -247,8 +247,9 @@ the pending list of the sign-off configuration until they are built.
        4.17) and shorter block runs (section 7) cut the lock bench. Block
        runs shared between benches were removed again (section 7.1), so
        every bench runs its own decks.
-     - The lock bench prints cpu_s. The CI run on a clean clone, pinned to
-       two cores, took 98 minutes (README, section 5).
+     - The lock bench prints cpu_s, and the README (section 5) gives the
+       time of every bench in the last CI run. CI is over its CPU budget and
+       stands in the pending list (ci_cpu_time).
    * - L6
      - LOCK rises with ota_en and never falls, and is asserted at band 0 or
        7 with the loop unlocked.
