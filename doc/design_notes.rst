@@ -958,7 +958,7 @@ also uses. The bands bench goes through the shared runs as well.
 
 The CI run on a clean clone, pinned to two cores, took 98 minutes and 195
 CPU minutes in all, with 25 to 29 CPU minutes a lock run including the
-shared block runs (escort-lock README, section 5). The lock run at tt,
+shared block runs (escort-lock README, section 5, at the time). The lock run at tt,
 alone on the machine, gave the figures in the following table (lock, schematic OTA with extracted detector and converters). The
 search path and the release phase move a little with the solver, and every
 row is met in both runs.
