@@ -487,7 +487,7 @@ def main():
         raise ValueError("the restart edge moves by 0 or 90 degrees only")
     bench = pd_common.Bench()
     folder = bench.folder
-    header, netlist = str(bench.header), str(bench.netlist)
+    header, netlist = str(bench.header), str(bench.deck_netlist)
 
     # block runs first: the band curves give the start band and the model's parameters
     parameters, _ = el_params.extract(bench, full=False)

@@ -12,6 +12,7 @@ import subprocess
 import numpy as np
 
 import bands_post
+import device_merge
 import measure
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -40,6 +41,9 @@ class BenchError(RuntimeError):
     pass
 
 
+MERGED_NETLIST = "cells_merged.spice"
+
+
 # ---------------------------------------------------------------------------
 # Run environment
 # ---------------------------------------------------------------------------
@@ -59,6 +63,28 @@ class Bench:
             if not path.is_file():
                 raise BenchError(f"missing {path}")
         self.bench_cells = set(re.findall(r"(?im)^\.subckt\s+(\S+)", self.netlist.read_text()))
+        self._deck_netlist = None
+
+    @property
+    def deck_netlist(self):
+        """The cells that the decks include: the sign-off netlist with parallel fingers merged.
+
+        A mismatch sample includes the sign-off netlist itself (device_merge.py).
+        """
+        if self._deck_netlist is None:
+            if device_merge.is_mismatch_header(self.header.read_text()):
+                self._deck_netlist = self.netlist
+            else:
+                try:
+                    text, counts = device_merge.merge(self.netlist.read_text())
+                except device_merge.MergeError as error:
+                    raise BenchError(f"{self.netlist}: {error}") from error
+                path = self.folder / MERGED_NETLIST
+                path.write_text(f"* {self.netlist} with parallel fingers merged by benches/device_merge.py:\n"
+                                f"* {counts['merged']} fingers merged, {counts['dropped']} tied-off devices left out\n"
+                                + text)
+                self._deck_netlist = path
+        return self._deck_netlist
 
     def require(self, cells):
         """Every cell comes from the signoff netlist, so an extracted view is the one simulated."""
@@ -68,7 +94,7 @@ class Bench:
 
     def preamble(self, title, cells):
         self.require(cells)
-        lines = [title, f".include {self.header}", f".include {self.netlist}"]
+        lines = [title, f".include {self.header}", f".include {self.deck_netlist}"]
         lines += [f"vdd    vdd    0 {self.vdd}", f"vdd_hv vdd_hv 0 {self.vdd_hv}"]
         return lines
 
@@ -450,7 +476,7 @@ def bands_deck(bench):
     lines = BANDS_DECK.read_text().replace("$ROOT", str(ROOT)).splitlines()
     if not lines or lines[-1].strip().lower() != ".end":
         raise measure.MeasureError("bands.sp does not end with .end")
-    return [lines[0], f".include {bench.header}", f".include {bench.netlist}"] + lines[1:-1]
+    return [lines[0], f".include {bench.header}", f".include {bench.deck_netlist}"] + lines[1:-1]
 
 
 def band_curves(bench):

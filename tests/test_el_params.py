@@ -87,6 +87,7 @@ def test_shifted_curves_refuse_a_count_mismatch():
 class FakeBench:
     header = "/runs/header.spice"
     netlist = "/runs/netlist.spice"
+    deck_netlist = "/runs/cells_merged.spice"
 
     def __init__(self, cells):
         self.cells = cells
@@ -97,10 +98,10 @@ class FakeBench:
             raise el_params.pd.BenchError(f"missing {sorted(missing)}")
 
 
-def test_bands_deck_is_the_bands_bench_with_this_run_s_netlist():
+def test_bands_deck_is_the_bands_bench_with_this_run_s_merged_netlist():
     lines = el_params.pd.bands_deck(FakeBench(["el_vco", "el_div2"]))
     assert lines[0].startswith("escort-lock")
-    assert lines[1:3] == [".include /runs/header.spice", ".include /runs/netlist.spice"]
+    assert lines[1:3] == [".include /runs/header.spice", ".include /runs/cells_merged.spice"]
     text = "\n".join(lines)
     assert "$ROOT" not in text and f"{el_params.pd.ROOT}/spice/el_coil.spice" in text
     assert ".end" not in [line.strip().lower() for line in lines]
