@@ -61,6 +61,12 @@ i_kick tank_p tank_n pwl(0 0 0.10n 0 0.15n 30m 0.20n 0)
 * One run per band
 * ---------------------------------------------------------------------------
 
+* The trapezoidal rule at 4 ps gives the frequency error of gear at 2 ps
+* (about 0.5 MHz below trap at 2 ps at tt) with half the time points: every
+* band point agreed with the gear deck within 0.01 MHz and 0.002 mV at tt and
+* ss_cold (tests/cases/band_method.json).
+.option method=trap
+
 .control
 save tank_p tank_n vctrl xvco.gate_a_p xvco.gate_a_n xvco.gate_b_p xvco.gate_b_n i(v_vco)
 foreach code 0 1 2 3 4 5 6 7
@@ -76,7 +82,7 @@ foreach code 0 1 2 3 4 5 6 7
   foreach cell 1 2 3 4 5
     alter @d.xvco.xvar{$cell}.dsubw[temp] = 27
   end
-  tran 2p 17n 0 2p
+  tran 4p 17n 0 4p
   let tank = v(tank_p) - v(tank_n)
   * gate movement from each group's bias, two fifths of the varactor in A
   let gate_a = (v(xvco.gate_a_p) + v(xvco.gate_a_n)) / 2
