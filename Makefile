@@ -17,7 +17,7 @@ LAYOUTS  := $(patsubst layout/%.py,$(BUILD)/gds/%.gds,$(wildcard layout/el_*.py)
 .PHONY: all rtl layout test unit signoff pending ripple plots lock-range layout-plots vco-stress beats-far \
         crossed clean characteristics datasheet-plots lock-plot loop-plot noise-plot \
         lock-record model-record lock-restart-record hold-return spur-mc spur-quad run-cost \
-        lock-step-record
+        lock-step-record merge-check
 
 all: rtl layout
 
@@ -156,6 +156,14 @@ noise-plot:
 
 lock-record: all
 	$(SIGNOFF) sim signoff/escort_lock.toml lock --corner tt --out $(BUILD)/records/lock
+
+# The first 120 ns of a lock bench's deck with every extracted finger and with
+# parallel fingers merged (benches/device_merge.py); about 13 CPU minutes.
+MERGE_LOCK ?= $(BUILD)/records/lock/spec/lock/tt
+merge-check:
+	$(PYTHON) tests/cases/make_device_merge_check.py $(MERGE_LOCK) $(BUILD)/merge_check \
+	    > tests/cases/device_merge_check.json.new
+	mv tests/cases/device_merge_check.json.new tests/cases/device_merge_check.json
 
 # Lock figures and CPU time against the transient's method and maximum step.
 # A run named stepN uses gear and trapN the trapezoidal rule, at N ps. A

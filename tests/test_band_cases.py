@@ -46,16 +46,20 @@ def rows(case, name):
 # ---------------------------------------------------------------------------
 
 def test_bands_deck_is_the_short_deck():
+    # The present deck is the short deck with the trapezoidal rule at 4 ps,
+    # checked against the short gear deck in band_method.json.
     body = (ROOT / "benches" / "bands.sp").read_text()
     assert "kick.inc" not in body
+    gear = {case["decks"]["gear"]["sha256"] for case in load_method()["corners"].values()}
+    assert len(gear) == 1
     record = load()
     for corner, case in record["corners"].items():
-        assert case["short_deck_sha256"] == band_cases.deck_digest(body), corner
+        assert case["short_deck_sha256"] in gear, corner
         assert case["stop_ns"]["short"] == pytest.approx(bands_post.PLATEAUS[-1][2] * 1e9)
         assert case["stop_ns"]["long"] == pytest.approx(31.0)
         assert case["cpu_s"]["short"] < case["cpu_s"]["long"], corner
     for corner, case in record["loop_ac"].items():
-        assert case["after_deck_sha256"] == band_cases.deck_digest(body), corner
+        assert case["after_deck_sha256"] in gear, corner
 
 
 # ---------------------------------------------------------------------------
@@ -130,3 +134,58 @@ def test_reference_reads_the_sweep_on_either_side():
     assert method == "sweep" and value == pytest.approx(2.356e9, abs=1e3)
     value, method = band_cases.reference_at(sweep, (0.6, 2.36e9), 100e6, 0.62)
     assert method == "slope" and value == pytest.approx(2.362e9, abs=1e3)
+
+
+# ---------------------------------------------------------------------------
+# Integration method of the present deck
+# ---------------------------------------------------------------------------
+
+METHOD_POINT_MHZ = 0.05
+METHOD_POINT_MV  = 0.05
+METHOD_KVCO      = 0.002
+
+
+def load_method():
+    record = json.loads((CASES / "band_method.json").read_text())
+    assert "band_method_cases.py" in record["generator"]
+    assert {"tt", "ss_cold"} <= set(record["corners"])
+    return record
+
+
+def test_present_deck_is_the_trapezoidal_deck_checked_against_the_short_gear_deck():
+    body = (ROOT / "benches" / "bands.sp").read_text()
+    short = {case["short_deck_sha256"] for case in load()["corners"].values()}
+    for corner, case in load_method()["corners"].items():
+        decks = case["decks"]
+        assert decks["trap"]["sha256"] == band_cases.deck_digest(body), corner
+        assert decks["gear"]["sha256"] in short, corner
+        assert (decks["gear"]["method"], decks["gear"]["max_step"]) == ("gear", "2p")
+        assert (decks["trap"]["method"], decks["trap"]["max_step"]) == ("trap", "4p")
+        assert case["cpu_s"]["trap"] < 0.7 * case["cpu_s"]["gear"], corner
+
+
+def test_trapezoidal_deck_gives_the_gear_deck_s_points_and_figures():
+    for corner, case in load_method()["corners"].items():
+        rows = case["points"]
+        assert len(rows) == bands_post.BANDS * len(bands_post.PLATEAUS), corner
+        assert max(abs(row["df_mhz"]) for row in rows) < METHOD_POINT_MHZ, corner
+        assert max(abs(row["dv_mv"]) for row in rows) < METHOD_POINT_MV, corner
+        for name, pair in case["figures"].items():
+            if name.startswith("kvco_"):
+                assert pair["trap"] == pytest.approx(pair["gear"], rel=METHOD_KVCO), (corner, name)
+        for name in ("f_low_ghz", "f_high_ghz", "hold_ghz"):
+            pair = case["figures"][name]
+            assert abs(pair["trap"] - pair["gear"]) * 1e3 < METHOD_POINT_MHZ, (corner, name)
+        assert case["figures"]["hold_band"]["trap"] == case["figures"]["hold_band"]["gear"]
+
+
+def test_method_cases_refuse_a_folder_without_runs(tmp_path):
+    import band_method_cases
+    import measure
+    with pytest.raises(measure.MeasureError):
+        band_method_cases.corner_case(tmp_path, tmp_path)
+    # a run whose log printed no figures
+    for band in range(bands_post.BANDS):
+        (tmp_path / f"bands_b{band}.txt").write_text("")
+    with pytest.raises((band_method_cases.CaseError, measure.MeasureError)):
+        band_method_cases.corner_case(tmp_path, tmp_path)
