@@ -1,5 +1,8 @@
 """Parallel fingers of an extracted netlist merged into one device."""
 
+import json
+import pathlib
+
 import pytest
 
 import device_merge
@@ -115,3 +118,27 @@ def test_a_garbled_netlist_stops_the_bench(tmp_path, monkeypatch):
     bench.netlist.write_text(".subckt a d g s b\nXa d g s sg13_lv_nmos w=1u\n.ends\n")
     with pytest.raises(pd.BenchError):
         bench.deck_netlist
+
+
+# ---------------------------------------------------------------------------
+# The lock deck with every finger against merged fingers
+# ---------------------------------------------------------------------------
+
+CHECK = pathlib.Path(__file__).resolve().parent / "cases" / "device_merge_check.json"
+
+
+def test_merged_lock_deck_follows_the_same_path_at_lower_cost():
+    record = json.loads(CHECK.read_text())
+    assert "make_device_merge_check.py" in record["generator"]
+    assert record["slice_s"] >= 100e-9
+    full, merged = record["runs"]["every_finger"], record["runs"]["merged"]
+    # the same time points and Newton iterations, so the same numerical path
+    assert merged["timepoints"] == full["timepoints"]
+    assert merged["iterations"] == pytest.approx(full["iterations"], rel=0.01)
+    assert merged["cpu_s"] < 0.8 * full["cpu_s"]
+    assert record["merge"]["merged"] > 100
+    signals = record["signals"]
+    assert signals["vctrl"]["max_abs_difference"] < 10e-6
+    # edges of 1.2 V squares within a small fraction of a step
+    for name in ("tank", "div_i", "clk_ref", "beatf", "beatq"):
+        assert signals[name]["max_abs_difference"] < 0.01 * max(signals[name]["max_abs"], 1.0), name
