@@ -3,7 +3,6 @@ powerup: start-up of the OTA constant-gm bias from ramped supplies
 * powerup.sp   supply-ramp start-up of the self-biased OTA
 * ---------------------------------------------------------------------------
 
-.include $ROOT/spice/el_coil.spice
 
 * ---------------------------------------------------------------------------
 * Supplies ramped from zero
@@ -13,7 +12,7 @@ vdd    vdd    0 pwl(0 0 1u {vdd})
 vdd_hv vdd_hv 0 pwl(0 0 1u {vdd_hv})
 
 * ---------------------------------------------------------------------------
-* Device under test: detector, OTA, filter and tuning port
+* Device under test: detector, OTA, filter and tuning-port capacitance
 * ---------------------------------------------------------------------------
 
 * detector inputs in the first locked state, following the ramp
@@ -22,10 +21,12 @@ xota  pd_p pd_n vf vdd vdd vdd_hv 0 el_ota
 xlf   vf vctrl 0 el_loop_filter
 cw_vf vf 0 10f
 
-* The VCO is held disabled in band 0, because a running tank would make
-* this run as long as the lock run. Its varactors load vctrl all the same.
-xvco  tank_p tank_n vctrl 0 0 0 0 vdd 0 el_vco
-xcoil tank_p tank_n vdd el_coil
+* The tuning port is its capacitance at fref, 2.3 pF at the spur bench's tt
+* point (2.55 pF at ss_hot). The disabled VCO that stood here made the ss_hot
+* run 36 times as long, at 24 Newton iterations a time point in its tank,
+* and gave the same bias figures to all printed digits at every corner: the
+* bias core does not see vctrl (escort-lock design notes, section 7.9).
+cvctrl vctrl 0 2.3p
 
 * ---------------------------------------------------------------------------
 * Reference copy on steady supplies
@@ -39,8 +40,7 @@ xqxor_ref  vdd_ref 0 0 vdd_ref 0 vdd_ref 0 vdd_ref rpd_p rpd_n rbeatf rbeatq vdd
 xota_ref   rpd_p rpd_n rvf vdd_ref vdd_ref vdd_hv_ref 0 el_ota
 xlf_ref    rvf rvctrl 0 el_loop_filter
 cw_rvf     rvf 0 10f
-xvco_ref   rtank_p rtank_n rvctrl 0 0 0 0 vdd_ref 0 el_vco
-xcoil_ref  rtank_p rtank_n vdd_ref el_coil
+cvctrl_ref rvctrl 0 2.3p
 .nodeset v(xota_ref.pbias)={vdd_hv - 0.75} v(xota_ref.nbias)=1.2 v(rbeatf)=0
 
 * ---------------------------------------------------------------------------
@@ -64,12 +64,6 @@ xrep_ref   rep_ref_g rep_ref_g rep_ref_s vdd_hv_ref sg13_hv_pmos w=50u l=0.5u ng
 .save i(vrep_s) i(vrep_ref_s)
 
 .control
-* The varactor's well diode gives NaN capacitance above about 55 C, so it is
-* held at 27 C. Its charge is near 1e-25 F and moves no figure.
-foreach cell 1 2 3 4 5
-  alter @d.xvco.xvar{$cell}.dsubw[temp] = 27
-  alter @d.xvco_ref.xvar{$cell}.dsubw[temp] = 27
-end
 tran 1n 3u 0 5n
 let bias_ua     = 1e6 * abs(i(vrep_s))
 let bias_ref_ua = 1e6 * abs(i(vrep_ref_s))
