@@ -1793,3 +1793,57 @@ not made. Halving the work again needs the lock transient itself cheaper,
 for example a start near the locked state for the part after the search,
 or a trapezoidal run shown to stay within the spread that the divider's
 start phase gives (7.5).
+
+7.7 Parallel fingers of the extracted cells
+-------------------------------------------
+
+The extraction writes every finger of a drawn transistor as a device of its
+own. el_ota comes out with 184 PSP devices, 112 of them the four groups of
+the input pair, and el_qxor with 92, and device evaluation is about 85% of
+every run that holds them (7.5). benches/device_merge.py writes the
+fingers that share all four nets and all instance parameters as one device
+with the kit's multiplier m, which scales the PSP device's currents,
+charges and noise, and leaves out devices whose four terminals are one net
+(tied-off dummies, which carry nothing). Fingers with drain and source
+swapped or with their own diffusion areas stay apart, and no capacitor,
+resistor or other line changes. For the drawn cells this merges 131 fingers
+and leaves out 24 dummies, so el_ota keeps 51 lines and el_qxor 123.
+
+Every command bench includes the merged netlist (cells_merged.spice in its
+folder, which names its source and counts), except a mismatch sample: the
+kit draws width and length mismatch once per instance, so one merged
+device would take one draw for all its fingers and overstate their length
+mismatch by the square root of their count. The samples keep every finger.
+
+The first 120 ns of the tt lock deck ran on both netlists with the same
+12868 time points and 45707 Newton iterations, and every saved signal
+agreed within 0.74 uV on vctrl and 0.2 mV on the divider and converter
+squares, at 247 against 365 CPU seconds (tests/cases/device_merge_check.json,
+``make merge-check`` on the lock bench's tt folder).
+
+7.8 Band-curve integration method
+---------------------------------
+
+The band-curve deck ran gear at a 2 ps maximum step. For one band at tt,
+gear at 2 ps read 0.5 MHz below the trapezoidal rule at 2 ps, gear at 4 ps
+2.4 MHz below, and the trapezoidal rule at 4 ps gave gear's 2 ps figures
+with half the time points (scratch runs of band 4). The deck now runs the
+trapezoidal rule at 4 ps. Run side by side with the gear deck at tt and
+ss_cold, every band point agreed within 0.008 MHz and 0.002 mV of effective
+Vctrl, every Kvco within 0.05%, the band edges and the hold frequency
+within 0.01 MHz, and each run took 62 to 63 CPU seconds against 116 to 120
+(tests/cases/band_method.json, bands bench at tt and ss_cold). The band
+curves run in the bands, lock, model, loop_ac, noise and spur benches and
+in every spur mismatch sample, 32 runs in a CI run.
+
+7.9 Powerup tuning-port load
+----------------------------
+
+The powerup deck carried a disabled el_vco with its coil on vctrl (3.11).
+With the supplies ramping, its tank took 24 Newton iterations a time point
+and 495 rejected points at ss_hot, and the run took 440 CPU seconds for
+1709 points (scratch run of the CI deck at ss_hot). The bias core does not
+see vctrl, and with the tuning port as its 2.3 pF at fref (the spur bench's
+c_vctrl at tt, 2.55 pF at ss_hot) each corner ran in about 20 CPU seconds
+and gave the same five figures to every printed digit as the CI run of
+a777fc8 (powerup, every corner).
