@@ -1830,7 +1830,7 @@ gear at 2 ps read 0.5 MHz below the trapezoidal rule at 2 ps, gear at 4 ps
 with half the time points (scratch runs of band 4). The deck now runs the
 trapezoidal rule at 4 ps. Run side by side with the gear deck at tt and
 ss_cold, every band point agreed within 0.008 MHz and 0.002 mV of effective
-Vctrl, every Kvco within 0.05%, the band edges and the hold frequency
+Vctrl, every Kvco within 0.06%, the band edges and the hold frequency
 within 0.01 MHz, and each run took 62 to 63 CPU seconds against 116 to 120
 (tests/cases/band_method.json, bands bench at tt and ss_cold). The band
 curves run in the bands, lock, model, loop_ac, noise and spur benches and
