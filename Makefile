@@ -167,12 +167,15 @@ merge-check:
 
 # Lock figures and CPU time against the transient's method and maximum step.
 # A run named stepN uses gear and trapN the trapezoidal rule, at N ps. A
-# finished run is not made again, and each takes about 30 CPU minutes.
+# finished run is not made again; each takes about 30 CPU minutes, step5
+# about 55.
 LOCK_STEP_RUNS ?= $(BUILD)/runs
-LOCK_STEPS_TT  ?= step10 step15 step20 trap20
-LOCK_STEPS_FF  ?= step10 trap20
+LOCK_STEPS_TT  ?= step10 trap10 trap20
+LOCK_STEPS_FF  ?= step5 step10 trap10 trap20
+LOCK_STEPS_SS  ?= trap10
 LOCK_STEP_LIST := $(foreach run,$(LOCK_STEPS_TT),$(LOCK_STEP_RUNS)/$(run)_tt) \
-                  $(foreach run,$(LOCK_STEPS_FF),$(LOCK_STEP_RUNS)/$(run)_ff_cold)
+                  $(foreach run,$(LOCK_STEPS_FF),$(LOCK_STEP_RUNS)/$(run)_ff_cold) \
+                  $(foreach run,$(LOCK_STEPS_SS),$(LOCK_STEP_RUNS)/$(run)_ss_hot $(LOCK_STEP_RUNS)/$(run)_ss_cold)
 
 lock-step-record: all
 	for run in $(LOCK_STEP_LIST); do \

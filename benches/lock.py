@@ -39,7 +39,10 @@ FINAL       = 64
 FIRST_DECISION_CYCLES = 18
 
 # transient method, step and tolerances, and a record run's overrides
-TRANSIENT   = {"method": "gear", "max_step_ps": 10.0, "reltol": 1e-3, "abstol": 1e-12}
+# The trapezoidal rule at 10 ps gave the figures of gear at 5 ps at ff_cold,
+# and its VCO ran 3 to 4 MHz below the band runs, against 15 to 17 MHz for
+# gear at 10 ps at the same cost (tests/cases/lock_step.json).
+TRANSIENT   = {"method": "trap", "max_step_ps": 10.0, "reltol": 1e-3, "abstol": 1e-12}
 OVERRIDES   = {"method": "SIGNOFF_LOCK_METHOD", "max_step_ps": "SIGNOFF_LOCK_STEP_PS",
                "reltol": "SIGNOFF_LOCK_RELTOL", "abstol": "SIGNOFF_LOCK_ABSTOL"}
 METHODS     = ("gear", "trap")
@@ -276,7 +279,7 @@ def lock_deck(header, netlist, start_band, out, top=TOP, transient=None):
         "* ngspice's own reltol halves the run against the 1e-4 of the other benches",
         "* KLU found the operating point singular at ss_cold where Sparse pivoted",
         "* round it, and a 1 Tohm shunt at every node lets the gmin steps converge",
-        "* gear at 10 ps stays, because gear at 15 ps and trap at 20 ps moved the search",
+        "* trap at 10 ps matched gear at 5 ps, where gear at 10 ps ran the VCO 15 MHz slow",
         f".option method={transient['method']} reltol={transient['reltol']:g} abstol={transient['abstol']:g}"
         " rshunt=1e12",
         f".include {top}",

@@ -1695,8 +1695,9 @@ decision window of its own. The trapezoidal rule at 20 ps has the frequency
 error of gear at 10 ps, and at tt it gave the same search path and LOCK
 cycle with 59% of the CPU time. At ff_cold the divider started one edge
 later and the search ran from another start phase, so LOCK came 11 cycles
-earlier and the model error moved by 2.1%. The lock run therefore keeps
-gear at 10 ps. The runs are given in the following table (lock bench,
+earlier and the model error moved by 2.1%. The lock run therefore kept
+gear at 10 ps, until the finer reference of 7.10 showed gear at 10 ps itself
+off and moved the deck to the trapezoidal rule at 10 ps. The runs are given in the following table (lock bench,
 ``make lock-step-record``, tests/cases/lock_step.json). Their CPU time moved
 with the load on the machine. step10_tt, the deck of the CI run, took 45
 minutes beside the other runs, against 28 to 32 minutes with the block runs
@@ -1847,3 +1848,129 @@ see vctrl, and with the tuning port as its 2.3 pF at fref (the spur bench's
 c_vctrl at tt, 2.55 pF at ss_hot) each corner ran in about 20 CPU seconds
 and gave the same five figures to every printed digit as the CI run of
 a777fc8 (powerup, every corner).
+
+7.10 Lock run integration against a finer reference
+---------------------------------------------------
+
+The runs of 7.5 compared every setting with gear at 10 ps, itself 15 to 17
+MHz slow. A run of gear at 5 ps at ff_cold, on the merged cells of 7.7,
+showed what that costs: its VCO ran 4.3 MHz below the band runs, and the
+search released the divider at 80.8 degrees against 112.4, so LOCK came two
+cycles later, Vctrl settled 96 mV lower (0.487 against 0.582 V) and its
+largest excursion fell from 0.98 to 0.59 V. Gear at 10 ps was therefore not
+a reference: its Vctrl figures read about 0.1 V high, the error that the
+model's band offset (run_frequencies) already corrected for the model.
+
+The trapezoidal rule at 10 ps has the frequency error of gear at 5 ps at
+the time points of gear at 10 ps. At ff_cold it gave the reference's search
+path and LOCK cycle, its release phase within 0.2 degrees and its final
+Vctrl within 0.3 mV, and each figure within the tolerances of the step
+record test; at tt and ss_hot its VCO ran 3.0 MHz below the band runs. It
+took 30 to 31 CPU minutes against 31 to 33 for gear at 10 ps beside the
+same load, with the same 89773 time points and as many Newton iterations.
+The lock deck now runs the trapezoidal rule at 10 ps. At tt the search
+with the right VCO frequency ends in band 4, not 5, with Vctrl settling at
+0.639 V instead of 0.303 V and LOCK 10 cycles earlier. The trapezoidal rule
+at 20 ps, 59% of the cost, has gear's 10 ps error and is not used. The runs
+are given in the following table (lock bench, ``make lock-step-record``,
+tests/cases/lock_step.json; extracted el_c2c, el_qxor and el_ota with merged
+fingers). Their CPU times were taken with six to eight runs on the eight
+cores. The step5, step10 and trap20 runs took their band curves from the
+gear deck of 7.8, the trap10 runs from the present one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Method, step
+     - CPU
+     - VCO offset
+     - Final band
+     - LOCK
+     - Final Vctrl
+     - Vctrl range
+     - Release
+     - Model error
+   * - step5_ff_cold
+     - gear, 5 ps
+     - 55.4 min
+     - -4.3 MHz
+     - 3
+     - 0.4225 us
+     - 0.487 V
+     - 0.439 to 0.588 V
+     - 80.8 deg
+     - 17.8%
+   * - step10_ff_cold
+     - gear, 10 ps
+     - 32.6 min
+     - -17.0 MHz
+     - 3
+     - 0.4158 us
+     - 0.582 V
+     - 0.492 to 0.982 V
+     - 112.4 deg
+     - 12.1%
+   * - trap10_ff_cold
+     - trap, 10 ps
+     - 30.8 min
+     - -4.2 MHz
+     - 3
+     - 0.4225 us
+     - 0.486 V
+     - 0.440 to 0.585 V
+     - 80.6 deg
+     - 17.9%
+   * - trap20_ff_cold
+     - trap, 20 ps
+     - 20.0 min
+     - -15.8 MHz
+     - 3
+     - 0.3792 us
+     - 0.579 V
+     - 0.491 to 0.976 V
+     - 111.7 deg
+     - 10.1%
+   * - trap10_ss_hot
+     - trap, 10 ps
+     - 29.0 min
+     - -3.0 MHz
+     - 6
+     - 0.4193 us
+     - 0.219 V
+     - 0.092 to 0.795 V
+     - 142.3 deg
+     - 4.8%
+   * - step10_tt
+     - gear, 10 ps
+     - 31.3 min
+     - -14.7 MHz
+     - 5
+     - 0.4225 us
+     - 0.303 V
+     - 0.196 to 0.646 V
+     - 91.4 deg
+     - 6.2%
+   * - trap10_tt
+     - trap, 10 ps
+     - 30.2 min
+     - -3.0 MHz
+     - 4
+     - 0.3892 us
+     - 0.639 V
+     - 0.453 to 1.044 V
+     - 138.2 deg
+     - 2.2%
+   * - trap20_tt
+     - trap, 20 ps
+     - 18.3 min
+     - -14.6 MHz
+     - 5
+     - 0.4225 us
+     - 0.301 V
+     - 0.194 to 0.647 V
+     - 91.4 deg
+     - 7.3%
+
+With the model error at ff_cold at 17.9% against the 20% of model_agreement,
+the model's agreement at the slow corners is judged again in the CI run.
