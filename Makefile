@@ -17,7 +17,7 @@ LAYOUTS  := $(patsubst layout/%.py,$(BUILD)/gds/%.gds,$(wildcard layout/el_*.py)
 .PHONY: all rtl layout test unit signoff pending ripple plots lock-range layout-plots vco-stress beats-far \
         crossed clean characteristics datasheet-plots lock-plot loop-plot noise-plot \
         lock-record model-record lock-restart-record hold-return spur-mc spur-quad run-cost \
-        lock-step-record merge-check
+        lock-step-record merge-check divider-method-check
 
 all: rtl layout
 
@@ -164,6 +164,15 @@ merge-check:
 	$(PYTHON) tests/cases/make_device_merge_check.py $(MERGE_LOCK) $(BUILD)/merge_check \
 	    > tests/cases/device_merge_check.json.new
 	mv tests/cases/device_merge_check.json.new tests/cases/device_merge_check.json
+
+# The divider chain delay deck with gear at 2 ps and the trapezoidal rule at
+# 4 ps, from lock bench folders of three corners; about 3 CPU minutes.
+DIVIDER_FOLDERS ?= $(BUILD)/runs/trap10_tt/spec/lock/tt $(BUILD)/runs/trap10_ss_hot/spec/lock/ss_hot \
+                   $(BUILD)/runs/step5_ff_cold/spec/lock/ff_cold
+divider-method-check:
+	$(PYTHON) tests/cases/make_divider_method_check.py $(BUILD)/divider_check $(DIVIDER_FOLDERS) \
+	    > tests/cases/divider_method.json.new
+	mv tests/cases/divider_method.json.new tests/cases/divider_method.json
 
 # Lock figures and CPU time against the transient's method and maximum step.
 # A run named stepN uses gear and trapN the trapezoidal rule, at N ps. A

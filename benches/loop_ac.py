@@ -275,7 +275,10 @@ def divider_deck(bench):
     columns = " ".join(f"v(clock{k}_p)-v(clock{k}_n)" for k in range(len(STAGES) + 1))
     lines += [
         f".save {saves}",
-        f".tran 1p {DIVIDER_RUN:.3e} 0 2p",
+        # the trapezoidal rule at 4 ps gives gear's 2 ps delays within 0.3 ps
+        # at half the time points (tests/cases/divider_method.json)
+        ".option method=trap",
+        f".tran 2p {DIVIDER_RUN:.3e} 0 4p",
         ".control",
         "run",
         f"wrdata loop_ac_divider.txt {columns}",

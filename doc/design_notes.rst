@@ -1837,6 +1837,13 @@ within 0.01 MHz, and each run took 62 to 63 CPU seconds against 116 to 120
 curves run in the bands, lock, model, loop_ac, noise and spur benches and
 in every spur mismatch sample, 32 runs in a CI run.
 
+The divider chain's delay deck of loop_ac (in the loop_ac, lock and model
+benches) moved the same way, from gear at 2 ps to the trapezoidal rule at
+4 ps. At tt, ss_hot and ff_cold each stage's latch delay agreed within
+0.3 ps and the three together within 0.3 ps, and a run took 17 to 20 CPU
+seconds against 37 to 39 (tests/cases/divider_method.json,
+``make divider-method-check`` on the lock bench folders of 7.10).
+
 7.9 Powerup tuning-port load
 ----------------------------
 

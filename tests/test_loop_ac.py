@@ -174,3 +174,24 @@ def test_operating_range_rejects_missing_and_garbled():
     with pytest.raises(measure.MeasureError):
         loop_ac.operating_points([linear_curve(2.32e9, -1e8), linear_curve(2.6e9, 1e8)], 0.6,
                                  targets=(2.33e9,))
+
+
+# ---------------------------------------------------------------------------
+# Divider deck integration method
+# ---------------------------------------------------------------------------
+
+def test_divider_deck_runs_the_checked_method():
+    import json
+    import pathlib
+    record = json.loads((pathlib.Path(__file__).parent / "cases" / "divider_method.json").read_text())
+    assert "make_divider_method_check.py" in record["generator"]
+    corners = {case["corner"] for case in record["folders"].values()}
+    assert {"tt", "ff_cold"} <= corners
+    for name, case in record["folders"].items():
+        gear, trap = case["gear2"], case["trap4"]
+        assert len(gear["delays_ps"]) == len(trap["delays_ps"]) == len(loop_ac.STAGES), name
+        # each stage within half a picosecond, the sum within 0.2%
+        for old, new in zip(gear["delays_ps"], trap["delays_ps"]):
+            assert abs(new - old) < 0.5, name
+        assert sum(trap["delays_ps"]) == pytest.approx(sum(gear["delays_ps"]), rel=2e-3)
+        assert trap["cpu_s"] < 0.7 * gear["cpu_s"], name
