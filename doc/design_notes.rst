@@ -1872,7 +1872,8 @@ The trapezoidal rule at 10 ps has the frequency error of gear at 5 ps at
 the time points of gear at 10 ps. At ff_cold it gave the reference's search
 path and LOCK cycle, its release phase within 0.2 degrees and its final
 Vctrl within 0.3 mV, and each figure within the tolerances of the step
-record test; at tt and ss_hot its VCO ran 3.0 MHz below the band runs. It
+record test; at tt, ss_hot and ss_cold its VCO ran 3.0 to 5.2 MHz below the
+band runs. It
 took 30 to 31 CPU minutes against 31 to 33 for gear at 10 ps beside the
 same load, with the same 89773 time points and as many Newton iterations.
 The lock deck now runs the trapezoidal rule at 10 ps. At tt the search
@@ -1938,6 +1939,16 @@ gear deck of 7.8, the trap10 runs from the present one.
      - 0.491 to 0.976 V
      - 111.7 deg
      - 10.1%
+   * - trap10_ss_cold
+     - trap, 10 ps
+     - 32.2 min
+     - -5.2 MHz
+     - 6
+     - 0.5127 us
+     - 0.275 V
+     - 0.117 to 0.775 V
+     - 169.4 deg
+     - 8.8%
    * - trap10_ss_hot
      - trap, 10 ps
      - 29.0 min
@@ -1979,5 +1990,11 @@ gear deck of 7.8, the trap10 runs from the present one.
      - 91.4 deg
      - 7.3%
 
-With the model error at ff_cold at 17.9% against the 20% of model_agreement,
-the model's agreement at the slow corners is judged again in the CI run.
+The model error at ff_cold rose to 17.9% against the 20% of
+model_agreement, and read 8.8% at ss_cold and 4.8% at ss_hot.
+
+The step record test allows the chosen setting a VCO 5 MHz below the band
+runs, about 40 mV of Vctrl at a Kvco near 120 MHz/V. At ss_cold the
+trapezoidal run at 10 ps reads 5.2 MHz, so that corner stands as a listed
+miss (lock_vco_offset in the pending list), and its Vctrl figures read
+about 40 to 50 mV high. A smaller step would cost CPU in proportion.
