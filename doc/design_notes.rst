@@ -1820,7 +1820,11 @@ The first 120 ns of the tt lock deck ran on both netlists with the same
 12868 time points and 45707 Newton iterations, and every saved signal
 agreed within 0.74 uV on vctrl and 0.2 mV on the divider and converter
 squares, at 247 against 365 CPU seconds (tests/cases/device_merge_check.json,
-``make merge-check`` on the lock bench's tt folder).
+``make merge-check`` on the lock bench's tt folder). The four locked-state
+noise runs of the noise bench at 0.6 V at tt gave the same output and input
+noise spectra within a relative 1e-9 on both netlists (scratch runs of the
+noise decks of the CI run of a777fc8), so the multiplier scales the noise
+sources as the separate fingers do.
 
 7.8 Band-curve integration method
 ---------------------------------
