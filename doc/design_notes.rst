@@ -79,7 +79,10 @@ recorded in section 3.
 With a 4 ps maximum step the VCO ran 2.1 MHz lower than with 2 ps at
 2.34 GHz, so the bands bench uses 2 ps. The lock run uses 10 ps for its CPU
 budget and its VCO runs some MHz lower. The lock bench therefore finds its
-start band with 2 ps runs, and the loop pulls the difference.
+start band with 2 ps runs, and the loop pulls the difference. The band
+curves later moved to the trapezoidal rule at 4 ps, which gives gear's 2 ps
+figures (7.8), and the lock run to the trapezoidal rule at 10 ps, whose VCO
+runs 3 to 5 MHz below the band curves against 15 to 17 MHz for gear (7.10).
 
 1.8 Off bank switches conducted at the trough
 ---------------------------------------------

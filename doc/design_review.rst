@@ -368,9 +368,15 @@ following table.
        band is chosen by.
      - medium
      - The start band stays one below the band nearest 2.40 GHz in the
-       2 ps curves, so the run can search two bands (3, 4, 5 at tt). The
-       model is started on the run's own band frequencies.
-     - lock bench prints start_band and final_band and model_error_pct.
+       band curves, so the run can search two bands. The model is started on
+       the run's own band frequencies. The lock deck now runs the
+       trapezoidal rule at 10 ps, whose VCO runs 3.0 to 5.2 MHz below the
+       band curves, against 15 to 17 MHz for gear at 10 ps, and which gave
+       the figures of gear at 5 ps at ff_cold (escort-lock design notes,
+       section 7.10). At ss_cold the 5.2 MHz stands as a listed miss
+       (lock_vco_offset).
+     - lock bench prints start_band and final_band and model_error_pct;
+       tests/test_lock.py on tests/cases/lock_step.json.
    * - V6
      - The bands deck now runs inside bands, loop_ac, model and lock at
        every corner.
