@@ -464,11 +464,11 @@ without a lock (section 10).
 ----------
 
 The lock runs at 2.40 GHz from one band below the nearest band gave the
-timing in the following table (lock bench of the CI run at every corner,
-extracted detector, converters and OTA). Loop closed is enable to ota_en,
-beat edges are those after ota_en with the cycle of the last, and settled is
-enable to the last reference cycle whose Vctrl mean lies over 2 mV from its
-final mean.
+timing in the following table (lock bench of the CI run of commit b9fe102
+at every corner, extracted detector, converters and OTA, trapezoidal rule at
+10 ps). Loop closed is enable to ota_en, beat edges are those after ota_en
+with the cycle of the last, and settled is enable to the last reference
+cycle whose Vctrl mean lies over 2 mV from its final mean.
 
 .. list-table::
    :header-rows: 1
@@ -482,62 +482,65 @@ final mean.
      - Settled
      - fail, at_limit
    * - tt
-     - 3 to 5
-     - 0.239 us
-     - 91 deg
-     - 1, last at 4 cycles
-     - 0.423 us
-     - 0.558 us
+     - 3 to 4
+     - 0.229 us
+     - 138 deg
+     - none
+     - 0.389 us
+     - 0.401 us
      - low, low
    * - ss_cold
      - 5 to 6
-     - 0.236 us
-     - 166 deg
-     - 2, last at 30 cycles
-     - 0.506 us
-     - 0.564 us
+     - 0.263 us
+     - 169 deg
+     - 1, at 24 cycles
+     - 0.513 us
+     - 0.558 us
      - low, low
    * - ss_hot
      - 5 to 6
-     - 0.243 us
-     - 145 deg
-     - 2, last at 9 cycles
-     - 0.443 us
-     - 0.558 us
+     - 0.173 us
+     - 142 deg
+     - 2, last at 23 cycles
+     - 0.419 us
+     - 0.538 us
      - low, low
    * - ff_cold
      - 2 to 3
-     - 0.236 us
-     - 112 deg
-     - 1, last at 3 cycles
-     - 0.416 us
-     - 0.395 us
+     - 0.242 us
+     - 81 deg
+     - 1, at 3 cycles
+     - 0.422 us
+     - 0.435 us
      - low, low
 
-The lock runs close the loop by cycle 73 and give their last beat edge at
-most 30 cycles later (ss_cold, where the release phase of 166 degrees leaves
+The lock runs close the loop by cycle 79 and give their last beat edge at
+most 24 cycles later (ss_cold, where the release phase of 169 degrees leaves
 the longest pull-in), and the model puts it at most 14 cycles after the loop
 closes over every allowed start band, target, release phase from 60 to 180
-degrees and corner (model bench of the CI run). A count of 48 cycles
-therefore gives LOCK by cycle 151 of the 180 in 0.6 us, and it is twice the
-accept gap, so a beat that the search would still reject cannot pass for
-quiet. The lock_time row asks for LOCK by 0.6 us and lock_settle for the
-settling by 0.6 us, and both are met. LOCK comes before the 2 mV settling
-at every corner but ff_cold, 0.135 us before it at tt, because the beats
-cannot see the last few millivolts of the tail (escort-lock design notes,
-section 4.26). The model's sweep from every allowed start band to 2.32, 2.40
-and 2.48 GHz settles by 0.621, 0.770, 0.820 and 0.628 us at tt, ss_cold,
-ss_hot and ff_cold (search_from_reset, CI run, model).
+degrees and corner (model bench of the CI run of commit 14add2f). A count of
+48 cycles therefore gives LOCK by cycle 151 of the 180 in 0.6 us, and it is
+twice the accept gap, so a beat that the search would still reject cannot
+pass for quiet. The lock_time row asks for LOCK by 0.6 us and lock_settle
+for the settling by 0.6 us, and both are met. LOCK comes before the 2 mV
+settling at every corner, by 0.012 us at tt and ff_cold and by up to
+0.118 us at ss_hot, because the beats cannot see the last few millivolts of
+the tail (escort-lock design notes, section 4.26). Before the lock deck
+moved from gear to the trapezoidal rule at 10 ps (escort-lock design notes,
+section 7.10), its VCO ran 15 to 17 MHz slow and the tt run searched to
+band 5. The model's sweep from every allowed start band to 2.32, 2.40 and
+2.48 GHz settles by 0.621, 0.770, 0.820 and 0.628 us at tt, ss_cold, ss_hot
+and ff_cold (search_from_reset, CI run of commit 14add2f, model).
 
-The lock transient at tt is shown below (make lock-plot on the CI run's lock
-bench at tt, extracted detector, converters and OTA). The search steps from
-band 3 to band 5, the loop closes with ota_en at 0.239 us and LOCK rises at
-0.423 us.
+The lock transient at tt is shown below (make lock-plot on the lock bench at
+tt of the CI run of commit b9fe102, extracted detector, converters and OTA). The search steps from
+band 3 to band 4, the loop closes with ota_en at 0.229 us and LOCK rises at
+0.389 us.
 
 .. figure:: lock_tt.png
    :alt: Vctrl, band code, ota_en and LOCK against time at tt
 
-   Lock at 2.40 GHz, tt (CI run, extracted detector, converters and OTA).
+   Lock at 2.40 GHz, tt (CI run of commit b9fe102, extracted detector, converters and OTA).
 
 5.4 Enable and hold return
 --------------------------
