@@ -28,9 +28,14 @@ MARGIN_DEG     = 0.3
 CROSSOVER_MHZ  = 0.2
 
 
+def record_of(name, generator):
+    record = json.loads((CASES / name).read_text())
+    assert generator in record["generator"]
+    return record
+
+
 def load():
-    record = json.loads((CASES / "band_curves.json").read_text())
-    assert "band_cases.py" in record["generator"]
+    record = record_of("band_curves.json", "band_cases.py")
     assert set(record["corners"]) == CORNERS
     return record
 
@@ -146,8 +151,7 @@ METHOD_KVCO      = 0.002
 
 
 def load_method():
-    record = json.loads((CASES / "band_method.json").read_text())
-    assert "band_method_cases.py" in record["generator"]
+    record = record_of("band_method.json", "band_method_cases.py")
     assert {"tt", "ss_cold"} <= set(record["corners"])
     return record
 
