@@ -216,13 +216,17 @@ every bench that holds the detector, the converters or the OTA simulates
 their extracted netlists. A run named ``BENCH, CORNER`` elsewhere in this
 datasheet is ``signoff sim signoff/escort_lock.toml BENCH --corner CORNER``.
 
-The table of this section comes from the CI run of commit a777fc8. The
-figures that the text of sections 5 to 9 gives for the CI run come from the
-CI run of commit 14add2f, unless a section names another run. Between the
-two, the band-curve deck, the OTA limit runs and the spur bench's decks
-changed (escort-lock design notes, sections 1.11, 7.2 and 7.3). The lock
-runs gave the same figures in both, while the band, loop gain, spur, model
-and proportional-step figures moved by the amounts that the table shows.
+The table of this section comes from the CI run of commit b9fe102, and the
+lock timing of section 5.3 too. The other figures that the text of sections
+5 to 9 gives for the CI run come from the CI run of commit 14add2f, unless a
+section names another run. Between the two, the band-curve deck, the OTA
+limit runs and the spur bench's decks changed (escort-lock design notes,
+sections 1.11, 7.2 and 7.3), the benches took the extracted cells with
+their parallel fingers merged (7.7), and the lock run moved from gear to the
+trapezoidal rule at 10 ps, which runs its VCO 3 to 5 MHz below the band
+curves instead of 15 to 17 MHz (7.10). The lock figures therefore changed,
+and the band, loop gain, spur, model and proportional-step figures moved by
+the amounts that the table shows.
 
 Every row of the specification and of the project's own configuration is
 given in the following table, with its worst figure at each corner where it
@@ -1164,65 +1168,81 @@ the following table, in its own words.
    * - Item
      - Pending list
    * - phase_margin
-     - best 47.44 deg at ff_cold (50.30, 51.52 and 52.33 deg at tt, ss_cold
-       and ss_hot, limit 50) at the highest-Kvco point the loop can settle
-       at, extracted detector, converters and OTA (CI run of a777fc8); three
-       recorded attempts (escort-lock design notes, section 3.14): K_PD times
-       R1 spreads 1.9 times over the corners because the detector's rppd tail
-       follows vdd less a threshold, against a window of about 1.4 times that
-       the filter leaves
+     - best 47.44 deg at ff_cold (50.30, 51.53 and 52.14 deg at tt,
+       ss_cold and ss_hot, limit 50) at the highest-Kvco point the loop
+       can settle at, extracted detector, converters and OTA (CI run of
+       b9fe102); three recorded attempts (escort-lock design notes,
+       section 3.14): K_PD times R1 spreads 1.9 times over the corners
+       because the detector's rppd tail follows vdd less a threshold,
+       against a window of about 1.4 times that the filter leaves
    * - crossover
-     - best 5.76 MHz at ss_hot (7.22 at ss_cold, 9.29 at tt, 11.62 at
-       ff_cold, limit 8 MHz) at the lowest-Kvco point the loop can settle at
-       (CI run of a777fc8); same three attempts and cause as phase_margin
+     - best 5.76 MHz at ss_hot (7.22 at ss_cold, 9.28 at tt, 11.61 at
+       ff_cold, limit 8 MHz) at the lowest-Kvco point the loop can
+       settle at (CI run of b9fe102); same three attempts and cause as
+       phase_margin
    * - model_vctrl_low
-     - best -0.003 V at ss_hot before the band-curve deck of section 1.11 of
-       the design notes, -0.0079 V at ss_hot with it (0.064 to 0.122 V at the
-       other corners, limit 0 V, CI run of a777fc8) in the model sweep of
-       every allowed start band, target and release phase from 60 to 180
-       degrees, with and without the start band rule; moving the hold to 4/9
-       vdd gave -0.026 V at ss_hot in the model
+     - best -0.003 V at ss_hot before the band-curve deck of section
+       1.11 of the design notes, -0.008 V at ss_hot with it (0.064 to
+       0.122 V at the other corners, limit 0 V, CI run of b9fe102) in
+       the model sweep of every allowed start band, target and release
+       phase from 60 to 180 degrees, with and without the start band
+       rule; moving the hold to 4/9 vdd gave -0.026 V at ss_hot in the
+       model
    * - lock_review_dead_divider
-     - a dead or stopped divider, or a VCO that never starts, leaves both
-       beat latches still, so LOCK can rise or stay high without a lock; a
-       divider activity check needs the divided clock in the logic (escort-
-       lock design review, K4 and R1)
+     - a dead or stopped divider, or a VCO that never starts, leaves
+       both beat latches still, so LOCK can rise or stay high without a
+       lock; a divider activity check needs the divided clock in the
+       logic (escort-lock design review, K4 and R1)
    * - lock_before_settling
-     - LOCK rose 0.135 us before Vctrl's cycle mean came within 2 mV of its
-       final value at tt (lock, tt); the beats cannot see the tail, and a
-       quiet count long enough for it (about 96 cycles) would take LOCK past
-       0.6 us at the slow corners (escort-lock design notes, section 4.26)
+     - LOCK rose before Vctrl's cycle mean came within 2 mV of its
+       final value at every corner, by 0.012 us at tt and ff_cold,
+       0.045 us at ss_cold and 0.118 us at ss_hot (lock, CI run of
+       b9fe102); the beats cannot see the tail, and a quiet count long
+       enough for it would take LOCK past 0.6 us at the slow corners
+       (escort-lock design notes, section 4.26)
    * - model_record_tt
-     - listed miss: tests/test_model_record.py replays a recorded tt lock
-       run's search in the model with its beat path, which steps at cycle 26
-       against 30.7 and accepts at 71 against 60.7 (xfail)
+     - listed miss: tests/test_model_record.py replays a recorded tt
+       lock run's search in the model with its beat path, which steps
+       at cycle 26 against 30.7 and accepts at 71 against 60.7 (xfail)
    * - loop_gain_kpd_secant
-     - loop_ac and the model take K_PD as the secant over 80 to 100 degrees
-       at vdd/2, which the spur bench's phase search found 10 to 11% below
-       the slope at lock at tt and 26% below at ff_cold, so the crossover and
-       phase margin rest on a loop gain read low (escort-lock design notes,
-       section 7.3)
+     - loop_ac and the model take K_PD as the secant over 80 to 100
+       degrees at vdd/2, which the spur bench's phase search found 10
+       to 11% below the slope at lock at tt and 26% below at ff_cold,
+       so the crossover and phase margin rest on a loop gain read low
+       (escort-lock design notes, section 7.3)
    * - loop_ac_every_point
-     - loop_ac judges the margins at the centre point and at the two Kvco
-       extremes only; with the band curves of section 1.11 of the design
-       notes the worst margin at tt moved to a point with more capacitance on
-       vctrl, so the margin depends on which point is an extreme
+     - loop_ac judges the margins at the centre point and at the two
+       Kvco extremes only; with the band curves of section 1.11 of the
+       design notes the worst margin at tt moved to a point with more
+       capacitance on vctrl, so the margin depends on which point is an
+       extreme
    * - spur_ripple_settling
-     - the spur's ripple run averages periods 6 to 10, while the mean OTA
-       current into the filter still rises for 10 to 12 periods after the
-       start; at ss_cold the spur read -95.17 dBc and the same run over later
-       windows approached -94.6 dBc, still rising, so the spur figures away
-       from tt read a few tenths of a dB low (escort-lock design notes,
-       section 7.2)
+     - the spur's ripple run averages periods 6 to 10, while the mean
+       OTA current into the filter still rises for 10 to 12 periods
+       after the start; at ss_cold the spur read -95.17 dBc and the
+       same run over later windows approached -94.6 dBc, still rising,
+       so the spur figures away from tt read a few tenths of a dB low
+       (escort-lock design notes, section 7.2)
+   * - lock_vco_offset
+     - listed miss: the lock run, trapezoidal at 10 ps, runs its VCO
+       5.2 MHz below the band runs at ss_cold (3.0 at tt and ss_hot,
+       4.2 at ff_cold) against the 5 MHz that tests/test_lock.py
+       allows, so the ss_cold Vctrl figures read about 40 to 50 mV
+       high; gear at 5 ps ran 4.3 MHz slow at ff_cold at 1.8 times the
+       CPU time (escort-lock design notes, section 7.10)
    * - ci_cpu_time
-     - CI took 435.5 CPU minutes and 60.4 minutes on eight cores on a clean
-       clone (commit a777fc8) once every bench ran its own decks, against the
-       200 CPU minutes in which two cores finish within 120 minutes; the four
-       lock runs took 203 of them (48.5 to 53 minutes each with more jobs
-       than cores, against 28 to 32 in the CI runs with the run store) and
-       the spur bench with its 12 samples 78; the block runs were shortened
-       (escort-lock design notes, section 7), the lock transient's step could
-       not be (7.5), and no run pinned to two cores was made
+     - CI took 310.1 CPU minutes and 57.0 minutes on six cores on a
+       clean clone (commit b9fe102), against the 200 CPU minutes in
+       which two cores finish within 120 minutes; the four lock runs
+       took 139.9 of them (34.1 to 35.6 minutes each) and the spur
+       bench with its 12 samples 57.2; merged fingers, the trapezoidal
+       rule for the band and divider decks and the powerup load cut it
+       from 435.5 (escort-lock design notes, sections 7.7 to 7.9),
+       while the lock transient moved to the trapezoidal rule at 10 ps
+       for accuracy at the same cost (7.10); a clean-clone run pinned
+       to two cores (taskset) was still running after 120 minutes, with
+       237 of its bench minutes done and the beats, chain, restart,
+       ota_limit, flow and fault runs still to come
 
 Besides the pending list, the lock detection cannot tell a residual beat
 under 12.5 MHz at the VCO from lock, so LOCK can pulse and fail then rises

@@ -2005,3 +2005,34 @@ runs, about 40 mV of Vctrl at a Kvco near 120 MHz/V. At ss_cold the
 trapezoidal run at 10 ps reads 5.2 MHz, so that corner stands as a listed
 miss (lock_vco_offset in the pending list), and its Vctrl figures read
 about 40 to 50 mV high. A smaller step would cost CPU in proportion.
+
+7.11 CPU time after the cheaper decks
+-------------------------------------
+
+The CI run of commit b9fe102 on a clean clone with an empty HOME, pinned to
+six of the eight cores, took 57.0 minutes and 310.1 CPU minutes, against
+435.5 for the CI run of a777fc8. By bench, spur fell from 78.1 to 57.2
+minutes, model from 31.5 to 25.3, beats from 22.0 to 18.6, loop_ac from
+15.5 to 9.7, noise from 11.8 to 7.0, bands from 11.6 to 6.3 and powerup from
+14.6 to 1.3 (README, section 5). The lock runs took 34.1 to 35.6 minutes
+each, 139.9 in all, against 48.5 to 53 in the CI run of a777fc8: the merged
+fingers took a third off the transient, and the trapezoidal rule at 10 ps
+costs what gear did at the same step. Every row kept its verdict. The lock
+rows and model_agreement moved with the more accurate VCO of 7.10 (at
+ss_hot lock_vctrl_low fell from 0.228 to 0.092 V, and model_agreement at
+ff_cold rose from 12.1 to 17.9%). The phase margin moved by at most 0.19
+degrees and the crossover by 0.01 MHz, the band rows by at most 0.01 MHz and
+0.006%, the spur and in-band noise by 0.01 dB at one corner each, and
+model_vctrl_low by rounding only.
+
+The lock runs of the CI run and of a run pinned to two cores (taskset) took
+as long as the step record's runs beside six to eight other runs (7.10), 30
+to 42 minutes, so the load on the machine explains little of the 48.5 to 53
+minutes of the CI run of a777fc8, and the merged fingers, a third of the
+transient's time (7.7), account for most of the difference. At 310
+CPU minutes two cores need at least 155 minutes, and the lock runs alone
+take 140, so CI on two cores within 120 minutes needs the lock transient
+itself cheaper. The trapezoidal rule at 20 ps would save 40% of it, but its
+VCO runs 15 MHz slow like gear at 10 ps (7.10), and the lock run cannot be
+cut short, because it must cover the search, the settling window after
+0.6 us and the 64 final cycles. ci_cpu_time stays in the pending list.

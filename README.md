@@ -60,49 +60,49 @@ The auxiliary XOR path cancels the Vctrl ripple at twice the reference. The comp
 
 ## 3. Results
 
-Every locked row and every row of the project's own is given in the following table, with its worst figure at each corner where it runs. The table was written by doc/results_table.py from the figures of one whole `signoff run signoff/escort_lock.toml`, the CI run of commit a777fc8 (`.ci/run` on a clean clone with an empty HOME, on eight cores). The detector, the converters and the OTA are drawn, and every bench that lists them simulates their extracted netlists, as the Source column says. The VCO, the dividers and the loop filter are simulated as schematics with junction areas and estimated wire loads. A row marked unmet stands in signoff/pending with its best figure. The full characteristics, with each figure's run, are in the escort-lock datasheet, section 4.
+Every locked row and every row of the project's own is given in the following table, with its worst figure at each corner where it runs. The table was written by doc/results_table.py from the figures of one whole `signoff run signoff/escort_lock.toml`, the CI run of commit b9fe102 (`.ci/run` on a clean clone with an empty HOME, on six cores). The detector, the converters and the OTA are drawn, and every bench that lists them simulates their extracted netlists, as the Source column says, with parallel fingers written as one device except in the mismatch samples (escort-lock design notes, section 7.7). The VCO, the dividers and the loop filter are simulated as schematics with junction areas and estimated wire loads. A row marked unmet stands in signoff/pending with its best figure. The full characteristics, with each figure's run, are in the escort-lock datasheet, section 4.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status | Source |
 |---|---|---|---|---|---|---|---|
-| lock_freq_tt | at most 50 ppm | 2.255 |  |  |  | met | extracted el_c2c and el_ota and el_qxor, CI run of a777fc8 |
-| lock_freq | at most 50 ppm | 2.255 | 3.839 | 4.675 | 0.1872 | met | extracted el_c2c and el_ota and el_qxor, CI run of a777fc8 |
-| lock_time | at most 0.6 us | 0.4225 | 0.506 | 0.4426 | 0.4158 | met | extracted el_c2c and el_ota and el_qxor, CI run of a777fc8 |
-| lock_settle | at most 2 mV | 1.159 | 1.229 | 1.288 | 0.07301 | met | extracted el_c2c and el_ota and el_qxor, CI run of a777fc8 |
-| lock_vctrl_low | at least 0 V | 0.1963 | 0.2611 | 0.2283 | 0.492 | met | extracted el_c2c and el_ota and el_qxor, CI run of a777fc8 |
-| lock_vctrl_high | at most 1.2 V | 0.6457 | 0.8022 | 0.8159 | 0.9815 | met | extracted el_c2c and el_ota and el_qxor, CI run of a777fc8 |
-| band_low_edge | at most 2.3 GHz | 2.165 | 2.09 | 2.095 | 2.24 | met | schematic, CI run of a777fc8 |
-| band_high_edge | at least 2.5 GHz | 2.644 | 2.574 | 2.573 | 2.721 | met | schematic, CI run of a777fc8 |
-| band_overlap | at least 20 % | 42.44 | 40.98 | 35.58 | 48.91 | met | schematic, CI run of a777fc8 |
-| spur | at most -60 dBc | -90.2 | -95.17 | -96.11 | -87.27 | met | extracted el_c2c and el_ota and el_qxor, CI run of a777fc8 |
-| spur_mismatch | at most -60 dBc | -72.84 |  |  |  | met | extracted el_c2c and el_ota and el_qxor, CI run of a777fc8 |
-| spur_stretch | at most -70 dBc | -90.2 | -95.17 | -96.11 | -87.27 | stretch, met | extracted el_c2c and el_ota and el_qxor, CI run of a777fc8 |
-| inband_noise | at most -105 dBc/Hz | -134 | -132.4 | -130.3 | -136.7 | met | extracted el_c2c and el_ota and el_qxor, CI run of a777fc8 |
-| phase_margin | at least 50 deg | 50.3 | 51.52 | 52.33 | 47.44 | unmet | extracted el_c2c and el_ota and el_qxor, CI run of a777fc8 |
-| crossover | at least 8 MHz | 9.29 | 7.22 | 5.76 | 11.62 | unmet | extracted el_c2c and el_ota and el_qxor, CI run of a777fc8 |
-| vco_startup | at least 400 mV | 915.3 | 544.8 | 471 | 1235 | met | schematic, CI run of a777fc8 |
-| bias_startup | at least 0.95 | 1 | 1 | 1 | 1 | met | extracted el_ota and el_qxor, CI run of a777fc8 |
-| search_from_reset | at most 1.5 us | 0.6258 | 0.7767 | 0.7233 | 0.6241 | met | model, CI run of a777fc8 |
-| model_agreement | at most 20 % | 6.179 | 3.94 | 2.794 | 12.13 | met | model against extracted el_c2c and el_ota and el_qxor, CI run of a777fc8 |
-| jitter_stretch | at most 1 ps | 0.1004 | 0.1025 | 0.1176 | 0.0832 | stretch, met | model, CI run of a777fc8 |
-| power | at most 21 mW | 15.49 |  |  |  | met | extracted el_c2c and el_ota and el_qxor, CI run of a777fc8 |
-| logic_bench | at most 0 | 0 |  |  |  | met | RTL in Icarus, CI run of a777fc8 |
-| logic_cases | at least 48 | 170 |  |  |  | met | RTL in Icarus, CI run of a777fc8 |
-| logic_reset | at most 0 | 0 |  |  |  | met | RTL in Icarus, CI run of a777fc8 |
-| flow_setup | at least 0 ns | 0.2086 |  |  |  | met | routed logic, CI run of a777fc8 |
-| flow_hold | at least 0 ns | 0.0814 |  |  |  | met | routed logic, CI run of a777fc8 |
-| flow_route | at most 0 | 0 |  |  |  | met | routed logic, CI run of a777fc8 |
-| converter_duty | at most 1 % | 0.1999 | 0.3431 | 0.3338 | 0.186 | met | extracted el_c2c, CI run of a777fc8 |
-| divider_headroom | at least 100 mV |  | 111.4 |  |  | met | extracted el_c2c, CI run of a777fc8 |
-| divider_restart | at most 90 deg | 0.2651 | 0.655 | 0.3842 | 44.88 | met | schematic, CI run of a777fc8 |
-| divider_restart_crossed | at most 90 deg |  | 45.54 |  |  | met | schematic, CI run of a777fc8 |
-| bias_value | at most 30 % | 6.417e-05 | 0 | 0 | 6.571e-05 | met | extracted el_ota and el_qxor, CI run of a777fc8 |
-| beat_gap | at most 15 cycles | 13.09 | 13.26 | 13.18 | 13.08 | met | extracted el_c2c and el_qxor, CI run of a777fc8 |
-| beat_sense | at most 0 | 0 | 0 | 0 | 0 | met | extracted el_c2c and el_qxor, CI run of a777fc8 |
-| model_vctrl_low | at least 0 V | 0.0712 | 0.0643 | -0.0079 | 0.1222 | unmet | model, CI run of a777fc8 |
-| model_vctrl_high | at most 1.2 V | 1.083 | 0.9125 | 0.9624 | 1.148 | met | model, CI run of a777fc8 |
-| proportional_step | at most 0.35 V | 0.3255 | 0.2415 | 0.3205 | 0.3138 | met | extracted el_c2c and el_ota and el_qxor, CI run of a777fc8 |
+| lock_freq_tt | at most 50 ppm | 0.4735 |  |  |  | met | extracted el_c2c and el_ota and el_qxor, CI run of b9fe102 |
+| lock_freq | at most 50 ppm | 0.4735 | 12.07 | 1.576 | 0.3877 | met | extracted el_c2c and el_ota and el_qxor, CI run of b9fe102 |
+| lock_time | at most 0.6 us | 0.3892 | 0.5127 | 0.4193 | 0.4225 | met | extracted el_c2c and el_ota and el_qxor, CI run of b9fe102 |
+| lock_settle | at most 2 mV | 0.241 | 0.7626 | 0.7825 | 0.2213 | met | extracted el_c2c and el_ota and el_qxor, CI run of b9fe102 |
+| lock_vctrl_low | at least 0 V | 0.4534 | 0.1173 | 0.09237 | 0.4397 | met | extracted el_c2c and el_ota and el_qxor, CI run of b9fe102 |
+| lock_vctrl_high | at most 1.2 V | 1.044 | 0.7749 | 0.7946 | 0.5849 | met | extracted el_c2c and el_ota and el_qxor, CI run of b9fe102 |
+| band_low_edge | at most 2.3 GHz | 2.165 | 2.09 | 2.095 | 2.24 | met | schematic, CI run of b9fe102 |
+| band_high_edge | at least 2.5 GHz | 2.644 | 2.574 | 2.573 | 2.721 | met | schematic, CI run of b9fe102 |
+| band_overlap | at least 20 % | 42.44 | 40.98 | 35.58 | 48.91 | met | schematic, CI run of b9fe102 |
+| spur | at most -60 dBc | -90.2 | -95.17 | -96.12 | -87.27 | met | extracted el_c2c and el_ota and el_qxor, CI run of b9fe102 |
+| spur_mismatch | at most -60 dBc | -72.84 |  |  |  | met | extracted el_c2c and el_ota and el_qxor, CI run of b9fe102 |
+| spur_stretch | at most -70 dBc | -90.2 | -95.17 | -96.12 | -87.27 | stretch, met | extracted el_c2c and el_ota and el_qxor, CI run of b9fe102 |
+| inband_noise | at most -105 dBc/Hz | -134 | -132.4 | -130.3 | -136.7 | met | extracted el_c2c and el_ota and el_qxor, CI run of b9fe102 |
+| phase_margin | at least 50 deg | 50.3 | 51.53 | 52.14 | 47.44 | unmet | extracted el_c2c and el_ota and el_qxor, CI run of b9fe102 |
+| crossover | at least 8 MHz | 9.28 | 7.22 | 5.76 | 11.61 | unmet | extracted el_c2c and el_ota and el_qxor, CI run of b9fe102 |
+| vco_startup | at least 400 mV | 915.3 | 544.8 | 471 | 1235 | met | schematic, CI run of b9fe102 |
+| bias_startup | at least 0.95 | 1 | 1 | 1 | 1 | met | extracted el_ota and el_qxor, CI run of b9fe102 |
+| search_from_reset | at most 1.5 us | 0.6258 | 0.7767 | 0.7233 | 0.6241 | met | model, CI run of b9fe102 |
+| model_agreement | at most 20 % | 2.21 | 8.768 | 4.757 | 17.91 | met | model against extracted el_c2c and el_ota and el_qxor, CI run of b9fe102 |
+| jitter_stretch | at most 1 ps | 0.1004 | 0.1025 | 0.1176 | 0.0832 | stretch, met | model, CI run of b9fe102 |
+| power | at most 21 mW | 15.5 |  |  |  | met | extracted el_c2c and el_ota and el_qxor, CI run of b9fe102 |
+| logic_bench | at most 0 | 0 |  |  |  | met | RTL in Icarus, CI run of b9fe102 |
+| logic_cases | at least 48 | 170 |  |  |  | met | RTL in Icarus, CI run of b9fe102 |
+| logic_reset | at most 0 | 0 |  |  |  | met | RTL in Icarus, CI run of b9fe102 |
+| flow_setup | at least 0 ns | 0.2086 |  |  |  | met | routed logic, CI run of b9fe102 |
+| flow_hold | at least 0 ns | 0.0814 |  |  |  | met | routed logic, CI run of b9fe102 |
+| flow_route | at most 0 | 0 |  |  |  | met | routed logic, CI run of b9fe102 |
+| converter_duty | at most 1 % | 0.1999 | 0.3431 | 0.3338 | 0.186 | met | extracted el_c2c, CI run of b9fe102 |
+| divider_headroom | at least 100 mV |  | 111.4 |  |  | met | extracted el_c2c, CI run of b9fe102 |
+| divider_restart | at most 90 deg | 0.2651 | 0.655 | 0.3842 | 44.88 | met | schematic, CI run of b9fe102 |
+| divider_restart_crossed | at most 90 deg |  | 45.54 |  |  | met | schematic, CI run of b9fe102 |
+| bias_value | at most 30 % | 6.417e-05 | 0 | 0 | 6.571e-05 | met | extracted el_ota and el_qxor, CI run of b9fe102 |
+| beat_gap | at most 15 cycles | 13.09 | 13.26 | 13.18 | 13.08 | met | extracted el_c2c and el_qxor, CI run of b9fe102 |
+| beat_sense | at most 0 | 0 | 0 | 0 | 0 | met | extracted el_c2c and el_qxor, CI run of b9fe102 |
+| model_vctrl_low | at least 0 V | 0.0712 | 0.0643 | -0.008 | 0.1222 | unmet | model, CI run of b9fe102 |
+| model_vctrl_high | at most 1.2 V | 1.083 | 0.9125 | 0.9624 | 1.148 | met | model, CI run of b9fe102 |
+| proportional_step | at most 0.35 V | 0.3255 | 0.2415 | 0.3205 | 0.3138 | met | extracted el_c2c and el_ota and el_qxor, CI run of b9fe102 |
 
-The mismatch row runs 12 fixed-seed samples at tt. The spur rows are judged at the operating point of largest Kvco times the loaded filter impedance at fref, over the bands the search can accept at 2.32, 2.40 and 2.48 GHz (escort-lock datasheet, section 6.2), which was band 4 at 2.40 GHz at tt, band 7 at 2.48 GHz at ss_cold and ss_hot, and band 4 at 2.48 GHz at ff_cold. The in-band noise is judged at the worst of vdd/2 and both ends of the Vctrl range the loop can settle in, which was the lowest end at every corner. The lock run finds its start band one below the band nearest 2.40 GHz at the hold voltage in 2 ps runs of the band curves. At tt it starts in band 3 and searches to band 5 (its coarser time step puts the VCO about 15 MHz lower, escort-lock design notes, section 7.5), the loop closes 0.239 us after enable, the one beat edge after it comes 4 cycles later, and LOCK rises at 0.423 us, 0.135 us before Vctrl's cycle mean has settled within 2 mV (pending: lock_before_settling). The settled div I edge after the restart comes at 91 degrees behind ref I at tt, 166 at ss_cold, 145 at ss_hot and 112 at ff_cold (90 at lock). Power is 15.5 mW at tt.
+The mismatch row runs 12 fixed-seed samples at tt. The spur rows are judged at the operating point of largest Kvco times the loaded filter impedance at fref, over the bands the search can accept at 2.32, 2.40 and 2.48 GHz (escort-lock datasheet, section 6.2), which was band 4 at 2.40 GHz at tt, band 7 at 2.48 GHz at ss_cold and ss_hot, and band 4 at 2.48 GHz at ff_cold. The in-band noise is judged at the worst of vdd/2 and both ends of the Vctrl range the loop can settle in, which was the lowest end at every corner. The lock run finds its start band one below the band nearest 2.40 GHz at the hold voltage in the band curves. It runs the trapezoidal rule at 10 ps, whose VCO runs 3.0 to 5.2 MHz below the band curves (escort-lock design notes, section 7.10; 5.2 MHz at ss_cold stands as a listed miss, lock_vco_offset). At tt it starts in band 3 and searches to band 4, the loop closes 0.229 us after enable with no beat edge after it, and LOCK rises at 0.389 us, 0.012 us before Vctrl's cycle mean has settled within 2 mV (0.118 us before it at ss_hot, pending: lock_before_settling). The settled div I edge after the restart comes at 138 degrees behind ref I at tt, 169 at ss_cold, 142 at ss_hot and 81 at ff_cold (90 at lock). Power is 15.5 mW at tt.
 
 jitter_stretch is the model's rms jitter at 2.40 GHz, integrated from 10 kHz to 100 MHz offset. It contains the VCO's Leeson noise at the corner temperature and the detector and OTA noise current from .noise runs at the same corner, taken at 1 MHz and held flat. The reference's own noise, the dividers, the converters and the loop filter resistors are left out.
 
@@ -144,28 +144,30 @@ make test
 
 Every bench runs each deck its figures rest on in its own folder, and each mismatch sample of the spur bench runs its own decks at its own models. No run is copied from one bench to another (escort-lock design notes, section 7.1).
 
-The CI run of commit a777fc8 on a clean clone with an empty HOME, on eight cores, took 60.4 minutes and 435.5 CPU minutes (user and system time of `.ci/run` as a whole, package installation, build, unit tests and the four sign-off configurations with their planted faults included). That is more than twice the 200 CPU minutes in which a two-core machine must finish CI, so the figure stands in the pending list (ci_cpu_time). A run pinned to two cores was not made, because at this CPU time it cannot finish within the 120 minutes that CI allows. The time of each bench in that run is given in the following table (`make run-cost COST_RUN=build/signoff/escort_lock/spec` on the run's folder). A run's minutes are the span of the files in its folder, and the ngspice column adds the CPU time of each simulator run that a command bench lists in its runs_cpu.txt. The run kept more jobs than cores busy, so a run's minutes exceed its CPU time, and the CPU time itself grows with the load: the lock runs took 48.5 to 53 minutes each here, against 28 to 32 minutes for the same transient with shorter block runs in the CI runs before the run store was removed.
+The CI run of commit b9fe102 on a clean clone with an empty HOME, pinned to six of the eight cores (taskset), took 57.0 minutes and 310.1 CPU minutes (user and system time of `.ci/run` as a whole, package installation, build, unit tests and the four sign-off configurations with their planted faults included), against 435.5 CPU minutes for the CI run of a777fc8. That is still more than the 200 CPU minutes in which a two-core machine must finish CI, so the figure stands in the pending list (ci_cpu_time). The time of each bench in that run is given in the following table (`make run-cost COST_RUN=build/signoff/escort_lock/spec` on the run's folder). A run's minutes are the span of the files in its folder, and the ngspice column adds the CPU time of each simulator run that a command bench lists in its runs_cpu.txt.
 
 | Bench | Runs | Minutes in all | A run | ngspice CPU min | A run simulates |
 |---|---|---|---|---|---|
-| lock | 4 | 203.4 | 48.5 to 53.0 | 196.6 | the model's block runs, then 0.84 us of the whole loop; minutes = 150 |
-| spur | 4 and 12 samples | 78.1 | 3.9 to 6.0 | 77.3 | band curves, filter and tuning-port AC, Kvco, phase search, locked ripple |
-| model | 4 | 31.5 | 7.6 to 8.5 | 27.9 | the model's block runs and noise states, then its sweep in Python |
-| beats | 4 | 22.0 | 5.0 to 6.2 | 21.9 | two beat transients of the extracted detector and converters |
-| loop_ac | 4 | 15.5 | 3.4 to 4.5 | 15.3 | detector gain, band curves, AC at three operating points, loop delay |
-| powerup | 4 | 14.6 | 1.8 to 7.9 | | 3 us of supply ramp |
-| noise | 4 | 11.8 | 2.3 to 3.4 | 11.6 | detector gain, band curves, noise at three Vctrl points |
-| bands | 4 | 11.6 | 2.8 to 3.0 | 7.7 | band curves |
-| search_flow | 1 | 8.0 | | | stock flow |
-| startup | 4 | 7.1 | 1.7 to 2.0 | | eight bands |
-| chain | 4 | 6.7 | 1.6 to 1.7 | | |
-| restart | 4 | 6.7 | 1.3 to 2.6 | | twice as long at ss_cold, which also runs bcs passives |
-| ota_limit | 4 | 4.8 | 1.2 | 4.7 | two OTA limit runs and the filter |
-| search_rtl | 1 | 0.2 | | | 170 cases |
-| faults | 9 | 11.8 | | 4.4 | restart and ota_limit at every corner, the logic bench once |
-| el_qxor, el_c2c, el_ota configurations | 4 each | 14.4 | | 3.5 | DRC, LVS and extraction besides, about a minute each |
+| lock | 4 | 139.9 | 34.1 to 35.6 | 134.5 | the model's block runs, then 0.84 us of the whole loop (trapezoidal, 10 ps); minutes = 150 |
+| spur | 4 and 12 samples | 57.2 | 2.9 to 4.2 | 56.4 | band curves, filter and tuning-port AC, Kvco, phase search, locked ripple |
+| model | 4 | 25.3 | 6.0 to 6.8 | 19.1 | the model's block runs and noise states, then its sweep in Python |
+| beats | 4 | 18.6 | 4.0 to 5.4 | 18.5 | two beat transients of the extracted detector and converters |
+| loop_ac | 4 | 9.7 | 2.3 to 2.8 | 9.6 | detector gain, band curves, AC at three operating points, loop delay |
+| search_flow | 1 | 9.3 | | | stock flow |
+| chain | 4 | 7.6 | 1.7 to 2.0 | | |
+| restart | 4 | 7.6 | 1.3 to 3.0 | | twice as long at ss_cold, which also runs bcs passives |
+| noise | 4 | 7.0 | 1.4 to 2.0 | 6.9 | detector gain, band curves, noise at three Vctrl points |
+| startup | 4 | 7.0 | 1.7 to 1.8 | | eight bands |
+| bands | 4 | 6.3 | 0.9 to 2.2 | 4.1 | band curves |
+| ota_limit | 4 | 2.9 | 0.7 to 0.8 | 2.9 | two OTA limit runs and the filter |
+| powerup | 4 | 1.3 | 0.3 to 0.4 | | 3 us of supply ramp |
+| search_rtl | 1 | 0.3 | | | 170 cases |
+| faults | 9 | 9.4 | | 2.8 | restart and ota_limit at every corner, the logic bench once |
+| el_qxor, el_c2c, el_ota configurations | 4 each | 12.9 | | 3.0 | DRC, LVS and extraction besides, about a minute each |
 
-The cost was cut by shorter block runs, each checked against the longer run it replaces in a test under tests/cases: the detector gain, delay and OTA limit runs (section 7.2 of the design notes), a 17 ns band-curve deck with a start near the tank's amplitude (1.11), a spur bench that runs only what its figures rest on (7.3) and a faster model beat path (7.4). The lock transient keeps gear at 10 ps, because every cheaper setting tried moved the search at tt or at ff_cold (7.5). The spur's ripple run keeps ten periods because of a start transient of the OTA's mean current (7.2).
+The cost was cut by shorter block runs, each checked against the longer run it replaces in a test under tests/cases: the detector gain, delay and OTA limit runs (section 7.2 of the design notes), a 17 ns band-curve deck with a start near the tank's amplitude (1.11), a spur bench that runs only what its figures rest on (7.3) and a faster model beat path (7.4). Then every bench but the mismatch samples took the extracted cells with their parallel fingers merged, 131 of them, which gave the same waveforms at two thirds of the lock deck's CPU time (7.7); the band-curve and divider-delay decks moved from gear at 2 ps to the trapezoidal rule at 4 ps with the same figures (7.8); and the powerup deck took the tuning port as its capacitance instead of a disabled VCO, which had cost 7.9 minutes at ss_hot (7.9). The lock transient did not get cheaper: checked against gear at 5 ps, gear at 10 ps ran its VCO 15 to 17 MHz slow and read Vctrl about 0.1 V high, so the deck moved to the trapezoidal rule at 10 ps, which matched the finer run at the same cost (7.10). The spur's ripple run keeps ten periods because of a start transient of the OTA's mean current (7.2).
+
+A second clean-clone `.ci/run` of commit 0312ffc (the same benches and decks as b9fe102), pinned to two cores and started 39 minutes before the six-core run, was still running after 120 minutes, with 237 minutes of the escort_lock benches done (lock, bands, spur with its samples, loop_ac, noise and powerup finished, model and startup under way, and beats, chain, restart, ota_limit, the flow and the planted faults still to run) besides the three cell configurations. Its four lock runs took 32.9 to 42.1 minutes each, 150.1 in all, about as long as on six cores. At 310 CPU minutes, two cores need at least 155 minutes, more than the 120 that CI allows.
 
 ## 6. Records kept out of CI
 
@@ -183,9 +185,11 @@ The figures below come from make targets that CI does not run. Each writes its r
 | `make beats-far` | the beats bench at 400 MHz and at 200 MHz of VCO error at every corner | escort-lock design notes, sections 4.23 and 4.24 |
 | `make hold-return` | Vctrl's return to 0.4 vdd after en falls, from 0 V and 1.2 V, at every corner | datasheet, section 5.4 |
 | `make lock-record`, `make model-record` | the lock bench, and the model with loop_ac, at tt into build/records/ | inputs of the datasheet plots |
-| `make datasheet-plots` | the plotter on a lock run and a model run (LOCK_RUN, MODEL_RUN, LOOP_AC_RUN) | doc/lock_tt.png, doc/loop_gain_tt.png, doc/phase_noise_tt.png, made from the CI run |
-| `make characteristics` | doc/results_table.py on a sign-off run's values (VALUES, RUN_NAME) | doc/characteristics.rst, made from the CI run of a777fc8 |
-| `make lock-step-record` | the lock bench at tt and ff_cold with gear and trapezoidal integration at several maximum steps | tests/cases/lock_step.json, escort-lock design notes, section 7.5 |
+| `make datasheet-plots` | the plotter on a lock run and a model run (LOCK_RUN, MODEL_RUN, LOOP_AC_RUN) | doc/lock_tt.png from the CI run of b9fe102, doc/loop_gain_tt.png and doc/phase_noise_tt.png from an earlier CI run |
+| `make characteristics` | doc/results_table.py on a sign-off run's values (VALUES, RUN_NAME) | doc/characteristics.rst, made from the CI run of b9fe102 |
+| `make lock-step-record` | the lock bench with gear and trapezoidal integration at several maximum steps, at tt and ff_cold (gear at 5 ps the reference), and the chosen setting at ss_hot and ss_cold | tests/cases/lock_step.json, escort-lock design notes, sections 7.5 and 7.10 |
+| `make merge-check` | the first 120 ns of a lock bench's deck with every extracted finger and with merged fingers (MERGE_LOCK) | tests/cases/device_merge_check.json, escort-lock design notes, section 7.7 |
+| `make divider-method-check` | the divider delay deck with gear at 2 ps and the trapezoidal rule at 4 ps, from lock bench folders of three corners (DIVIDER_FOLDERS) | tests/cases/divider_method.json, escort-lock design notes, section 7.8 |
 | `make run-cost` | benches/run_cost.py on a finished sign-off run's folder (COST_RUN) | the bench table of section 5 |
 
 The ripple components at tt are given in the following table (`make ripple`, tt, extracted el_c2c and el_qxor).
