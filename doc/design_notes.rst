@@ -1700,11 +1700,13 @@ cycle with 59% of the CPU time. At ff_cold the divider started one edge
 later and the search ran from another start phase, so LOCK came 11 cycles
 earlier and the model error moved by 2.1%. The lock run therefore kept
 gear at 10 ps, until the finer reference of 7.10 showed gear at 10 ps itself
-off and moved the deck to the trapezoidal rule at 10 ps. The runs are given in the following table (lock bench,
-``make lock-step-record``, tests/cases/lock_step.json). Their CPU time moved
-with the load on the machine. step10_tt, the deck of the CI run, took 45
-minutes beside the other runs, against 28 to 32 minutes with the block runs
-in the CI runs with the run store.
+off and moved the deck to the trapezoidal rule at 10 ps. The runs are given
+in the following table (lock bench, ``make lock-step-record``, on the
+extracted cells with every finger; tests/cases/lock_step.json now holds the
+runs of 7.10 instead). Their CPU time moved with the load on the machine.
+step10_tt, the deck of the CI run, took 45 minutes beside the other runs,
+against 28 to 32 minutes with the block runs in the CI runs with the run
+store.
 
 .. list-table::
    :header-rows: 1
