@@ -1240,9 +1240,8 @@ the following table, in its own words.
        from 435.5 (escort-lock design notes, sections 7.7 to 7.9),
        while the lock transient moved to the trapezoidal rule at 10 ps
        for accuracy at the same cost (7.10); a clean-clone run pinned
-       to two cores (taskset) was still running after 120 minutes, with
-       237 of its bench minutes done and the beats, chain, restart,
-       ota_limit, flow and fault runs still to come
+       to two cores (taskset) took 144.0 minutes and 283.1 CPU minutes,
+       and was still running at 120 minutes
 
 Besides the pending list, the lock detection cannot tell a residual beat
 under 12.5 MHz at the VCO from lock, so LOCK can pulse and fail then rises

@@ -2031,10 +2031,12 @@ The lock runs of the CI run and of a run pinned to two cores (taskset) took
 as long as the step record's runs beside six to eight other runs (7.10), 30
 to 42 minutes, so the load on the machine explains little of the 48.5 to 53
 minutes of the CI run of a777fc8, and the merged fingers, a third of the
-transient's time (7.7), account for most of the difference. At 310
-CPU minutes two cores need at least 155 minutes, and the lock runs alone
-take 140, so CI on two cores within 120 minutes needs the lock transient
-itself cheaper. The trapezoidal rule at 20 ps would save 40% of it, but its
+transient's time (7.7), account for most of the difference. With 283
+to 310 CPU minutes in all and 140 to 150 in the lock runs alone, CI on two
+cores within 120 minutes needs the lock transient itself cheaper. The trapezoidal rule at 20 ps would save 40% of it, but its
 VCO runs 15 MHz slow like gear at 10 ps (7.10), and the lock run cannot be
 cut short, because it must cover the search, the settling window after
-0.6 us and the 64 final cycles. ci_cpu_time stays in the pending list.
+0.6 us and the 64 final cycles. A clean-clone run pinned to two cores,
+which shared the machine with the six-core run for most of its time, took
+144.0 minutes and 283.1 CPU minutes and exited 0 with the same verdicts.
+ci_cpu_time stays in the pending list.

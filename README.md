@@ -167,7 +167,7 @@ The CI run of commit b9fe102 on a clean clone with an empty HOME, pinned to six 
 
 The cost was cut by shorter block runs, each checked against the longer run it replaces in a test under tests/cases: the detector gain, delay and OTA limit runs (section 7.2 of the design notes), a 17 ns band-curve deck with a start near the tank's amplitude (1.11), a spur bench that runs only what its figures rest on (7.3) and a faster model beat path (7.4). Then every bench but the mismatch samples took the extracted cells with their parallel fingers merged, 131 of them, which gave the same waveforms at two thirds of the lock deck's CPU time (7.7); the band-curve and divider-delay decks moved from gear at 2 ps to the trapezoidal rule at 4 ps with the same figures (7.8); and the powerup deck took the tuning port as its capacitance instead of a disabled VCO, which had cost 7.9 minutes at ss_hot (7.9). The lock transient did not get cheaper: checked against gear at 5 ps, gear at 10 ps ran its VCO 15 to 17 MHz slow and read Vctrl about 0.1 V high, so the deck moved to the trapezoidal rule at 10 ps, which matched the finer run at the same cost (7.10). The spur's ripple run keeps ten periods because of a start transient of the OTA's mean current (7.2).
 
-A second clean-clone `.ci/run` of commit 0312ffc (the same benches and decks as b9fe102), pinned to two cores and started 39 minutes before the six-core run, was still running after 120 minutes, with 237 minutes of the escort_lock benches done (lock, bands, spur with its samples, loop_ac, noise and powerup finished, model and startup under way, and beats, chain, restart, ota_limit, the flow and the planted faults still to run) besides the three cell configurations. Its four lock runs took 32.9 to 42.1 minutes each, 150.1 in all, about as long as on six cores. At 310 CPU minutes, two cores need at least 155 minutes, more than the 120 that CI allows.
+A second clean-clone `.ci/run` of commit 0312ffc (the same benches and decks as b9fe102), pinned to two cores (taskset) and started 39 minutes before the six-core run, exited 0 after 144.0 minutes and 283.1 CPU minutes, with the same verdicts. It was still running at 120 minutes, with the beats, chain, restart, ota_limit, flow and fault runs still to come, so CI does not yet fit a two-core machine. Its four lock runs took 32.9 to 42.1 minutes each, 150.1 in all, about as long as on six cores.
 
 ## 6. Records kept out of CI
 
