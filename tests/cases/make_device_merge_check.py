@@ -15,7 +15,6 @@ import json
 import os
 import pathlib
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -36,11 +35,6 @@ STATISTIC = {"timepoints": "Transient timepoints", "iterations": "Transient iter
 # wrdata writes each vector as a pair of columns, time and value
 SIGNALS = ["vctrl", "clk_ref", "div_i", "lock", "ota_en", "at_limit", "fail", "en", "band0",
            "band1", "band2", "div_rst_ret", "beatf", "beatq", "tank", "i_vdd", "i_vdd_hv"]
-
-
-def child_cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def statistics(log):
@@ -69,12 +63,12 @@ def slice_deck(text, netlist):
 def run(folder, spice_init, deck):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "lock.sp").write_text(deck)
-    before = child_cpu_s()
+    before = pd_common.child_cpu_s()
     with open(folder / "lock.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "lock.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT,
                                 env={**os.environ, "SPICE_USERINIT_DIR": str(spice_init)})
-    cpu = child_cpu_s() - before
+    cpu = pd_common.child_cpu_s() - before
     text = (folder / "lock.log").read_text(errors="replace")
     if result.returncode != 0 or pd_common.FAILURE.search(text):
         raise SystemExit(f"ngspice failed in {folder}")

@@ -15,7 +15,6 @@ import json
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 
@@ -53,12 +52,11 @@ def local_includes(text, folder):
 def run(folder, spice_init, deck):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "loop_ac_divider.sp").write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = pd_common.child_cpu_s()
     with open(folder / "loop_ac_divider.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "loop_ac_divider.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT,
                                 env={**os.environ, "SPICE_USERINIT_DIR": str(spice_init)})
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = (folder / "loop_ac_divider.log").read_text(errors="replace")
     if result.returncode != 0 or pd_common.FAILURE.search(text):
         raise SystemExit(f"ngspice failed in {folder}")
@@ -68,7 +66,7 @@ def run(folder, spice_init, deck):
     t = table["x"][window]
     delays = [loop_ac.latch_delays(t, table[names[k]][window], table[names[k + 1]][window])
               for k in range(len(loop_ac.STAGES))]
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    cpu = pd_common.child_cpu_s() - before
     return {"cpu_s": round(cpu, 1), "delays_ps": [delay * 1e12 for delay in delays]}
 
 
