@@ -102,7 +102,7 @@ Every locked row and every row of the project's own is given in the following ta
 | model_vctrl_high | at most 1.2 V | 1.083 | 0.9125 | 0.9624 | 1.148 | met | model, CI run of b9fe102 |
 | proportional_step | at most 0.35 V | 0.3255 | 0.2415 | 0.3205 | 0.3138 | met | extracted el_c2c and el_ota and el_qxor, CI run of b9fe102 |
 
-The mismatch row runs 12 fixed-seed samples at tt. The spur rows are judged at the operating point of largest Kvco times the loaded filter impedance at fref, over the bands the search can accept at 2.32, 2.40 and 2.48 GHz (escort-lock datasheet, section 6.2), which was band 4 at 2.40 GHz at tt, band 7 at 2.48 GHz at ss_cold and ss_hot, and band 4 at 2.48 GHz at ff_cold. The in-band noise is judged at the worst of vdd/2 and both ends of the Vctrl range the loop can settle in, which was the lowest end at every corner. The lock run finds its start band one below the band nearest 2.40 GHz at the hold voltage in the band curves. It runs the trapezoidal rule at 10 ps, whose VCO runs 3.0 to 5.2 MHz below the band curves (escort-lock design notes, section 7.10; 5.2 MHz at ss_cold stands as a listed miss, lock_vco_offset). At tt it starts in band 3 and searches to band 4, the loop closes 0.229 us after enable with no beat edge after it, and LOCK rises at 0.389 us, 0.012 us before Vctrl's cycle mean has settled within 2 mV (0.118 us before it at ss_hot, pending: lock_before_settling). The settled div I edge after the restart comes at 138 degrees behind ref I at tt, 169 at ss_cold, 142 at ss_hot and 81 at ff_cold (90 at lock). Power is 15.5 mW at tt.
+The mismatch row runs 12 fixed-seed samples at tt. The spur rows are judged at the operating point of largest Kvco times the loaded filter impedance at fref, over the bands the search can accept at 2.32, 2.40 and 2.48 GHz (escort-lock datasheet, section 6.2), which was band 4 at 2.40 GHz at tt, band 7 at 2.48 GHz at ss_cold and ss_hot, and band 4 at 2.48 GHz at ff_cold. The in-band noise is judged at the worst of vdd/2 and both ends of the Vctrl range the loop can settle in, which was the lowest end at every corner. The lock run finds its start band one below the band nearest 2.40 GHz at the hold voltage in the band curves. It runs the trapezoidal rule at 10 ps, whose VCO runs 3.0 to 5.2 MHz below the band curves (escort-lock design notes, section 7.10; 5.2 MHz at ss_cold stands as a listed miss, lock_vco_offset). In the lock bench of the CI run of b9fe102 (extracted detector, converters and OTA), at tt it starts in band 3 and searches to band 4, the loop closes 0.229 us after enable with no beat edge after it, and LOCK rises at 0.389 us, 0.012 us before Vctrl's cycle mean has settled within 2 mV (0.118 us before it at ss_hot, pending: lock_before_settling). The settled div I edge after the restart comes at 138 degrees behind ref I at tt, 169 at ss_cold, 142 at ss_hot and 81 at ff_cold (90 at lock). Power is 15.5 mW at tt.
 
 jitter_stretch is the model's rms jitter at 2.40 GHz, integrated from 10 kHz to 100 MHz offset. It contains the VCO's Leeson noise at the corner temperature and the detector and OTA noise current from .noise runs at the same corner, taken at 1 MHz and held flat. The reference's own noise, the dividers, the converters and the loop filter resistors are left out.
 
