@@ -1837,7 +1837,7 @@ sources as the separate fingers do.
 The band-curve deck ran gear at a 2 ps maximum step. For one band at tt,
 gear at 2 ps read 0.5 MHz below the trapezoidal rule at 2 ps, gear at 4 ps
 2.4 MHz below, and the trapezoidal rule at 4 ps gave gear's 2 ps figures
-with half the time points (scratch runs of band 4). The deck now runs the
+with half the time points (scratch runs of band 4, schematic el_vco and el_div2). The deck now runs the
 trapezoidal rule at 4 ps. Run side by side with the gear deck at tt and
 ss_cold, every band point agreed within 0.008 MHz and 0.002 mV of effective
 Vctrl, every Kvco within 0.06%, the band edges and the hold frequency
@@ -1863,7 +1863,7 @@ and 495 rejected points at ss_hot, and the run took 440 CPU seconds for
 see vctrl, and with the tuning port as its 2.3 pF at fref (the spur bench's
 c_vctrl at tt, 2.55 pF at ss_hot) each corner ran in about 20 CPU seconds
 and gave the same five figures to every printed digit as the CI run of
-a777fc8 (powerup, every corner).
+a777fc8 (powerup, every corner, extracted el_qxor and el_ota).
 
 7.10 Lock run integration against a finer reference
 ---------------------------------------------------
@@ -1891,7 +1891,7 @@ with the right VCO frequency ends in band 4, not 5, with Vctrl settling at
 at 20 ps, 59% of the cost, has gear's 10 ps error and is not used. The runs
 are given in the following table (lock bench, ``make lock-step-record``,
 tests/cases/lock_step.json; extracted el_c2c, el_qxor and el_ota with merged
-fingers). Their CPU times were taken with six to eight runs on the eight
+fingers, schematic VCO, dividers and filter). Their CPU times were taken with six to eight runs on the eight
 cores. The step5, step10 and trap20 runs took their band curves from the
 gear deck of 7.8, the trap10 runs from the present one.
 
